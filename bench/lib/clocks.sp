@@ -1,0 +1,24 @@
+* bench clocks through kit buffers on the bench supply vddb
+* needs BUFx4_ASAP7_75t_L from bench/lib/kitcell.sh and the corner's vdd parameter
+* ck2i first rises at start, ck2q 125 ps later and ck4p0 ck4offset after ck2i, at the sources (start and start + ck4offset at least 5 ps)
+* each source repeats its period until the end of the run
+.subckt bench_clocks vddb vssb ck2i ck2q ck4p0 ck4p90 ck4p180 ck4p270 start=200p ck4offset=80p
+
+* 2 GHz, 10 ps edges
+vck2i src2i vssb pwl(0 0 10p {vdd} 250p {vdd} 260p 0 500p 0) r=0 td={start-5p}
+vck2q src2q vssb pwl(0 0 10p {vdd} 250p {vdd} 260p 0 500p 0) r=0 td={start+125p-5p}
+
+* 4 GHz phases, 62.5 ps apart
+vck4p0 src4p0 vssb pwl(0 0 10p {vdd} 125p {vdd} 135p 0 250p 0) r=0 td={start+ck4offset-5p}
+vck4p90 src4p90 vssb pwl(0 0 10p {vdd} 125p {vdd} 135p 0 250p 0) r=0 td={start+ck4offset+62.5p-5p}
+vck4p180 src4p180 vssb pwl(0 0 10p {vdd} 125p {vdd} 135p 0 250p 0) r=0 td={start+ck4offset+125p-5p}
+vck4p270 src4p270 vssb pwl(0 0 10p {vdd} 125p {vdd} 135p 0 250p 0) r=0 td={start+ck4offset+187.5p-5p}
+
+* kit buffers
+xbck2i vssb vddb src2i ck2i BUFx4_ASAP7_75t_L
+xbck2q vssb vddb src2q ck2q BUFx4_ASAP7_75t_L
+xbck4p0 vssb vddb src4p0 ck4p0 BUFx4_ASAP7_75t_L
+xbck4p90 vssb vddb src4p90 ck4p90 BUFx4_ASAP7_75t_L
+xbck4p180 vssb vddb src4p180 ck4p180 BUFx4_ASAP7_75t_L
+xbck4p270 vssb vddb src4p270 ck4p270 BUFx4_ASAP7_75t_L
+.ends bench_clocks

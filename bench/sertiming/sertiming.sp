@@ -1,0 +1,53 @@
+serialiser timing, ck4 offset @OFFSET@ s, data launch @LAUNCH@ s
+.include @ROOT@/bench/lib/rules.sp
+.include @HEADER@
+.include @NETLIST@
+.include @ROOT@/cells/tx_sertap.sp
+.include kitcells.sp
+.include @ROOT@/bench/lib/clocks.sp
+
+* supplies, one for each block
+vbench vddb 0 {vdd}
+vckbuf vddck 0 {vdd}
+vlmux vddl 0 {vdd}
+vmux vddm 0 {vdd}
+
+* clocks
+xclocks vddb 0 ck2i ck2q ck4p0 ck4p90 ck4p180 ck4p270 bench_clocks start=@START@ ck4offset=@OFFSET@
+xckbuf vddck 0 ck2i ck2q ck4p0 ck4p90 ck4p180 ck4p270
++ ck2i_t ck2i_c ck2q_t ck2q_c ck4p0_t ck4p90_t ck4p180_t ck4p270_t tx_ckbuf
+
+* data words
+@DATA@
+
+* taps
+xmain vddl 0 vddm dm0 dm1 dm2 dm3 dm4 dm5 dm6 dm7
++ ck2i_t ck2i_c ck2q_t ck2q_c ck4p0_t ck4p90_t ck4p180_t ck4p270_t dm dmb tx_sertap
+xpost vddl 0 vddm dp0 dp1 dp2 dp3 dp4 dp5 dp6 dp7
++ ck2i_t ck2i_c ck2q_t ck2q_c ck4p0_t ck4p90_t ck4p180_t ck4p270_t dp dpb tx_sertap
+
+* load on the serial outputs
+@LOAD@
+
+* The kit cells' milliohm parasitic resistors keep Newton from meeting the default 1 pA current
+* tolerance, and runs take five times longer, so abstol is 10 pA. The run starts from zero bias with uic
+* because the latch loops stall the operating point.
+.options abstol=1e-11
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+tran 1p @TSTOP@ uic
+let tend = time[length(time)-1]
+echo "tran_end = $&tend"
+meas tran q_ckbuf integ i(vckbuf) from=@EFROM@ to=@ETO@
+meas tran q_lmux integ i(vlmux) from=@EFROM@ to=@ETO@
+meas tran q_mux integ i(vmux) from=@EFROM@ to=@ETO@
+wrdata wave.txt v(dm) v(dmb) v(dp) v(dpb) v(ck2i) v(ck2q) v(ck4p0) v(ck4p90) v(ck4p180) v(ck4p270)
++ v(ck2i_t) v(ck2i_c) v(ck2q_t) v(ck2q_c) v(ck4p0_t) v(ck4p90_t) v(ck4p180_t) v(ck4p270_t)
++ v(xmain.s0) v(xmain.s1) v(xmain.s2) v(xmain.s3) v(xmain.s0b) v(xmain.s1b) v(xmain.s2b) v(xmain.s3b)
++ v(xpost.s0) v(xpost.s1) v(xpost.s2) v(xpost.s3) v(xpost.s0b) v(xpost.s1b) v(xpost.s2b) v(xpost.s3b)
++ v(dm0) v(dm1) v(dm2) v(dm3) v(dm4) v(dm5) v(dm6) v(dm7)
+.endc
+.end

@@ -1,0 +1,289 @@
+#include "serwave.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <fstream>
+#include <iterator>
+#include <limits>
+#include <sstream>
+#include <stdexcept>
+
+namespace serwave {
+
+namespace {
+
+constexpr double pi = 3.14159265358979323846;
+
+std::runtime_error fail(const std::string& message) { return std::runtime_error(message); }
+
+double circular_mean(const std::vector<double>& fractions) {
+    double x = 0, y = 0;
+    for (double f : fractions) {
+        x += std::cos(2 * pi * f);
+        y += std::sin(2 * pi * f);
+    }
+    if (std::hypot(x, y) < 1e-9 * fractions.size()) throw fail("crossing phases spread evenly, no mean");
+    double mean = std::atan2(y, x) / (2 * pi);
+    return mean < 0 ? mean + 1 : mean;
+}
+
+// index of the last entry not after t, or -1
+long last_not_after(const std::vector<double>& sorted, double t) {
+    auto it = std::upper_bound(sorted.begin(), sorted.end(), t);
+    return static_cast<long>(it - sorted.begin()) - 1;
+}
+
+}  // namespace
+
+const std::vector<double>& Wave::column(const std::string& name) const {
+    for (size_t i = 0; i < names.size(); ++i)
+        if (names[i] == name) return columns[i];
+    throw fail("no column " + name + " in the waveform");
+}
+
+double Wave::at(const std::vector<double>& values, double t) const {
+    if (t < time.front() || t > time.back()) throw fail("time outside the waveform");
+    auto it = std::lower_bound(time.begin(), time.end(), t);
+    size_t j = static_cast<size_t>(it - time.begin());
+    if (j == 0) return values[0];
+    double t0 = time[j - 1], t1 = time[j];
+    if (t1 == t0) return values[j];
+    return values[j - 1] + (values[j] - values[j - 1]) * (t - t0) / (t1 - t0);
+}
+
+Wave read_wave(std::istream& in, const std::string& source) {
+    Wave wave;
+    std::string line;
+    if (!std::getline(in, line)) throw fail(source + ": empty waveform");
+    std::istringstream header(line);
+    std::vector<std::string> names{std::istream_iterator<std::string>(header), {}};
+    if (names.size() < 2 || names[0] != "time") throw fail(source + ": header must start with time and name a vector");
+    wave.names.assign(names.begin() + 1, names.end());
+    wave.columns.resize(wave.names.size());
+
+    long number = 1;
+    while (std::getline(in, line)) {
+        ++number;
+        if (line.find_first_not_of(" \t\r") == std::string::npos) continue;
+        std::istringstream row(line);
+        std::vector<double> values;
+        std::string token;
+        while (row >> token) {
+            char* end = nullptr;
+            double value = std::strtod(token.c_str(), &end);
+            if (end == token.c_str() || *end != '\0' || !std::isfinite(value))
+                throw fail(source + ":" + std::to_string(number) + ": not a number: " + token);
+            values.push_back(value);
+        }
+        if (values.size() != names.size())
+            throw fail(source + ":" + std::to_string(number) + ": expected " + std::to_string(names.size()) +
+                       " values, found " + std::to_string(values.size()));
+        if (!wave.time.empty() && values[0] < wave.time.back())
+            throw fail(source + ":" + std::to_string(number) + ": time goes backwards");
+        wave.time.push_back(values[0]);
+        for (size_t i = 1; i < values.size(); ++i) wave.columns[i - 1].push_back(values[i]);
+    }
+    if (wave.time.size() < 2) throw fail(source + ": fewer than two time points");
+    return wave;
+}
+
+Wave read_wave_file(const std::string& path) {
+    std::ifstream in(path);
+    if (!in) throw fail("cannot open " + path);
+    return read_wave(in, path);
+}
+
+std::vector<Crossing> crossings(const Wave& wave, const std::vector<double>& values, double threshold,
+                                double from) {
+    std::vector<Crossing> out;
+    for (size_t j = 1; j < wave.time.size(); ++j) {
+        double a = values[j - 1] - threshold, b = values[j] - threshold;
+        bool up = a < 0 && b >= 0, down = a >= 0 && b < 0;
+        if (!up && !down) continue;
+        double t = wave.time[j - 1] + (wave.time[j] - wave.time[j - 1]) * a / (a - b);
+        if (t > from) out.push_back({t, up});
+    }
+    return out;
+}
+
+BitResult check_bits(const Wave& wave, const std::string& clock, const std::string& pos,
+                     const std::string& neg, double from, const std::string& pattern, double vdd) {
+    if (pattern.size() < 3) throw fail("pattern shorter than three bits");
+    for (char c : pattern)
+        if (c != '0' && c != '1') throw fail("pattern may hold only 0 and 1");
+    const auto& p = wave.column(pos);
+    const auto& n = wave.column(neg);
+
+    std::vector<double> edges;
+    for (const auto& c : crossings(wave, wave.column(clock), vdd / 2, from))
+        if (c.rising) edges.push_back(c.time);
+    const size_t count = pattern.size();
+    const size_t groups = (count + 3) / 4;
+    if (edges.size() < groups + 1)
+        throw fail("waveform ends before the last bit: " + std::to_string(edges.size()) + " clock rises for " +
+                   std::to_string(count) + " bits");
+
+    std::vector<double> open(count + 1), width(count + 1);
+    for (size_t u = 0; u <= count; ++u) {
+        size_t g = u / 4;
+        width[u] = (edges[g + 1] - edges[g]) / 4;
+        open[u] = edges[g] + (u % 4) * width[u];
+    }
+
+    std::vector<double> diff(wave.time.size());
+    for (size_t j = 0; j < diff.size(); ++j) diff[j] = p[j] - n[j];
+    std::vector<double> phases;
+    for (const auto& c : crossings(wave, diff, 0, open[0])) {
+        if (c.time >= open[count]) break;
+        long u = last_not_after(open, c.time);
+        phases.push_back((c.time - open[u]) / width[u]);
+    }
+    if (phases.empty()) throw fail("the output never changes");
+
+    BitResult result;
+    result.first_open = open[0];
+    result.bits = static_cast<int>(count);
+    result.sample_phase_ui = circular_mean(phases);
+    result.eye_min = std::numeric_limits<double>::infinity();
+    result.pulse_reach = std::numeric_limits<double>::infinity();
+    for (size_t u = 0; u < count; ++u) {
+        double sample = open[u] + (result.sample_phase_ui + 0.5) * width[u];
+        if (sample > wave.time.back()) throw fail("waveform ends before the last bit");
+        double v = wave.at(diff, sample);
+        bool bit = pattern[u] == '1';
+        if ((v > 0) != bit) ++result.errors;
+        result.eye_min = std::min(result.eye_min, bit ? v : -v);
+
+        bool isolated = u > 0 && u + 1 < count && pattern[u - 1] != pattern[u] && pattern[u + 1] != pattern[u];
+        if (!isolated) continue;
+        double start = open[u] + result.sample_phase_ui * width[u], stop = start + width[u];
+        double high_p = -1e9, low_p = 1e9, high_n = -1e9, low_n = 1e9;
+        for (size_t j = 0; j < wave.time.size(); ++j) {
+            if (wave.time[j] < start || wave.time[j] > stop) continue;
+            high_p = std::max(high_p, p[j]);
+            low_p = std::min(low_p, p[j]);
+            high_n = std::max(high_n, n[j]);
+            low_n = std::min(low_n, n[j]);
+        }
+        double reach = bit ? std::min(high_p / vdd, 1 - low_n / vdd) : std::min(1 - low_p / vdd, high_n / vdd);
+        result.pulse_reach = std::min(result.pulse_reach, reach);
+    }
+    if (std::isinf(result.pulse_reach)) throw fail("pattern has no isolated bit");
+    return result;
+}
+
+MarginResult window_margins(const Wave& wave, const std::vector<Condition>& window,
+                            const std::vector<std::string>& streams, double from, double vdd) {
+    if (window.empty() || streams.empty()) throw fail("a window needs conditions and streams");
+    std::vector<const std::vector<double>*> values;
+    std::vector<double> events;
+    for (const auto& c : window) {
+        values.push_back(&wave.column(c.name));
+        for (const auto& x : crossings(wave, *values.back(), vdd / 2, from)) events.push_back(x.time);
+    }
+    std::sort(events.begin(), events.end());
+
+    auto open_at = [&](double t) {
+        for (size_t i = 0; i < window.size(); ++i)
+            if ((wave.at(*values[i], t) > vdd / 2) != window[i].high) return false;
+        return true;
+    };
+
+    // windows that open and close inside the record
+    std::vector<std::pair<double, double>> spans;
+    double opened = -1;
+    for (size_t i = 0; i + 1 < events.size(); ++i) {
+        bool now = open_at((events[i] + events[i + 1]) / 2);
+        bool before = i > 0 && open_at((events[i - 1] + events[i]) / 2);
+        if (now && !before && i > 0) opened = events[i];
+        if (!now && before && opened >= 0) {
+            spans.push_back({opened, events[i]});
+            opened = -1;
+        }
+    }
+    if (spans.empty()) throw fail("no complete window after the start time");
+
+    std::vector<double> changes;
+    for (const auto& s : streams)
+        for (const auto& x : crossings(wave, wave.column(s), vdd / 2, from)) changes.push_back(x.time);
+    std::sort(changes.begin(), changes.end());
+    if (changes.empty()) throw fail("the streams never change");
+
+    MarginResult result;
+    result.setup = result.hold = std::numeric_limits<double>::infinity();
+    for (const auto& [a, b] : spans) {
+        double middle = (a + b) / 2;
+        long last = last_not_after(changes, middle);
+        if (last >= 0) result.setup = std::min(result.setup, a - changes[last]);
+        if (last + 1 < static_cast<long>(changes.size())) result.hold = std::min(result.hold, changes[last + 1] - b);
+        ++result.windows;
+    }
+    if (std::isinf(result.setup) || std::isinf(result.hold)) throw fail("no stream change on one side of the windows");
+    return result;
+}
+
+DelayResult clock_to_out(const Wave& wave, const std::string& clock, const std::vector<std::string>& signals,
+                         double from, double vdd) {
+    std::vector<double> edges;
+    for (const auto& c : crossings(wave, wave.column(clock), vdd / 2, from)) edges.push_back(c.time);
+    if (edges.empty()) throw fail("clock " + clock + " never crosses half supply");
+
+    DelayResult result;
+    result.min = std::numeric_limits<double>::infinity();
+    result.max = -std::numeric_limits<double>::infinity();
+    for (const auto& s : signals) {
+        for (const auto& c : crossings(wave, wave.column(s), vdd / 2, edges.front())) {
+            long k = last_not_after(edges, c.time);
+            double d = c.time - edges[k];
+            result.min = std::min(result.min, d);
+            result.max = std::max(result.max, d);
+            ++result.edges;
+        }
+    }
+    if (result.edges == 0) throw fail("no signal edge after the first clock edge");
+    return result;
+}
+
+SkewResult phase_error(const Wave& wave, const std::vector<Pair>& pairs, double from, double vdd) {
+    if (pairs.empty()) throw fail("no clock pair");
+    std::vector<double> means;
+    for (const auto& pair : pairs) {
+        auto in = crossings(wave, wave.column(pair.input), vdd / 2, from);
+        auto out = crossings(wave, wave.column(pair.output), vdd / 2, from);
+        for (bool rising : {true, false}) {
+            double sum = 0;
+            int count = 0;
+            size_t k = 0;
+            for (const auto& c : in) {
+                if (c.rising != rising) continue;
+                while (k < out.size() && (out[k].time < c.time || out[k].rising != (rising != pair.inverted))) ++k;
+                if (k == out.size()) break;
+                sum += out[k].time - c.time;
+                ++count;
+            }
+            if (count == 0) throw fail("no edge of " + pair.output + " follows " + pair.input);
+            means.push_back(sum / count);
+        }
+    }
+    SkewResult result;
+    for (double m : means) result.mean_delay += m / means.size();
+    for (double m : means) result.phase_error = std::max(result.phase_error, std::fabs(m - result.mean_delay));
+    return result;
+}
+
+double arrival(const Wave& wave, const std::string& clock, const std::vector<std::string>& signals,
+               double from, double period, double vdd, bool rising_only) {
+    std::vector<double> rises;
+    for (const auto& c : crossings(wave, wave.column(clock), vdd / 2, from))
+        if (c.rising) rises.push_back(c.time);
+    if (rises.empty()) throw fail("clock " + clock + " never rises");
+    std::vector<double> fractions;
+    for (const auto& s : signals)
+        for (const auto& c : crossings(wave, wave.column(s), vdd / 2, rises.front()))
+            if (c.rising || !rising_only) fractions.push_back(std::fmod(c.time - rises.front(), period) / period);
+    if (fractions.empty()) throw fail("no data edge after the first clock rise");
+    double mean = circular_mean(fractions);
+    return (mean > 0.5 ? mean - 1 : mean) * period;
+}
+
+}  // namespace serwave

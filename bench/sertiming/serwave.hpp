@@ -1,0 +1,86 @@
+#pragma once
+
+#include <iosfwd>
+#include <string>
+#include <vector>
+
+namespace serwave {
+
+struct Wave {
+    std::vector<std::string> names;
+    std::vector<double> time;
+    std::vector<std::vector<double>> columns;
+
+    const std::vector<double>& column(const std::string& name) const;
+    double at(const std::vector<double>& values, double t) const;
+};
+
+// ngspice wrdata with wr_singlescale and wr_vecnames: a header of names, then one row a time point
+Wave read_wave(std::istream& in, const std::string& source);
+Wave read_wave_file(const std::string& path);
+
+struct Crossing {
+    double time;
+    bool rising;
+};
+
+std::vector<Crossing> crossings(const Wave& wave, const std::vector<double>& values, double threshold,
+                                double from);
+
+struct BitResult {
+    double first_open = 0;
+    int bits = 0;
+    int errors = 0;
+    double sample_phase_ui = 0;
+    double eye_min = 0;
+    double pulse_reach = 0;
+};
+
+// bit k of the pattern is sent in UI k, and UI 0 opens at the first clock rise after from
+BitResult check_bits(const Wave& wave, const std::string& clock, const std::string& pos,
+                     const std::string& neg, double from, const std::string& pattern, double vdd);
+
+struct Condition {
+    std::string name;
+    bool high;
+};
+
+struct MarginResult {
+    int windows = 0;
+    double setup = 0;
+    double hold = 0;
+};
+
+// a window is open while every condition holds; streams are the data nets that it samples
+MarginResult window_margins(const Wave& wave, const std::vector<Condition>& window,
+                            const std::vector<std::string>& streams, double from, double vdd);
+
+struct DelayResult {
+    int edges = 0;
+    double min = 0;
+    double max = 0;
+};
+
+// from each signal crossing back to the latest clock crossing of either direction
+DelayResult clock_to_out(const Wave& wave, const std::string& clock, const std::vector<std::string>& signals,
+                         double from, double vdd);
+
+struct Pair {
+    std::string input;
+    std::string output;
+    bool inverted;
+};
+
+struct SkewResult {
+    double mean_delay = 0;
+    double phase_error = 0;
+};
+
+// mean delay of each pair and edge direction, and the largest departure from the mean of them all
+SkewResult phase_error(const Wave& wave, const std::vector<Pair>& pairs, double from, double vdd);
+
+// circular mean of the signal crossings after a clock rise, folded into (-period/2, period/2]
+double arrival(const Wave& wave, const std::string& clock, const std::vector<std::string>& signals,
+               double from, double period, double vdd, bool rising_only = false);
+
+}  // namespace serwave

@@ -1,0 +1,238 @@
+#define DOCTEST_CONFIG_IMPLEMENT_WITH_MAIN
+#include <doctest/doctest.h>
+
+#include "serwave.hpp"
+
+#include <cmath>
+#include <functional>
+#include <sstream>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+using serwave::Wave;
+
+namespace {
+
+const double ps = 1e-12;
+const double vdd = 0.7;
+
+// a record sampled every 0.25 ps from 0 to stop
+Wave make_wave(double stop, const std::vector<std::pair<std::string, std::function<double(double)>>>& nets) {
+    Wave wave;
+    for (const auto& net : nets) wave.names.push_back(net.first);
+    wave.columns.resize(nets.size());
+    for (double t = 0; t <= stop + 1e-18; t += 0.25 * ps) {
+        wave.time.push_back(t);
+        for (size_t i = 0; i < nets.size(); ++i) wave.columns[i].push_back(nets[i].second(t));
+    }
+    return wave;
+}
+
+// 50% duty clock with 10 ps linear edges, rising through vdd/2 at first + k*period
+double clock(double t, double first, double period) {
+    double x = std::fmod(t - first + 5 * period, period);
+    double edge = 10 * ps, half = period / 2;
+    if (x < edge / 2) return vdd * (0.5 + x / edge);
+    if (x < half - edge / 2) return vdd;
+    if (x < half + edge / 2) return vdd * (0.5 - (x - half) / edge);
+    if (x < period - edge / 2) return 0;
+    return vdd * (0.5 + (x - period) / edge);
+}
+
+// NRZ levels that move linearly over 10 ps, centred on each change time
+double nrz(double t, const std::vector<double>& changes, int first_level) {
+    int level = first_level;
+    double v = level * vdd;
+    for (double c : changes) {
+        if (t >= c + 5 * ps) {
+            level ^= 1;
+            v = level * vdd;
+        } else if (t > c - 5 * ps) {
+            double f = (t - (c - 5 * ps)) / (10 * ps);
+            return vdd * (level + ((level ^ 1) - level) * f);
+        } else {
+            break;
+        }
+    }
+    return v;
+}
+
+// the serial output of a pattern whose UI 0 opens at open0, delayed by delay
+std::vector<double> serial_changes(const std::string& bits, double open0, double ui, double delay, int& first) {
+    std::vector<double> changes;
+    first = bits[0] - '0';
+    for (size_t u = 1; u < bits.size(); ++u)
+        if (bits[u] != bits[u - 1]) changes.push_back(open0 + u * ui + delay);
+    return changes;
+}
+
+}  // namespace
+
+TEST_CASE("crossings are interpolated and carry their direction") {
+    auto wave = make_wave(1000 * ps, {{"ck", [](double t) { return clock(t, 100 * ps, 250 * ps); }}});
+    auto c = serwave::crossings(wave, wave.column("ck"), vdd / 2, 0);
+    REQUIRE(c.size() >= 4);
+    CHECK(c[0].rising);
+    CHECK(c[0].time / ps == doctest::Approx(100).epsilon(1e-4));
+    CHECK_FALSE(c[1].rising);
+    CHECK(c[1].time / ps == doctest::Approx(225).epsilon(1e-4));
+}
+
+TEST_CASE("bits: a delayed copy of the pattern passes and a wrong one fails") {
+    const std::string bits = "0100000111111000000101010101111010101011";
+    const double ui = 62.5 * ps, open0 = 300 * ps;
+    int first = 0;
+    auto changes = serial_changes(bits, open0, ui, 20 * ps, first);
+    auto ck = [&](double t) { return clock(t, open0, 4 * ui); };
+    auto pos = [&](double t) { return nrz(t, changes, first); };
+    auto neg = [&](double t) { return vdd - nrz(t, changes, first); };
+    auto wave = make_wave(3400 * ps, {{"ck", ck}, {"p", pos}, {"n", neg}});
+
+    auto r = serwave::check_bits(wave, "ck", "p", "n", 200 * ps, bits, vdd);
+    CHECK(r.first_open / ps == doctest::Approx(300).epsilon(1e-3));
+    CHECK(r.bits == 40);
+    CHECK(r.errors == 0);
+    CHECK(r.sample_phase_ui == doctest::Approx(20.0 / 62.5).epsilon(1e-3));
+    CHECK(r.eye_min == doctest::Approx(vdd).epsilon(1e-3));
+    CHECK(r.pulse_reach == doctest::Approx(1.0).epsilon(1e-3));
+
+    SUBCASE("swapped outputs give every bit wrong") {
+        auto s = serwave::check_bits(wave, "ck", "n", "p", 200 * ps, bits, vdd);
+        CHECK(s.errors == 40);
+    }
+    SUBCASE("one flipped bit is one error") {
+        std::string other = bits;
+        other[17] = other[17] == '1' ? '0' : '1';
+        CHECK(serwave::check_bits(wave, "ck", "p", "n", 200 * ps, other, vdd).errors == 1);
+    }
+    SUBCASE("the pattern one UI late does not match") {
+        std::string late = "0" + bits.substr(0, bits.size() - 1);
+        CHECK(serwave::check_bits(wave, "ck", "p", "n", 200 * ps, late, vdd).errors > 5);
+    }
+}
+
+TEST_CASE("bits: a pulse that reaches three quarters of vdd is reported as 75%") {
+    const std::string bits = "00100";
+    const double ui = 62.5 * ps, open0 = 300 * ps;
+    auto ck = [&](double t) { return clock(t, open0, 4 * ui); };
+    // a triangle peaking at 0.75 vdd in the middle of UI 2, crossing vdd/2 at its edges
+    auto pos = [&](double t) {
+        double centre = open0 + 2.5 * ui + 15 * ps;
+        return std::max(0.0, 0.75 * vdd * (1 - std::fabs(t - centre) / (1.5 * ui)));
+    };
+    auto neg = [&](double t) { return vdd - pos(t); };
+    auto wave = make_wave(1000 * ps, {{"ck", ck}, {"p", pos}, {"n", neg}});
+    auto r = serwave::check_bits(wave, "ck", "p", "n", 200 * ps, bits, vdd);
+    CHECK(r.errors == 0);
+    CHECK(r.pulse_reach == doctest::Approx(0.75).epsilon(0.01));
+}
+
+TEST_CASE("bits: a record that stops early fails") {
+    auto wave = make_wave(500 * ps, {{"ck", [](double t) { return clock(t, 300 * ps, 250 * ps); }},
+                                     {"p", [](double) { return 0.0; }},
+                                     {"n", [](double) { return vdd; }}});
+    CHECK_THROWS_AS(serwave::check_bits(wave, "ck", "p", "n", 200 * ps, "0101010101", vdd), std::runtime_error);
+}
+
+TEST_CASE("margins: setup and hold of a window against its stream") {
+    // a window from 300 to 362.5 ps every 250 ps, and a stream that changes 40 ps before it opens and 90 ps after it closes
+    auto a = [](double t) { return clock(t, 300 * ps, 250 * ps); };
+    auto b = [](double t) { return clock(t, 237.5 * ps, 250 * ps); };
+    std::vector<double> stream;
+    for (int k = 0; k < 6; ++k) {
+        stream.push_back(260 * ps + k * 250 * ps);
+        stream.push_back(452.5 * ps + k * 250 * ps);
+    }
+    auto s = [&](double t) { return nrz(t, stream, 0); };
+    auto wave = make_wave(1700 * ps, {{"a", a}, {"b", b}, {"s", s}});
+    auto r = serwave::window_margins(wave, {{"a", true}, {"b", true}}, {"s"}, 150 * ps, vdd);
+    CHECK(r.windows >= 4);
+    CHECK(r.setup / ps == doctest::Approx(40).epsilon(1e-3));
+    CHECK(r.hold / ps == doctest::Approx(90).epsilon(1e-3));
+
+    SUBCASE("a change inside the window is a negative margin") {
+        std::vector<double> late;
+        for (double c : stream) late.push_back(c + 60 * ps);
+        auto s2 = [&](double t) { return nrz(t, late, 0); };
+        auto w2 = make_wave(1700 * ps, {{"a", a}, {"b", b}, {"s", s2}});
+        auto r2 = serwave::window_margins(w2, {{"a", true}, {"b", true}}, {"s"}, 150 * ps, vdd);
+        CHECK(r2.setup / ps == doctest::Approx(-20).epsilon(1e-3));
+    }
+    SUBCASE("the worse of two streams is taken, in either order") {
+        std::vector<double> early;
+        for (double c : stream) early.push_back(c - 10 * ps);
+        auto s3 = [&](double t) { return nrz(t, early, 0); };
+        auto w3 = make_wave(1700 * ps, {{"a", a}, {"b", b}, {"s", s}, {"e", s3}});
+        auto one = serwave::window_margins(w3, {{"a", true}, {"b", true}}, {"s", "e"}, 150 * ps, vdd);
+        auto two = serwave::window_margins(w3, {{"a", true}, {"b", true}}, {"e", "s"}, 150 * ps, vdd);
+        CHECK(one.setup / ps == doctest::Approx(40).epsilon(1e-3));
+        CHECK(one.hold / ps == doctest::Approx(80).epsilon(1e-3));
+        CHECK(two.setup / ps == doctest::Approx(one.setup / ps));
+        CHECK(two.hold / ps == doctest::Approx(one.hold / ps));
+    }
+    SUBCASE("an inverted condition selects the other half") {
+        auto r4 = serwave::window_margins(wave, {{"a", false}, {"b", false}}, {"s"}, 150 * ps, vdd);
+        CHECK(r4.windows >= 4);
+        CHECK(r4.setup / ps == doctest::Approx(-27.5).epsilon(1e-3));
+    }
+}
+
+TEST_CASE("delay: the slowest edge after its clock is the worst") {
+    auto ck = [](double t) { return clock(t, 100 * ps, 500 * ps); };
+    auto fast = [](double t) { return clock(t, 120 * ps, 500 * ps); };
+    auto slow = [](double t) { return clock(t, 133 * ps, 500 * ps); };
+    auto wave = make_wave(1200 * ps, {{"ck", ck}, {"fast", fast}, {"slow", slow}});
+    auto one = serwave::clock_to_out(wave, "ck", {"fast", "slow"}, 50 * ps, vdd);
+    auto two = serwave::clock_to_out(wave, "ck", {"slow", "fast"}, 50 * ps, vdd);
+    CHECK(one.max / ps == doctest::Approx(33).epsilon(1e-3));
+    CHECK(one.min / ps == doctest::Approx(20).epsilon(1e-3));
+    CHECK(two.max / ps == doctest::Approx(one.max / ps));
+    CHECK(two.min / ps == doctest::Approx(one.min / ps));
+}
+
+TEST_CASE("skew: unequal delays give half their spread about the mean") {
+    auto in0 = [](double t) { return clock(t, 100 * ps, 250 * ps); };
+    auto in1 = [](double t) { return clock(t, 162.5 * ps, 250 * ps); };
+    auto out0 = [](double t) { return clock(t, 120 * ps, 250 * ps); };
+    auto out1 = [](double t) { return clock(t, 186.5 * ps, 250 * ps); };
+    auto bar1 = [](double t) { return vdd - clock(t, 186.5 * ps, 250 * ps); };
+    auto wave = make_wave(1200 * ps, {{"i0", in0}, {"i1", in1}, {"o0", out0}, {"o1", out1}, {"b1", bar1}});
+    auto r = serwave::phase_error(wave, {{"i0", "o0", false}, {"i1", "o1", false}}, 50 * ps, vdd);
+    CHECK(r.mean_delay / ps == doctest::Approx(22).epsilon(1e-3));
+    CHECK(r.phase_error / ps == doctest::Approx(2).epsilon(1e-3));
+    auto swapped = serwave::phase_error(wave, {{"i1", "o1", false}, {"i0", "o0", false}}, 50 * ps, vdd);
+    CHECK(swapped.phase_error / ps == doctest::Approx(r.phase_error / ps));
+    auto inverted = serwave::phase_error(wave, {{"i0", "o0", false}, {"i1", "b1", true}}, 50 * ps, vdd);
+    CHECK(inverted.phase_error / ps == doctest::Approx(2).epsilon(1e-3));
+}
+
+TEST_CASE("arrival: data edges before and after the clock keep their sign") {
+    auto ck = [](double t) { return clock(t, 100 * ps, 500 * ps); };
+    std::vector<double> late{160 * ps, 660 * ps, 1160 * ps}, early{560 * ps, 1060 * ps};
+    auto d1 = [&](double t) { return nrz(t, late, 0); };
+    auto d2 = [&](double t) { return nrz(t, early, 0); };
+    auto wave = make_wave(1500 * ps, {{"ck", ck}, {"late", d1}, {"early", d2}});
+    CHECK(serwave::arrival(wave, "ck", {"late"}, 50 * ps, 500 * ps, vdd) / ps == doctest::Approx(60).epsilon(1e-3));
+    CHECK(serwave::arrival(wave, "ck", {"early"}, 50 * ps, 500 * ps, vdd) / ps == doctest::Approx(-40).epsilon(1e-3));
+    auto rise = [](double t) { return clock(t, 160 * ps, 250 * ps); };
+    auto w2 = make_wave(1500 * ps, {{"ck", ck}, {"rise", rise}});
+    CHECK(serwave::arrival(w2, "ck", {"rise"}, 50 * ps, 250 * ps, vdd, true) / ps == doctest::Approx(60).epsilon(1e-3));
+}
+
+TEST_CASE("reading: good, missing, truncated and garbled records") {
+    std::istringstream good(" time v(a) v(b)\n 0 0 0.7\n 1e-12 0.1 0.6\n 2e-12 0.2 0.5\n");
+    auto wave = serwave::read_wave(good, "good");
+    CHECK(wave.names.size() == 2);
+    CHECK(wave.column("v(b)")[2] == doctest::Approx(0.5));
+    CHECK_THROWS_AS(wave.column("v(c)"), std::runtime_error);
+
+    CHECK_THROWS_AS(serwave::read_wave_file("tests/cases/sertiming/no_such_file.txt"), std::runtime_error);
+    CHECK_THROWS_AS(serwave::read_wave_file("tests/cases/sertiming/truncated.txt"), std::runtime_error);
+    CHECK_THROWS_AS(serwave::read_wave_file("tests/cases/sertiming/garbled.txt"), std::runtime_error);
+    CHECK_THROWS_AS(serwave::read_wave_file("tests/cases/sertiming/backwards.txt"), std::runtime_error);
+    CHECK_THROWS_AS(serwave::read_wave_file("tests/cases/sertiming/empty.txt"), std::runtime_error);
+    auto sample = serwave::read_wave_file("tests/cases/sertiming/wrdata.txt");
+    CHECK(sample.names.front() == "v(dm)");
+    CHECK(sample.time.size() == 4);
+}

@@ -1,0 +1,74 @@
+module tx_src #(
+    parameter int ERR_BITS = 16
+) (
+    input  logic                ck500,
+    input  logic                ck1g,
+    input  logic                ck2i,
+    input  logic                rst_n,
+    input  logic                poly31,
+    input  logic                inject,
+    input  logic [31:0]         chk_word,
+    input  logic                chk_valid,
+    input  logic                chk_clear,
+    output logic [ERR_BITS-1:0] chk_errors,
+    output logic [7:0]          dm,
+    output logic [7:0]          dp,
+    output logic                dvalid
+);
+
+  // reset synchronisers
+  // One pair per domain, shared by the generator and the serialiser, so that both leave reset
+  // on the same ck500 edge and the first word is never lost.
+  logic [1:0] sync500;
+  logic [1:0] sync1g;
+  logic [1:0] sync2;
+
+  always_ff @(posedge ck500 or negedge rst_n) begin
+    if (!rst_n) sync500 <= '0;
+    else sync500 <= {sync500[0], 1'b1};
+  end
+
+  always_ff @(posedge ck1g or negedge rst_n) begin
+    if (!rst_n) sync1g <= '0;
+    else sync1g <= {sync1g[0], 1'b1};
+  end
+
+  always_ff @(posedge ck2i or negedge rst_n) begin
+    if (!rst_n) sync2 <= '0;
+    else sync2 <= {sync2[0], 1'b1};
+  end
+
+  // generator, checker and serialiser
+  logic [31:0] gen_word;
+  logic        gen_valid;
+
+  tx_prbs #(
+      .ERR_BITS(ERR_BITS)
+  ) prbs (
+      .ck500     (ck500),
+      .rst500_n  (sync500[1]),
+      .poly31    (poly31),
+      .inject    (inject),
+      .gen_word  (gen_word),
+      .gen_valid (gen_valid),
+      .chk_word  (chk_word),
+      .chk_valid (chk_valid),
+      .chk_clear (chk_clear),
+      .chk_errors(chk_errors)
+  );
+
+  tx_ser ser (
+      .ck500     (ck500),
+      .ck1g      (ck1g),
+      .ck2i      (ck2i),
+      .rst500_n  (sync500[1]),
+      .rst1g_n   (sync1g[1]),
+      .rst2_n    (sync2[1]),
+      .word      (gen_word),
+      .word_valid(gen_valid),
+      .dm        (dm),
+      .dp        (dp),
+      .dvalid    (dvalid)
+  );
+
+endmodule

@@ -1,0 +1,5 @@
+kind = "models"
+
+[[spec]]
+name = "prbs_errors"
+max = 0

@@ -1,0 +1,5 @@
+[[corner]]
+name = "tt"
+vdd = 0.70
+temp = 25
+params = { vs = 0.45, rscale = 1.0, cscale = 1.0 }
