@@ -45,7 +45,8 @@ Channels
 Ladder end sections
    A ladder of plain L sections had a return loss of only -21 to -24 dB at 8 GHz, from the
    unmatched half section at each end. Fix: pi-shaped end sections with half shunts; the
-   return loss is -39 dB (short) and -44 dB (long) at 8 GHz (analytic).
+   return loss is -39 dB (short) and -44 dB (long) at 8 GHz (analytic S21 and S11 of the channel
+   check, ``make test-channel``; no corner).
 
 Far-end check driven by current sources
    A check deck that drove the far end from current sources stopped on a singular matrix,
@@ -64,12 +65,14 @@ Slow operating point of the driver
 
 Ringing of an ideal forcing source
    An ideal source forcing the 200 fF pad rang by 70 uA under trapezoidal integration and read
-   57 ohm where the impedance was 47 ohm. Fix: gear integration, forcing through 1 ohm, and the
+   57 ohm where the impedance was 47 ohm (the trim bench's zout deck, bench/drvtrim; its corner
+   was not recorded). Fix: gear integration, forcing through 1 ohm, and the
    voltage read at the pad.
 
 Slow tail after a data flip
    The P and N pull-ups first disagreed by 0.8% (49.84 against 50.22 ohm), because the inner nodes
-   of 1-fin trim legs that have just turned off settle through 110 to 460 kohm (about 100 ps).
+   of 1-fin trim legs that have just turned off settle through 110 to 460 kohm (about 100 ps;
+   the trim bench, bench/drvtrim, schematic; its corner was not recorded).
    Fix: the impedance is sampled 750 ps after the flip; P and N agree within 0.01%. The tail is
    real and is a small ISI term.
 
@@ -82,7 +85,8 @@ Pull-up off centre
 Leg-gate edges at ss
    Gates of 1-fin legs rose in 15.7 to 16.1 ps at ss against the 15 ps budget, dominated by the
    local wire and the last inverter's own load. Fix: final inverters of 2/1 fins for 1 to 3-fin
-   legs and 3/2 fins for 4 to 10-fin legs; the slowest edge is 13.2 ps at ss.
+   legs and 3/2 fins for 4 to 10-fin legs; the slowest edge is 13.2 ps at ss (the trim bench's
+   gate_rise_ps and gate_fall_ps, ``signoff sim signoff/tx.toml drvtrim --corner ss``, schematic).
 
 Pre-driver energy over its budget (unmet)
    The pre-driver takes about 0.21 pJ/bit at tt (``make drvtrim CORNER=tt``) against its
@@ -101,7 +105,8 @@ Serialiser
 
 Solver tolerance with the kit's parasitic resistors
    With ngspice's default 1 pA current tolerance, the milliohm parasitic resistors of the
-   extracted kit cells forced about nine Newton iterations a step (36 s against 8 s for 0.25 ns).
+   extracted kit cells forced about nine Newton iterations a step (36 s against 8 s for 0.25 ns, the serialiser timing
+   bench, bench/sertiming, schematic; its corner was not recorded).
    Fix: ``abstol=1e-11`` in the serialiser timing bench.
 
 Operating point of the taps
@@ -121,7 +126,8 @@ NAND form of the 4:1 mux rejected
 
 Timing bench arithmetic
    A time helper passed unevaluated sums to awk, so the bit check started three words early
-   (21 false errors) and the energy window had zero length, and the energy was divided by 64 UI
+   (21 false errors, the serialiser timing bench, ``make sertiming``, schematic; its corner was
+   not recorded) and the energy window had zero length, and the energy was divided by 64 UI
    instead of 32 (a factor of 2). Both were fixed, and the checker's unit tests compare in
    picoseconds, because doctest's default approximate scale passed any value in seconds.
 
@@ -143,12 +149,14 @@ Lane run time (unmet plan)
 
 Operating point of the whole lane at ff
    At ff (-40 C) the operating point of the lane failed after gmin and source stepping and the
-   transient operating point ("timestep too small" at a data input), while tt and ss converged.
+   transient operating point ("timestep too small" at a data input), while tt and ss converged
+   (the lane bench in ``signoff run signoff/tx.toml --only spec``, schematic).
    Fix: the lane starts at power-up (``uic``) with the vs bypass charged to vs and the bench
    inductor carrying vs/200 ohm, so that the vs network does not ring through the compared bits.
 
 Trapezoidal integration at ff
-   Started from power-up, the ff lane stopped at 0.86 ns with a time step of 5e-24 s on a data
+   Started from power-up, the ff lane (the lane bench on the ff header of ``signoff run``,
+   schematic) stopped at 0.86 ns with a time step of 5e-24 s on a data
    input under the trapezoidal rule; a solver tolerance of 1e-11 A did not help, gear
    integration did. Fix: the lane runs with ``method=gear``.
 
