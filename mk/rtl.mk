@@ -1,5 +1,11 @@
 RTL_SOURCES := rtl/tx_prbs.sv rtl/tx_ser.sv rtl/tx_src.sv
 RTL_TOP := tx_src
+LOGIC_SOURCES := rtl/tx_prbs.sv rtl/tx_ser.sv rtl/tx_regs.sv rtl/tx_zcal.sv rtl/tx_ffe.sv \
+	rtl/tx_train.sv rtl/tx_top.sv
+LOGIC_TOP := tx_top
+LOGIC_BENCHES := zcal ffe regs top
+LOGIC_BENCH_DIR := tests/rtl
+LOGIC_BENCH_OBJ := $(OBJ)/rtl
 VERILATOR ?= verilator
 
 WORDS_DIR := tools/words
@@ -48,12 +54,36 @@ $(BIN)/tx_pwl_test: $(PWL_OBJ)/test.o $(PWL_OBJ)/pwl.o | $(BIN)
 	$(CXX) $(CXXFLAGS) $^ -o $@
 
 # tests
-.PHONY: test-rtl-lint test-words test-pwl test-pwl-spice
+.PHONY: test-rtl-lint test-logic-lint test-logic-units test-reset test-words test-pwl test-pwl-spice
 
 test-rtl-lint: $(RTL_SOURCES)
 	$(VERILATOR) --lint-only -Wall --top-module $(RTL_TOP) $(RTL_SOURCES)
 	iverilog -g2012 -o /dev/null -s $(RTL_TOP) $(RTL_SOURCES)
 	yosys -q -p 'read_slang $(RTL_SOURCES); synth -top $(RTL_TOP); check -assert'
+
+test-logic-lint: $(LOGIC_SOURCES)
+	$(VERILATOR) --lint-only -Wall --top-module $(LOGIC_TOP) $(LOGIC_SOURCES)
+	iverilog -g2012 -o /dev/null -s $(LOGIC_TOP) $(LOGIC_SOURCES)
+	yosys -q -p 'read_slang $(LOGIC_SOURCES); synth -top $(LOGIC_TOP); check -assert'
+
+# unit benches in Icarus; every bench runs and the target fails if any of them failed
+$(LOGIC_BENCH_OBJ)/tb_%: $(LOGIC_BENCH_DIR)/tb_%.sv $(LOGIC_SOURCES)
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ -s tb_$* $(LOGIC_SOURCES) $<
+
+test-logic-units: $(addprefix $(LOGIC_BENCH_OBJ)/tb_,$(LOGIC_BENCHES))
+	@failed=""; \
+	for bench in $(LOGIC_BENCHES); do \
+	  vvp -n $(LOGIC_BENCH_OBJ)/tb_$$bench > $(LOGIC_BENCH_OBJ)/tb_$$bench.log 2>&1 \
+	    && grep -q "^tb_$$bench: .* 0 failures" $(LOGIC_BENCH_OBJ)/tb_$$bench.log \
+	    || failed="$$failed $$bench"; \
+	  grep -E "^(FAIL|tb_)" $(LOGIC_BENCH_OBJ)/tb_$$bench.log || true; \
+	done; \
+	[ -z "$$failed" ] || { echo "failed unit benches:$$failed" >&2; exit 1; }
+
+# reset test, the command of the reset bench
+test-reset: $(LOGIC_SOURCES)
+	SIGNOFF_DIR=$(BUILD)/reset bench/reset/run.sh
 
 test-words: $(BIN)/tx_words_test
 	$<
@@ -65,6 +95,6 @@ test-pwl-spice: $(BIN)/tx_words $(BIN)/tx_pwl
 	$(PWL_DIR)/spice_check.sh $(BUILD)/pwl_spice
 
 BINS += $(BIN)/tx_words $(BIN)/tx_pwl
-TESTS += test-rtl-lint test-words test-pwl test-pwl-spice
+TESTS += test-rtl-lint test-logic-lint test-logic-units test-reset test-words test-pwl test-pwl-spice
 
 -include $(wildcard $(WORDS_OBJ)/*.d $(PWL_OBJ)/*.d)

@@ -1,5 +1,6 @@
 module tx_prbs #(
-    parameter int ERR_BITS = 16
+    parameter int ERR_BITS = 16,
+    parameter bit SELF_SYNC = 1'b0
 ) (
     input  logic                ck500,
     input  logic                rst500_n,
@@ -10,7 +11,12 @@ module tx_prbs #(
     input  logic [31:0]         chk_word,
     input  logic                chk_valid,
     input  logic                chk_clear,
-    output logic [ERR_BITS-1:0] chk_errors
+    input  logic                chk_relock,
+    input  logic                chk_hold,
+    output logic [ERR_BITS-1:0] chk_errors,
+    output logic                chk_locked,
+    output logic [31:0]         chk_ref,
+    output logic                chk_ref_valid
 );
 
   localparam logic [30:0] SEED = '1;
@@ -70,29 +76,119 @@ module tx_prbs #(
     end
   end
 
-  // self-synchronising checker
-  logic [30:0] chk_history;
-  logic        chk_armed;
-  logic [5:0]  word_errors;
-  logic [ERR_BITS:0] error_sum;
+  function automatic logic [ERR_BITS-1:0] add_errors(input logic [ERR_BITS-1:0] total,
+                                                      input logic [5:0] more);
+    logic [ERR_BITS:0] sum;
+    sum = {1'b0, total} + (ERR_BITS + 1)'(more);
+    return sum[ERR_BITS] ? '1 : sum[ERR_BITS-1:0];
+  endfunction
 
-  assign word_errors = count_ones(check_word(chk_history, chk_word, poly31));
-  assign error_sum   = {1'b0, chk_errors} + (ERR_BITS + 1)'(word_errors);
+  if (SELF_SYNC) begin : self_sync
 
-  always_ff @(posedge ck500 or negedge rst500_n) begin
-    if (!rst500_n) begin
-      chk_history <= '0;
-      chk_armed   <= 1'b0;
-      chk_errors  <= '0;
-    end else begin
-      if (chk_valid) begin
-        chk_history <= chk_word[31:1];
-        chk_armed   <= 1'b1;
+    // self-synchronising checker, used by the lane's word source
+    // Each received word seeds the next prediction, so one wrong bit is counted once for itself
+    // and once at each of the two taps.
+    logic [30:0] chk_history;
+    logic        chk_armed;
+    logic [5:0]  word_errors;
+
+    assign word_errors = count_ones(check_word(chk_history, chk_word, poly31));
+
+    always_ff @(posedge ck500 or negedge rst500_n) begin
+      if (!rst500_n) begin
+        chk_history   <= '0;
+        chk_armed     <= 1'b0;
+        chk_errors    <= '0;
+        chk_ref       <= '0;
+        chk_ref_valid <= 1'b0;
+      end else begin
+        if (chk_valid) begin
+          chk_history <= chk_word[31:1];
+          chk_armed   <= 1'b1;
+        end
+
+        if (chk_clear) chk_errors <= '0;
+        else if (chk_valid && chk_armed) chk_errors <= add_errors(chk_errors, word_errors);
+
+        chk_ref       <= chk_word;
+        chk_ref_valid <= chk_valid && chk_armed;
       end
-
-      if (chk_clear) chk_errors <= '0;
-      else if (chk_valid && chk_armed) chk_errors <= error_sum[ERR_BITS] ? '1 : error_sum[ERR_BITS-1:0];
     end
+
+    assign chk_locked = chk_armed;
+
+    /* verilator lint_off UNUSEDSIGNAL */
+    logic unused_controls;
+    assign unused_controls = chk_relock ^ chk_hold;
+    /* verilator lint_on UNUSEDSIGNAL */
+
+  end else begin : aligned
+
+    // checker locked to the received stream
+    // One received word seeds a free-running copy of the transmitted sequence, which is then
+    // compared with every later word. Lock is taken when a window of 16 words holds at most 16
+    // errors and dropped above 128, a quarter of the bits, so that a wrong seed (half the bits
+    // wrong) never holds it. While chk_hold is high the lock is not dropped, because the copy
+    // runs free and keeps its alignment while a poor preset raises the error rate.
+    localparam int WINDOW_WORDS = 16;
+    localparam int LOCK_ERRORS = 16;
+    localparam int LOSE_ERRORS = 128;
+
+    logic [30:0] ref_history;
+    logic        seeded;
+    logic [31:0] ref_next;
+    logic [5:0]  word_errors;
+    logic [3:0]  window_count;
+    logic [9:0]  window_errors;
+    logic [9:0]  window_total;
+
+    assign ref_next      = next_word(ref_history, poly31);
+    assign word_errors   = count_ones(ref_next ^ chk_word);
+    assign window_total  = window_errors + 10'(word_errors);
+
+    always_ff @(posedge ck500 or negedge rst500_n) begin
+      if (!rst500_n) begin
+        ref_history   <= '0;
+        seeded        <= 1'b0;
+        chk_locked    <= 1'b0;
+        window_count  <= '0;
+        window_errors <= '0;
+        chk_errors    <= '0;
+        chk_ref       <= '0;
+        chk_ref_valid <= 1'b0;
+      end else begin
+        chk_ref_valid <= 1'b0;
+
+        if (chk_relock) begin
+          seeded     <= 1'b0;
+          chk_locked <= 1'b0;
+        end else if (chk_valid && !seeded) begin
+          ref_history   <= chk_word[31:1];
+          seeded        <= 1'b1;
+          window_count  <= '0;
+          window_errors <= '0;
+        end else if (chk_valid) begin
+          ref_history   <= ref_next[31:1];
+          chk_ref       <= ref_next;
+          chk_ref_valid <= chk_locked;
+          window_count  <= window_count + 4'd1;
+          window_errors <= window_total;
+          if (window_count == 4'(WINDOW_WORDS - 1)) begin
+            window_errors <= '0;
+            if (!chk_locked && window_total <= 10'(LOCK_ERRORS)) chk_locked <= 1'b1;
+            else if (!chk_locked || (window_total > 10'(LOSE_ERRORS) && !chk_hold)) begin
+              seeded     <= 1'b0;
+              chk_locked <= 1'b0;
+            end
+          end
+        end
+
+        if (chk_clear) chk_errors <= '0;
+        else if (chk_valid && seeded && chk_locked && !chk_relock)
+          chk_errors <= add_errors(chk_errors, word_errors);
+      end
+    end
+
   end
 
 endmodule

@@ -42,8 +42,15 @@ module tx_src #(
   logic [31:0] gen_word;
   logic        gen_valid;
 
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic        chk_locked;
+  logic [31:0] chk_ref;
+  logic        chk_ref_valid;
+  /* verilator lint_on UNUSEDSIGNAL */
+
   tx_prbs #(
-      .ERR_BITS(ERR_BITS)
+      .ERR_BITS (ERR_BITS),
+      .SELF_SYNC(1'b1)
   ) prbs (
       .ck500     (ck500),
       .rst500_n  (sync500[1]),
@@ -53,8 +60,13 @@ module tx_src #(
       .gen_valid (gen_valid),
       .chk_word  (chk_word),
       .chk_valid (chk_valid),
-      .chk_clear (chk_clear),
-      .chk_errors(chk_errors)
+      .chk_clear    (chk_clear),
+      .chk_relock   (1'b0),
+      .chk_hold     (1'b0),
+      .chk_errors   (chk_errors),
+      .chk_locked   (chk_locked),
+      .chk_ref      (chk_ref),
+      .chk_ref_valid(chk_ref_valid)
   );
 
   tx_ser ser (

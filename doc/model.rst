@@ -1,0 +1,336 @@
+Link model
+==========
+
+The link model (``build/bin/tx_model``, C++ in model/) runs the Verilated ``tx_top`` with its
+loops closed: the driver, the channel and the far-end slicer behind dm and dp, a 100 ns back
+channel into the fe_* ports, and the replica and comparator behind cmp_out. The blocks come
+from tables that ngspice writes at one corner, or from the architecture's equations in the
+ideal-block mode. The model calibrates, trains and runs long PRBS sequences, and prints its
+figures as ``name = number`` lines together with the noise and jitter that it assumes.
+
+Lane
+----
+
+The logic is stepped on a 125 ps tick, with ck500, ck1g and ck2i rising together every 2 ns. At
+each ck2i edge the 8 bits of dm go out in order, bit 0 first, and each dp bit must equal the dm
+bit before it. The post code is decoded from post_seg with the segment weights 1, 2, 4, 8 and 8,
+and a post_seg that is not the decode of a code from 0 to 23 is counted as illegal.
+
+The far-end pulse response h(t) is half the difference between the table's response to a lone
+one bit and its level with every bit at zero (v_zeros, the first row), so that h is the response
+to one unit of the symbol. Each UI n carries the symbol
+
+.. math::
+
+   a_n = s_n \frac{(64 - k)(2 d_n - 1) - k (2 p_n - 1)}{64}
+
+with d_n the dm bit, p_n the dp bit and k the post code, which is the post tap by superposition
+with weights (64-k)/64 and -k/64. The scale s_n is the ratio of the driver's differential swing
+at the current pu_code and pd_code to its swing at the codes of the pulse responses (both solved
+from the leg tables into 100 ohm), times 1 + dVs_n/vs. It is 0 while idle is asserted. The far-end
+sample of UI m at the cursor time tau is
+
+.. math::
+
+   y_m = c + \sum_j \left(h(\tau + jT) + \delta_m h'(\tau + jT)\right) a_{m-j} + n_m
+
+where c is v_zeros plus the sum of every UI-spaced sample of h (the level with every symbol at
+zero), delta_m is the random jitter and n_m the Gaussian noise. The slicer returns d = (y > 0)
+and e = (y > level d), with d taken as +1 or -1 and the level from fe_level. Its cursor time is
+the best phase of the current post code: within half a UI of the peak of h, the time where the
+worst-case eye over every pattern, 2 (g_0 - sum of |g_j|, j not 0), is largest, with g the
+symbol-spaced response including the post tap. The same figure over post codes 0 to 23 gives the
+model's best post code.
+
+The sliced bits are grouped into 32-bit words on the far end's own word boundary, which lies
+round(t_peak / UI) mod 32 bits after the sent words' (t_peak measured from the launch of the
+bit), and each word reaches fe_d and fe_e 50 ck500 cycles (100 ns) after its last bit was
+sliced, with fe_valid high for one cycle.
+
+Vs network
+~~~~~~~~~~
+
+The mean Vs current of each UI is taken from the Vs current table by the pattern of the last
+three main bits and the post code, times the swing ratio. It drives the bench's 1 nH and
+0.2 ohm onto the 200 pF bypass scaled by cscale, stepped exactly over each UI with the current
+held. The inductor starts at the mean current of the post code in use at the start. The ripple
+is the peak-to-peak bypass voltage after 3 ns (48 UI). It enters the far-end samples as
+amplitude modulation through s_n. Its common mode is rejected by the differential slicer and
+is not applied.
+
+Replica and comparator
+~~~~~~~~~~~~~~~~~~~~~~
+
+In pull-up calibration (rep_mode 0) the zq voltage is solved where PU1 at rep_pu, with its half
+leg at rep_pu_half, meets the external resistor to vss. In pull-down calibration (rep_mode 1)
+the ri voltage is solved where PU2 at rep_pu (no half leg) meets the PD at rep_pd and
+rep_pd_half. Both are solved from the replica tables by bisection. While cmp_en is high the
+comparator decides from v(node) - v(tap) through the decision table of the swap state in use:
+the probability of a one is interpolated from the table, and a probability between 0 and 1
+draws a seeded random decision. cmp_out is set after the ck500 edge that raised cmp_en and holds
+otherwise. The tables are used as they are, so a slip in a replica or comparator table (for
+example the comparator's outputs swapped at its latch) reaches the logic and shows up as
+cal_fail.
+
+Error rate
+~~~~~~~~~~
+
+A long run keeps its symbols and reports, from noise-free samples, the eye height (lowest one
+less highest zero) at the slicer's cursor time and the eye width (the span of cursor times over
+which the height stays positive, found in 4 ps steps and bisected to 0.25 ps). The error rate is
+an estimate, the mean over the bits of Q(m_k / sigma_k), with m_k the sample's margin on the
+right side of zero and sigma_k^2 = sigma_n^2 + (sigma_j y'_k)^2. It is printed as its log10.
+
+.. list-table:: Assumptions stated in every report
+   :header-rows: 1
+
+   * - Figure
+     - Default
+     - Option
+   * - noise_mv_rms (Gaussian, at the slicer)
+     - 1 mV
+     - ``--noise-mv``
+   * - jitter_ps_rms (random, at the slicer)
+     - 0.625 ps (0.01 UI)
+     - ``--jitter-ps``
+   * - seed of noise, jitter and comparator draws
+     - 1
+     - ``--seed``
+
+Ideal-block mode
+----------------
+
+``--ideal`` builds every table from the architecture's equations, with no ngspice. The legs are
+linear: a pull-up unit carries g (vs - Voff - v) and a pull-down unit g v, with g = (64 + c) LSB
+per unit, 1 LSB = (50 / R_u) / 464 kohm, so that the whole driver is R_u at code 81. The pulse
+responses come from the channels' analytic model (the channel tool's T line and RLGC ladder),
+driven per line by a source of the average pull-up and pull-down resistance at the calibrated
+codes, with the pads and the driver's own capacitance at the near end, 200 fF and 50 ohm at
+the far end, and straight data edges. The Vs current is the resistive current of each state
+plus the charge of the near-end capacitance on a rising pad. The replica is 64 units of the
+same legs with half legs of 0.5 code LSB, the tap is 0.484 vs, and the comparator's decisions
+ramp from 0 to 1 over plus and minus its resolution around its offset, referred to its plus
+input.
+
+.. list-table:: Ideal blocks
+   :header-rows: 1
+
+   * - Parameter
+     - Default
+     - Option
+   * - vs
+     - 0.45 V
+     - ``--vs``
+   * - pull-up offset Voff
+     - 14.4 mV
+     - ``--pullup-offset-mv``
+   * - untrimmed pull-up and pull-down (code 81)
+     - 50 ohm
+     - ``--untrimmed-pu-ohm``, ``--untrimmed-pd-ohm``
+   * - external resistor
+     - 50 ohm
+     - ``--r-ext-ohm``
+   * - comparator offset and resolution
+     - 0 mV, 0.5 mV
+     - ``--cmp-offset-mv``, ``--cmp-resolution-mv``
+   * - pads, each end (times cscale)
+     - 200 fF
+     - ``--cscale``
+   * - driver's own capacitance, each pad
+     - 200 fF
+     - ``--driver-cap-ff``
+   * - data edge, 0 to 100%
+     - 15 ps
+     - ``--edge-ps``
+
+``tx_model tables --out FOLDER`` writes the ideal tables in the format below.
+
+Table files
+-----------
+
+A corner's tables are the nine files below in one folder (``--tables FOLDER``). Each is plain
+text. The first line is a comment (``#`` and text) saying what the table is and at which corner.
+Further comment lines may follow anywhere. One header line names the columns exactly as listed,
+in order, then come the rows, one number per column separated by white space, and the last line
+is ``# end``. A missing file, a blank line inside the table, a wrong header, a field that is not
+a finite number, a row of the wrong length, a first column that does not increase where the
+table says so, a row count out of range, a missing ``# end`` line or text after it stops the
+model with the file and line. No table has a default. Currents are in A, voltages in V,
+capacitances in F, times in s.
+
+setup.txt, one row:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Column
+     - Meaning
+   * - vdd_v, vs_v
+     - supplies of the corner, 0 < vs < vdd
+   * - cscale, rscale
+     - passive scales of the corner
+   * - pu_code, pd_code
+     - trim codes (0 to 255) at which the pulse responses and Vs currents were simulated
+
+driver_iv.txt, at least 11 rows, v_pad_v increasing from 0 to vs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Column
+     - Meaning
+   * - v_pad_v
+     - pad voltage
+   * - pu_base_a, pu_bit0_a to pu_bit7_a
+     - pull-up current of the base leg and of each trim leg, from vs into the pad, per unit
+       (the segment's current over its unit count)
+   * - pd_base_a, pd_bit0_a to pd_bit7_a
+     - pull-down current of the same groups, from the pad to vss, per unit
+
+driver_cap.txt, one row: c_pullup_on_f and c_pulldown_on_f, the driver's own capacitance on
+one pad with its pull-up or its pull-down on, each between 0 and 10 pF.
+
+pulse_short.txt and pulse_long.txt, at least 64 rows, time_s increasing in one uniform step of
+1 ps or less, spanning at least 32 UI:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Column
+     - Meaning
+   * - time_s
+     - time from the launch of the one bit at the driver's data input
+   * - v_diff_v
+     - far-end differential voltage for a lone one bit (one UI) in a run of zeros, FFE off, at
+       the codes of setup.txt; the first row is the all-zeros level and the last row must be
+       back within 2% of the peak excursion of it
+
+vs_current.txt, 24 rows, post_code 0 to 23 in order:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Column
+     - Meaning
+   * - post_code
+     - post code k
+   * - i_000_a to i_111_a
+     - mean Vs current over bit n for the pattern d(n-2) d(n-1) d(n), at the codes of setup.txt
+
+replica_iv.txt, at least 11 rows, v_node_v increasing from 0 to vs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Column
+     - Meaning
+   * - v_node_v
+     - node voltage (zq for PU1, ri for PU2 and PD)
+   * - pu1_base_a, pu1_bit0_a to pu1_bit7_a, pu1_half_a
+     - PU1 currents from vs into zq, whole 64-unit group
+   * - pu2_base_a, pu2_bit0_a to pu2_bit7_a
+     - PU2 currents from vs into ri (its half leg is tied off)
+   * - pd_base_a, pd_bit0_a to pd_bit7_a, pd_half_a
+     - PD currents from ri to vss
+
+replica_setup.txt, one row: v_tap_v, the divider tap (between 0 and vs), and r_ext_ohm, the
+external resistor.
+
+comparator.txt, at least 5 rows, v_in_v increasing and spanning at least -20 to +20 mV:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Column
+     - Meaning
+   * - v_in_v
+     - v(replica node) - v(tap), as applied to the unswapped plus and minus inputs
+   * - p_direct
+     - share of decisions with cmp_out = 1, cmp_swap low
+   * - p_swapped
+     - share of decisions with cmp_out = 1, cmp_swap high
+
+The model prints the comparator's offset (half the distance between the two curves' 50% points)
+and its resolution (half the band between the last input with no ones and the first with all
+ones).
+
+Commands
+--------
+
+Every command takes ``--tables FOLDER`` or ``--ideal`` with the ideal options, and the noise
+options. A run that does not end as it should (calibration not done, training not done, the
+checker not locked) exits with status 1 after printing its figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Command
+     - Run and figures
+   * - ``cal``
+     - calibration only: cal_us, cal_fail, end_cal, pu_code, pd_code, the four pass codes,
+       pullup_ohm and pulldown_ohm (dV/dI at vs/2 from the leg tables), the comparator's offset
+       and resolution
+   * - ``train --channel C``
+     - cold then warm training: train_cold_C_us, train_warm_C_us (command write to the fall of
+       train_busy), end_*, post_code_*, level_mv_*, steps_*, best_post_code_C, pu_code, pd_code,
+       dp_mismatches, post_seg_illegal
+   * - ``prbs --channel C [--bits N] [--poly 7|31]``
+     - cold training, then N bits (default 1e6) of PRBS at the trained codes: bits,
+       eye_height_mv, eye_width_ui, log10_ber, vs_ripple_mv, checker_errors, run_seconds
+   * - ``sweep --channel C``
+     - eye_mv_0 to eye_mv_23 and best_post_code
+   * - ``bench [--bits N]``
+     - both channels: train_{cold,warm}_{short,long}_us and their end reasons and post codes,
+       PRBS-31 on the long channel with log10_ber_long, eye_height_long_mv, eye_width_long_ui,
+       vs_ripple_long_mv, and the trim codes
+   * - ``logic``
+     - the logic bench below, ideal blocks
+   * - ``tables --out FOLDER``
+     - writes the ideal blocks' tables
+
+END values are those of the logic's STATUS register, -1 when the run had not ended after
+100 us. A training run that does not end done prints no training time, so that no row can pass on
+it. ``make model CHANNEL=short`` runs ``prbs`` with 1e6 bits (ideal blocks, or
+``TABLES=FOLDER``) and records it with its CPU time in runs/.
+
+Logic bench
+-----------
+
+``tx_model logic`` (the command bench ``logic``, through bench/logic/run.sh, which then runs the
+reset test in Icarus) runs each case on the ideal blocks and prints pass or FAIL with the case's
+name and details, then ``failures = N`` and ``cases = N``. A case that fails stays in the count.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Pass when
+   * - train_cold_C, train_warm_C (short and long)
+     - the run ends done, its post code is within two codes of the best post code by sweep,
+       every dp bit is the dm bit before it and every post_seg is a decoded code
+   * - cal_reference_20_ohm, cal_reference_150_ohm
+     - a cold run with the external resistor outside the calibration range ends on its own with
+       END = cal_fail, cal_fail set, done clear, and CODES and the driver codes as written before
+   * - cal_untrimmed_R_ohm_offset_V_mv (35 and 75 ohm, +35 and -35 mV)
+     - calibration ends done without cal_fail, both codes within one code of the nearest code to
+       50 ohm, and both impedances within 1.5 ohm of 50
+   * - cal_untrimmed_R_ohm_offset_V_mv_vs_ss
+     - the same at vs = 0.4275 V with the pull-up offset of ss (17.6 mV), where the tap of tt
+       leaves the pull-up about 2% low, so only the impedances are checked
+   * - cal_rounding_offset_V_mv (+35.8 and -35.8 mV)
+     - the passes are 40 and 138 in either order (PU) and the reverse (PD), and both codes are 81
+   * - registers
+     - reset values, write and read-back, out-of-range writes saturated with SATURATED set,
+       refused writes (read-only and unassigned addresses, two run commands, a write during a
+       run) with REFUSED set and the register kept, W1C of both flags
+   * - prbs7_injected_error, prbs31_injected_error
+     - after lock and CLEAR the checker counts 0, one INJECT counts exactly 1, and still 1 later
+   * - reset_release_phase_0 to 3
+     - with reset released one tick after each ck2i edge of a ck500 cycle, every dm bit after
+       the first data follows the PRBS-7 recurrence and dp is dm one bit later
+
+The rounding case is worked by hand. With the ideal blocks, zq = Ve x / (1 + x) with
+x = (63.5 + c) / 145 at trial code c, against a tap of Ve / 2. An offset of 35.8 mV on the plus
+input ends the direct pass at 40 (the decision at 41 is 0.45 mV from the threshold) and the
+swapped pass at 138. The mean is round(sqrt(104 x 202)) - 64 = round(144.94) - 64 = 81, where a
+floored root would give 80. The comparator resolution of this case is 0.1 mV.

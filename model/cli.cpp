@@ -1,0 +1,90 @@
+#include "runs.hpp"
+
+#include <iostream>
+
+namespace model {
+
+namespace {
+
+const char* usage =
+    "usage: tx_model tables --out FOLDER [ideal options]\n"
+    "       tx_model cal (--tables FOLDER | --ideal) [options]\n"
+    "       tx_model train --channel short|long (--tables FOLDER | --ideal) [options]\n"
+    "       tx_model prbs --channel short|long [--bits N] [--poly 7|31] (--tables FOLDER | --ideal) [options]\n"
+    "       tx_model sweep --channel short|long (--tables FOLDER | --ideal) [options]\n"
+    "       tx_model bench [--bits N] (--tables FOLDER | --ideal) [options]\n"
+    "       tx_model logic\n"
+    "ideal options: --vs V --pullup-offset-mv MV --untrimmed-pu-ohm R --untrimmed-pd-ohm R --r-ext-ohm R\n"
+    "               --cmp-offset-mv MV --cmp-resolution-mv MV --driver-cap-ff C --cscale S --edge-ps T\n"
+    "options: --noise-mv MV (1) --jitter-ps PS (0.625) --seed N (1)\n";
+
+std::set<std::string> with(std::set<std::string> names, std::initializer_list<const char*> more)
+{
+    for (const char* name : more)
+        names.insert(name);
+    return names;
+}
+
+std::string channel_of(const Arguments& arguments)
+{
+    std::string channel = arguments.text("channel", "");
+    if (channel != "short" && channel != "long")
+        throw Failure("--channel must be short or long");
+    return channel;
+}
+
+}  // namespace
+
+int tx_model(const std::vector<std::string>& args, std::ostream& out, std::ostream& err)
+{
+    if (args.empty()) {
+        err << usage;
+        return 2;
+    }
+    const std::string command = args[0];
+    const std::vector<std::string> rest(args.begin() + 1, args.end());
+    try {
+        if (command == "tables") {
+            Arguments arguments(rest, with(source_options(), {"out"}));
+            if (!arguments.has("out") || arguments.has("tables"))
+                throw Failure("tables writes the ideal blocks' tables and needs --out FOLDER");
+            IdealBlocks blocks = ideal_blocks(arguments);
+            write_tables(ideal_tables(blocks), arguments.text("out", ""),
+                         "corner " + blocks.corner + ", written by tx_model tables from the " + describe(blocks));
+            out << "tables written to " << arguments.text("out", "") << "\n";
+            return 0;
+        }
+        if (command == "logic") {
+            if (!rest.empty())
+                throw Failure("logic takes no options");
+            return logic_bench(out);
+        }
+
+        Arguments arguments(rest, with(source_options(), {"channel", "bits", "poly"}));
+        Source source = load_source(arguments);
+        if (command == "cal")
+            return run_calibration(source, out);
+        if (command == "train")
+            return run_training(source, channel_of(arguments), out);
+        if (command == "sweep")
+            return run_sweep(source, channel_of(arguments), out);
+        long bits = arguments.whole("bits", 1000000);
+        if (bits < 10000 || bits > 100000000)
+            throw Failure("--bits must lie between 1e4 and 1e8");
+        if (command == "prbs") {
+            long poly = arguments.whole("poly", 31);
+            if (poly != 7 && poly != 31)
+                throw Failure("--poly must be 7 or 31");
+            return run_prbs(source, channel_of(arguments), bits, int(poly), out);
+        }
+        if (command == "bench")
+            return run_bench(source, bits, out);
+        err << "tx_model: unknown command '" << command << "'\n" << usage;
+        return 2;
+    } catch (const std::exception& problem) {
+        err << "tx_model: " << problem.what() << "\n";
+        return 1;
+    }
+}
+
+}  // namespace model

@@ -1,0 +1,194 @@
+#include "ideal.hpp"
+
+#include "channel.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+
+namespace model {
+
+namespace {
+
+const double pi = 3.14159265358979323846;
+
+// conductance of a whole 64-unit side in code LSB
+double side_lsb(int code) { return double(units) * (units + code); }
+
+std::vector<double> node_volts(double vs)
+{
+    std::vector<double> volts;
+    const int steps = 90;
+    for (int i = 0; i <= steps; ++i)
+        volts.push_back(vs * i / steps);
+    return volts;
+}
+
+// linear legs: pull-ups carry g (vs - voff - v), pull-downs g v
+LegGroups linear_groups(const std::vector<double>& volts, double lsb, double scale, bool pullup, double vs,
+                        double offset, bool half)
+{
+    LegGroups groups;
+    groups.volts = volts;
+    groups.has_half = half;
+    std::vector<double> weights{double(units)};
+    for (int bit = 0; bit < trim_bits; ++bit)
+        weights.push_back(double(1 << bit));
+    if (half)
+        weights.push_back(0.5);
+    for (double weight : weights) {
+        std::vector<double> amps;
+        for (double v : volts)
+            amps.push_back(scale * weight * lsb * (pullup ? vs - offset - v : v));
+        groups.amps.push_back(amps);
+    }
+    return groups;
+}
+
+PulseTable ideal_pulse(const IdealBlocks& blocks, const std::string& route_name, double source_ohm)
+{
+    const channel::Route& route = channel::find_route(route_name);
+    const channel::Line line = channel::fit_line(route);
+    const double near_cap = blocks.pad_cap * blocks.cscale + blocks.driver_cap;
+    const double far_cap = blocks.pad_cap * blocks.cscale;
+    const double load_ohm = 50;
+
+    // one line of the pair: source, near pads, channel, far pads, half the termination
+    auto transfer = [&](double f) {
+        channel::Complex s(0, 2 * pi * f);
+        channel::Abcd path = channel::series(source_ohm) * channel::shunt(s * near_cap) *
+                             channel::ideal_line(channel::reference_ohm, line.tline_delay_s, f) *
+                             channel::ladder_abcd(line, f) * channel::shunt(s * far_cap);
+        return 1.0 / (path.a + path.b / load_ohm);
+    };
+
+    const double drive = blocks.vs - blocks.pullup_offset;
+    channel::Pulse pulse;
+    pulse.start_s = 20e-12;
+    pulse.edge_s = blocks.edge;
+    pulse.width_s = ui_s;
+    pulse.amplitude_v = 2 * drive;
+
+    PulseTable table;
+    table.path = "ideal pulse response, " + route_name + " channel";
+    table.start = 0;
+    table.step = blocks.step;
+    table.volts = channel::pulse_response(transfer, pulse, blocks.step, blocks.points);
+    const double zeros = -drive * transfer(0).real();
+    for (double& v : table.volts)
+        v += zeros;
+    return table;
+}
+
+}  // namespace
+
+double unit_lsb(double untrimmed_ohm)
+{
+    if (!(untrimmed_ohm > 0))
+        throw Failure("untrimmed impedance must be positive");
+    return lsb_siemens * 50 / untrimmed_ohm;
+}
+
+int nearest_code(double untrimmed_ohm, double target_ohm)
+{
+    double lsb = 1 / (target_ohm * units * unit_lsb(untrimmed_ohm));
+    return std::clamp(int(std::lround(lsb - units)), 0, 255);
+}
+
+Tables ideal_tables(const IdealBlocks& blocks)
+{
+    if (!(blocks.vs > 0 && blocks.vs < blocks.vdd))
+        throw Failure("ideal blocks: supplies must satisfy 0 < vs < vdd");
+    if (!(blocks.r_ext > 0) || !(blocks.cscale > 0) || !(blocks.comparator_resolution > 0))
+        throw Failure("ideal blocks: external resistor, cscale and comparator resolution must be positive");
+
+    Tables tables;
+    tables.source = "ideal blocks";
+    Setup& setup = tables.setup;
+    setup.vdd = blocks.vdd;
+    setup.vs = blocks.vs;
+    setup.cscale = blocks.cscale;
+    setup.rscale = 1;
+    setup.pu_code = blocks.pu_code >= 0 ? blocks.pu_code : nearest_code(blocks.untrimmed_pullup_ohm);
+    setup.pd_code = blocks.pd_code >= 0 ? blocks.pd_code : nearest_code(blocks.untrimmed_pulldown_ohm);
+    if (setup.pu_code > 255 || setup.pd_code > 255)
+        throw Failure("ideal blocks: codes run from 0 to 255");
+
+    const double pu_lsb = unit_lsb(blocks.untrimmed_pullup_ohm);
+    const double pd_lsb = unit_lsb(blocks.untrimmed_pulldown_ohm);
+    const double offset = blocks.pullup_offset;
+    const auto volts = node_volts(blocks.vs);
+
+    // driver legs per unit
+    tables.pullup = linear_groups(volts, pu_lsb, 1, true, blocks.vs, offset, false);
+    tables.pulldown = linear_groups(volts, pd_lsb, 1, false, blocks.vs, offset, false);
+    tables.cap.pullup_on = blocks.driver_cap;
+    tables.cap.pulldown_on = blocks.driver_cap;
+
+    // far-end pulse responses at the setup codes
+    const double pu_ohm = 1 / (pu_lsb * side_lsb(setup.pu_code));
+    const double pd_ohm = 1 / (pd_lsb * side_lsb(setup.pd_code));
+    tables.pulse_short = ideal_pulse(blocks, "short", 0.5 * (pu_ohm + pd_ohm));
+    tables.pulse_long = ideal_pulse(blocks, "long", 0.5 * (pu_ohm + pd_ohm));
+
+    // Vs current: resistive paths of each state plus the charge of the near-end pads
+    const double pu_siemens = 1 / pu_ohm, pd_siemens = 1 / pd_ohm, load_siemens = 1 / 100.0;
+    const double drive = blocks.vs - offset;
+    const double near_cap = blocks.pad_cap * blocks.cscale + blocks.driver_cap;
+    struct State {
+        double vp, vn, amps;
+    };
+    auto state = [&](int post, int bit, int previous) {
+        double up_p = double((units - post) * bit + post * (1 - previous)) / units;
+        double up_n = double((units - post) * (1 - bit) + post * previous) / units;
+        double gu_p = up_p * pu_siemens, gd_p = (1 - up_p) * pd_siemens;
+        double gu_n = up_n * pu_siemens, gd_n = (1 - up_n) * pd_siemens;
+        double a = gu_p + gd_p + load_siemens, b = -load_siemens, d = gu_n + gd_n + load_siemens;
+        double det = a * d - b * b;
+        double vp = (gu_p * drive * d - b * gu_n * drive) / det;
+        double vn = (a * gu_n * drive - b * gu_p * drive) / det;
+        return State{vp, vn, gu_p * (drive - vp) + gu_n * (drive - vn)};
+    };
+    for (int post = 0; post <= max_post_code; ++post)
+        for (int pattern = 0; pattern < 8; ++pattern) {
+            int oldest = (pattern >> 2) & 1, previous = (pattern >> 1) & 1, bit = pattern & 1;
+            State before = state(post, previous, oldest), now = state(post, bit, previous);
+            double charge = near_cap * (std::max(0.0, now.vp - before.vp) + std::max(0.0, now.vn - before.vn));
+            tables.vs_current.amps[post][pattern] = now.amps + charge / ui_s;
+        }
+
+    // replica, 64 units, tracking the driver
+    tables.replica.pu1 = linear_groups(volts, units * pu_lsb, 1, true, blocks.vs, offset, true);
+    tables.replica.pu2 = linear_groups(volts, units * pu_lsb, 1, true, blocks.vs, offset, false);
+    tables.replica.pd = linear_groups(volts, units * pd_lsb, 1, false, blocks.vs, offset, true);
+    tables.replica.tap = blocks.tap_ratio * blocks.vs;
+    tables.replica.r_ext = blocks.r_ext;
+
+    // comparator: offset on the plus input, decisions ramp over +-resolution
+    const double reach = std::max(0.05, std::abs(blocks.comparator_offset) + 0.03);
+    const double grid = 0.1e-3;
+    const int count = int(std::ceil(reach / grid));
+    auto ramp = [&](double x) { return std::clamp(0.5 + 0.5 * x / blocks.comparator_resolution, 0.0, 1.0); };
+    for (int i = -count; i <= count; ++i) {
+        double x = i * grid;
+        tables.comparator.volts.push_back(x);
+        tables.comparator.direct.push_back(ramp(x + blocks.comparator_offset));
+        tables.comparator.swapped.push_back(ramp(blocks.comparator_offset - x));
+    }
+    return tables;
+}
+
+std::string describe(const IdealBlocks& blocks)
+{
+    char text[512];
+    std::snprintf(text, sizeof text,
+                  "ideal blocks: vs %.4g V, pull-up offset %.4g mV, untrimmed %.4g/%.4g ohm, pads %.4g fF, "
+                  "driver %.4g fF, edge %.4g ps, external resistor %.4g ohm, comparator offset %.4g mV, "
+                  "resolution %.4g mV",
+                  blocks.vs, blocks.pullup_offset * 1e3, blocks.untrimmed_pullup_ohm, blocks.untrimmed_pulldown_ohm,
+                  blocks.pad_cap * blocks.cscale * 1e15, blocks.driver_cap * 1e15, blocks.edge * 1e12, blocks.r_ext,
+                  blocks.comparator_offset * 1e3, blocks.comparator_resolution * 1e3);
+    return text;
+}
+
+}  // namespace model

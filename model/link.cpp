@@ -1,0 +1,487 @@
+#include "link.hpp"
+
+#include <algorithm>
+#include <cmath>
+
+namespace model {
+
+namespace {
+
+const double pi = 3.14159265358979323846;
+
+// increasing f(v) - g(v) crossing on [0, top] by bisection
+template <typename Function>
+double crossing(Function difference, double top)
+{
+    double low = 0, high = top;
+    if (difference(low) >= 0)
+        return low;
+    if (difference(high) <= 0)
+        return high;
+    for (int i = 0; i < 60; ++i) {
+        double mid = 0.5 * (low + high);
+        (difference(mid) < 0 ? low : high) = mid;
+    }
+    return 0.5 * (low + high);
+}
+
+}  // namespace
+
+Pulse::Pulse(const PulseTable& table)
+    : first(table.start), step(table.step), zeros_level(table.volts.front())
+{
+    values.reserve(table.volts.size());
+    double highest = 0;
+    for (size_t i = 0; i < table.volts.size(); ++i) {
+        double h = 0.5 * (table.volts[i] - zeros_level);
+        values.push_back(h);
+        if (h > highest) {
+            highest = h;
+            peak = first + step * double(i);
+        }
+    }
+    if (!(highest > 0))
+        throw Failure(table.path + ": pulse response never rises above its first value");
+}
+
+double Pulse::at(double time) const
+{
+    double position = (time - first) / step;
+    if (position < 0 || position > double(values.size() - 1))
+        return 0;
+    size_t lower = std::min(size_t(position), values.size() - 2);
+    double share = position - double(lower);
+    return values[lower] + share * (values[lower + 1] - values[lower]);
+}
+
+double Pulse::slope(double time) const
+{
+    return (at(time + 0.5 * step) - at(time - 0.5 * step)) / step;
+}
+
+Taps taps_at(const Pulse& pulse, double cursor_time, int pre, int length)
+{
+    Taps taps;
+    taps.cursor_time = cursor_time;
+    taps.pre = pre;
+    for (int i = 0; i < length; ++i) {
+        double time = cursor_time + (i - pre) * ui_s;
+        taps.values.push_back(pulse.at(time));
+        taps.slopes.push_back(pulse.slope(time));
+    }
+
+    // every symbol at zero: the all-zeros level plus the sum of every sample of h
+    double sum = 0;
+    long before = long(std::floor((cursor_time - pulse.start()) / ui_s));
+    long after = long(std::floor((pulse.stop() - cursor_time) / ui_s));
+    for (long j = -before; j <= after; ++j)
+        sum += pulse.at(cursor_time + j * ui_s);
+    taps.offset = pulse.zeros() + sum;
+    return taps;
+}
+
+// the span where |h| exceeds 1e-5 of its peak, the same for every phase
+Taps taps_at(const Pulse& pulse, double cursor_time)
+{
+    double peak = pulse.at(pulse.peak_time());
+    double first = pulse.stop(), last = pulse.start();
+    for (double t = pulse.start(); t <= pulse.stop(); t += pulse.resolution())
+        if (std::abs(pulse.at(t)) > 1e-5 * peak) {
+            first = std::min(first, t);
+            last = std::max(last, t);
+        }
+    int pre = int(std::ceil((pulse.peak_time() - first) / ui_s)) + 1;
+    int post = int(std::ceil((last - pulse.peak_time()) / ui_s)) + 1;
+    return taps_at(pulse, cursor_time, pre, pre + post + 1);
+}
+
+double symbol(int main, int post, int code)
+{
+    return ((units - code) * (2 * main - 1) - code * (2 * post - 1)) / double(units);
+}
+
+Taps with_post(const Taps& taps, int code)
+{
+    if (code < 0 || code > max_post_code)
+        throw Failure("post code " + std::to_string(code) + " outside 0 to 23");
+    Taps out = taps;
+    const double main = double(units - code) / units, post = double(code) / units;
+    out.values.assign(taps.values.size() + 1, 0);
+    out.slopes.assign(taps.values.size() + 1, 0);
+    for (size_t i = 0; i < out.values.size(); ++i) {
+        double now = i < taps.values.size() ? taps.values[i] : 0;
+        double before = i > 0 ? taps.values[i - 1] : 0;
+        out.values[i] = main * now - post * before;
+        double now_slope = i < taps.slopes.size() ? taps.slopes[i] : 0;
+        double before_slope = i > 0 ? taps.slopes[i - 1] : 0;
+        out.slopes[i] = main * now_slope - post * before_slope;
+    }
+    return out;
+}
+
+double peak_distortion_eye(const Taps& taps)
+{
+    double distortion = 0;
+    for (size_t i = 0; i < taps.values.size(); ++i)
+        if (int(i) != taps.pre)
+            distortion += std::abs(taps.values[i]);
+    return 2 * (taps.cursor() - distortion);
+}
+
+Phase best_phase(const Pulse& pulse, int code)
+{
+    Taps shape = taps_at(pulse, pulse.peak_time());
+    Phase best{pulse.peak_time(), -1e9};
+    const int reach = int(std::floor(0.5 * ui_s / pulse.resolution()));
+    for (int i = -reach; i <= reach; ++i) {
+        double time = pulse.peak_time() + i * pulse.resolution();
+        double eye = peak_distortion_eye(with_post(taps_at(pulse, time, shape.pre, int(shape.values.size())), code));
+        if (eye > best.eye)
+            best = {time, eye};
+    }
+    return best;
+}
+
+Sweep sweep_post_codes(const Pulse& pulse)
+{
+    Sweep sweep;
+    for (int code = 0; code <= max_post_code; ++code) {
+        sweep.eye[code] = best_phase(pulse, code).eye;
+        if (sweep.eye[code] > sweep.eye[sweep.best_code])
+            sweep.best_code = code;
+    }
+    return sweep;
+}
+
+// Box-Muller on the fully specified mt19937_64, so that a seed gives the same run everywhere
+double gaussian(std::mt19937_64& generator)
+{
+    const double scale = 1.0 / 9007199254740992.0;
+    double u1 = (double(generator() >> 11) + 0.5) * scale;
+    double u2 = (double(generator() >> 11) + 0.5) * scale;
+    return std::sqrt(-2 * std::log(u1)) * std::cos(2 * pi * u2);
+}
+
+// ln Q(x), with the asymptotic series where erfc underflows
+double log_q(double x)
+{
+    if (x < 30)
+        return std::log(0.5 * std::erfc(x / std::sqrt(2.0)));
+    double inverse = 1 / (x * x);
+    return -0.5 * x * x - std::log(x * std::sqrt(2 * pi)) + std::log(1 - inverse + 3 * inverse * inverse);
+}
+
+// zero-order hold over one UI, exp of the augmented matrix by its series
+Supply::Supply(double vs_volts, double cscale, double amps) : vs(vs_volts), start_amps(amps)
+{
+    const double capacitance = bypass * cscale;
+    const double a[3][3] = {{-resistance / inductance, -1 / inductance, 0},
+                            {1 / capacitance, 0, -1 / capacitance},
+                            {0, 0, 0}};
+    double sum[3][3] = {{1, 0, 0}, {0, 1, 0}, {0, 0, 1}};
+    double term[3][3] = {{1, 0, 0}, {0, 1, 0}, {0, 0, 1}};
+    for (int n = 1; n < 40; ++n) {
+        double next[3][3] = {};
+        for (int r = 0; r < 3; ++r)
+            for (int c = 0; c < 3; ++c)
+                for (int k = 0; k < 3; ++k)
+                    next[r][c] += term[r][k] * a[k][c] * ui_s / n;
+        for (int r = 0; r < 3; ++r)
+            for (int c = 0; c < 3; ++c) {
+                term[r][c] = next[r][c];
+                sum[r][c] += next[r][c];
+            }
+    }
+    for (int r = 0; r < 2; ++r) {
+        for (int c = 0; c < 2; ++c)
+            transition[r][c] = sum[r][c];
+        input[r] = sum[r][2];
+    }
+}
+
+void Supply::step(double amps)
+{
+    double load = amps - start_amps;
+    std::array<double, 2> next{};
+    for (int r = 0; r < 2; ++r)
+        next[r] = transition[r][0] * state[0] + transition[r][1] * state[1] + input[r] * load;
+    state = next;
+}
+
+Driver::Driver(const Tables& tables_in) : tables(tables_in) {}
+
+// P pad pulled up at pu_code, N pad pulled down at pd_code, 100 ohm between them
+double Driver::swing(int pu_code, int pd_code)
+{
+    auto key = std::make_pair(pu_code, pd_code);
+    auto found = swings.find(key);
+    if (found != swings.end())
+        return found->second;
+
+    const double vs = tables.setup.vs;
+    auto pulldown_at = [&](double amps) {
+        return crossing([&](double v) { return units * tables.pulldown.current(pd_code, false, v) - amps; }, vs);
+    };
+    auto residual = [&](double vp) {
+        double amps = units * tables.pullup.current(pu_code, false, vp);
+        return vp - pulldown_at(amps) - 100 * amps;
+    };
+    double vp = crossing(residual, vs);
+    double amps = units * tables.pullup.current(pu_code, false, vp);
+    double value = 2 * (vp - pulldown_at(amps));
+    swings[key] = value;
+    return value;
+}
+
+double Driver::swing_ratio(int pu_code, int pd_code)
+{
+    return swing(pu_code, pd_code) / swing(tables.setup.pu_code, tables.setup.pd_code);
+}
+
+namespace {
+
+double mean_current(const VsCurrent& table, int code)
+{
+    double sum = 0;
+    for (double amps : table.amps[code])
+        sum += amps;
+    return sum / 8;
+}
+
+}  // namespace
+
+Link::Link(const Tables& tables_in, const std::string& channel, const Noise& noise_in, int start_code)
+    : tables(tables_in),
+      response(tables_in.pulse(channel)),
+      noise(noise_in),
+      driver(tables_in),
+      supply(tables_in.setup.vs, tables_in.setup.cscale, mean_current(tables_in.vs_current, start_code)),
+      generator(noise_in.seed)
+{
+    Taps shape = taps_at(response, response.peak_time());
+    pre = shape.pre + 1;
+    length = int(shape.values.size()) + 2;
+    history.assign(2 * length, 0);
+}
+
+const Taps& Link::taps_for(int code)
+{
+    auto found = taps.find(code);
+    if (found != taps.end())
+        return found->second;
+    Taps phase = taps_at(response, best_phase(response, code).cursor_time, pre, length);
+    return taps.emplace(code, phase).first->second;
+}
+
+// one UI leaves the driver, and the far-end sample of the UI sent `pre` UIs earlier is taken
+void Link::send(int main, int post, int code, int pu_code, int pd_code, bool idle, double level)
+{
+    if (code < 0 || code > max_post_code)
+        throw Failure("post code " + std::to_string(code) + " outside 0 to 23");
+    bits[0] = bits[1];
+    bits[1] = bits[2];
+    bits[2] = main;
+
+    double ratio = idle ? 0 : driver.swing_ratio(pu_code, pd_code);
+    double amplitude = ratio * (1 + supply.deviation() / tables.setup.vs);
+    double a = amplitude * symbol(main, post, code);
+    newest = (newest + 1) % length;
+    history[newest] = history[newest + length] = a;
+    if (record) {
+        sent_symbols.push_back(a);
+        sent_bits.push_back(uint8_t(main));
+    }
+
+    int pattern = bits[0] * 4 + bits[1] * 2 + bits[2];
+    supply.step(ratio * tables.vs_current.amps[code][pattern]);
+    if (count == ripple_from)
+        ripple_low = ripple_high = supply.deviation();
+    if (count > ripple_from) {
+        ripple_low = std::min(ripple_low, supply.deviation());
+        ripple_high = std::max(ripple_high, supply.deviation());
+    }
+
+    long index = count++ - pre;
+    if (index < 0)
+        return;
+
+    // the slicer stays at the phase of the code in use
+    const Taps& phase = taps_for(code);
+    const double* window = &history[newest + length];
+    double jitter = noise.jitter_s * gaussian(generator);
+    double y = phase.offset;
+    for (int i = 0; i < length; ++i)
+        y += (phase.values[i] + jitter * phase.slopes[i]) * window[-i];
+    y += noise.sigma_v * gaussian(generator);
+
+    Sample sample;
+    sample.index = index;
+    sample.y = y;
+    sample.bit = y > 0;
+    sample.error = y > level * (sample.bit ? 1 : -1);
+    samples.push_back(sample);
+}
+
+// y_m for m from first to last, each from the symbols around it
+std::vector<double> samples_at(const Taps& taps, const std::vector<double>& symbols, long first, long last,
+                               bool slopes)
+{
+    const long length = long(taps.values.size());
+    if (first - (length - 1 - taps.pre) < 0 || last + taps.pre >= long(symbols.size()) || last < first)
+        throw Failure("samples asked outside the recorded symbols");
+    const std::vector<double>& c = slopes ? taps.slopes : taps.values;
+    std::vector<double> y(last - first + 1, slopes ? 0 : taps.offset);
+    for (long i = 0; i < length; ++i) {
+        const double tap = c[i];
+        const double* a = symbols.data() + first + taps.pre - i;
+        for (size_t m = 0; m < y.size(); ++m)
+            y[m] += tap * a[m];
+    }
+    return y;
+}
+
+// lowest one less highest zero; y[0] is the sample of bit `first`
+double eye_height(const std::vector<double>& y, const std::vector<uint8_t>& bits, long first)
+{
+    double lowest_one = 1e9, highest_zero = -1e9;
+    for (size_t m = 0; m < y.size(); ++m) {
+        if (bits[first + m])
+            lowest_one = std::min(lowest_one, y[m]);
+        else
+            highest_zero = std::max(highest_zero, y[m]);
+    }
+    if (lowest_one > 1e8 || highest_zero < -1e8)
+        throw Failure("eye needs both ones and zeros among the compared bits");
+    return lowest_one - highest_zero;
+}
+
+RunEye analyse_run(const Pulse& pulse, double cursor_time, const std::vector<double>& symbols,
+                   const std::vector<uint8_t>& bits, long lead_in, const Noise& noise)
+{
+    Taps shape = taps_at(pulse, pulse.peak_time());
+    const int pre = shape.pre + 1, length = int(shape.values.size()) + 2;
+    const long first = std::max(lead_in, long(length));
+    const long last = long(symbols.size()) - pre - 1;
+    if (last - first < 1000)
+        throw Failure("run too short for its eye: " + std::to_string(symbols.size()) + " bits");
+
+    auto height_at = [&](double time) {
+        return eye_height(samples_at(taps_at(pulse, time, pre, length), symbols, first, last), bits, first);
+    };
+
+    RunEye eye;
+    eye.bits = last - first + 1;
+    eye.cursor_time = cursor_time;
+    Taps taps = taps_at(pulse, cursor_time, pre, length);
+    std::vector<double> y = samples_at(taps, symbols, first, last);
+    std::vector<double> dy = samples_at(taps, symbols, first, last, true);
+    eye.height = eye_height(y, bits, first);
+
+    // each edge of the eye: out in 4 ps steps while open, then bisection to 0.25 ps
+    if (eye.height > 0) {
+        double width = 0;
+        for (int side : {-1, 1}) {
+            double open = 0, shut = -1;
+            for (double reach = 4e-12; reach <= ui_s; reach += 4e-12) {
+                if (height_at(cursor_time + side * reach) <= 0) {
+                    shut = reach;
+                    break;
+                }
+                open = reach;
+            }
+            if (shut < 0) {
+                width += open;
+                continue;
+            }
+            while (shut - open > 0.25e-12) {
+                double mid = 0.5 * (open + shut);
+                (height_at(cursor_time + side * mid) > 0 ? open : shut) = mid;
+            }
+            width += open;
+        }
+        eye.width_ui = std::min(1.0, width / ui_s);
+    }
+
+    // mean over the bits of Q(margin / sigma), summed in the log domain
+    double largest = -1e300;
+    std::vector<double> logs(y.size());
+    for (size_t m = 0; m < y.size(); ++m) {
+        double margin = bits[first + m] ? y[m] : -y[m];
+        double sigma = std::sqrt(noise.sigma_v * noise.sigma_v + noise.jitter_s * noise.jitter_s * dy[m] * dy[m]);
+        logs[m] = log_q(margin / sigma);
+        largest = std::max(largest, logs[m]);
+    }
+    double sum = 0;
+    for (double value : logs)
+        sum += std::exp(value - largest);
+    eye.log10_ber = (largest + std::log(sum / double(y.size()))) / std::log(10.0);
+    return eye;
+}
+
+ReplicaBench::ReplicaBench(const Tables& tables, uint64_t seed)
+    : replica(tables.replica), comparator(tables.comparator), vs(tables.setup.vs), generator(seed)
+{
+}
+
+double ReplicaBench::node(const ReplicaInputs& in) const
+{
+    if (!in.enable)
+        return 0;
+    if (!in.pulldown)
+        return crossing([&](double v) { return v / replica.r_ext - replica.pu1.current(in.pu_code, in.pu_half, v); },
+                        vs);
+    return crossing(
+        [&](double v) { return replica.pd.current(in.pd_code, in.pd_half, v) - replica.pu2.current(in.pu_code, false, v); },
+        vs);
+}
+
+int ReplicaBench::decide(const ReplicaInputs& in)
+{
+    double p = interpolate(comparator.volts, in.swap ? comparator.swapped : comparator.direct, difference(in));
+    if (p <= 0)
+        return 0;
+    if (p >= 1)
+        return 1;
+    return double(generator() >> 11) * (1.0 / 9007199254740992.0) < p;
+}
+
+namespace {
+
+// input where a decision curve crosses one half, rising or falling
+double half_crossing(const std::vector<double>& volts, const std::vector<double>& p)
+{
+    for (size_t i = 1; i < volts.size(); ++i)
+        if ((p[i - 1] - 0.5) * (p[i] - 0.5) <= 0 && p[i] != p[i - 1])
+            return volts[i - 1] + (0.5 - p[i - 1]) / (p[i] - p[i - 1]) * (volts[i] - volts[i - 1]);
+    return std::nan("");
+}
+
+// half the band between the last input with no ones and the first with all ones
+double band(const std::vector<double>& volts, const std::vector<double>& p)
+{
+    bool rising = p.back() > p.front();
+    double low = volts.front(), high = volts.back();
+    for (size_t i = 0; i < volts.size(); ++i) {
+        double share = rising ? p[i] : 1 - p[i];
+        if (share <= 0)
+            low = std::max(low, volts[i]);
+        if (share >= 1)
+            high = std::min(high, volts[i]);
+    }
+    return 0.5 * std::max(0.0, high - low);
+}
+
+}  // namespace
+
+// offset referred to the plus input: half the distance between the two thresholds
+double ReplicaBench::offset() const
+{
+    return 0.5 * (half_crossing(comparator.volts, comparator.swapped) - half_crossing(comparator.volts, comparator.direct));
+}
+
+double ReplicaBench::resolution() const
+{
+    return std::max(band(comparator.volts, comparator.direct), band(comparator.volts, comparator.swapped));
+}
+
+}  // namespace model

@@ -1,0 +1,195 @@
+#pragma once
+
+#include "tables.hpp"
+
+#include <array>
+#include <cstdint>
+#include <deque>
+#include <map>
+#include <random>
+#include <utility>
+
+namespace model {
+
+// far-end response to one unit symbol, h(t) = (v(t) - v_zeros) / 2
+class Pulse {
+public:
+    explicit Pulse(const PulseTable& table);
+
+    double at(double time) const;
+    double slope(double time) const;
+    double zeros() const { return zeros_level; }
+    double peak_time() const { return peak; }
+    double start() const { return first; }
+    double stop() const { return first + step * double(values.size() - 1); }
+    double resolution() const { return step; }
+
+private:
+    double first, step, zeros_level, peak = 0;
+    std::vector<double> values;
+};
+
+// symbol-spaced samples of the pulse, cursor at index pre
+struct Taps {
+    double cursor_time = 0;
+    int pre = 0;
+    std::vector<double> values, slopes;
+    double offset = 0;  // level of y with every symbol at zero
+
+    double cursor() const { return values[pre]; }
+};
+
+Taps taps_at(const Pulse& pulse, double cursor_time, int pre, int length);
+Taps taps_at(const Pulse& pulse, double cursor_time);
+
+// post tap by superposition: g_j = ((64-k) c_j - k c_(j-1)) / 64
+Taps with_post(const Taps& taps, int code);
+double symbol(int main, int post, int code);
+
+// worst-case eye over every pattern, 2 (g_0 - sum of |g_j|, j != 0)
+double peak_distortion_eye(const Taps& taps);
+
+struct Phase {
+    double cursor_time = 0;
+    double eye = 0;
+};
+
+Phase best_phase(const Pulse& pulse, int code);
+
+struct Sweep {
+    std::array<double, max_post_code + 1> eye{};
+    int best_code = 0;
+};
+
+Sweep sweep_post_codes(const Pulse& pulse);
+
+// noise and jitter stated in every report
+struct Noise {
+    double sigma_v = 1e-3;
+    double jitter_s = 0.01 * ui_s;
+    uint64_t seed = 1;
+};
+
+double gaussian(std::mt19937_64& generator);
+double log_q(double x);
+
+// Vs network: 1 nH and 0.2 ohm from the bench onto 200 pF scaled by cscale, stepped one UI at a time
+class Supply {
+public:
+    Supply(double vs, double cscale, double start_amps);
+    void step(double amps);
+    double deviation() const { return state[1]; }
+
+    static constexpr double inductance = 1e-9;
+    static constexpr double resistance = 0.2;
+    static constexpr double bypass = 200e-12;
+
+private:
+    double vs, start_amps;
+    std::array<double, 2> state{};  // inductor current and bypass voltage, from their start values
+    std::array<std::array<double, 2>, 2> transition{};
+    std::array<double, 2> input{};
+};
+
+// driver levels follow the trim codes through the leg tables
+class Driver {
+public:
+    explicit Driver(const Tables& tables);
+    double swing(int pu_code, int pd_code);
+    double swing_ratio(int pu_code, int pd_code);
+
+private:
+    const Tables& tables;
+    std::map<std::pair<int, int>, double> swings;
+};
+
+struct Sample {
+    long index = 0;
+    double y = 0;
+    int bit = 0;
+    int error = 0;
+};
+
+// the lane from the logic's bits to the far-end slicer: levels, Vs ripple, superposition, noise
+class Link {
+public:
+    Link(const Tables& tables, const std::string& channel, const Noise& noise, int start_code);
+
+    void send(int main, int post, int code, int pu_code, int pd_code, bool idle, double level);
+    std::deque<Sample> samples;
+
+    // symbols as sent and the main bits, kept for the eye and the rate estimate of a long run
+    bool record = false;
+    std::vector<double> sent_symbols;
+    std::vector<uint8_t> sent_bits;
+
+    const Pulse& pulse() const { return response; }
+    double cursor_time(int code) { return taps_for(code).cursor_time; }
+    double ripple() const { return ripple_high - ripple_low; }
+    void restart_ripple() { ripple_from = count + ripple_lead_in; }
+    long sent() const { return count; }
+
+    static constexpr long ripple_lead_in = 48;  // 3 ns
+
+private:
+    const Taps& taps_for(int code);
+
+    const Tables& tables;
+    Pulse response;
+    Noise noise;
+    Driver driver;
+    Supply supply;
+    std::mt19937_64 generator;
+    std::map<int, Taps> taps;
+    int pre = 0, length = 0;
+    std::vector<double> history;  // each symbol twice, so that the newest `length` lie in one run
+    int newest = 0;
+    int bits[3] = {0, 0, 0};
+    long count = 0;
+    long ripple_from = ripple_lead_in;
+    double ripple_low = 0, ripple_high = 0;
+};
+
+// figures of a recorded run, noise-free samples at and around the slicer's phase
+struct RunEye {
+    long bits = 0;
+    double height = 0;
+    double width_ui = 0;
+    double cursor_time = 0;
+    double log10_ber = 0;
+};
+
+std::vector<double> samples_at(const Taps& taps, const std::vector<double>& symbols, long first, long last,
+                               bool slopes = false);
+double eye_height(const std::vector<double>& y, const std::vector<uint8_t>& bits, long first);
+RunEye analyse_run(const Pulse& pulse, double cursor_time, const std::vector<double>& symbols,
+                   const std::vector<uint8_t>& bits, long lead_in, const Noise& noise);
+
+// the logic's replica and comparator, decisions from the tables
+struct ReplicaInputs {
+    bool enable = false;
+    bool pulldown = false;
+    int pu_code = 0;
+    int pd_code = 0;
+    bool pu_half = false;
+    bool pd_half = false;
+    bool swap = false;
+};
+
+class ReplicaBench {
+public:
+    ReplicaBench(const Tables& tables, uint64_t seed);
+    double node(const ReplicaInputs& inputs) const;
+    double difference(const ReplicaInputs& inputs) const { return node(inputs) - replica.tap; }
+    int decide(const ReplicaInputs& inputs);
+    double offset() const;
+    double resolution() const;
+
+private:
+    const Replica& replica;
+    const Comparator& comparator;
+    double vs;
+    std::mt19937_64 generator;
+};
+
+}  // namespace model

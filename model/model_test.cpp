@@ -1,0 +1,459 @@
+#define DOCTEST_CONFIG_IMPLEMENT_WITH_MAIN
+#include <doctest/doctest.h>
+
+#include "runs.hpp"
+
+#include "Vtx_top.h"
+
+#include <cmath>
+#include <filesystem>
+#include <fstream>
+#include <random>
+#include <sstream>
+
+using namespace model;
+namespace fs = std::filesystem;
+
+namespace {
+
+const std::string cases = MODEL_CASES;
+const std::string scratch = MODEL_SCRATCH;
+const double step = 0.5e-12;
+const double cursor = 1000e-12;
+
+// knots at the UI around the cursor: 5 mV, 100 mV, 20 mV, straight lines between, zero outside
+double hat(double t)
+{
+    const double knots[] = {0, 0.005, 0.1, 0.02, 0};
+    double position = (t - cursor) / ui_s + 2;
+    if (position <= 0 || position >= 4)
+        return 0;
+    int lower = int(position);
+    double share = position - lower;
+    return knots[lower] + share * (knots[lower + 1] - knots[lower]);
+}
+
+PulseTable known_pulse()
+{
+    PulseTable table;
+    table.path = "known pulse";
+    table.start = 0;
+    table.step = step;
+    for (int i = 0; i <= 5000; ++i)
+        table.volts.push_back(-0.125 + 2 * hat(i * step));
+    return table;
+}
+
+std::vector<int> prbs7(size_t count)
+{
+    std::vector<int> bits(count);
+    unsigned history = 0x7f;
+    for (auto& bit : bits) {
+        bit = ((history >> 6) ^ (history >> 5)) & 1;
+        history = ((history << 1) | bit) & 0x7f;
+    }
+    return bits;
+}
+
+Tables with_known_pulse()
+{
+    Tables tables = ideal_tables(IdealBlocks());
+    tables.pulse_short = known_pulse();
+    for (auto& row : tables.vs_current.amps)
+        row.fill(0);
+    return tables;
+}
+
+std::string failure_of(const std::function<void()>& action)
+{
+    try {
+        action();
+    } catch (const Failure& problem) {
+        return problem.what();
+    }
+    return "";
+}
+
+}  // namespace
+
+TEST_CASE("pulse response with a known eye")
+{
+    Pulse pulse(known_pulse());
+    CHECK(pulse.zeros() == doctest::Approx(-0.125));
+    CHECK(pulse.peak_time() == doctest::Approx(cursor));
+    CHECK(pulse.at(cursor) == doctest::Approx(0.1));
+
+    // 2 (100 - 20 - 5) mV at the cursor; half or twice that, or a cursor a UI off, fails
+    Phase best = best_phase(pulse, 0);
+    CHECK(best.cursor_time == doctest::Approx(cursor).epsilon(1e-6));
+    CHECK(best.eye == doctest::Approx(0.15).epsilon(1e-6));
+
+    // post code 13: g = (51 c_j - 13 c_(j-1)) / 64
+    Taps taps = with_post(taps_at(pulse, cursor), 13);
+    CHECK(taps.values[taps.pre - 1] == doctest::Approx(51 * 0.005 / 64));
+    CHECK(taps.cursor() == doctest::Approx((51 * 0.1 - 13 * 0.005) / 64));
+    CHECK(taps.values[taps.pre + 1] == doctest::Approx((51 * 0.02 - 13 * 0.1) / 64));
+    CHECK(taps.values[taps.pre + 2] == doctest::Approx(-13 * 0.02 / 64));
+    CHECK(peak_distortion_eye(taps) == doctest::Approx(0.1325).epsilon(1e-6));
+
+    // PRBS-7 holds every three-bit pattern: eye 150 mV, closing at 0.075 - 0.19 x before the cursor
+    // and 0.075 - 0.16 x after it (x in UI)
+    std::vector<int> bits = prbs7(5000);
+    std::vector<double> symbols;
+    std::vector<uint8_t> sent;
+    for (int bit : bits) {
+        symbols.push_back(2 * bit - 1);
+        sent.push_back(uint8_t(bit));
+    }
+    Noise noise{0.01, 0, 1};
+    RunEye eye = analyse_run(pulse, cursor, symbols, sent, 64, noise);
+    CHECK(eye.height == doctest::Approx(0.15).epsilon(1e-6));
+    CHECK(eye.width_ui == doctest::Approx(0.075 / 0.19 + 0.075 / 0.16).epsilon(0.012));
+
+    // the worst ones and zeros (75 mV) are 32 of 127 bits, at 10 mV rms: log10(32/127 Q(7.5)) = -14.095
+    CHECK(eye.log10_ber == doctest::Approx(-14.095).epsilon(0.002));
+}
+
+TEST_CASE("post tap by superposition equals the direct sum of main and post pulses")
+{
+    Tables tables = with_known_pulse();
+    Noise quiet{0, 0, 1};
+    Link link(tables, "short", quiet, 13);
+    const int code = 13;
+    const double time = link.cursor_time(code);
+    Pulse pulse(tables.pulse_short);
+
+    std::mt19937_64 generator(7);
+    std::vector<int> bits(600);
+    for (auto& bit : bits)
+        bit = int(generator() & 1);
+    for (size_t n = 0; n < bits.size(); ++n)
+        link.send(bits[n], n ? bits[n - 1] : 0, code, 81, 81, false, 0);
+
+    double offset = pulse.zeros();
+    for (int j = -40; j <= 40; ++j)
+        offset += pulse.at(time + j * ui_s);
+
+    size_t compared = 0;
+    double worst = 0;
+    for (const Sample& sample : link.samples) {
+        if (sample.index < 8)
+            continue;
+        double direct = offset;
+        for (size_t n = 0; n < bits.size(); ++n) {
+            double shift = time + (sample.index - long(n)) * ui_s;
+            direct += (2 * bits[n] - 1) * ((64.0 - code) / 64 * pulse.at(shift) - code / 64.0 * pulse.at(shift - ui_s));
+        }
+        worst = std::max(worst, std::abs(sample.y - direct));
+        ++compared;
+    }
+    CHECK(compared > 500);
+    CHECK(worst < 1e-12);
+}
+
+TEST_CASE("driver swing and replica null of the ideal blocks")
+{
+    Tables tables = ideal_tables(IdealBlocks());
+    Driver driver(tables);
+    CHECK(driver.swing(81, 81) == doctest::Approx(0.45 - 0.0144).epsilon(1e-4));
+    CHECK(driver.swing_ratio(81, 81) == doctest::Approx(1));
+    CHECK(driver.swing_ratio(120, 120) > 1.05);
+
+    ReplicaBench replica(tables, 1);
+    ReplicaInputs inputs;
+    inputs.enable = true;
+    inputs.pu_code = 81;
+    CHECK(replica.node(inputs) == doctest::Approx(tables.replica.tap).epsilon(1e-6));
+    inputs.pulldown = true;
+    inputs.pd_code = 81;
+    CHECK(replica.node(inputs) == doctest::Approx(tables.replica.tap).epsilon(1e-6));
+    CHECK(pullup_ohm(tables, 81) == doctest::Approx(50).epsilon(1e-3));
+    CHECK(pulldown_ohm(tables, 81) == doctest::Approx(50).epsilon(1e-3));
+
+    IdealBlocks offset;
+    offset.comparator_offset = -0.012;
+    Tables shifted = ideal_tables(offset);
+    ReplicaBench comparator(shifted, 1);
+    CHECK(comparator.offset() == doctest::Approx(-0.012).epsilon(1e-3));
+    CHECK(comparator.resolution() == doctest::Approx(0.5e-3).epsilon(1e-3));
+}
+
+TEST_CASE("Vs network rings at 356 MHz and settles at the drop across 0.2 ohm")
+{
+    Supply supply(0.45, 1, 0);
+    double lowest = 0;
+    int lowest_at = 0;
+    for (int n = 0; n < 10000; ++n) {
+        supply.step(1e-3);
+        if (supply.deviation() < lowest) {
+            lowest = supply.deviation();
+            lowest_at = n;
+        }
+    }
+    CHECK(supply.deviation() == doctest::Approx(-0.2e-3).epsilon(1e-3));
+    // a quarter period is 0.70 ns (11 UI); the dip is 1 mA against sqrt(L/C) = 2.24 ohm, damped
+    CHECK(lowest_at >= 9);
+    CHECK(lowest_at <= 12);
+    CHECK(lowest < -1.9e-3);
+    CHECK(lowest > -2.4e-3);
+}
+
+TEST_CASE("post code decode of the driver's segments")
+{
+    for (int code = 0; code <= max_post_code; ++code) {
+        int segments = encode_post(code);
+        CHECK(decode_post(segments) == code);
+        CHECK(((segments >> 4) & 1) == (code >= 16));
+        CHECK(((segments >> 3) & 1) == (code >= 8));
+    }
+    CHECK(encode_post(23) == 0x1f);
+    CHECK(encode_post(15) == 0x0f);
+    CHECK(symbol(1, 1, 16) == doctest::Approx(32.0 / 64));
+    CHECK(symbol(1, 0, 16) == doctest::Approx(1));
+    CHECK(symbol(0, 1, 16) == doctest::Approx(-1));
+}
+
+TEST_CASE("error function tail is continuous where the series takes over")
+{
+    CHECK(std::exp(log_q(0)) == doctest::Approx(0.5));
+    CHECK(std::exp(log_q(3)) == doctest::Approx(1.3499e-3).epsilon(1e-3));
+    CHECK(log_q(29.9999) == doctest::Approx(log_q(30.0001)).epsilon(1e-4));
+}
+
+TEST_CASE("SAR rounding with unequal passes, both orders, through the logic")
+{
+    // zq = Ve x / (1 + x), x = (63.5 + c) / 145, against the tap Ve / 2: at 35.8 mV of offset the
+    // passes end at 40 and 138, and round(sqrt(104 x 202)) - 64 = 81 where a floor gives 80
+    for (double offset : {0.0358, -0.0358, 0.0}) {
+        CAPTURE(offset);
+        IdealBlocks blocks;
+        blocks.comparator_offset = offset;
+        blocks.comparator_resolution = 0.1e-3;
+        Tables tables = ideal_tables(blocks);
+        LaneOptions options;
+        options.channel = "short";
+        Lane lane(tables, options);
+        lane.start();
+        TrainResult result = calibration(lane);
+        uint32_t pu = lane.logic.read(reg::cal_pu), pd = lane.logic.read(reg::cal_pd);
+        int low = offset == 0 ? 81 : 40, high = offset == 0 ? 81 : 138;
+        CHECK(result.end_reason == 1);
+        CHECK(!result.cal_fail);
+        CHECK((pu & 255) == uint32_t(offset > 0 ? low : high));
+        CHECK(((pu >> 8) & 255) == uint32_t(offset > 0 ? high : low));
+        CHECK((pd & 255) == uint32_t(offset > 0 ? high : low));
+        CHECK(((pd >> 8) & 255) == uint32_t(offset > 0 ? low : high));
+        CHECK(result.pu_code == 81);
+        CHECK(result.pd_code == 81);
+        CHECK(lane.decisions == 32);
+    }
+}
+
+TEST_CASE("a comparator slip in its table ends calibration in cal_fail")
+{
+    // outputs swapped at the latch: every decision inverted, which the model must not correct
+    Tables tables = ideal_tables(IdealBlocks());
+    for (auto* curve : {&tables.comparator.direct, &tables.comparator.swapped})
+        for (double& p : *curve)
+            p = 1 - p;
+    LaneOptions options;
+    options.channel = "short";
+    Lane lane(tables, options);
+    lane.start();
+    TrainResult result = cold_training(lane);
+    CHECK(result.ended);
+    CHECK(result.cal_fail);
+    CHECK(result.end_reason == 2);
+    CHECK(!result.done);
+}
+
+namespace {
+
+// far-end returns made by hand from the sent bits, 100 ns late, one word a ck500 cycle
+enum class Rule { up, down, hold };
+
+struct HandReturns {
+    Logic logic;
+    std::vector<uint8_t> sent;
+    Rule rule = Rule::hold;
+    long next_word = 0;
+    static constexpr long offset = 13;
+    static constexpr long delay_bits = 50 * 32;
+
+    HandReturns()
+    {
+        logic.on_ck2i = [this] {
+            for (int i = 0; i < 8; ++i)
+                sent.push_back((logic.top().dm >> i) & 1);
+        };
+        logic.on_ck500 = [this] { present(); };
+    }
+
+    // e_k * d_(k-1) is +1 for every bit (up), -1 (down), or uncorrelated (hold)
+    void present()
+    {
+        long first = 32 * next_word + offset;
+        Vtx_top& top = logic.top();
+        top.fe_valid = 0;
+        if (long(sent.size()) < first + 32 + delay_bits)
+            return;
+        uint32_t d = 0, e = 0;
+        for (int i = 0; i < 32; ++i) {
+            long k = first + i;
+            int previous = sent[k - 1], older = sent[k - 2];
+            int error = rule == Rule::up ? previous : rule == Rule::down ? !previous : older;
+            d |= uint32_t(sent[k]) << i;
+            e |= uint32_t(error) << i;
+        }
+        top.fe_valid = 1;
+        top.fe_d = d;
+        top.fe_e = e;
+        ++next_word;
+    }
+};
+
+std::vector<int> refine(const std::vector<Rule>& rules, uint32_t& status)
+{
+    HandReturns returns;
+    Logic& logic = returns.logic;
+    logic.hold_reset(4);
+    logic.release_reset(0);
+    logic.cycles(8);
+    logic.write(reg::codes, 81 | 81 << 8 | 10 << 16);
+    logic.write(reg::stepcap, 32 | 63 << 8);
+    logic.write(reg::to_warm, 65535);
+    logic.write(reg::to_lock, 65535);
+
+    std::vector<int> codes{10};
+    size_t turn = 0;
+    returns.rule = rules[0];
+    logic.write(reg::ctrl, reg::warm);
+    logic.cycles(2);
+    for (long cycle = 0; cycle < 20000 && logic.top().train_busy; ++cycle) {
+        logic.cycle();
+        int code = decode_post(logic.top().post_seg);
+        if (code != codes.back()) {
+            codes.push_back(code);
+            if (++turn < rules.size())
+                returns.rule = rules[turn];
+        }
+    }
+    status = logic.read(reg::status);
+    return codes;
+}
+
+}  // namespace
+
+TEST_CASE("sign-sign refinement moves the post code as the window sums say, both orders")
+{
+    uint32_t status = 0;
+    SUBCASE("up three windows, then down three")
+    {
+        auto codes = refine({Rule::up, Rule::up, Rule::up, Rule::down, Rule::down, Rule::down, Rule::hold}, status);
+        CHECK(codes == std::vector<int>{10, 11, 12, 13, 12, 11, 10});
+    }
+    SUBCASE("down three windows, then up three")
+    {
+        auto codes = refine({Rule::down, Rule::down, Rule::down, Rule::up, Rule::up, Rule::up, Rule::hold}, status);
+        CHECK(codes == std::vector<int>{10, 9, 8, 7, 8, 9, 10});
+    }
+    SUBCASE("a sum inside the dead zone holds, and two held windows complete")
+    {
+        auto codes = refine({Rule::hold}, status);
+        CHECK(codes == std::vector<int>{10});
+    }
+    CHECK(reg::end_reason(status) == 1);
+    CHECK((status & reg::done) != 0);
+}
+
+TEST_CASE("tables written by the ideal mode read back")
+{
+    const std::string good = scratch + "/good";
+    fs::remove_all(good);
+    Tables written = ideal_tables(IdealBlocks());
+    write_tables(written, good, "corner tt, test");
+    Tables read = read_tables(good);
+    CHECK(read.setup.pu_code == written.setup.pu_code);
+    CHECK(read.pulse_long.volts.size() == written.pulse_long.volts.size());
+    CHECK(read.pulse_long.step == doctest::Approx(written.pulse_long.step));
+    CHECK(read.replica.tap == doctest::Approx(written.replica.tap));
+    CHECK(read.vs_current.amps[22][5] == doctest::Approx(written.vs_current.amps[22][5]));
+    CHECK(read.pullup.current(81, false, 0.2) == doctest::Approx(written.pullup.current(81, false, 0.2)));
+}
+
+TEST_CASE("a missing, truncated or garbled table stops the model at its file and line")
+{
+    const std::string good = scratch + "/good";
+    if (!fs::exists(good + "/setup.txt"))
+        write_tables(ideal_tables(IdealBlocks()), good, "corner tt, test");
+
+    struct Broken {
+        const char* input;
+        const char* table;
+        const char* expected;
+    } broken[] = {
+        {"comparator_truncated.txt", "comparator.txt", "comparator.txt:32: truncated, no '# end' line"},
+        {"comparator_cut_row.txt", "comparator.txt", "comparator.txt:33: 2 values, expected 3"},
+        {"comparator_garbled.txt", "comparator.txt", "comparator.txt:15: '0.0x3' is not a number"},
+        {"comparator_out_of_order.txt", "comparator.txt", "comparator.txt:24: v_in_v 0.0000 does not increase"},
+        {"comparator_span.txt", "comparator.txt", "comparator.txt:3: v_in_v starts at -0.01"},
+        {"comparator_title.txt", "comparator.txt", "comparator.txt:1: the first line must be a comment"},
+        {"comparator_after_end.txt", "comparator.txt", "comparator.txt:45: text after the '# end' line"},
+        {"vs_current_rows.txt", "vs_current.txt", "vs_current.txt:26: 23 rows, expected 24"},
+        {"setup_code.txt", "setup.txt", "setup.txt:3: pu_code 300 is not an integer"},
+        {"driver_iv_header.txt", "driver_iv.txt", "driver_iv.txt:2: header"},
+        {"pulse_coarse.txt", "pulse_short.txt", "pulse_short.txt:4: time step must be 1 ps or finer"},
+        {"replica_setup_nan.txt", "replica_setup.txt", "replica_setup.txt:3: 'nan' is not a number"},
+    };
+    for (const auto& b : broken) {
+        CAPTURE(b.input);
+        const std::string folder = scratch + "/broken";
+        fs::remove_all(folder);
+        fs::copy(good, folder);
+        fs::copy_file(cases + "/" + b.input, folder + "/" + b.table, fs::copy_options::overwrite_existing);
+        std::string message = failure_of([&] { read_tables(folder); });
+        CHECK(message.find(folder + "/" + b.expected) != std::string::npos);
+    }
+
+    // each table missing in turn
+    for (const std::string& file : table_files()) {
+        CAPTURE(file);
+        const std::string folder = scratch + "/missing";
+        fs::remove_all(folder);
+        fs::copy(good, folder);
+        fs::remove(folder + "/" + file);
+        std::string message = failure_of([&] { read_tables(folder); });
+        CHECK(message == folder + "/" + file + ": missing table (cannot open)");
+    }
+
+    // a pulse cut short but closed with its end line has not settled
+    {
+        const std::string folder = scratch + "/unsettled";
+        fs::remove_all(folder);
+        fs::copy(good, folder);
+        std::ifstream in(good + "/pulse_long.txt");
+        std::ofstream out(folder + "/pulse_long.txt");
+        std::string line;
+        for (int n = 0; n < 4102 && std::getline(in, line); ++n)
+            out << line << "\n";
+        out << "# end\n";
+        out.close();
+        std::string message = failure_of([&] { read_tables(folder); });
+        CAPTURE(message);
+        CHECK(message.find("pulse_long.txt:4102: pulse response has not settled") != std::string::npos);
+    }
+}
+
+TEST_CASE("the command line fails on a missing table and names it")
+{
+    std::ostringstream out, err;
+    int status = tx_model({"cal", "--tables", scratch + "/nowhere"}, out, err);
+    CHECK(status == 1);
+    CHECK(err.str().find(scratch + "/nowhere/setup.txt: missing table") != std::string::npos);
+    CHECK(out.str().find(" = ") == std::string::npos);
+
+    std::ostringstream out2, err2;
+    CHECK(tx_model({"cal", "--ideal", "--tables", scratch}, out2, err2) == 1);
+    CHECK(tx_model({"train", "--ideal", "--channel", "medium"}, out2, err2) == 1);
+    CHECK(tx_model({"cal", "--ideal", "--r-ext-ohm", "5O"}, out2, err2) == 1);
+}

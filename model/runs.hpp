@@ -1,0 +1,52 @@
+#pragma once
+
+#include "ideal.hpp"
+#include "lane.hpp"
+
+#include <iosfwd>
+#include <map>
+#include <set>
+
+namespace model {
+
+// --name value options
+class Arguments {
+public:
+    Arguments(const std::vector<std::string>& args, const std::set<std::string>& known);
+    bool has(const std::string& name) const { return values.count(name) > 0; }
+    std::string text(const std::string& name, const std::string& fallback) const;
+    double number(const std::string& name, double fallback) const;
+    long whole(const std::string& name, long fallback) const;
+
+private:
+    std::map<std::string, std::string> values;
+};
+
+// where the tables come from, and the noise that every report states
+struct Source {
+    Tables tables;
+    std::string about;
+    Noise noise;
+};
+
+const std::set<std::string>& source_options();
+Source load_source(const Arguments& arguments);
+IdealBlocks ideal_blocks(const Arguments& arguments);
+
+void figure(std::ostream& out, const std::string& name, double value);
+void state_assumptions(std::ostream& out, const Source& source);
+
+double pullup_ohm(const Tables& tables, int code);
+double pulldown_ohm(const Tables& tables, int code);
+
+int run_calibration(const Source& source, std::ostream& out);
+int run_training(const Source& source, const std::string& channel, std::ostream& out);
+int run_prbs(const Source& source, const std::string& channel, long bits, int poly, std::ostream& out);
+int run_sweep(const Source& source, const std::string& channel, std::ostream& out);
+int run_bench(const Source& source, long bits, std::ostream& out);
+
+int logic_bench(std::ostream& out);
+
+int tx_model(const std::vector<std::string>& args, std::ostream& out, std::ostream& err);
+
+}  // namespace model
