@@ -20,110 +20,13 @@ ui=62.5e-12
 pattern_start=900e-12
 pattern=100001010001111001000101100111010100111110100001
 
-bench/lib/kitcell.sh BUFx4_ASAP7_75t_L > "$work/kitcells.sp"
+source "$bench/zout.sh"
+kitcells
 
-# a code as eight ties, LSB first
-ties() {
-    local code=$1 out="" bit
-    for bit in 0 1 2 3 4 5 6 7; do
-        if (( (code >> bit) & 1 )); then out+="vdd "; else out+="0 "; fi
-    done
-    echo "$out"
-}
-
-# legs that a code turns on: base first, then the set bits
-legs() {
-    local code=$1 bit
-    echo base
-    for bit in 0 1 2 3 4 5 6 7; do
-        if (( (code >> bit) & 1 )); then echo "$bit"; fi
-    done
-}
-
-fill() {
-    sed -e "s|@RULES@|$root/bench/lib/rules.sp|" -e "s|@HEADER@|$SIGNOFF_HEADER|" \
-        -e "s|@NETLIST@|$SIGNOFF_NETLIST|" -e "s|@CELLS@|$root/cells|" "$@"
-}
-
-# impedance run at one pull-up and pull-down code, figures on stdout
-zout() {
-    local pu=$1 pd=$2 dir=$work/zout_$1_$2 mids="" names="" leg
-    if [ -f "$dir/figures.txt" ]; then
-        cat "$dir/figures.txt"
-        return
-    fi
-    mkdir -p "$dir"
-    cp "$work/kitcells.sp" "$dir/"
-    for leg in $(legs "$pu"); do
-        mids+="let mid_pu_$leg = v(xdrv.x_pup${leg/base/_base}_main.mid)\n"
-        names+=" mid_pu_$leg"
-    done
-    for leg in $(legs "$pd"); do
-        mids+="let mid_pd_$leg = v(xdrv.x_pdp${leg/base/_base}_main.mid)\n"
-        names+=" mid_pd_$leg"
-    done
-    fill -e "s|@PU@|$(ties "$pu")|" -e "s|@PD@|$(ties "$pd")|" -e "s|@MIDS@|$mids|" -e "s|@MIDNAMES@|$names|" \
-        "$bench/zout.sp" > "$dir/zout.sp"
-    "$root/bench/lib/ngspice.sh" "$dir" zout.sp 1840e-12 >&2
-    "$meas" zout --wave "$dir/zout.txt" --first 798e-12,863e-12,938e-12 --second 1698e-12,1763e-12,1838e-12 \
-        > "$dir/figures.txt"
-    cat "$dir/figures.txt"
-}
-
-figure() {
-    local value
-    value=$(sed -n "s/^$1 = //p" "$2")
-    [ -n "$value" ] || { echo "drvtrim: no $1 in $2" >&2; exit 1; }
-    echo "$value"
-}
-
-mean() {
-    local a b
-    a=$(figure "$1" "$3")
-    b=$(figure "$2" "$3")
-    awk -v a="$a" -v b="$b" 'BEGIN { printf "%.6g", (a + b) / 2 }'
-}
-
-# both background jobs run to their end before a failure stops the script
-wait_both() {
-    local status=0
-    wait "$1" || status=1
-    wait "$2" || status=1
-    return $status
-}
-
-# bisection: the largest code whose impedance is still at or above the target, for both legs at once
-pu_low=0 pu_high=255 pd_low=0 pd_high=255
-for step in 1 2 3 4 5 6 7 8; do
-    pu=$(( (pu_low + pu_high + 1) / 2 ))
-    pd=$(( (pd_low + pd_high + 1) / 2 ))
-    zout "$pu" "$pd" > /dev/null
-    file=$work/zout_${pu}_${pd}/figures.txt
-    zpu=$(mean pullup_p_ohm pullup_n_ohm "$file")
-    zpd=$(mean pulldown_p_ohm pulldown_n_ohm "$file")
-    echo "drvtrim: step $step, pu $pu: $zpu ohm, pd $pd: $zpd ohm" >&2
-    if awk -v z="$zpu" -v t=$target 'BEGIN { exit !(z >= t) }'; then pu_low=$pu; else pu_high=$((pu - 1)); fi
-    if awk -v z="$zpd" -v t=$target 'BEGIN { exit !(z >= t) }'; then pd_low=$pd; else pd_high=$((pd - 1)); fi
-done
-
-# the nearer of the bracketing codes
-pu_next=$(( pu_low < 255 ? pu_low + 1 : 255 ))
-pd_next=$(( pd_low < 255 ? pd_low + 1 : 255 ))
-zout "$pu_low" "$pd_low" > /dev/null &
-first=$!
-zout "$pu_next" "$pd_next" > /dev/null &
-wait_both $first $!
-low_run=$work/zout_${pu_low}_${pd_low}/figures.txt
-next_run=$work/zout_${pu_next}_${pd_next}/figures.txt
-nearer() {
-    local a b
-    a=$(mean "$3" "$4" "$low_run")
-    b=$(mean "$3" "$4" "$next_run")
-    awk -v a="$a" -v b="$b" -v t=$target -v low="$1" -v upper="$2" \
-        'BEGIN { print ((a - t) ^ 2 <= (b - t) ^ 2) ? low : upper }'
-}
-pu_code=$(nearer "$pu_low" "$pu_next" pullup_p_ohm pullup_n_ohm)
-pd_code=$(nearer "$pd_low" "$pd_next" pulldown_p_ohm pulldown_n_ohm)
+# trim search, its impedance runs left in this folder
+"$root/bench/lib/trimcodes.sh" "$work" > "$work/codes.txt"
+pu_code=$(figure pu_code "$work/codes.txt")
+pd_code=$(figure pd_code "$work/codes.txt")
 
 final=$(zout "$pu_code" "$pd_code")
 echo "pu_code = $pu_code"
@@ -169,14 +72,14 @@ transient() {
     local name=$1 post=$2 dir=$work/$1 saves="" gates="" names="" segment group leg code node
     mkdir -p "$dir"
     cp "$work/kitcells.sp" "$dir/"
-    for segment in main post4; do
+    for segment in main post0 post1 post2 post3 post4; do
         for group in pup pdp pun pdn; do
             case $group in pu*) code=$pu_code ;; *) code=$pd_code ;; esac
             for leg in $(legs "$code"); do
-                node=$group${leg/base/_base}_$segment
+                node=x_$segment.$group${leg/base/_base}
                 saves+=" v(xdrv.$node)"
-                gates+="let $node = v(xdrv.$node)\n"
-                names+=" $node"
+                gates+="let ${group}${leg/base/_base}_$segment = v(xdrv.$node)\n"
+                names+=" ${group}${leg/base/_base}_$segment"
             done
         done
     done
@@ -188,17 +91,18 @@ transient() {
     echo "$names"
 }
 
-# FFE off, and post code 22 on segments post1 to post4 (2 + 4 + 8 + 8 units)
+# FFE off, post code 22 on segments post1 to post4 (2 + 4 + 8 + 8 units) and 23 on all five
 transient tran_k0 "0 0 0 0 0" > "$work/gates.txt" &
 first=$!
 transient tran_k22 "0 vdd vdd vdd vdd" > /dev/null &
 wait_both $first $!
+transient tran_k23 "vdd vdd vdd vdd vdd" > /dev/null
 
 gate_args=()
 for node in $(cat "$work/gates.txt"); do gate_args+=(--gate "$node"); done
 inputs=(--input v_dm:i_dm --input v_dmb:i_dmb --input v_dp:i_dp --input v_dpb:i_dpb)
 
-for run in k0 k22; do
+for run in k0 k22 k23; do
     wave=$work/tran_$run/tran.txt
     "$meas" tran --wave "$wave" --vdd "$SIGNOFF_VDD" --ui $ui --bits $pattern --from $pattern_start \
         --high 590e-12 --low 890e-12 --data v_dm "${gate_args[@]}" "${inputs[@]}" > "$work/tran_$run/figures.txt"
@@ -226,3 +130,7 @@ for name in bits_wrong deemphasis_db gate_rise_ps gate_fall_ps input_cap_ff; do
 done
 report predriver_pj_per_bit_k22 "$k22" energy_vdd_pj_per_bit
 report vs_pj_per_bit_k22 "$k22" energy_vvs_pj_per_bit
+k23=$work/tran_k23/figures.txt
+for name in bits_wrong deemphasis_db; do
+    report ${name}_k23 "$k23" $name
+done

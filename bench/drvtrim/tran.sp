@@ -21,6 +21,11 @@ xbuf_dm 0 bench data_m buf_dm BUFx4_ASAP7_75t_L
 xbuf_dmb 0 bench data_mb buf_dmb BUFx4_ASAP7_75t_L
 xbuf_dp 0 bench data_p buf_dp BUFx4_ASAP7_75t_L
 xbuf_dpb 0 bench data_pb buf_dpb BUFx4_ASAP7_75t_L
+* the serial nets run past 64 pre-driver inputs; their wire is outside the input current
+cw_dm buf_dm 0 {64*0.15f*cscale*wl}
+cw_dmb buf_dmb 0 {64*0.15f*cscale*wl}
+cw_dp buf_dp 0 {64*0.15f*cscale*wl}
+cw_dpb buf_dpb 0 {64*0.15f*cscale*wl}
 vidm buf_dm dm 0
 vidmb buf_dmb dmb 0
 vidp buf_dp dp 0

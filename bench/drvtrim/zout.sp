@@ -6,21 +6,28 @@ drvtrim: pull-up and pull-down impedance at mid-swing
 .include @CELLS@/tx_drv.sp
 .include kitcells.sp
 
-* the driver's operating point takes over 2000 Newton iterations, so the supplies ramp up in a
-* transient and the pads are stepped through vs/2-10m, vs/2 and vs/2+10m once the enables settle
+* the supplies ramp up in a transient, and the pads are stepped through vs/2-10m, vs/2 and vs/2+10m,
+* each level held 400 ps before it is sampled, so that the inner nodes of the weak trim legs settle.
+* With a 10 ps step ceiling the run stopped at ff (-40 C) with a collapsed time step at dm.
 .options method=gear
 
 vdd vdd 0 pwl(0 0 50p {vdd})
 vvs vs 0 pwl(0 0 50p {vs})
 vbench bench 0 pwl(0 0 50p {vdd})
 
-* data 1 (P pull-up, N pull-down on), then 0 from 940p
-vdata data 0 pwl(0 0 50p {vdd} 940p {vdd} 950p 0)
-vdatab datab 0 pwl(0 0 940p 0 950p {vdd})
+* data 1 (P pull-up, N pull-down on), then 0 from 1650p
+vdata data 0 pwl(0 0 50p {vdd} 1650p {vdd} 1660p 0)
+vdatab datab 0 pwl(0 0 1650p 0 1660p {vdd})
 xbuf_dm 0 bench data dm BUFx4_ASAP7_75t_L
 xbuf_dmb 0 bench datab dmb BUFx4_ASAP7_75t_L
 xbuf_dp 0 bench data dp BUFx4_ASAP7_75t_L
 xbuf_dpb 0 bench datab dpb BUFx4_ASAP7_75t_L
+
+* the serial nets run past 64 pre-driver inputs
+cw_dm dm 0 {64*0.15f*cscale*wl}
+cw_dmb dmb 0 {64*0.15f*cscale*wl}
+cw_dp dp 0 {64*0.15f*cscale*wl}
+cw_dpb dpb 0 {64*0.15f*cscale*wl}
 
 xdrv vdd vs 0 txp txn dm dmb dp dpb 0 0 0 0 0 0
 + @PU@
@@ -28,17 +35,16 @@ xdrv vdd vs 0 txp txn dm dmb dp dpb 0 0 0 0 0 0
 xpadp txp 0 tx_pad
 xpadn txn 0 tx_pad
 
-* pads forced through 1 ohm, so the pad voltage is read at the pad; the inner nodes of the
-* small trim legs that have just turned off settle through their resistors for about 100 ps
-vforce force 0 pwl(0 0 50p {vs/2-10m} 800p {vs/2-10m} 805p {vs/2} 865p {vs/2} 870p {vs/2+10m}
-+ 940p {vs/2+10m} 945p {vs/2-10m} 1700p {vs/2-10m} 1705p {vs/2} 1765p {vs/2} 1770p {vs/2+10m})
+* pads forced through 1 ohm, so the pad voltage is read at the pad
+vforce force 0 pwl(0 0 50p {vs/2-10m} 800p {vs/2-10m} 805p {vs/2} 1210p {vs/2} 1215p {vs/2+10m}
++ 1620p {vs/2+10m} 1625p {vs/2-10m} 2100p {vs/2-10m} 2105p {vs/2} 2510p {vs/2} 2515p {vs/2+10m})
 rforcep force forcep 1
 viforcep forcep txp 0
 rforcen force forcen 1
 viforcen forcen txn 0
 
 .control
-tran 1p 1840p 0 10p uic
+tran 1p 2920p 0 5p uic
 let tend = time[length(time)-1]
 echo "tran_end = $&tend"
 let vs = v(vs)

@@ -4,6 +4,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <cstdio>
 #include <sstream>
 
 namespace drvmeas {
@@ -249,6 +250,24 @@ static double worst_share(const Wave& wave, Leg leg, const std::string& prefix, 
     return worst;
 }
 
+namespace {
+
+struct SideCase {
+    const char* name;
+    Leg leg;
+    const char* pad;
+    const char* current;
+    bool first;
+};
+
+// P pull-up and N pull-down are on in the first phase, the other two in the second
+const SideCase side_cases[] = {{"pullup_p", Leg::pullup, "v_txp", "i_txp", true},
+                               {"pulldown_p", Leg::pulldown, "v_txp", "i_txp", false},
+                               {"pullup_n", Leg::pullup, "v_txn", "i_txn", false},
+                               {"pulldown_n", Leg::pulldown, "v_txn", "i_txn", true}};
+
+}
+
 static int run_zout(const std::vector<std::string>& args, std::ostream& out)
 {
     measure::Options options(args, {"wave", "first", "second"});
@@ -257,25 +276,133 @@ static int run_zout(const std::vector<std::string>& args, std::ostream& out)
     auto second = parse_times(options.get("second"), "--second");
     double vs = interpolate(wave.time(), wave.column("vs"), first[1]);
 
-    // P pull-up and N pull-down are on in the first phase, the other two in the second
-    struct Case {
-        const char* name;
-        Leg leg;
-        const char* pad;
-        const char* current;
-        const std::vector<double>* at;
-    };
-    const Case cases[] = {{"pullup_p", Leg::pullup, "v_txp", "i_txp", &first},
-                          {"pulldown_p", Leg::pulldown, "v_txp", "i_txp", &second},
-                          {"pullup_n", Leg::pullup, "v_txn", "i_txn", &second},
-                          {"pulldown_n", Leg::pulldown, "v_txn", "i_txn", &first}};
-    for (const auto& c : cases) {
-        auto z = leg_impedance(c.leg, sample(wave, c.pad, *c.at), sample(wave, c.current, *c.at), vs);
+    for (const auto& c : side_cases) {
+        const auto& at = c.first ? first : second;
+        auto z = leg_impedance(c.leg, sample(wave, c.pad, at), sample(wave, c.current, at), vs);
         print_figure(out, std::string(c.name) + "_ohm", z.slope_ohm);
         print_figure(out, std::string(c.name) + "_vi_ohm", z.ratio_ohm);
     }
     print_figure(out, "switch_share_pu_pct", 100 * worst_share(wave, Leg::pullup, "mid_pu", "v_txp", first[1]));
     print_figure(out, "switch_share_pd_pct", 100 * worst_share(wave, Leg::pulldown, "mid_pd", "v_txp", second[1]));
+    return 0;
+}
+
+double hold_drift(const std::vector<double>& time, const std::vector<double>& current, double at, double before)
+{
+    if (at - before < time.front() || at > time.back())
+        throw Failure("sample at " + show(at) + " s with " + show(before) + " s of hold lies outside the waveform");
+    double now = interpolate(time, current, at);
+    double earlier = interpolate(time, current, at - before);
+    if (now == 0)
+        throw Failure("leg current is zero at " + show(at) + " s");
+    return std::fabs(now - earlier) / std::fabs(now);
+}
+
+// one mismatch case: the judged names for each side, the side and case in a comment above them
+static int run_zcase(const std::vector<std::string>& args, std::ostream& out)
+{
+    measure::Options options(args, {"wave", "first", "second", "case", "lookback"});
+    Wave wave = measure::read_wave(options.get("wave"));
+    auto first = parse_times(options.get("first"), "--first");
+    auto second = parse_times(options.get("second"), "--second");
+    std::string name = options.get("case");
+    double lookback = options.number("lookback");
+    if (!(lookback > 0))
+        throw Failure("--lookback must be positive");
+    double vs = interpolate(wave.time(), wave.column("vs"), first[1]);
+
+    Impedance z[4];
+    double drift = 0;
+    for (int i = 0; i < 4; ++i) {
+        const auto& c = side_cases[i];
+        const auto& at = c.first ? first : second;
+        z[i] = leg_impedance(c.leg, sample(wave, c.pad, at), sample(wave, c.current, at), vs);
+        for (double t : at)
+            drift = std::max(drift, hold_drift(wave.time(), wave.column(c.current), t, lookback));
+    }
+    for (int side = 0; side < 2; ++side) {
+        const Impedance& up = z[side == 0 ? 0 : 2];
+        const Impedance& down = z[side == 0 ? 1 : 3];
+        out << "# case " << name << ", " << (side == 0 ? "P" : "N") << " side\n";
+        print_figure(out, "pullup_ohm", up.slope_ohm);
+        print_figure(out, "pullup_vi_ohm", up.ratio_ohm);
+        print_figure(out, "pulldown_ohm", down.slope_ohm);
+        print_figure(out, "pulldown_vi_ohm", down.ratio_ohm);
+    }
+    print_figure(out, "hold_drift_pct_" + name, 100 * drift);
+    return 0;
+}
+
+static std::pair<long, long> parse_range(const std::string& text)
+{
+    auto dash = text.find('-');
+    if (dash == std::string::npos)
+        throw Failure("--codes '" + text + "' is not FIRST-LAST");
+    long first = measure::parse_count(text.substr(0, dash), "--codes");
+    long last = measure::parse_count(text.substr(dash + 1), "--codes");
+    if (last <= first)
+        throw Failure("--codes '" + text + "' does not rise");
+    return {first, last};
+}
+
+static int run_deemph(const std::vector<std::string>& args, std::ostream& out)
+{
+    measure::Options options(args, {"wave", "column", "pattern", "start", "ui", "codes"});
+    Wave wave = measure::read_wave(options.get("wave"));
+    auto codes = parse_range(options.get("codes"));
+    auto sweep = deemphasis_sweep(wave.time(), wave.column(options.get("column")), options.get("pattern"),
+                                  options.number("start"), options.number("ui"), codes.second - codes.first + 1);
+    for (size_t k = 0; k < sweep.db.size(); ++k)
+        print_figure(out, "deemphasis_db_k" + std::to_string(codes.first + static_cast<long>(k)), sweep.db[k]);
+    print_figure(out, "max_db", sweep.db.back());
+    print_figure(out, "largest_step_db", sweep.largest_step_db);
+    print_figure(out, "smallest_step_db", sweep.smallest_step_db);
+    print_figure(out, "settle_db", sweep.settle_db);
+    return 0;
+}
+
+static int run_wake(const std::vector<std::string>& args, std::ostream& out)
+{
+    measure::Options options(args, {"wave", "pattern", "start", "ui", "vdd", "tolerance", "horizon"});
+    Wave wave = measure::read_wave(options.get("wave"));
+    const auto& time = wave.time();
+    double vdd = options.number("vdd");
+
+    // the idle input falls once, where the driver wakes; it may rise before that, at power-up
+    auto edges = crossings(time, wave.column("v_idle"), 0.5 * vdd, time.front(), time.back());
+    long falls = std::count_if(edges.begin(), edges.end(), [](const Crossing& c) { return !c.rising; });
+    if (falls != 1 || edges.back().rising)
+        throw Failure("idle input crosses vdd/2 " + std::to_string(edges.size()) + " times, " +
+                      std::to_string(falls) + " falling, expected one falling edge and no rise after it");
+    auto wake = wake_settle(time, wave.column("vdiff"), options.get("pattern"), options.number("start"),
+                            options.number("ui"), edges.back().time, options.number("tolerance"),
+                            options.number("horizon"));
+    print_figure(out, "settle_ns", wake.settle * 1e9);
+    print_figure(out, "settle_bits", wake.bits);
+    return 0;
+}
+
+static int run_idle(const std::vector<std::string>& args, std::ostream& out)
+{
+    measure::Options options(args, {"wave", "from", "to"});
+    Wave wave = measure::read_wave(options.get("wave"));
+    double from = options.number("from"), to = options.number("to");
+    const auto& vs = wave.column("vs");
+    print_figure(out, "idle_offset_p_mv", 1e3 * idle_offset(wave.time(), wave.column("v_txp"), vs, from, to));
+    print_figure(out, "idle_offset_n_mv", 1e3 * idle_offset(wave.time(), wave.column("v_txn"), vs, from, to));
+    return 0;
+}
+
+// the case's offsets as NAME VOLTS lines, for the bench script
+static int run_mismatch(const std::vector<std::string>& args, std::ostream& out)
+{
+    measure::Options options(args, {"case"});
+    auto m = mismatch_case(options.get("case"));
+    char text[64];
+    for (const auto& [group, volts] : m.offsets) {
+        std::snprintf(text, sizeof text, "%.6g", volts);
+        out << group << " " << text << "\n";
+    }
     return 0;
 }
 
@@ -334,12 +461,22 @@ int run(const std::vector<std::string>& args, std::ostream& out, std::ostream& e
 {
     try {
         if (args.empty())
-            throw Failure("usage: tx_drvmeas zout|tran --wave FILE ...");
+            throw Failure("usage: tx_drvmeas zout|zcase|tran|deemph|wake|idle|mismatch OPTIONS");
         std::vector<std::string> rest(args.begin() + 1, args.end());
         if (args[0] == "zout")
             return run_zout(rest, out);
         if (args[0] == "tran")
             return run_tran(rest, out);
+        if (args[0] == "zcase")
+            return run_zcase(rest, out);
+        if (args[0] == "deemph")
+            return run_deemph(rest, out);
+        if (args[0] == "wake")
+            return run_wake(rest, out);
+        if (args[0] == "idle")
+            return run_idle(rest, out);
+        if (args[0] == "mismatch")
+            return run_mismatch(rest, out);
         throw Failure("unknown command '" + args[0] + "'");
     } catch (const std::exception& failure) {
         err << "tx_drvmeas: " << failure.what() << "\n";

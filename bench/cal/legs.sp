@@ -1,0 +1,37 @@
+replica: current of every leg against its node voltage
+
+.include @RULES@
+.include @HEADER@
+.include @NETLIST@
+
+vdd vdd 0 {vdd}
+vvs vs 0 {vs}
+vmode mode 0 0
+
+* every leg on; PU2's half leg is held off inside the cell
+xrep vdd vs 0 zq ri rep_out rep_tap vdd mode
++ vdd vdd vdd vdd vdd vdd vdd vdd vdd
++ vdd vdd vdd vdd vdd vdd vdd vdd vdd tx_replica
+
+* the node of each group forced from 0 to vs
+vzq zq 0 0
+vri ri 0 0
+
+.control
+save @SAVES@ v(xrep.tap) v(vs)
+alter vmode dc = 0
+dc vzq 0 @VS@ @STEP@
+@LETS_ZQ@
+let tap = v(xrep.tap)
+let vs = v(vs)
+set wr_singlescale
+set wr_vecnames
+wrdata legs_zq.txt @NAMES_ZQ@ tap vs
+alter vmode dc = @VDD@
+dc vri 0 @VS@ @STEP@
+@LETS_RI@
+let tap = v(xrep.tap)
+let vs = v(vs)
+wrdata legs_ri.txt @NAMES_RI@ tap vs
+.endc
+.end
