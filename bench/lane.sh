@@ -1,35 +1,98 @@
 #!/usr/bin/env bash
 # The transistor lane: PRBS-7 from the RTL through the slice, pads, channel and far end in ngspice,
-# the far-end bits compared with those sent. Command bench "lane" of signoff/tx.toml.
+# the far-end bits compared with those sent, on the codes that the logic found on the link model at
+# the same corner, and the model's eye on the same bits beside it. Command bench "lane" of
+# signoff/tx.toml.
 # POST_CODES="10 14 18 22" runs one lane for each post code, SWEEP_JOBS at a time (2), and prints each
-# figure with the code appended (the post-code sweep); otherwise one lane runs at POST_CODE.
+# figure with the code appended (the post-code sweep); otherwise one lane runs at the trained code.
 set -euo pipefail
+shopt -s inherit_errexit
 
 root=$PWD
 bin=$root/build/bin
-: "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_DIR:?}" "${SIGNOFF_VDD:?}" "${SIGNOFF_VS:?}" "${SIGNOFF_CORNER:?}"
+: "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_DIR:?}" "${SIGNOFF_VDD:?}" "${SIGNOFF_VS:?}" "${SIGNOFF_CSCALE:?}"
+: "${SIGNOFF_CORNER:?}"
 channel=${CHANNEL:-long}
 case $channel in short|long) ;; *) echo "lane: unknown channel $channel" >&2; exit 1 ;; esac
-for tool in tx_words tx_pwl tx_eye tx_energy; do
+for tool in tx_words tx_pwl tx_eye tx_energy tx_supply tx_vsstart tx_model; do
   [ -x "$bin/$tool" ] || { echo "lane: $bin/$tool is missing (run make tools)" >&2; exit 1; }
 done
 
-# codes
-# trim codes that give 50 ohm (dV/dI at mid-swing) at tt: runs/drvtrim_tt.txt
-pu_code=${PU_CODE:-80}
-pd_code=${PD_CODE:-81}
-# post code from the short sweep at tt: runs/lane_post_sweep_tt.txt
-post_code=${POST_CODE:-22}
+# levels above the leaf cells of $SIGNOFF_NETLIST, included by path
+levels="tx_drv tx_sertap tx_slice"
 
 # timing
 ui=62.5e-12
 period=500e-12
 launch=${LAUNCH:-200e-12}
 ck4_offset=${CK4_OFFSET:-70e-12}
-cycles=${CYCLES:-25}
 lead_in=16
 compare=128
-tstop=$(awk -v c="$cycles" -v p="$period" -v l="$launch" 'BEGIN { printf "%.4e", l + (c + 1) * p }')
+# Step ceiling: under Gear the channel ladder needs 2 ps, the far end alone moving by 2.0 mV at
+# 4 ps and 0.5 mV at 2 ps against 0.5 ps (runs/lane_convergence_ss.txt).
+max_step=${MAX_STEP:-2p}
+trtol=${TRTOL:-28}
+[[ $max_step =~ ^[0-9]+(\.[0-9]+)?p$ ]] || { echo "lane: MAX_STEP '$max_step' is not a time in ps (2p)" >&2; exit 1; }
+[[ $trtol =~ ^[0-9]+(\.[0-9]+)?$ ]] || { echo "lane: TRTOL '$trtol' is not a number" >&2; exit 1; }
+# the run ends once the last compared bit has crossed the slice and the channel (2.2 ns at ss, long)
+latency_allowance=2.5e-9
+tstop=$(awk -v l="$launch" -v n=$((lead_in + compare)) -v u="$ui" -v a="$latency_allowance" \
+  'BEGIN { printf "%.4e", l + n * u + a }')
+cycles=$(awk -v t="$tstop" -v l="$launch" -v p="$period" 'BEGIN { c = (t - l) / p; printf "%d", (c == int(c) ? c : int(c) + 1) + 1 }')
+
+# codes
+# Every code enters here. The model's tables come from ngspice at this corner (bench/lib/tables.sh,
+# calibration on the replica and comparator first), and the logic's cold training on the model's
+# lane gives the trim codes and the post code. PU_CODE with PD_CODE, and POST_CODE or POST_CODES,
+# stand in for them in design runs. The tables are made in either case, for the model's eye.
+lane_codes() {
+  tables=$SIGNOFF_DIR/tables
+  "$root/bench/lib/tables.sh" "$tables" > "$SIGNOFF_DIR/tables.txt"
+  local status=0
+  "$bin/tx_model" train --channel "$channel" --tables "$tables" > "$SIGNOFF_DIR/train.txt" || status=$?
+  [ $status = 0 ] || { echo "lane: cold or warm training on the model did not end done (train.txt)" >&2; exit 1; }
+  local name
+  for name in pu_code pd_code post_code_cold_$channel best_post_code_$channel; do
+    grep -q "^$name = [0-9]*\$" "$SIGNOFF_DIR/train.txt" || { echo "lane: no $name from training (train.txt)" >&2; exit 1; }
+  done
+  trained_pu=$(sed -n 's/^pu_code = //p' "$SIGNOFF_DIR/train.txt")
+  trained_pd=$(sed -n 's/^pd_code = //p' "$SIGNOFF_DIR/train.txt")
+  trained_post=$(sed -n "s/^post_code_cold_$channel = //p" "$SIGNOFF_DIR/train.txt")
+  best_post=$(sed -n "s/^best_post_code_$channel = //p" "$SIGNOFF_DIR/train.txt")
+
+  if [ -n "${PU_CODE:-}" ] && [ -n "${PD_CODE:-}" ]; then
+    pu_code=$PU_CODE
+    pd_code=$PD_CODE
+    trim_source="PU_CODE and PD_CODE"
+  elif [ -n "${PU_CODE:-}${PD_CODE:-}" ]; then
+    echo "lane: PU_CODE and PD_CODE go together" >&2
+    exit 1
+  else
+    pu_code=$trained_pu
+    pd_code=$trained_pd
+    trim_source="calibration on the model"
+  fi
+  local code
+  for code in "$pu_code" "$pd_code"; do
+    case $code in ''|*[!0-9]*) echo "lane: trim code '$code' is not a number" >&2; exit 1 ;; esac
+    [ "$code" -le 255 ] || { echo "lane: trim code $code outside 0 to 255" >&2; exit 1; }
+  done
+  if [ -n "${POST_CODES:-}" ]; then
+    post_codes=($POST_CODES)
+    post_source="POST_CODES"
+  elif [ -n "${POST_CODE:-}" ]; then
+    post_codes=($POST_CODE)
+    post_source="POST_CODE"
+  else
+    post_codes=($trained_post)
+    post_source="cold training on the model"
+  fi
+  [ ${#post_codes[@]} -ge 1 ] && [ ${#post_codes[@]} -le 12 ] || { echo "lane: one to 12 post codes" >&2; exit 1; }
+  for code in "${post_codes[@]}"; do
+    case $code in ''|*[!0-9]*) echo "lane: post code '$code' is not a number" >&2; exit 1 ;; esac
+    [ "$code" -le 23 ] || { echo "lane: post code $code outside 0 to 23" >&2; exit 1; }
+  done
+}
 
 # static codes, tied to the rails as register outputs would hold them
 level() { if [ "$1" -ne 0 ]; then echo vdd; else echo 0; fi; }
@@ -39,57 +102,40 @@ bits_of() {
   echo "$out"
 }
 post_segments() {
-  # segments of 1, 2, 4, 8 and 8 units: the second 8 joins from k = 16
-  local k=$1 low b3 b4
-  b4=0; b3=0; low=$k
-  if [ "$k" -ge 16 ]; then b4=1; b3=1; low=$((k - 16)); elif [ "$k" -ge 8 ]; then b3=1; low=$((k - 8)); fi
+  # segments of 1, 2, 4, 8 and 8 units: the first 8 joins from k = 8, the second from k = 16
+  local k=$1 low b3=0 b4=0
+  (( k >= 16 )) && b4=1
+  (( k >= 8 )) && b3=1
+  low=$(( k - 8 * b3 - 8 * b4 ))
   echo "$(bits_of "$low" 3) $(level $b3) $(level $b4)"
 }
+driver_controls() {
+  echo "0 $(post_segments "$1") $(bits_of "$pu_code" 8) $(bits_of "$pd_code" 8)"
+}
 
-# one lane in its own folder: folder, post code, suffix for the figures
-run_lane() {
-  local dir=$1 post=$2 suffix=$3
-  mkdir -p "$dir"
-  cd "$dir"
-
-  "$bin/tx_words" --cycles "$cycles" --poly 7 --out words.txt --bits bits.txt > words.log
-  "$bin/tx_pwl" --in words.txt --vdd "$SIGNOFF_VDD" --launch "$launch" --period "$period" --edge 10e-12 --out data.sp
-  "$root/bench/lib/kitcell.sh" BUFx4_ASAP7_75t_L > kitcells.sp
-
-  # static current of the driver into 100 ohm: vs over 50 + 100 + 50 ohm
-  local ivs
-  ivs=$(awk -v v="$SIGNOFF_VS" 'BEGIN { printf "%.4e", v / 200 }')
-
-  cat > lane.sp <<DECK
-* espalier-tx lane, PRBS-7, $channel channel, corner $SIGNOFF_CORNER, post code $post
+# the slice with its bench clocks and data through kit buffers and its static controls; the caller
+# adds vs, the load on the pads and the analysis
+slice_deck() {
+  local post=$1 data=$2
+  cat <<DECK
 .include $root/bench/lib/rules.sp
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
-.include $root/cells/tx_drv.sp
-.include $root/cells/tx_sertap.sp
-.include $root/cells/tx_slice.sp
-.include $root/bench/channel/$channel.sp
-.include $root/bench/farend.sp
+$(for cell in $levels; do echo ".include $root/cells/$cell.sp"; done)
 .include $root/bench/lib/clocks.sp
 .include kitcells.sp
-.include data.sp
+.include $data
 
-* supplies: the IP's vdd apart from the bench buffers', vs through the bench's 1 nH and 0.2 ohm
+* the IP's vdd apart from the bench buffers'
 vddip vdd 0 {vdd}
 vddb vddb 0 {vdd}
 vssb vssb 0 0
-vsb vsb 0 {vs}
-lvs vsb vsl 1n ic=$ivs
-rvs vsl vsx 0.2
 
-* the run starts at power-up (uic), with the vs bypass charged and the bench inductor carrying
-* the static driver current, so that the vs network does not ring through the compared bits; the
-* operating point of the whole lane failed at ff
-.ic v(vsx)=$SIGNOFF_VS
-
-* gear integration: the trapezoidal rule stopped at ff with a collapsed time step on a data input;
-* the 1 ps step ceiling: with 4 ps, gear too stopped at ff (-40 C) at 1.48 ns, while the same deck ran at 27 C
-.options method=gear
+* Gear integration, and a charge tolerance at the scale of these nodes (0.15 fF at 0.7 V): with the
+* default of 1e-14 C the truncation-error check passed every step, so steps as long as the ceiling
+* crossed whole clock edges, and at ff and -40 C one of them never converged. The truncation
+* factor is four times the default, which saves a fifth of the run and moved the eye at ss by 0.3 mV.
+.options method=gear chgtol=1e-16 trtol=$trtol
 
 * bench wires to the slice inputs
 $(for net in dm0 dm1 dm2 dm3 dm4 dm5 dm6 dm7 dp0 dp1 dp2 dp3 dp4 dp5 dp6 dp7 ck2i ck2q ck4p0 ck4p90 ck4p180 ck4p270; do echo "cw_$net $net 0 {0.15f*cscale*wl}"; done)
@@ -99,71 +145,288 @@ xclk vddb vssb ck2i ck2q ck4p0 ck4p90 ck4p180 ck4p270 bench_clocks ck4offset=$ck
 
 * slice
 xslice vdd vsx 0 dm0 dm1 dm2 dm3 dm4 dm5 dm6 dm7 dp0 dp1 dp2 dp3 dp4 dp5 dp6 dp7
-+ ck2i ck2q ck4p0 ck4p90 ck4p180 ck4p270 0 $(post_segments "$post")
-+ $(bits_of "$pu_code" 8)
-+ $(bits_of "$pd_code" 8) txp txn tx_slice
++ ck2i ck2q ck4p0 ck4p90 ck4p180 ck4p270 $(driver_controls "$post") txp txn tx_slice
+DECK
+}
 
-* channel and far end
-xch txp txn rxp rxn 0 chan_$channel
-xfe rxp rxn 0 farend
+# The lane starts at power-up (uic), since the operating point of the whole lane failed at ff and
+# takes over a minute elsewhere. So that neither the Vs network nor the channel rings through the
+# compared bits, both start where operation would take them. A short run of the slice alone, with
+# the lane's codes, clocks and start, into 100 ohm from an ideal vs, sends one byte in every word,
+# so that the serial stream repeats 11101000, which holds every three-bit history once (the driver
+# remembers about one bit, as PRBS-7 does). It gives the mean Vs current of the post code, the pad
+# common mode, and the current that the slice draws while it starts (its serialiser outputs begin
+# equal, which turns on both legs of every unit). The channel and far end start at rest at that
+# common mode (an operating point gives every node, inductor and line), and the bench inductor and
+# bypass start in the state from which the network, carrying that start-up current, reaches the
+# mean current in operation.
+# LANE_START=zero starts as the first lane did (everything at zero but the bypass, the inductor at
+# the FFE-off current vs/200), for comparison.
+lane_start() {
+  local dir=$1 post=$2
+  mkdir -p "$dir"
+  cd "$dir"
+
+  if [ "${LANE_START:-}" = zero ]; then
+    : > start_ic.sp
+    : > start_alter.txt
+    awk -v vs="$SIGNOFF_VS" 'BEGIN { printf "lvs vsb vsl 1n ic=%.6e\n.ic v(vsx)=%s\n", vs / 200, vs }' > start_vs.sp
+    awk -v vs="$SIGNOFF_VS" 'BEGIN { printf "vs_start_ma = %.6g\n", vs / 200 * 1e3 }' > start.txt
+    return
+  fi
+  [ -z "${LANE_START:-}" ] || { echo "lane: LANE_START may only be zero" >&2; exit 1; }
+
+  # slice alone: the start-up up to 550 ps, then the pattern, measured over a period at the pads
+  local settled=550e-12 from=900e-12 end=1.4e-9 byte=23
+  mkdir -p slice
+  cd slice
+  "$root/bench/lib/kitcell.sh" BUFx4_ASAP7_75t_L > kitcells.sp
+  {
+    echo "* byte $byte in every word from the launch, the post set one bit later"
+    local k tap bit
+    for k in 0 1 2 3 4 5 6 7; do
+      for tap in m p; do
+        if [ $tap = m ]; then bit=$(( (byte >> k) & 1 )); else bit=$(( ((byte << 1) >> k) & 1 )); fi
+        if [ $bit -eq 1 ]; then
+          echo "v_d$tap$k d$tap${k}_pwl vssb pwl(0 0 $launch 0 $(awk -v l="$launch" 'BEGIN { printf "%.4e", l + 10e-12 }') {vdd})"
+        else
+          echo "v_d$tap$k d$tap${k}_pwl vssb 0"
+        fi
+        echo "x_d$tap$k vssb vddb d$tap${k}_pwl d$tap$k BUFx4_ASAP7_75t_L"
+      done
+    done
+  } > data.sp
+  {
+    echo "* espalier-tx lane start, slice into 100 ohm, post code $post, corner $SIGNOFF_CORNER"
+    slice_deck "$post" data.sp
+    cat <<DECK
+
+* ideal vs with the bypass charged, and the channel's differential impedance
+vsb vsx 0 {vs}
+.ic v(vsx)=$SIGNOFF_VS
+rload txp txn 100
 
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-tran 0.5p $tstop 0 1p uic
+tran 0.5p $end 0 $max_step uic
+let tend = time[length(time)-1]
+echo "tran_end = \$&tend"
+wrdata slice.txt v(txp) v(txn) i(vsb)
+.endc
+.end
+DECK
+  } > slice.sp
+  "$root/bench/lib/ngspice.sh" "$dir/slice" slice.sp "$end"
+  cd "$dir"
+
+  local txp txn current
+  txp=$("$bin/tx_supply" --wave slice/slice.txt --node 'v(txp)' --from $from --to $end | sed -n 's/^mean_mv = //p')
+  txn=$("$bin/tx_supply" --wave slice/slice.txt --node 'v(txn)' --from $from --to $end | sed -n 's/^mean_mv = //p')
+  current=$("$bin/tx_supply" --wave slice/slice.txt --source 'i(vsb)' --from $from --to $end |
+    sed -n 's/^current_ma = //p')
+  for value in "$txp" "$txn" "$current"; do
+    [ -n "$value" ] || { echo "lane: the slice run gave no pad level or Vs current ($dir)" >&2; exit 1; }
+  done
+  local common
+  common=$(awk -v p="$txp" -v n="$txn" 'BEGIN { printf "%.6e", (p + n) / 2e3 }')
+
+  # channel and far end at rest at the common mode
+  mkdir -p network
+  cat > network/network.sp <<DECK
+* espalier-tx lane start, channel and far end at the slice's common mode
+.include $SIGNOFF_HEADER
+.include $root/bench/lib/rules.sp
+.include $root/bench/channel/$channel.sp
+.include $root/bench/farend.sp
+vtxp txp 0 $common
+vtxn txn 0 $common
+xch txp txn rxp rxn 0 chan_$channel
+xfe rxp rxn 0 farend
+.control
+op
+print all > network.txt
+.endc
+.end
+DECK
+  "$root/bench/lib/ngspice.sh" "$dir/network" network.sp
+  [ -s network/network.txt ] || { echo "lane: the network operating point printed nothing ($dir)" >&2; exit 1; }
+
+  # node voltages as .ic lines, inductor currents and line states as alter commands; a lossless line
+  # at rest has equal port voltages, the mean of its two internal nodes
+  awk -v ics=start_ic.sp -v alters=start_alter.txt '
+    $2 != "=" { next }
+    $1 ~ /^l\..*#branch$/ { name = $1; sub(/#branch$/, "", name); print "alter @" name "[ic]=" $3 > alters; next }
+    $1 ~ /^t\..*#(i1|i2|int1|int2)$/ { split($1, part, "#"); line[part[1]] = 1; value[part[1], part[2]] = $3; next }
+    $1 ~ /^v[^.]*#branch$/ { next }
+    $1 ~ /#/ { bad = bad " " $1; next }
+    { print ".ic v(" $1 ")=" $3 > ics; nodes++ }
+    END {
+      for (name in line) {
+        v = (value[name, "int1"] + value[name, "int2"]) / 2
+        print "alter @" name "[v1]=" v > alters
+        print "alter @" name "[v2]=" v > alters
+        print "alter @" name "[i1]=" value[name, "i1"] > alters
+        print "alter @" name "[i2]=" value[name, "i2"] > alters
+      }
+      if (bad != "") { print "lane: unknown vectors in the network operating point:" bad > "/dev/stderr"; exit 1 }
+      if (nodes == 0) { print "lane: no node voltages in the network operating point" > "/dev/stderr"; exit 1 }
+    }' network/network.txt
+  touch start_alter.txt
+
+  # Vs network: the bench's 1 nH and 0.2 ohm onto the slice's 200 pF bypass
+  "$bin/tx_vsstart" --vs "$SIGNOFF_VS" --inductance 1e-9 --resistance 0.2 \
+    --capacitance "$(awk -v c="$SIGNOFF_CSCALE" 'BEGIN { print 200e-12 * c }')" \
+    --mean "$(awk -v m="$current" 'BEGIN { print m * 1e-3 }')" --wave slice/slice.txt --source 'i(vsb)' \
+    --end $settled > vsstart.txt
+  local inductor bypass
+  inductor=$(sed -n 's/^inductor_ma = //p' vsstart.txt)
+  bypass=$(sed -n 's/^bypass_v = //p' vsstart.txt)
+  [ -n "$inductor" ] && [ -n "$bypass" ] || { echo "lane: no Vs start state ($dir)" >&2; exit 1; }
+  echo "lvs vsb vsl 1n ic=${inductor}m" > start_vs.sp
+  echo ".ic v(vsx)=$bypass" >> start_vs.sp
+  echo "vs_start_ma = $current" > start.txt
+}
+
+# one lane in its own folder: folder, post code, suffix for the figures
+run_lane() {
+  local dir=$1 post=$2 suffix=$3
+  mkdir -p "$dir"
+  lane_start "$dir/start" "$post"
+  cd "$dir"
+
+  "$bin/tx_words" --cycles "$cycles" --poly 7 --out words.txt --bits bits.txt > words.log
+  "$bin/tx_pwl" --in words.txt --vdd "$SIGNOFF_VDD" --launch "$launch" --period "$period" --edge 10e-12 --out data.sp
+  "$root/bench/lib/kitcell.sh" BUFx4_ASAP7_75t_L > kitcells.sp
+
+  {
+    echo "* espalier-tx lane, PRBS-7, $channel channel, corner $SIGNOFF_CORNER, post code $post"
+    slice_deck "$post" data.sp
+    cat <<DECK
+.include $root/bench/channel/$channel.sp
+.include $root/bench/farend.sp
+
+* vs through the bench's 1 nH and 0.2 ohm
+vsb vsb 0 {vs}
+.include start/start_vs.sp
+rvs vsl vsx 0.2
+
+* channel and far end, from rest
+xch txp txn rxp rxn 0 chan_$channel
+xfe rxp rxn 0 farend
+.include start/start_ic.sp
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+$(cat start/start_alter.txt)
+tran 0.5p $tstop 0 $max_step uic
 let tend = time[length(time)-1]
 echo "tran_end = \$&tend"
 wrdata wave.txt v(rxp) v(rxn) v(txp) v(txn) i(vddip) i(vsb) v(vsx)
 .endc
 .end
 DECK
+  } > lane.sp
 
   "$root/bench/lib/ngspice.sh" "$dir" lane.sp "$tstop"
 
-  # compare and energy
-  local from to
+  # far-end eye; the near-end latency places the compared bits at the slice for the Vs figures
+  "$bin/tx_eye" --wave wave.txt --pos 'v(rxp)' --neg 'v(rxn)' --bits bits.txt --ui "$ui" --t0 "$launch" \
+    --lead-in "$lead_in" --max-latency 5e-9 --eye-data eye.txt > eye_far.txt
+  "$bin/tx_eye" --wave wave.txt --pos 'v(txp)' --neg 'v(txn)' --bits bits.txt --ui "$ui" --t0 "$launch" \
+    --lead-in "$lead_in" --max-latency 2e-9 > eye_near.txt
+  local near bits from to slice_from slice_to
+  near=$(sed -n 's/^latency_ps = //p' eye_near.txt)
+  bits=$(sed -n 's/^bits = //p' eye_far.txt)
+  [ -n "$near" ] && [ -n "$bits" ] || { echo "lane: no latency or bit count from the eye tool ($dir)" >&2; exit 1; }
   from=$(awk -v l="$launch" -v n="$lead_in" -v u="$ui" 'BEGIN { printf "%.6e", l + n * u }')
   to=$(awk -v l="$launch" -v n="$lead_in" -v m="$compare" -v u="$ui" 'BEGIN { printf "%.6e", l + (n + m) * u }')
+  slice_from=$(awk -v l="$launch" -v n="$lead_in" -v u="$ui" -v d="$near" 'BEGIN { printf "%.6e", l + (n - 0.5) * u + d * 1e-12 }')
+  slice_to=$(awk -v l="$launch" -v n="$lead_in" -v m="$bits" -v u="$ui" -v d="$near" \
+    'BEGIN { printf "%.6e", l + (n + m - 0.5) * u + d * 1e-12 }')
+
   {
-    "$bin/tx_eye" --wave wave.txt --pos 'v(rxp)' --neg 'v(rxn)' --bits bits.txt --ui "$ui" --t0 "$launch" \
-      --lead-in "$lead_in" --max-latency 5e-9 --eye-data eye.txt
+    cat eye_far.txt
     "$bin/tx_energy" --wave wave.txt --supply "i(vddip)=$SIGNOFF_VDD" --supply "i(vsb)=$SIGNOFF_VS" \
       --from "$from" --to "$to" --bits "$compare"
+    "$bin/tx_supply" --wave wave.txt --node 'v(vsx)' --source 'i(vsb)' --from "$slice_from" --to "$slice_to" |
+      sed 's/^/vs_/'
+    cat start/start.txt
     echo "post_code = $post"
+    model_eye "$post"
   } | sed "s/^\([a-z_0-9]*\) = /\1$suffix = /" > figures.txt
 }
 
-if [ -z "${POST_CODES:-}" ]; then
-  case $post_code in ''|*[!0-9]*) echo "lane: post code '$post_code' is not a number" >&2; exit 1 ;; esac
-  [ "$post_code" -le 22 ] || { echo "lane: post code $post_code outside 0 to 22" >&2; exit 1; }
-  run_lane "$SIGNOFF_DIR" "$post_code" ""
-  cat "$SIGNOFF_DIR/figures.txt"
+# The model's eye on the lane's own bits and codes, over the bits that the eye tool compared and
+# by its rules, and its Vs ripple over the same bits.
+model_eye() {
+  local post=$1 bits lane_height
+  bits=$(sed -n 's/^bits = //p' eye_far.txt)
+  lane_height=$(sed -n 's/^eye_height_mv = //p' eye_far.txt)
+  "$bin/tx_model" lane --tables "$tables" --channel "$channel" --bits bits.txt --lead-in "$lead_in" \
+    --compare "$bits" --pu-code "$pu_code" --pd-code "$pd_code" --post-code "$post" > model_eye.txt
+  local name value
+  for name in eye_height_mv eye_width_ui vs_ripple_mv errors; do
+    value=$(sed -n "s/^$name = //p" model_eye.txt)
+    [ -n "$value" ] || { echo "lane: the model printed no $name (model_eye.txt)" >&2; exit 1; }
+    echo "model_$name = $value"
+  done
+  awk -v lane="$lane_height" -v model="$(sed -n 's/^eye_height_mv = //p' model_eye.txt)" 'BEGIN {
+    if (lane == 0) { print "lane: a zero eye height leaves no model error" > "/dev/stderr"; exit 1 }
+    d = model - lane
+    printf "eye_height_error_pct = %.4g\n", 100 * (d < 0 ? -d : d) / (lane < 0 ? -lane : lane) }'
+}
+
+mkdir -p "$SIGNOFF_DIR"
+lane_codes
+{
+  echo "# trim codes from $trim_source, post code from $post_source"
   echo "pu_code = $pu_code"
   echo "pd_code = $pd_code"
+  echo "trained_pu_code = $trained_pu"
+  echo "trained_pd_code = $trained_pd"
+  echo "trained_post_code = $trained_post"
+  echo "model_best_post_code = $best_post"
+  grep '^tables_cpu_s = ' "$SIGNOFF_DIR/tables.txt"
+} > "$SIGNOFF_DIR/codes.txt"
+
+# CPU of the whole bench and of the lane after the tables, every process on one thread. times runs
+# in this shell, because in a pipeline it would report a subshell's children.
+cpu_figures() {
+  times > "$SIGNOFF_DIR/times.txt"
+  awk -v tables="$(sed -n 's/^tables_cpu_s = //p' "$SIGNOFF_DIR/tables.txt")" 'NR == 2 {
+    split($1, a, /[ms]/); split($2, b, /[ms]/); total = 60 * (a[1] + b[1]) + a[2] + b[2]
+    printf "bench_cpu_s = %.1f\n", total
+    if (tables != "") printf "lane_cpu_s = %.1f\n", total - tables }' "$SIGNOFF_DIR/times.txt"
+}
+
+if [ -z "${POST_CODES:-}" ]; then
+  run_lane "$SIGNOFF_DIR" "${post_codes[0]}" ""
+  cat "$SIGNOFF_DIR/codes.txt" >> "$SIGNOFF_DIR/figures.txt"
+  cpu_figures >> "$SIGNOFF_DIR/figures.txt"
+  cat "$SIGNOFF_DIR/figures.txt"
   exit 0
 fi
 
 # post-code sweep
-codes=($POST_CODES)
 jobs=${SWEEP_JOBS:-2}
 case $jobs in [1-8]) ;; *) echo "lane: SWEEP_JOBS must be 1 to 8" >&2; exit 1 ;; esac
-[ ${#codes[@]} -le 12 ] || { echo "lane: at most 12 post codes in a sweep" >&2; exit 1; }
-for k in "${codes[@]}"; do
-  case $k in ''|*[!0-9]*) echo "lane: post code '$k' is not a number" >&2; exit 1 ;; esac
-  [ "$k" -le 22 ] || { echo "lane: post code $k outside 0 to 22" >&2; exit 1; }
-done
 status=0
-for ((i = 0; i < ${#codes[@]}; i += jobs)); do
+for ((i = 0; i < ${#post_codes[@]}; i += jobs)); do
   pids=()
-  for k in "${codes[@]:i:jobs}"; do
+  for k in "${post_codes[@]:i:jobs}"; do
     ( run_lane "$SIGNOFF_DIR/post$k" "$k" "_k$k" ) > "$SIGNOFF_DIR/post$k.log" 2>&1 &
     pids+=($!)
   done
   for pid in "${pids[@]}"; do wait "$pid" || status=1; done
 done
-for k in "${codes[@]}"; do
+for k in "${post_codes[@]}"; do
   if [ -f "$SIGNOFF_DIR/post$k/figures.txt" ]; then cat "$SIGNOFF_DIR/post$k/figures.txt"
   else echo "lane: the lane at post code $k failed (post$k.log)" >&2; tail -5 "$SIGNOFF_DIR/post$k.log" >&2; fi
 done
+cat "$SIGNOFF_DIR/codes.txt"
+cpu_figures
 exit $status

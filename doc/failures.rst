@@ -88,17 +88,144 @@ Leg-gate edges at ss
    legs and 3/2 fins for 4 to 10-fin legs; the slowest edge is 13.2 ps at ss (the trim bench's
    gate_rise_ps and gate_fall_ps, ``signoff sim signoff/tx.toml drvtrim --corner ss``, schematic).
 
-Pre-driver energy over its budget (unmet)
-   The pre-driver takes about 0.21 pJ/bit at tt (``make drvtrim CORNER=tt``) against its
-   0.08 pJ/bit share of the energy budget. The leg gates and their wires alone take about
-   0.066 pJ/bit; the rest is the local-net load on every switching gate net and the gating NAND
-   of each leg. The lane's total at tt stays under the specification's 0.8 pJ/bit (README).
+Pre-driver energy over its budget (resolved)
+   The first pre-driver took about 0.21 pJ/bit at tt against its 0.08 to 0.10 pJ/bit share of the
+   energy budget, because every one of the 64 units had its own gating NAND and inverter for each
+   of its nine legs. Fix: one pre-driver per segment, sized for the segment's own leg gates. It
+   takes 0.079 pJ/bit at tt, 0.082 at ss and 0.086 at ff (``make drvtrim CORNER=tt``, ss, ff;
+   runs/drvtrim_*.txt, schematic).
 
-Input capacitance at ff (unmet)
-   The pre-drivers present 9.0 fF on a serial input at ff against the 8 fF that the 4:1 mux was
-   designed to drive (7.3 fF at tt, 6.2 fF at ss). The floor is one 1-fin pair a unit times 64
-   units plus Miller; a first stage shared per segment would cut it at the cost of unequal delay
-   between segments.
+Input capacitance at ff (resolved)
+   The first pre-drivers presented 9.0 fF on a serial input at ff against the 8 fF that the 4:1
+   mux was designed to drive. Fix: one pre-driver per segment. The input is 4.2 fF at tt, 3.8 fF
+   at ss and 5.0 fF at ff (``make drvtrim``, runs/drvtrim_*.txt, schematic).
+
+Driver capacitance on each pad
+   With legs in every unit the driver hung 369 fF on a pad at ss with the pull-up on (126 fF of
+   junctions, 121 fF of wire on 1,152 leg inner nodes, 122 fF of gate overlap and channel), and
+   de-emphasis at mid-bit reached only 8.66 dB at code 22 at tt. Fix: one base and eight binary
+   trim legs per segment and side, sized by conductance for the segment's unit count, so a pad
+   carries 108 leg inner nodes. The driver's own capacitance is 167 fF with the pull-up on and
+   90 fF with the pull-down on at ss (``make swing CORNER=ss``, runs/swing_ss.txt, schematic),
+   and de-emphasis at code 23 is 10.69 dB at ss (``make deemph``, runs/deemph_ss.txt).
+
+Post segments late against the main segment
+   In the first pre-driver a post unit had to charge the stack node between its data and select
+   devices, which a main unit held at vdd, so the post tap lagged by 9.8 to 19.7 ps at ss. Two
+   identical tri-state branches per segment, with the select devices next to the output, first
+   gave 10.6 ps of skew at tt, because the small segments' nodes are dominated by the fixed
+   0.15 fF wire and their drains, which the stage sizing ignored. Fix: each stage counts 6 fins of
+   wire and drains in its load, and the tri-state 12. The skew at the pads is 0.96 ps at tt,
+   1.12 ps at ss and 1.68 ps at ff against 2 ps (``make skew CORNER=tt``, ss, ff;
+   runs/skew_*.txt, schematic). Timing the main tap from dm and the post tap from dp had first
+   hidden about 2 ps, because it mixed the buffers' rise and fall delays; each tap is now timed
+   from its own differential input.
+
+Leg gates of the 1-unit segment
+   The pull-down base inverter of the 1-unit segment rounded down to 1 fin, and its gate rose in
+   15.1 ps at tt. Fix: fin counts round up and count the wire, pull-downs at fan-out 1.8. The
+   slowest leg gate rises in 14.5 ps at ss (runs/drvtrim_ss.txt).
+
+Switch share at the top code
+   With 0.123 pull-up fins an LSB, the switch took 15.07% of the leg at code 255 at ss. Fix:
+   0.126 fins an LSB; 14.6% at ss (runs/drvtrim_ss.txt).
+
+Idle keeper at ss
+   The first keeper (4 fins, 20 kohm) held each pad 29.6 mV below vs/2 at ss against the leakage
+   of the off legs (the wake bench's operating point, first driver, codes 109 and 112). Fix: 12
+   and 9 fins with about 4.7 kohm a leg, 36 uA at ss against 1.73 uA of leakage on a pad. The
+   offset is -5.10 mV on each pad (``make wake CORNER=ss``, runs/wake_ss.txt, schematic).
+
+Time step of the driver benches
+   The trim bench stopped at ff with a collapsed time step at dm under a 10 ps ceiling, and the
+   zout case with negative P-to-N offsets stopped at tt at the data flip. Fix: a 5 ps ceiling and
+   the serial-net wire load on the bench side; the trim bench's forcing steps are kept apart from
+   the data edges (1620 and 1650 ps).
+
+Wake transient from the operating point
+   A wake run that started from the operating point with the bench's Vs network stopped 0.13 ns
+   after the wake at ss with "timestep too small" at the inductor's node (first driver, 10.5 CPU
+   minutes to that point), while the same deck ran with an ideal vs or from power-up. Fix: an
+   idle run from the operating point gives the idle offsets, and the wake run starts from
+   power-up with the pads, bypass and inductor set where the idle run left them. Settling is
+   0.091 ns at ss (runs/wake_ss.txt).
+
+Calibration
+-----------
+
+Kit flop stall in the comparator benches
+   The kit flop that samples the comparator (DFFHQNx1, schematic view) stopped with "timestep too
+   small" under a 10 ps ceiling at ss, because the kit netlist gives no junction areas and its
+   stack nodes hold almost no charge. Fix: the calibration benches give every kit device the
+   project's junction rule; the flop then runs at 10 ps. The comparator decks themselves need a
+   5 ps ceiling.
+
+Comparator inputs, first cut
+   With 100 fF on each gate behind source resistances of about 5 and 11 kohm, the inputs had not
+   settled by the next decision and staircase decisions came out of order at ss. Fix: 20 fF gates
+   and equal 5.5 kohm sources (the replica's output resistor matches the tap's). Alternating
+   levels of plus and minus 50 uV then decide right at ss.
+
+Comparator offset from the latch pairs
+   With an 8-fin input pair, an 8-fin tail and 4-fin latches, 12.5 mV on the latch pairs alone
+   gave 16 to 24 mV of input offset and the aligned worst case reached 40 to 48 mV at ss, beyond
+   the 35 mV that the trim range is planned for, because the pair's gain before the latch engages
+   is only about 2. Fix: a 32-fin pair on a 2-fin tail with 2-fin latches; the worst case is
+   33.2 mV at ss and 30.5 mV at tt, cancelled to 10 uV by the swapped passes (``make cmp``,
+   runs/cmp_*.txt, schematic).
+
+Replica operating point
+   The replica's operating point with the 50 ohm reference failed at tt through gmin stepping,
+   source stepping and the transient operating point, and a code sweep through behavioural bit
+   sources stopped at the bit edges. Fix: each leg's I-V is swept with its node forced, and zq
+   and ri are found by KCL on those tables; the calibration check's transient agrees with them to
+   0.05 and 2.2 uV at tt.
+
+Offset search floor
+   Staircases in 10 uV steps never flipped at tt, because near its threshold a decision moves by
+   about 10 uV with its history. Fix: the search stops below 60 uV steps and widens each stage by
+   one step either side.
+
+Replica on the old unit legs
+   A replica built from 64 copies of the first driver's unit legs stepped backward at code 224 at
+   ss, so its null could not be found. Fix: the replica follows the segment rule of the reworked
+   driver; no code steps backward at any corner (``make replica CORNER=ss``).
+
+Pull-up after calibration at ss and ff
+   The divider tap corrects the pull-up's offset of tt (16.1 mV measured, a tap at 0.4821 of vs),
+   so at ss (19.8 mV) the pull-up lands at 48.85 ohm and at ff (12.3 mV) at 51.12 ohm, 2.3% and
+   2.2% from 50 ohm against the 2% entry of the calibration error table; part of it is the
+   rounding of the null to a code (114.89 to 115 at ss). The row allows 10% (``make replica
+   CORNER=ss``, ff; runs/replica_*.txt, schematic).
+
+Logic
+-----
+
+Far-end level limit cycle in refinement
+   Cold and warm training on the short channel first ended on the refinement time-out after
+   17.6 and 2.1 us: the post code had settled, but the far-end level cycled 170, 154, 122 and
+   138 mV, because its step halved at each turn and doubled again on the next window in the same
+   direction, so no window was ever held. Fix: the step never grows after the level's first turn,
+   a turn at the 1 mV step counts as held, and a warm run starts with a 1 mV step. Cold training
+   ends in 8.92 us and warm in 0.43 us (``build/bin/tx_model train --ideal --channel short``,
+   model, ideal blocks).
+
+Preset fields
+   A write of 24 to a preset read back 0 with no saturation flag, because the presets took the
+   post-code field of the codes register (bits 20 to 16). Fix: presets take bits 4 to 0 of their
+   own register (the register unit test).
+
+Replica released late
+   rep_en and cmp_swap stayed high for one cycle after calibration ended. Fix: they are released
+   on the same edge as done (the calibration unit test).
+
+Refinement short of the best code
+   Sign-sign refinement settles where the post-cursor sum enters its dead zone, and the second
+   post-cursor that the post tap itself creates moves that point below the code of the best eye.
+   On the long channel the model trains to code 21 against a best of 23, exactly at the two-code
+   limit of the training cases, although the worst-case eye there is flat (67.97 mV at code 21,
+   69.82 mV at 23; ``tx_model bench --ideal``, model, ideal blocks). Not changed; the logic
+   bench holds the two-code rule.
 
 Serialiser
 ----------
@@ -140,12 +267,15 @@ Long channel without FFE
    10/64 the eye opened to 51 mV and 0.58 UI, and with 22/64 to 94 mV and 0.84 UI. The post tap
    is needed on the long channel.
 
-Lane run time (unmet plan)
+Lane run time (unmet aim)
    The first transistor lane at tt needed about 14 CPU minutes for 200 bits, against about six
    planned: the driver's 1,774 simulated devices cost about 44 s of CPU a nanosecond and its
-   operating point about 80 s. With the 1 ps step ceiling that the ff corner needs (below), a
-   lane takes about 25 minutes on one thread with five runs on the machine. Kept for the first
-   lane: signoff runs the three corners at once, and the lane bench is allowed 45 minutes.
+   operating point about 80 s. With the 1 ps step ceiling that the ff corner then needed, a lane
+   took about 25 minutes on one thread. With the solver settings below, a 2 ps ceiling, no
+   operating point and a run that ends 2.5 ns after the last compared bit (133 or 134 compared
+   bits), the first lane's slice takes 14.6 CPU minutes at ss, 17.2 at tt and 21.7 at ff, against
+   an aim of 15 (runs/lane_ss_long.txt, runs/lane_tt_long.txt, runs/lane_ff_long.txt,
+   schematic). The ceiling is set by the channel ladder under gear integration (below).
 
 Operating point of the whole lane at ff
    At ff (-40 C) the operating point of the lane failed after gmin and source stepping and the
@@ -160,18 +290,44 @@ Trapezoidal integration at ff
    input under the trapezoidal rule; a solver tolerance of 1e-11 A did not help, gear
    integration did. Fix: the lane runs with ``method=gear``.
 
-Gear integration at ff with a 4 ps step ceiling
-   With gear and a 4 ps maximum step, the ff lane (-40 C) stopped at 1.48 ns with a time step of
-   5e-24 s, ngspice naming a data input that was not switching (``signoff run
-   signoff/tx.toml``, ff). Each variant was run to 2.5 ns on the same ff deck: a 1e12 ohm shunt
-   on every node took away the singular-matrix warnings but stopped at 1.48 ns; reltol 1e-4
-   stopped at 1.23 ns; gmin 1e-15 with abstol 1e-13, the Sparse solver in place of KLU and
-   maxord 2 stopped at 1.48 ns; trtol 1 stopped at 2.23 ns. The same deck at 27 C ran, and
-   step ceilings of 2 ps and 1 ps ran. Cause: not isolated; the stop depends on the temperature
-   of the ff models and on the step ceiling, not on the solver. Fix: a 1 ps step ceiling at every
-   corner. The whole ff lane then ran: 158 bits, 0 errors, 100.9 mV, 0.80 UI (``signoff run
-   signoff/tx.toml``, ff, schematic). At tt the 1 ps ceiling moved the eye from 73.9 mV
-   and 0.76 UI to 75.9 mV and 0.78 UI (post code 22), so the 4 ps runs were also 3% off.
+Time step at ff and -40 C
+   With gear and a 4 ps ceiling, the ff lane stopped at 1.477 ns with a 5e-24 s step, ngspice
+   naming dm0, a data input that was not switching. The named node is only the first free node in
+   ngspice's ordering: it became the inductor's node when the data sources were declared after
+   the slice. A shunt on every node, reltol 1e-4, gmin 1e-15 with abstol 1e-13, the Sparse solver,
+   maxord 2, itl4 100, 1 fF on dm0 and junctions on the kit buffers all stopped, and 2 ps and 1 ps
+   ceilings ran. Cause: ngspice's default charge tolerance, 1e-14 C, is about a hundred times the
+   charge of a 0.15 fF net at 0.7 V, so the truncation-error check passed every step and only the
+   ceiling limited it. Just before the stop the steps grew to 3.4 ps while the slice's 20-fin
+   clock inverters were mid-edge, and the next step never converged. Fix: ``chgtol=1e-16`` with
+   ``trtol=28``; the first 1.6 ns at ff then run at a 4 ps ceiling in 92 s
+   (runs/lane_timestep_ff.txt, ff, schematic).
+
+Step ceiling of the lane
+   With the charge tolerance mended, the ceiling is set by the channel: the channel and far end
+   alone, driven by an ideal source under gear, differ from a 0.5 ps run by 1.99, 0.52 and
+   0.11 mV at 4, 2 and 1 ps. The lane runs at 2 ps. At ss, halving it to 1 ps moved the eye by
+   0.05 mV and 0 UI, while 4 ps lost 1.47 mV and 0.024 UI (runs/lane_convergence_ss.txt, first
+   lane's slice with codes 109 and 112, schematic).
+
+Start of the lane rang Vs and charged the channel from Vs
+   With the bench inductor started at vs/200 (2.14 mA at ss) and the channel and far end at zero,
+   the Vs ripple over the compared bits was 19.7 mV at ss and the mean Vs current 3.15 mA, because
+   the mean current at post code 22 is 2.86 mA, the driver charged about 36 pF of line a pad and
+   the 10 pF far-end node from Vs, and the serialiser's equal start-up outputs draw 8.2 to
+   11.5 mA through both legs of every unit for about 350 ps. Fix: a 1.4 ns run of the slice alone
+   gives the mean Vs current, the pads' common mode and the start-up current; the channel and far
+   end start at rest at that common mode, and the Vs network is integrated backward over the
+   start-up current so that the inductor carries the mean current when the data arrive. The
+   ripple is 5.25 mV and the energy 0.332 against 0.352 pJ/bit at ss (runs/lane_start_ss.txt,
+   doc/lane_vs_start_ss.png, schematic). The first start overstated the tt energy too (0.345
+   against 0.327 pJ/bit).
+
+Idle-held start stalled (rejected)
+   Holding the driver idle until the data arrived, with the lines preset at the common mode,
+   stalled at tt at 522 ps with steps of 1 to 10 fs, the keeper pull-up's inner node flipping on
+   every step; 5 CPU minutes did not pass 523.5 ps. The same deck ran without the presets or
+   without idle. The start-up current is taken into the Vs start instead.
 
 Eye at ss with the codes of tt (unmet)
    With the trim and post codes found at tt, the lane at ss is error-free but its eye is

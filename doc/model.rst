@@ -97,6 +97,71 @@ right side of zero and sigma_k^2 = sigma_n^2 + (sigma_j y'_k)^2. It is printed a
      - 1
      - ``--seed``
 
+Tables from ngspice
+-------------------
+
+At a corner the tables come from ngspice on the schematic, in the run that uses them. Calibration
+(bench/lib/calibrate.sh) writes the three calibration tables and runs ``cal`` on them, and
+bench/lib/tables.sh adds the link tables at the codes that ``cal`` found. Both take the corner from
+$SIGNOFF_HEADER and $SIGNOFF_NETLIST, and calibration takes the replica's and the comparator's
+mismatch from DVT_PU1, DVT_PU2, DVT_PD, DVT_CMP_IN and DVT_CMP_LOAD (volts, 0 when unset).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Table
+     - Simulation
+   * - replica_iv.txt, replica_setup.txt
+     - DC sweeps of zq (PU1) and ri (PU2 and PD) from 0 to vs in vs/128 steps with every leg on,
+       each current read in the leg's resistor. The tap is read from the divider during the
+       sweep, and the external resistor is the bench's exact 50 ohm.
+   * - comparator.txt
+     - transient staircases of 17 levels, one decision a 2 ns ck500 cycle, the plus input at
+       the tap plus the level and the minus input at the tap, each through 5.5 kohm, and cmp_out
+       taken by the kit's flop. For each swap state the first staircase spans +-64 mV and each
+       next one the last bracket widened by a step either side, down to steps under 60 uV. The
+       swapped search starts 1 mV either side of the direct threshold mirrored, and at +-64 mV
+       when no threshold lies there.
+   * - setup.txt
+     - the corner's supplies and passive scales, and the codes that ``cal`` found
+   * - driver_iv.txt
+     - a DC sweep of both pads together from 0 to vs in vs/90 steps, data 0 and every trim leg
+       on; the N side's pull-up legs and the P side's pull-down legs, each group summed over the
+       six segments and divided by 64
+   * - driver_cap.txt
+     - AC at 6 GHz with data 0, each pad held at its level into 100 ohm (a quarter and three
+       quarters of vs), as the swing bench measures it
+   * - pulse_short.txt, pulse_long.txt
+     - a transient of the driver at the calibrated codes, post code 0, fed through the serial
+       buffers as in the slice, with a lone one bit after a run of zeros, through the pads, the
+       channel and the far end, 2.6 ns (short) and 5.1 ns (long) with a 5 ps step ceiling. At tt
+       the UI-spaced tail of the short response beyond 2.6 ns sums to 0.2% of its peak, and that
+       of the long one beyond 4.4 ns to 0.8%.
+       Vs is ideal, because the model applies the Vs ripple itself.
+   * - vs_current.txt
+     - a transient into 100 ohm with the pads, vs ideal and its current read in its source, the
+       pattern 00010111 repeated (every 3-bit window once) and the post code stepped through
+       0, 8, 16 and 23, each held 3 bits and then 8 measured bits, with a 2 ps step ceiling.
+       Each bit's window starts a quarter UI before the pads would cross for it (the driver's
+       delay from the first edge).
+
+Some columns are derived rather than simulated:
+
+- vs_current.txt holds simulated currents at post codes 0, 8, 16 and 23 only. Every other code is
+  the quadratic through the three nearest simulated codes. In a run of the same deck at codes 0,
+  6, 12, 18 and 23 (tt, 8 lead bits), the quadratic through 0, 6 and 18 or through 6, 18 and 23
+  gave every pattern's current at code 12 within 0.2% of the simulated one.
+- comparator.txt holds every level of every staircase, and each swap state is decided only at
+  its own levels. At a level that a state did not decide, its share of ones is interpolated
+  between that state's nearest decided levels, as the model interpolates between rows.
+- pulse_*.txt are resampled linearly in 1 ps steps from the simulator's own time points, from the
+  data input's rising crossing of vdd/2.
+
+Every driver deck starts from the state of one power-up transient at the calibrated codes, whose
+node voltages are given to the deck's operating point as nodesets. The driver's operating point
+found from nothing takes about 1700 Newton iterations (30 s at tt), and from the nodesets a few.
+The CPU time of tables.sh is printed as tables_cpu_s.
+
 Ideal-block mode
 ----------------
 
@@ -233,8 +298,9 @@ replica_iv.txt, at least 11 rows, v_node_v increasing from 0 to vs:
    * - pd_base_a, pd_bit0_a to pd_bit7_a, pd_half_a
      - PD currents from ri to vss
 
-replica_setup.txt, one row: v_tap_v, the divider tap (between 0 and vs), and r_ext_ohm, the
-external resistor.
+replica_setup.txt, one row: v_tap_v, the divider tap (between 0 and vs), r_ext_ohm, the
+external resistor, and vs_v, the vs of the replica tables, which must equal that of setup.txt when
+both are read.
 
 comparator.txt, at least 5 rows, v_in_v increasing and spanning at least -20 to +20 mV:
 
@@ -268,12 +334,12 @@ checker not locked) exits with status 1 after printing its figures.
      - Run and figures
    * - ``cal``
      - calibration only: cal_us, cal_fail, end_cal, pu_code, pd_code, the four pass codes,
-       pullup_ohm and pulldown_ohm (dV/dI at vs/2 from the leg tables), the comparator's offset
-       and resolution
-   * - ``train --channel C``
+       pullup_ohm and pulldown_ohm (dV/dI at vs/2 of the replica's PU1 and PD at the codes found),
+       the comparator's offset and resolution
+   * - ``train --channel C [--trace FILE]``
      - cold then warm training: train_cold_C_us, train_warm_C_us (command write to the fall of
        train_busy), end_*, post_code_*, level_mv_*, steps_*, best_post_code_C, pu_code, pd_code,
-       dp_mismatches, post_seg_illegal
+       dp_mismatches, post_seg_illegal; FILE receives a trace of both runs (below)
    * - ``prbs --channel C [--bits N] [--poly 7|31]``
      - cold training, then N bits (default 1e6) of PRBS at the trained codes: bits,
        eye_height_mv, eye_width_ui, log10_ber, vs_ripple_mv, checker_errors, run_seconds
@@ -287,11 +353,61 @@ checker not locked) exits with status 1 after printing its figures.
      - the logic bench below, ideal blocks
    * - ``tables --out FOLDER``
      - writes the ideal blocks' tables
+   * - ``lane --channel C --bits FILE --lead-in N --compare N --pu-code N --pd-code N --post-code N``
+     - the transistor lane's eye on its own bits and codes (below): bits, errors, eye_height_mv,
+       eye_width_ui, latency_ps, vs_ripple_mv, swing_ratio; ``--samples FILE`` receives each
+       compared bit's sample at the chosen latency (columns bit, sent, y_v)
+
+``cal`` reads the three calibration tables alone (replica_iv.txt, replica_setup.txt and
+comparator.txt) and runs the logic with only its calibration loop closed, so it needs no link
+table. Every other command that takes --tables reads all nine tables.
+
+Agreement with the transistor lane
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``lane`` reads the bits that the transistor lane sent (bits.txt of tx_words, one character 0 or 1
+a bit, white space ignored) and forms their symbols as a long run does, with the swing ratio of
+the given trim codes, the post tap by superposition and the Vs network started at the mean current
+of the post code. The symbols before the first bit are zero, because the lane starts its channel
+at rest at the pads' common mode. The bits from the lead-in on, as many as the lane's eye tool
+compared, are sampled noise-free, and the eye is measured by the tool's rules: every latency
+within a UI of the pulse peak in 0.5 ps steps, the fewest errors and then the largest height
+(lowest one less highest zero) chosen, the middle of the longest run of equal heights taken, and
+the width counted in 0.5 ps steps while the eye stays open without errors. The Vs ripple is the
+peak-to-peak bypass deviation over the compared bits. A missing file, a character other than 0,
+1 or white space, a file shorter than the lead-in and the compared bits, or compared bits that
+are all ones or all zeros stop the command with a message that names the file (and the line of a
+bad character).
 
 END values are those of the logic's STATUS register, -1 when the run had not ended after
 100 us. A training run that does not end done prints no training time, so that no row can pass on
-it. ``make model CHANNEL=short`` runs ``prbs`` with 1e6 bits (ideal blocks, or
-``TABLES=FOLDER``) and records it with its CPU time in runs/.
+it.
+
+The trace of ``train --trace`` is a table in the format above with the columns run (0 cold,
+1 warm), time_us (from the run command), state (STATUS.STATE), post_code, level_mv (fe_level),
+post_sum (SUMS[15:0], the post sum of the last refinement window), preset and fom. A row is taken
+every 32 ck500 cycles. preset and fom are -1 except on the row where the logic has moved on from a
+preset, which gives that preset's index and its count of samples inside the level (FOM).
+
+Make targets
+~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Target
+     - Run and record
+   * - ``make model CHANNEL=C CORNER=K``
+     - the tables at the corner (the command bench ``tables``), then ``prbs`` with 1e6 bits;
+       runs/model_C_K.txt holds the model's output, its own CPU time (model_cpu_seconds) and
+       tables_cpu_s of the tables run. ``TABLES=FOLDER`` takes an existing folder instead
+       (runs/model_C_tables.txt).
+   * - ``make train CORNER=K``
+     - the tables as above, then ``train`` on both channels: runs/train_K.txt, and
+       doc/train_K.png with the post code, the presets' counts and the refinement's post sums
+       against time
+   * - ``make model-bench CORNER=K``
+     - the command bench ``model`` through signoff, recorded in runs/model_bench_K.txt
 
 Logic bench
 -----------

@@ -1,3 +1,4 @@
+#include "lane_eye.hpp"
 #include "runs.hpp"
 
 #include <iostream>
@@ -9,10 +10,12 @@ namespace {
 const char* usage =
     "usage: tx_model tables --out FOLDER [ideal options]\n"
     "       tx_model cal (--tables FOLDER | --ideal) [options]\n"
-    "       tx_model train --channel short|long (--tables FOLDER | --ideal) [options]\n"
+    "       tx_model train --channel short|long [--trace FILE] (--tables FOLDER | --ideal) [options]\n"
     "       tx_model prbs --channel short|long [--bits N] [--poly 7|31] (--tables FOLDER | --ideal) [options]\n"
     "       tx_model sweep --channel short|long (--tables FOLDER | --ideal) [options]\n"
     "       tx_model bench [--bits N] (--tables FOLDER | --ideal) [options]\n"
+    "       tx_model lane --channel short|long --bits FILE --lead-in N --compare N --pu-code N --pd-code N\n"
+    "                     --post-code N [--samples FILE] (--tables FOLDER | --ideal) [options]\n"
     "       tx_model logic\n"
     "ideal options: --vs V --pullup-offset-mv MV --untrimmed-pu-ohm R --untrimmed-pd-ohm R --r-ext-ohm R\n"
     "               --cmp-offset-mv MV --cmp-resolution-mv MV --driver-cap-ff C --cscale S --edge-ps T\n"
@@ -60,14 +63,39 @@ int tx_model(const std::vector<std::string>& args, std::ostream& out, std::ostre
             return logic_bench(out);
         }
 
-        Arguments arguments(rest, with(source_options(), {"channel", "bits", "poly"}));
-        Source source = load_source(arguments);
+        Arguments arguments(rest, with(source_options(), {"channel", "bits", "poly", "trace", "lead-in", "compare",
+                                                          "pu-code", "pd-code", "post-code", "samples"}));
+        if (arguments.has("trace") && command != "train")
+            throw Failure("--trace belongs to train");
+        for (const char* name : {"lead-in", "compare", "pu-code", "pd-code", "post-code", "samples"})
+            if (arguments.has(name) && command != "lane")
+                throw Failure(std::string("--") + name + " belongs to lane");
+        Source source = load_source(arguments, command == "cal");
         if (command == "cal")
             return run_calibration(source, out);
         if (command == "train")
-            return run_training(source, channel_of(arguments), out);
+            return run_training(source, channel_of(arguments), out, arguments.text("trace", ""));
         if (command == "sweep")
             return run_sweep(source, channel_of(arguments), out);
+        if (command == "lane") {
+            LaneEyeSetup setup;
+            setup.channel = channel_of(arguments);
+            for (const char* name : {"bits", "lead-in", "compare", "pu-code", "pd-code", "post-code"})
+                if (!arguments.has(name))
+                    throw Failure(std::string("lane needs --") + name);
+            setup.lead_in = arguments.whole("lead-in", 0);
+            setup.compare = arguments.whole("compare", 0);
+            auto code = [&](const char* name, long top) {
+                long value = arguments.whole(name, 0);
+                if (value < 0 || value > top)
+                    throw Failure(std::string("--") + name + " must lie between 0 and " + std::to_string(top));
+                return int(value);
+            };
+            setup.pu_code = code("pu-code", 255);
+            setup.pd_code = code("pd-code", 255);
+            setup.post_code = code("post-code", max_post_code);
+            return run_lane_eye(source, arguments.text("bits", ""), setup, out, arguments.text("samples", ""));
+        }
         long bits = arguments.whole("bits", 1000000);
         if (bits < 10000 || bits > 100000000)
             throw Failure("--bits must lie between 1e4 and 1e8");

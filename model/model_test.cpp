@@ -9,6 +9,7 @@
 #include <filesystem>
 #include <fstream>
 #include <random>
+#include <set>
 #include <sstream>
 
 using namespace model;
@@ -447,7 +448,7 @@ TEST_CASE("a missing, truncated or garbled table stops the model at its file and
 TEST_CASE("the command line fails on a missing table and names it")
 {
     std::ostringstream out, err;
-    int status = tx_model({"cal", "--tables", scratch + "/nowhere"}, out, err);
+    int status = tx_model({"train", "--channel", "short", "--tables", scratch + "/nowhere"}, out, err);
     CHECK(status == 1);
     CHECK(err.str().find(scratch + "/nowhere/setup.txt: missing table") != std::string::npos);
     CHECK(out.str().find(" = ") == std::string::npos);
@@ -456,4 +457,81 @@ TEST_CASE("the command line fails on a missing table and names it")
     CHECK(tx_model({"cal", "--ideal", "--tables", scratch}, out2, err2) == 1);
     CHECK(tx_model({"train", "--ideal", "--channel", "medium"}, out2, err2) == 1);
     CHECK(tx_model({"cal", "--ideal", "--r-ext-ohm", "5O"}, out2, err2) == 1);
+}
+
+TEST_CASE("calibration runs on the replica and comparator tables alone")
+{
+    const std::string folder = scratch + "/calibration";
+    fs::remove_all(folder);
+    write_tables(ideal_tables(IdealBlocks()), folder, "corner tt, test");
+    for (const std::string& file : table_files())
+        if (std::find(calibration_files().begin(), calibration_files().end(), file) == calibration_files().end())
+            fs::remove(folder + "/" + file);
+
+    std::ostringstream out, err;
+    CHECK(tx_model({"cal", "--tables", folder}, out, err) == 0);
+    CHECK(out.str().find("pu_code = 81\n") != std::string::npos);
+    CHECK(out.str().find("pd_code = 81\n") != std::string::npos);
+    CHECK(out.str().find("cal_fail = 0\n") != std::string::npos);
+
+    // the same folder does not serve a command that needs the link
+    std::ostringstream out2, err2;
+    CHECK(tx_model({"train", "--channel", "long", "--tables", folder}, out2, err2) == 1);
+    CHECK(err2.str().find(folder + "/setup.txt: missing table") != std::string::npos);
+
+    // every calibration table is needed, and none has a default
+    for (const std::string& file : calibration_files()) {
+        CAPTURE(file);
+        const std::string cut = scratch + "/calibration_cut";
+        fs::remove_all(cut);
+        fs::copy(folder, cut);
+        fs::remove(cut + "/" + file);
+        std::ostringstream out3, err3;
+        CHECK(tx_model({"cal", "--tables", cut}, out3, err3) == 1);
+        CHECK(err3.str().find(cut + "/" + file + ": missing table") != std::string::npos);
+        CHECK(out3.str().find("pu_code") == std::string::npos);
+    }
+
+    // a calibration-only read leaves the link's setup unset rather than at a stand-in
+    Tables alone = read_calibration_tables(folder);
+    CHECK(alone.setup.vs == doctest::Approx(0.45));
+    CHECK(std::isnan(alone.setup.vdd));
+    CHECK(alone.setup.pu_code == -1);
+    CHECK(alone.pulse_long.volts.empty());
+}
+
+TEST_CASE("a replica table at another vs than the setup stops the model")
+{
+    const std::string good = scratch + "/good_vs";
+    fs::remove_all(good);
+    write_tables(ideal_tables(IdealBlocks()), good, "corner tt, test");
+    std::ofstream(good + "/replica_setup.txt") << "# divider tap, external resistor and vs, corner tt, test\n"
+                                                   "v_tap_v r_ext_ohm vs_v\n0.2178 50 0.4275\n# end\n";
+    std::string message = failure_of([&] { read_tables(good); });
+    CHECK(message.find(good + "/replica_setup.txt:3: vs_v 0.4275 V differs") != std::string::npos);
+    CHECK(failure_of([&] { read_calibration_tables(good); }).empty());
+}
+
+TEST_CASE("a training trace holds both runs with legal post codes")
+{
+    const std::string path = scratch + "/trace.txt";
+    fs::remove(path);
+    std::ostringstream out, err;
+    CHECK(tx_model({"train", "--channel", "short", "--ideal", "--trace", path}, out, err) == 0);
+    TableShape shape{{"run", "time_us", "state", "post_code", "level_mv", "post_sum", "preset", "fom"}, 10, 100000,
+                     false};
+    Table trace = read_table(path, shape);
+    std::set<int> runs, presets;
+    for (const auto& row : trace.rows) {
+        runs.insert(int(row[0]));
+        CHECK(row[3] >= 0);
+        CHECK(row[3] <= 23);
+        if (row[6] >= 0)
+            presets.insert(int(row[6]));
+    }
+    CHECK(runs == std::set<int>{0, 1});
+    CHECK(presets.size() == 8);
+
+    std::ostringstream out2, err2;
+    CHECK(tx_model({"prbs", "--channel", "short", "--ideal", "--trace", path}, out2, err2) == 1);
 }

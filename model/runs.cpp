@@ -1,9 +1,12 @@
 #include "runs.hpp"
 
+#include "Vtx_top.h"
+
 #include <cerrno>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
+#include <functional>
 #include <iostream>
 
 namespace model {
@@ -81,7 +84,7 @@ IdealBlocks ideal_blocks(const Arguments& a)
     return blocks;
 }
 
-Source load_source(const Arguments& a)
+Source load_source(const Arguments& a, bool calibration_only)
 {
     Source source;
     if (a.has("tables") == a.has("ideal"))
@@ -91,7 +94,8 @@ Source load_source(const Arguments& a)
                                  "cmp-offset-mv", "cmp-resolution-mv", "driver-cap-ff", "cscale", "edge-ps"})
             if (a.has(name))
                 throw Failure(std::string("--") + name + " sets an ideal block and needs --ideal, not --tables");
-        source.tables = read_tables(a.text("tables", ""));
+        const std::string folder = a.text("tables", "");
+        source.tables = calibration_only ? read_calibration_tables(folder) : read_tables(folder);
         source.about = "tables from " + source.tables.source;
     } else {
         IdealBlocks blocks = ideal_blocks(a);
@@ -164,14 +168,153 @@ void report_run(std::ostream& out, const std::string& suffix, const TrainResult&
 
 }  // namespace
 
+namespace {
+
+// dV/dI at vs/2 over +-10 mV of the replica's whole 64-unit PU1 (half leg off) and PD
+double replica_pullup_ohm(const Tables& tables, int code)
+{
+    const double middle = 0.5 * tables.setup.vs, span = 0.01;
+    const LegGroups& up = tables.replica.pu1;
+    return 2 * span / (up.current(code, false, middle - span) - up.current(code, false, middle + span));
+}
+
+double replica_pulldown_ohm(const Tables& tables, int code)
+{
+    const double middle = 0.5 * tables.setup.vs, span = 0.01;
+    const LegGroups& down = tables.replica.pd;
+    return 2 * span / (down.current(code, false, middle + span) - down.current(code, false, middle - span));
+}
+
+// the logic with only its calibration loop closed, so that it needs no link table: the replica
+// and comparator behind cmp_out, dm and dp unread while the driver stays idle
+struct CalibrationRig {
+    Logic logic;
+    ReplicaBench replica;
+    long decisions = 0;
+
+    CalibrationRig(const Tables& tables, uint64_t seed) : replica(tables, seed ^ 0x5a5a5a5aull)
+    {
+        logic.on_ck500 = [this] {
+            Vtx_top& top = logic.top();
+            if (!top.cmp_en)
+                return;
+            ReplicaInputs inputs;
+            inputs.enable = top.rep_en;
+            inputs.pulldown = top.rep_mode;
+            inputs.pu_code = top.rep_pu;
+            inputs.pd_code = top.rep_pd;
+            inputs.pu_half = top.rep_pu_half;
+            inputs.pd_half = top.rep_pd_half;
+            inputs.swap = top.cmp_swap;
+            top.cmp_out = replica.decide(inputs);
+            ++decisions;
+        };
+        logic.hold_reset(4);
+        logic.release_reset(0);
+        logic.cycles(8);
+    }
+};
+
+// a run from the command's write edge to the fall of train_busy, timed as the lane's runs are;
+// watch, when given, is called after every cycle with the cycles since the write
+TrainResult command_run(Logic& logic, uint32_t command, const std::function<void(long)>& watch = {},
+                        long limit_cycles = 50000)
+{
+    TrainResult result;
+    logic.write(reg::ctrl, command);
+    const long start = logic.ck500_edges();
+    logic.cycles(2);
+    while (logic.top().train_busy && logic.ck500_edges() - start < limit_cycles) {
+        logic.cycle();
+        if (watch)
+            watch(logic.ck500_edges() - start);
+    }
+    result.ended = !logic.top().train_busy;
+    result.cycles = logic.ck500_edges() - start;
+    result.status = logic.read(reg::status);
+    result.end_reason = reg::end_reason(result.status);
+    result.done = result.status & reg::done;
+    result.cal_fail = result.status & reg::cal_fail;
+    result.logic_cycles = logic.read(reg::train_cycles);
+    uint32_t codes = logic.read(reg::codes);
+    result.pu_code = codes & 255;
+    result.pd_code = (codes >> 8) & 255;
+    result.post_code = (codes >> 16) & 31;
+    uint32_t trained = logic.read(reg::train_result);
+    result.trained_code = trained & 31;
+    result.level_mv = (trained >> 8) & 255;
+    result.steps = (trained >> 16) & 63;
+    result.windows = (trained >> 24) & 255;
+    return result;
+}
+
+TrainResult calibrate(Logic& logic) { return command_run(logic, reg::cal | reg::idle); }
+
+// post code, level and the figures of merit of a training run, sampled every 32 cycles: the post
+// sum of the last refinement window, and the count of each preset once the logic has moved on
+// from it (the next post code or the end of the preset state)
+class Trace {
+public:
+    explicit Trace(Logic& logic) : logic(logic) {}
+
+    void sample(int run, long cycles)
+    {
+        // the reads below advance the clock too, so the samples are taken by time, not by count
+        if (run != last_run) {
+            last_run = run;
+            next = 0;
+        }
+        if (cycles < next)
+            return;
+        next = cycles + 32;
+
+        const int presets_state = 3;
+        int state = reg::state(logic.read(reg::status));
+        int16_t post_sum = int16_t(logic.read(reg::sums) & 0xffff);
+        Vtx_top& top = logic.top();
+        int post = decode_post(top.post_seg);
+        int preset = -1;
+        if (state == presets_state && !in_presets) {
+            in_presets = true;
+            finished = 0;
+        } else if (in_presets && (state != presets_state || post != last_post) && finished < 8) {
+            preset = finished++;
+        }
+        if (state != presets_state)
+            in_presets = false;
+        last_post = post;
+        double count = preset >= 0 ? double(logic.read(reg::fom0 + preset) & 0x1fff) : -1.0;
+        rows.push_back({double(run), cycles * 2e-3, double(state), double(post), double(top.fe_level),
+                        double(post_sum), double(preset), count});
+    }
+
+    std::vector<std::vector<double>> rows;
+    static const std::vector<std::string>& columns()
+    {
+        static const std::vector<std::string> names = {"run",      "time_us",  "state",  "post_code",
+                                                       "level_mv", "post_sum", "preset", "fom"};
+        return names;
+    }
+
+private:
+    Logic& logic;
+    int last_run = -1;
+    long next = 0;
+    bool in_presets = false;
+    int finished = 0;
+    int last_post = -1;
+};
+
+}  // namespace
+
 int run_calibration(const Source& source, std::ostream& out)
 {
     state_assumptions(out, source);
-    Lane lane(source.tables, lane_options(source, "short"));
-    lane.start();
-    TrainResult result = calibration(lane);
-    uint32_t pu = lane.logic.read(reg::cal_pu), pd = lane.logic.read(reg::cal_pd);
+    CalibrationRig rig(source.tables, source.noise.seed);
+    TrainResult result = calibrate(rig.logic);
+    uint32_t pu = rig.logic.read(reg::cal_pu), pd = rig.logic.read(reg::cal_pd);
     out << "# calibration ended by " << (result.ended ? end_name(result.end_reason) : "the model's limit") << "\n";
+    out << "# pullup_ohm and pulldown_ohm: dV/dI at vs/2 of the replica's PU1 and PD at the codes found\n";
     figure(out, "cal_us", result.time_us());
     figure(out, "cal_fail", result.cal_fail);
     figure(out, "end_cal", result.ended ? result.end_reason : -1);
@@ -181,21 +324,35 @@ int run_calibration(const Source& source, std::ostream& out)
     figure(out, "pu_pass_b", (pu >> 8) & 255);
     figure(out, "pd_pass_a", pd & 255);
     figure(out, "pd_pass_b", (pd >> 8) & 255);
-    figure(out, "pullup_ohm", pullup_ohm(source.tables, result.pu_code));
-    figure(out, "pulldown_ohm", pulldown_ohm(source.tables, result.pd_code));
-    figure(out, "comparator_offset_mv", lane.replica.offset() * 1e3);
-    figure(out, "comparator_resolution_mv", lane.replica.resolution() * 1e3);
-    figure(out, "decisions", lane.decisions);
+    figure(out, "pullup_ohm", replica_pullup_ohm(source.tables, result.pu_code));
+    figure(out, "pulldown_ohm", replica_pulldown_ohm(source.tables, result.pd_code));
+    figure(out, "comparator_offset_mv", rig.replica.offset() * 1e3);
+    figure(out, "comparator_resolution_mv", rig.replica.resolution() * 1e3);
+    figure(out, "decisions", rig.decisions);
     return result.ended && result.end_reason == 1 ? 0 : 1;
 }
 
-int run_training(const Source& source, const std::string& channel, std::ostream& out)
+int run_training(const Source& source, const std::string& channel, std::ostream& out, const std::string& trace_path)
 {
     state_assumptions(out, source);
     Lane lane(source.tables, lane_options(source, channel));
     lane.start();
-    TrainResult cold = cold_training(lane);
-    TrainResult warm = warm_training(lane);
+    TrainResult cold, warm;
+    if (trace_path.empty()) {
+        cold = cold_training(lane);
+        warm = warm_training(lane);
+    } else {
+        // the warm run starts from idle with the stored codes, as warm_training runs it
+        Trace trace(lane.logic);
+        cold = command_run(lane.logic, reg::cold | reg::idle, [&](long cycles) { trace.sample(0, cycles); });
+        lane.logic.write(reg::ctrl, reg::idle);
+        lane.logic.cycles(500);
+        warm = command_run(lane.logic, reg::warm | reg::idle, [&](long cycles) { trace.sample(1, cycles); });
+        write_table(trace_path,
+                    "training trace, " + channel + " channel, run 0 cold and 1 warm, every 32 ck500 cycles, " +
+                        source.about,
+                    Trace::columns(), trace.rows);
+    }
     Sweep sweep = sweep_post_codes(lane.link.pulse());
     report_run(out, "cold_" + channel, cold);
     report_run(out, "warm_" + channel, warm);

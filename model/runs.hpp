@@ -30,7 +30,8 @@ struct Source {
 };
 
 const std::set<std::string>& source_options();
-Source load_source(const Arguments& arguments);
+// calibration_only reads the replica and comparator tables alone, which is all that CAL needs
+Source load_source(const Arguments& arguments, bool calibration_only = false);
 IdealBlocks ideal_blocks(const Arguments& arguments);
 
 void figure(std::ostream& out, const std::string& name, double value);
@@ -40,7 +41,9 @@ double pullup_ohm(const Tables& tables, int code);
 double pulldown_ohm(const Tables& tables, int code);
 
 int run_calibration(const Source& source, std::ostream& out);
-int run_training(const Source& source, const std::string& channel, std::ostream& out);
+// trace_path, when given, receives the post code and figures of merit of both runs against time
+int run_training(const Source& source, const std::string& channel, std::ostream& out,
+                 const std::string& trace_path = "");
 int run_prbs(const Source& source, const std::string& channel, long bits, int poly, std::ostream& out);
 int run_sweep(const Source& source, const std::string& channel, std::ostream& out);
 int run_bench(const Source& source, long bits, std::ostream& out);

@@ -7,6 +7,7 @@
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
+#include <map>
 #include <sstream>
 
 namespace model {
@@ -110,7 +111,7 @@ TableShape replica_iv_shape()
     return shape;
 }
 
-TableShape replica_setup_shape() { return {{"v_tap_v", "r_ext_ohm"}, 1, 1, false}; }
+TableShape replica_setup_shape() { return {{"v_tap_v", "r_ext_ohm", "vs_v"}, 1, 1, false}; }
 
 TableShape comparator_shape() { return {{"v_in_v", "p_direct", "p_swapped"}, 5, many, true}; }
 
@@ -188,6 +189,42 @@ PulseTable read_pulse(const std::string& path)
     need(std::abs(pulse.volts.back() - pulse.volts.front()) < 0.02 * peak, table, table.rows.size() - 1,
          "pulse response has not settled to its first value (" + show(pulse.volts.front()) + " V) by the last row");
     return pulse;
+}
+
+// replica and comparator tables; vs comes from replica_setup.txt and must equal the setup's when
+// one is given
+void read_calibration(const std::string& folder, Tables& tables, const double* setup_vs)
+{
+    auto path = [&](const std::string& file) { return folder + "/" + file; };
+    Table replica_setup = read_table(path("replica_setup.txt"), replica_setup_shape());
+    Replica& replica = tables.replica;
+    replica.tap = replica_setup.rows[0][0];
+    replica.r_ext = replica_setup.rows[0][1];
+    replica.vs = replica_setup.rows[0][2];
+    const double vs = replica.vs;
+    need(vs > 0, replica_setup, 0, "vs_v must be positive");
+    if (setup_vs)
+        need(std::abs(vs - *setup_vs) <= 1e-6, replica_setup, 0,
+             "vs_v " + show(vs) + " V differs from vs_v " + show(*setup_vs) + " V of setup.txt");
+    need(replica.tap > 0 && replica.tap < vs, replica_setup, 0, "v_tap_v must lie between 0 and vs");
+    need(replica.r_ext > 0, replica_setup, 0, "r_ext_ohm must be positive");
+
+    Table legs = read_table(path("replica_iv.txt"), replica_iv_shape());
+    need_span(legs, 0, vs, "0 to vs (" + show(vs) + " V)");
+    replica.pu1 = leg_groups(legs, "pu1", true);
+    replica.pu2 = leg_groups(legs, "pu2", false);
+    replica.pd = leg_groups(legs, "pd", true);
+
+    Table comparator = read_table(path("comparator.txt"), comparator_shape());
+    need_span(comparator, -0.02, 0.02, "-20 to +20 mV");
+    for (size_t row = 0; row < comparator.rows.size(); ++row)
+        for (size_t column : {size_t(1), size_t(2)}) {
+            double p = comparator.rows[row][column];
+            need(p >= 0 && p <= 1, comparator, row, comparator.columns[column] + " " + show(p) + " is not 0 to 1");
+        }
+    tables.comparator.volts = comparator.column("v_in_v");
+    tables.comparator.direct = comparator.column("p_direct");
+    tables.comparator.swapped = comparator.column("p_swapped");
 }
 
 }  // namespace
@@ -365,6 +402,41 @@ const std::vector<std::string>& table_files()
     return files;
 }
 
+const std::vector<std::string>& calibration_files()
+{
+    static const std::vector<std::string> files = {"replica_iv.txt", "replica_setup.txt", "comparator.txt"};
+    return files;
+}
+
+const TableShape& table_shape(const std::string& file)
+{
+    static const std::map<std::string, TableShape> shapes = {
+        {"setup.txt", setup_shape()},           {"driver_iv.txt", driver_iv_shape()},
+        {"driver_cap.txt", driver_cap_shape()}, {"pulse_short.txt", pulse_shape()},
+        {"pulse_long.txt", pulse_shape()},      {"vs_current.txt", vs_current_shape()},
+        {"replica_iv.txt", replica_iv_shape()}, {"replica_setup.txt", replica_setup_shape()},
+        {"comparator.txt", comparator_shape()}};
+    auto found = shapes.find(file);
+    if (found == shapes.end())
+        throw Failure("no table named " + file);
+    return found->second;
+}
+
+Tables read_calibration_tables(const std::string& folder)
+{
+    Tables tables;
+    tables.source = folder + " (calibration tables)";
+    read_calibration(folder, tables, nullptr);
+    const double none = std::nan("");
+    tables.setup.vdd = none;
+    tables.setup.vs = tables.replica.vs;
+    tables.setup.cscale = none;
+    tables.setup.rscale = none;
+    tables.setup.pu_code = -1;
+    tables.setup.pd_code = -1;
+    return tables;
+}
+
 Tables read_tables(const std::string& folder)
 {
     auto path = [&](const std::string& file) { return folder + "/" + file; };
@@ -396,28 +468,7 @@ Tables read_tables(const std::string& folder)
             tables.vs_current.amps[row][pattern] = vs_current.rows[row][1 + pattern];
     }
 
-    Table replica = read_table(path("replica_iv.txt"), replica_iv_shape());
-    need_span(replica, 0, vs, "0 to vs (" + show(vs) + " V)");
-    tables.replica.pu1 = leg_groups(replica, "pu1", true);
-    tables.replica.pu2 = leg_groups(replica, "pu2", false);
-    tables.replica.pd = leg_groups(replica, "pd", true);
-
-    Table replica_setup = read_table(path("replica_setup.txt"), replica_setup_shape());
-    tables.replica.tap = replica_setup.rows[0][0];
-    tables.replica.r_ext = replica_setup.rows[0][1];
-    need(tables.replica.tap > 0 && tables.replica.tap < vs, replica_setup, 0, "v_tap_v must lie between 0 and vs");
-    need(tables.replica.r_ext > 0, replica_setup, 0, "r_ext_ohm must be positive");
-
-    Table comparator = read_table(path("comparator.txt"), comparator_shape());
-    need_span(comparator, -0.02, 0.02, "-20 to +20 mV");
-    for (size_t row = 0; row < comparator.rows.size(); ++row)
-        for (size_t column : {size_t(1), size_t(2)}) {
-            double p = comparator.rows[row][column];
-            need(p >= 0 && p <= 1, comparator, row, comparator.columns[column] + " " + show(p) + " is not 0 to 1");
-        }
-    tables.comparator.volts = comparator.column("v_in_v");
-    tables.comparator.direct = comparator.column("p_direct");
-    tables.comparator.swapped = comparator.column("p_swapped");
+    read_calibration(folder, tables, &vs);
     return tables;
 }
 
@@ -470,8 +521,8 @@ void write_tables(const Tables& tables, const std::string& folder, const std::st
 
     write_table(path("replica_iv.txt"), label("replica leg groups against node voltage"), replica_iv_shape().columns,
                 legs({&tables.replica.pu1, &tables.replica.pu2, &tables.replica.pd}));
-    write_table(path("replica_setup.txt"), label("divider tap and external resistor"),
-                replica_setup_shape().columns, {{tables.replica.tap, tables.replica.r_ext}});
+    write_table(path("replica_setup.txt"), label("divider tap, external resistor and vs"),
+                replica_setup_shape().columns, {{tables.replica.tap, tables.replica.r_ext, tables.setup.vs}});
 
     std::vector<std::vector<double>> decisions;
     for (size_t i = 0; i < tables.comparator.volts.size(); ++i)

@@ -81,6 +81,7 @@ struct Replica {
     LegGroups pu1, pu2, pd;
     double tap = 0;
     double r_ext = 0;
+    double vs = 0;
 };
 
 // probability of cmp_out = 1 against v(replica node) - v(tap), per swap state
@@ -104,7 +105,13 @@ struct Tables {
 };
 
 const std::vector<std::string>& table_files();
+const std::vector<std::string>& calibration_files();
+const TableShape& table_shape(const std::string& file);
+
+// every table of a corner, or the calibration tables alone; the latter leave every link table and
+// every setup figure but vs empty or not a number, so that nothing can run on a stand-in
 Tables read_tables(const std::string& folder);
+Tables read_calibration_tables(const std::string& folder);
 void write_tables(const Tables& tables, const std::string& folder, const std::string& about);
 
 double interpolate(const std::vector<double>& x, const std::vector<double>& y, double at);

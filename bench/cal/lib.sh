@@ -16,14 +16,12 @@ fill() {
         -e "s|@VDD@|$SIGNOFF_VDD|g" -e "s|@VS@|$SIGNOFF_VS|g" "$@"
 }
 
-# the kit's buffer and flop with the project's junction rule on every device: the kit netlist gives
-# none, and the flop's stack nodes then carry so little charge that ngspice stops with "timestep too
-# small" at step ceilings of 5 ps and above
+# the kit's buffer and flop, which bench/lib/kitcell.sh gives the project's junction rule
 kitcells() {
     local cell
     for cell in BUFx4_ASAP7_75t_L DFFHQNx1_ASAP7_75t_L; do
         "$root/bench/lib/kitcell.sh" $cell
-    done | sed -E '/^N/ s/nfin=([0-9]+)/nfin=\1 asej={jarea(\1)} adej={jarea(\1)} psej={jperim(\1)} pdej={jperim(\1)}/'
+    done
 }
 
 # NAME FILE: the value printed as "NAME = value" in FILE

@@ -12,6 +12,7 @@ make -s --no-print-directory build/bin/tx_drvmeas >&2
 source "$root/bench/lib/drvfeed.sh"
 
 drive_codes
+echo "# codes from $codes_source"
 echo "pu_code = $pu_code"
 echo "pd_code = $pd_code"
 

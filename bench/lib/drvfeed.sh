@@ -3,16 +3,21 @@
 
 ui=62.5e-12
 
-# trim codes into pu_code and pd_code: PU_CODE and PD_CODE when both are set, else the corner's
-# trim search; calibration will take the search's place here
+# trim codes into pu_code and pd_code: PU_CODE and PD_CODE when both are set (a design run), else
+# the logic's calibration on the corner's replica and comparator, with the mismatch of DVT_PU1,
+# DVT_PU2, DVT_PD, DVT_CMP_IN and DVT_CMP_LOAD; FOLDER (default calibrate) holds its tables
 drive_codes() {
+  local folder=$work/${1:-calibrate}
   if [ -n "${PU_CODE:-}" ] && [ -n "${PD_CODE:-}" ]; then
     pu_code=$PU_CODE
     pd_code=$PD_CODE
+    codes_source="PU_CODE and PD_CODE, not from calibration"
   else
-    "$root/bench/lib/trimcodes.sh" "$work/trimcodes" > "$work/trimcodes.txt"
-    pu_code=$(sed -n 's/^pu_code = //p' "$work/trimcodes.txt")
-    pd_code=$(sed -n 's/^pd_code = //p' "$work/trimcodes.txt")
+    mkdir -p "$folder"
+    "$root/bench/lib/calibrate.sh" "$folder" > "$folder/codes.txt"
+    pu_code=$(sed -n 's/^pu_code = //p' "$folder/codes.txt")
+    pd_code=$(sed -n 's/^pd_code = //p' "$folder/codes.txt")
+    codes_source="calibration: the logic's SAR on the replica and comparator at this corner"
   fi
   local code
   for code in "$pu_code" "$pd_code"; do

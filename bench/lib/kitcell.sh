@@ -4,6 +4,9 @@
 # nfin), and the ports follow the order of the kit's extracted .sp netlist (VSS VDD A Y for a buffer).
 # The schematic view is used because the extracted view of BUFx4_ASAP7_75t_L ran 30 times slower
 # in a clocked bench (31 s against 1 s for six clock buffers over 1 ns at tt).
+# The schematic view carries no junctions, so each device gets the junction areas of the rule in
+# bench/lib/rules.sp, which every deck that includes the cell must include first (at ff and -40 C
+# a BUFx4 edge then takes 4.1 ps from 10 to 90% into a light load, against 3.5 ps without).
 # usage: kitcell.sh CELL
 set -euo pipefail
 cell=$1
@@ -24,6 +27,14 @@ body=$(awk -v key="$key" '
   keep { print }' "$cdl")
 [ -n "$body" ] || { echo "kitcell.sh: no cell $cell in $cdl" >&2; exit 1; }
 
+devices=$(sed -E 's/^[Mm]/N/; s/ [Ww]=[^ ]+//' <<<"$body" | awk '
+  /^N/ {
+    fins = ""
+    for (i = 1; i <= NF; i++) if (tolower($i) ~ /^nfin=/) fins = substr($i, 6)
+    if (fins == "") { print "kitcell.sh: device without nfin: " $0 > "/dev/stderr"; exit 1 }
+    $0 = $0 sprintf(" asej={jarea(%s)} adej={jarea(%s)} psej={jperim(%s)} pdej={jperim(%s)}", fins, fins, fins, fins)
+  }
+  { print }')
 echo ".subckt $cell$ports"
-sed -E 's/^[Mm]/N/; s/ [Ww]=[^ ]+//' <<<"$body"
+echo "$devices"
 echo ".ends $cell"

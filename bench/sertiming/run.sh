@@ -162,7 +162,14 @@ launch_high() { edge launch "$nominal_launch" "$(calc "$nominal_launch + $launch
 figure() { printf '%s = %s\n' "$1" "$2"; }
 pick() { sed -n "s/^$1 = //p" "$2"; }
 
-pool nominal_run phase_low phase_high launch_low launch_high || { echo "sertiming: a simulation failed" >&2; exit 1; }
+# SERTIMING_SWEEPS=no runs the nominal phase alone, for a quick look at the windows at a new corner
+sweeps=${SERTIMING_SWEEPS:-yes}
+case $sweeps in
+    yes) tasks=(nominal_run phase_low phase_high launch_low launch_high) ;;
+    no) tasks=(nominal_run) ;;
+    *) echo "sertiming: SERTIMING_SWEEPS must be yes or no, not '$sweeps'" >&2; exit 1 ;;
+esac
+pool "${tasks[@]}" || { echo "sertiming: a simulation failed" >&2; exit 1; }
 
 # nominal run on the real driver
 nominal=nominal
@@ -231,6 +238,11 @@ for block in ckbuf lmux mux; do
     [ $block = mux ] && name=mux4
     figure "energy_${name}_pj_per_bit" "$(calc "-($q) * $vdd / 32 * 1e12")"
 done
+
+if [ "$sweeps" = no ]; then
+    echo "# nominal run alone: ck4 offset $nominal_offset ps and data launch $nominal_launch ps at the sources, load tx_drv, no sweeps"
+    exit 0
+fi
 
 # the offset between the sources and the bench buffer outputs
 "$check" arrival --wave "$wave" --vdd "$vdd" --from "$(ps "$start")" --clock "v(ck2i)" --period 250e-12 \

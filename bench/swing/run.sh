@@ -12,13 +12,16 @@ check=$root/build/bin/tx_drvcheck
 make -s --no-print-directory build/bin/tx_drvcheck >&2
 source "$root/bench/drvtrim/zout.sh"
 
-# codes
+# codes: the logic's calibration on this corner's replica and comparator, or PU_CODE and PD_CODE
+# for a design run
 if [ -n "${PU_CODE:-}" ] && [ -n "${PD_CODE:-}" ]; then
     pu_code=$PU_CODE pd_code=$PD_CODE
+    echo "# codes from PU_CODE and PD_CODE, not from calibration"
 else
-    "$root/bench/lib/trimcodes.sh" "$work/trim" > "$work/codes.txt"
+    "$root/bench/lib/calibrate.sh" "$work/calibrate" > "$work/codes.txt"
     pu_code=$(figure pu_code "$work/codes.txt")
     pd_code=$(figure pd_code "$work/codes.txt")
+    echo "# codes from calibration: the logic's SAR on the replica and comparator at this corner"
 fi
 
 kitcells

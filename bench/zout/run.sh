@@ -11,21 +11,19 @@ meas=$root/build/bin/tx_drvmeas
 make -s --no-print-directory build/bin/tx_drvmeas >&2
 source "$root/bench/lib/drvfeed.sh"
 
-drive_codes
-nominal_pu=$pu_code
-nominal_pd=$pd_code
-echo "pu_code = $nominal_pu"
-echo "pd_code = $nominal_pd"
-
 # the switch offsets of a case reach the driver through these parameters of tx_drv
 sed -n '/^\.subckt tx_drv /,/^[^+]/p' "$root/cells/tx_drv.sp" | grep -q 'dvt_pup=' ||
   { echo "zout: tx_drv has no parameter dvt_pup, so no mismatch case can be applied" >&2; exit 1; }
 
-# CASE: the trim codes of a case into pu_code and pd_code; every case runs at the nominal
-# calibrated codes until each case calibrates on its own replica and comparator
+# CASE: the trim codes of a case into pu_code and pd_code, from the logic's calibration on the
+# case's own replica and comparator with the case's offsets (rep_* and cmp_* of offset), so that
+# a replica's mismatch reaches the codes as on a part
+declare -A offset
 case_codes() {
-  pu_code=$nominal_pu
-  pd_code=$nominal_pd
+  export DVT_PU1=${offset[rep_pu1]} DVT_PU2=${offset[rep_pu2]} DVT_PD=${offset[rep_pd]}
+  export DVT_CMP_IN=${offset[cmp_in]} DVT_CMP_LOAD=${offset[cmp_load]}
+  drive_codes "calibrate_$1"
+  unset DVT_PU1 DVT_PU2 DVT_PD DVT_CMP_IN DVT_CMP_LOAD
 }
 
 # Each pad is forced through 1 ohm to vs/2 - 10 mV, vs/2 and vs/2 + 10 mV, each level held 445 ps
@@ -42,14 +40,24 @@ zout_case() {
   local group volts
   mkdir -p "$dir"
   offsets=$("$meas" mismatch --case "$name")
+  offset=()
   while read -r group volts; do
+    offset[$group]=$volts
     case $group in
       pup|pdp|pun|pdn) params+=" dvt_$group=$volts" ;;
     esac
     note+=" $group $(awk -v v="$volts" 'BEGIN { printf "%.2f", v * 1e3 }') mV,"
   done <<< "$offsets"
+  local group
+  for group in rep_pu1 rep_pu2 rep_pd cmp_in cmp_load; do
+    [ -n "${offset[$group]:-}" ] || { echo "zout: case $name has no offset for $group" >&2; exit 1; }
+  done
   case_codes "$name"
-  echo "# case $name: pu_code $pu_code, pd_code $pd_code, offsets${note%,}"
+  echo "# case $name: pu_code $pu_code, pd_code $pd_code from $codes_source, offsets${note%,}"
+  if [ "$name" = nominal ]; then
+    echo "pu_code = $pu_code"
+    echo "pd_code = $pd_code"
+  fi
 
   kit_cells "$dir"
   cat > "$dir/zout.sp" <<DECK
@@ -100,6 +108,24 @@ DECK
   "$meas" zcase --wave "$dir/zout.txt" --first "$first" --second "$second" --case "$name" --lookback 200e-12
 }
 
-for name in nominal pn_plus pn_minus rd_plus rd_minus seed1 seed2 seed3 seed4; do
-  zout_case "$name"
+# two cases at a time, each one ngspice run at a time; the figures in the order of the cases
+cases=(nominal pn_plus pn_minus rd_plus rd_minus seed1 seed2 seed3 seed4)
+status=0
+for ((k = 0; k < ${#cases[@]}; k += 2)); do
+  pids=()
+  for name in "${cases[@]:k:2}"; do
+    mkdir -p "$work/$name"
+    ( zout_case "$name" ) > "$work/$name.figures" 2> "$work/$name.log" &
+    pids+=($!)
+  done
+  for pid in "${pids[@]}"; do wait "$pid" || status=1; done
 done
+for name in "${cases[@]}"; do
+  cat "$work/$name.figures"
+  if ! grep -q '^pulldown_ohm = ' "$work/$name.figures"; then
+    echo "zout: case $name failed ($work/$name.log)" >&2
+    tail -5 "$work/$name.log" >&2
+    status=1
+  fi
+done
+exit $status

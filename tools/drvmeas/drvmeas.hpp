@@ -100,7 +100,8 @@ Wake wake_settle(const std::vector<double>& time, const std::vector<double>& dif
 double idle_offset(const std::vector<double>& time, const std::vector<double>& pad, const std::vector<double>& vs,
                    double from, double to);
 
-// delvtrand of each switch group of the driver (and, drawn after them, of the replica), in volts
+// delvtrand of each switch group of the driver and, drawn after them, of the replica groups and the
+// comparator pairs (cmp_in, cmp_load, the value put on each pair as plus and minus), in volts
 struct Mismatch {
     std::string name;
     std::vector<std::pair<std::string, double>> offsets;

@@ -512,14 +512,24 @@ TEST_CASE("mismatch cases")
     auto one = mismatch_case("seed1");
     auto again = mismatch_case("seed1");
     auto two = mismatch_case("seed2");
-    REQUIRE(one.offsets.size() == 7);
+    REQUIRE(one.offsets.size() == 9);
     for (size_t i = 0; i < one.offsets.size(); ++i) {
         CHECK(one.offsets[i].second == again.offsets[i].second);
         CHECK(one.offsets[i].second != two.offsets[i].second);
     }
-    auto draws = normal_draws(1, one.offsets.size());
+    auto draws = normal_draws(1, 11);
     CHECK(find(one, "pup") == near(5.9e-3 * draws[0], 1e-12));
     CHECK(find(one, "rep_pd") == near(5.9e-3 * draws[6], 1e-12));
+    // each comparator pair: half the difference of its two devices' draws
+    CHECK(find(one, "cmp_in") == near(5.9e-3 * (draws[7] - draws[8]) / 2, 1e-12));
+    CHECK(find(one, "cmp_load") == near(5.9e-3 * (draws[9] - draws[10]) / 2, 1e-12));
+
+    // the comparator at its worst offset, in both signs over the four worst cases
+    CHECK(find(plus, "cmp_in") == near(12.5e-3, 1e-12));
+    CHECK(find(minus, "cmp_load") == near(-12.5e-3, 1e-12));
+    CHECK(find(replica, "cmp_in") == near(-12.5e-3, 1e-12));
+    CHECK(find(mismatch_case("rd_minus"), "cmp_load") == near(12.5e-3, 1e-12));
+    CHECK(find(mismatch_case("nominal"), "cmp_in") == 0.0);
 
     CHECK_THROWS_AS(mismatch_case("seed5"), Failure);
     CHECK_THROWS_AS(mismatch_case("worst"), Failure);

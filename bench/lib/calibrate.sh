@@ -1,0 +1,229 @@
+#!/usr/bin/env bash
+# Calibration at the corner of $SIGNOFF_HEADER: the replica's leg tables and the comparator's
+# decisions from ngspice, then the logic's SAR on them in the link model. Writes replica_iv.txt,
+# replica_setup.txt and comparator.txt into DIR and prints "pu_code = N" and "pd_code = N".
+# Mismatch in volts from DVT_PU1, DVT_PU2, DVT_PD (replica groups) and DVT_CMP_IN, DVT_CMP_LOAD
+# (comparator pairs), each 0 when unset.
+# usage: calibrate.sh DIR
+set -euo pipefail
+shopt -s inherit_errexit
+
+: "${SIGNOFF_HEADER:?SIGNOFF_HEADER is not set}"
+: "${SIGNOFF_NETLIST:?SIGNOFF_NETLIST is not set}"
+: "${SIGNOFF_VDD:?SIGNOFF_VDD is not set}"
+: "${SIGNOFF_VS:?SIGNOFF_VS is not set}"
+: "${SIGNOFF_CORNER:?SIGNOFF_CORNER is not set}"
+out=${1:?usage: calibrate.sh DIR}
+root=$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)
+mkdir -p "$out/cal"
+out=$(cd "$out" && pwd)
+work=$out/cal
+export SIGNOFF_DIR=${SIGNOFF_DIR:-$out}
+source "$root/bench/cal/lib.sh"
+make -s --no-print-directory -C "$root" build/bin/tx_calmeas build/bin/tx_linktable build/bin/tx_model >&2
+linktable=$root/build/bin/tx_linktable
+
+for name in DVT_PU1 DVT_PU2 DVT_PD DVT_CMP_IN DVT_CMP_LOAD; do
+    value=${!name:-0}
+    awk -v v="$value" 'BEGIN { exit !(v ~ /^[-+]?[0-9]*\.?[0-9]+([eE][-+]?[0-9]+)?$/ && v + 0 > -0.1 && v + 0 < 0.1) }' ||
+        { echo "calibrate: $name '$value' is not an offset in volts" >&2; exit 1; }
+    printf -v "$name" '%s' "$value"
+done
+about="corner $SIGNOFF_CORNER (vdd $SIGNOFF_VDD V, vs $SIGNOFF_VS V, ${SIGNOFF_TEMP:-?} C), schematic"
+about+=", offsets pu1 $DVT_PU1 pu2 $DVT_PU2 pd $DVT_PD cmp_in $DVT_CMP_IN cmp_load $DVT_CMP_LOAD V"
+
+# replica legs, each current read in its own resistor with the node forced from 0 to vs
+saves="" lets_zq="" lets_ri="" names_zq="" names_ri=""
+for group in up1 up2 dn; do
+    for leg in $legs; do
+        saves+=" @r.xrep.r_${group}_$leg[i]"
+        line="let ${group}_$leg = @r.xrep.r_${group}_$leg[i]\\n"
+        if [ $group = up1 ]; then
+            lets_zq+=$line names_zq+=" ${group}_$leg"
+        else
+            lets_ri+=$line names_ri+=" ${group}_$leg"
+        fi
+    done
+done
+mkdir -p "$work/legs"
+cat > "$work/legs/legs.sp" <<DECK
+calibrate: replica legs against their node voltage, corner $SIGNOFF_CORNER
+
+.include $root/bench/lib/rules.sp
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+
+vdd vdd 0 {vdd}
+vvs vs 0 {vs}
+vmode mode 0 0
+
+* every leg on; PU2's half leg is held off inside the cell
+xrep vdd vs 0 zq ri rep_out rep_tap vdd mode
++ vdd vdd vdd vdd vdd vdd vdd vdd vdd
++ vdd vdd vdd vdd vdd vdd vdd vdd vdd tx_replica dvt_pu1=$DVT_PU1 dvt_pu2=$DVT_PU2 dvt_pd=$DVT_PD
+
+* the node of each group forced from 0 to vs
+vzq zq 0 0
+vri ri 0 0
+
+.control
+save $saves v(xrep.tap) v(vs)
+set wr_singlescale
+set wr_vecnames
+dc vzq 0 $SIGNOFF_VS $(calc "$SIGNOFF_VS / 128")
+$(printf "$lets_zq")
+let tap = v(xrep.tap)
+let vs = v(vs)
+wrdata legs_zq.txt $names_zq tap vs
+alter vmode dc = $SIGNOFF_VDD
+dc vri 0 $SIGNOFF_VS $(calc "$SIGNOFF_VS / 128")
+$(printf "$lets_ri")
+let tap = v(xrep.tap)
+let vs = v(vs)
+wrdata legs_ri.txt $names_ri tap vs
+.endc
+.end
+DECK
+"$root/bench/lib/ngspice.sh" "$work/legs" legs.sp >&2
+"$linktable" replica --zq "$work/legs/legs_zq.txt" --ri "$work/legs/legs_ri.txt" --r-ext 50 --about "$about" \
+    --out "$out" > "$work/replica.txt"
+tap=$(figure tap_v "$work/replica.txt")
+
+# comparator: the plus input at the tap plus the level, the minus input at the tap, as the replica
+# drives them at a null
+kitcells > "$work/kitcells.sp"
+flop_options() {
+    echo --clock ck --qn qn --vdd "$SIGNOFF_VDD" --from 1.5e-9 --delay 0.5e-9 --invert "$1"
+}
+
+# DIR SWAP LEVELS...: one staircase, level k decided in ck500 cycle k
+staircase() {
+    local dir=$1 swap=$2 p m k=0 level last t tstop swap_level=0
+    shift 2
+    last=$1
+    p="0 $(calc "$tap + $1")" m="0 $tap"
+    for level in "$@"; do
+        if [ $k -gt 0 ]; then
+            t=$(calc "2000 * $k + 20")
+            p+=" ${t}p $(calc "$tap + $last") $(calc "$t + 10")p $(calc "$tap + $level")"
+        fi
+        last=$level k=$((k + 1))
+    done
+    tstop=$(calc "2e-9 * $# + 1.2e-9")
+    [ "$swap" = 1 ] && swap_level=$SIGNOFF_VDD
+    mkdir -p "$dir"
+    cp "$work/kitcells.sp" "$dir/"
+    cat > "$dir/cmp.sp" <<DECK
+calibrate: comparator decisions on a staircase, swap $swap, corner $SIGNOFF_CORNER
+
+.include $root/bench/lib/rules.sp
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.include kitcells.sp
+
+* Supplies ramp from power-up (uic), and the trapezoidal rule integrates: at ff (-40 C) gear
+* stopped with a collapsed time step in decisions near balance, and the operating point of some
+* staircases failed.
+.options method=trap
+vcmp vddc 0 pwl(0 0 50p {vdd})
+vbench bench 0 pwl(0 0 50p {vdd})
+
+* ck500 falls at 1 ns + k 2 ns to start decision k, which the flop samples at the next rising edge
+vck ck_src 0 pulse({vdd} 0 1n 10p 10p 990p 2n)
+xbck 0 bench ck_src ck BUFx4_ASAP7_75t_L
+xben 0 bench bench en BUFx4_ASAP7_75t_L
+vswap swap_src 0 $swap_level
+xbswap 0 bench swap_src swap BUFx4_ASAP7_75t_L
+
+* level k from 20 ps after rising edge k, each input through the replica's source resistance
+vinp inp_src 0 pwl($p)
+vinm inm_src 0 pwl($m)
+rinp inp_src inp 5.5k
+rinm inm_src inm 5.5k
+
+xcmp vddc 0 inp inm ck en swap out tx_cmp dvt_in=$DVT_CMP_IN dvt_load=$DVT_CMP_LOAD
+
+* the logic's flop
+xflop 0 bench ck out qn DFFHQNx1_ASAP7_75t_L
+
+* bench wires; without the one on ck the run at ff (-40 C) stopped with a collapsed time step at a
+* decision near balance
+$(for net in ck en swap inp inm out qn; do echo "cw_$net $net 0 {0.15f*cscale*wl}"; done)
+
+.control
+tran 1p $tstop 0 5p uic
+let tend = time[length(time)-1]
+echo "tran_end = \$&tend"
+let ck = v(ck)
+let qn = v(qn)
+set wr_singlescale
+set wr_vecnames
+wrdata cmp.txt ck qn
+.endc
+.end
+DECK
+    "$root/bench/lib/ngspice.sh" "$dir" cmp.sp "$tstop" >&2
+    echo "$@" | tr ' ' ',' > "$dir/levels.txt"
+}
+
+# SWAP LOW HIGH: staircases of 17 levels from LOW to HIGH, each over the last bracket widened by a
+# step either side, down to steps under 60 uV; the stages' folders are listed in runs_SWAP.txt.
+# found is 0 when the first staircase holds no threshold.
+search() {
+    local swap=$1 low=$2 high=$3 stage=1 step levels dir
+    found=1
+    : > "$work/runs_$swap.txt"
+    while :; do
+        step=$(calc "($high - $low) / 16")
+        levels=$(awk -v a="$low" -v s="$step" 'BEGIN { for (k = 0; k <= 16; ++k) printf "%.9g ", a + s * k }')
+        dir=$work/cmp_s${swap}_$stage
+        staircase "$dir" "$swap" $levels
+        echo "$dir" >> "$work/runs_$swap.txt"
+        if ! "$calmeas" stair --wave "$dir/cmp.txt" $(flop_options "$swap") --levels "$(cat "$dir/levels.txt")" \
+            > "$dir/bracket.txt" 2> "$dir/bracket.log"; then
+            [ $stage = 1 ] || { echo "calibrate: staircase $dir holds no threshold" >&2; exit 1; }
+            found=0
+            return
+        fi
+        awk -v s="$step" 'BEGIN { exit !(s < 60e-6) }' && return
+        [ $stage -lt 8 ] || { echo "calibrate: no comparator threshold after $stage stages" >&2; exit 1; }
+        low=$(calc "$(figure below "$dir/bracket.txt") - $step")
+        high=$(calc "$(figure above "$dir/bracket.txt") + $step")
+        stage=$((stage + 1))
+    done
+}
+
+# The first staircase is shifted by 1 uV, so that no level sits at exactly zero: a matched
+# comparator at exact balance stays metastable, and at ff (-40 C) ngspice then stopped with a
+# collapsed time step. The swap exchanges the inputs ahead of the pair, so the swapped threshold lies within a few uV of
+# the direct one mirrored; its search starts 1 mV either side of that, and from +-64 mV when the
+# first staircase there holds no threshold.
+search 0 -0.063999 0.064001
+[ $found = 1 ] || { echo "calibrate: no direct comparator threshold within +-64 mV" >&2; exit 1; }
+last=$(tail -1 "$work/runs_0.txt")
+mirror=$(calc "0 - ($(figure below "$last/bracket.txt") + $(figure above "$last/bracket.txt")) / 2")
+search 1 "$(calc "$mirror - 0.001")" "$(calc "$mirror + 0.001")"
+if [ $found = 0 ]; then
+    rm -rf "$work"/cmp_s1_*
+    search 1 -0.063999 0.064001
+    [ $found = 1 ] || { echo "calibrate: no swapped comparator threshold within +-64 mV" >&2; exit 1; }
+fi
+runs=()
+for swap in 0 1; do
+    while read -r dir; do runs+=(--run "$swap,$dir/levels.txt,$dir/cmp.txt"); done < "$work/runs_$swap.txt"
+done
+"$linktable" comparator "${runs[@]}" --vdd "$SIGNOFF_VDD" --from 1.5e-9 --delay 0.5e-9 --about "$about" \
+    --out "$out" > "$work/comparator.txt"
+
+# the logic's SAR on the tables; a cal_fail or a run that did not end ends the script
+if ! "$root/build/bin/tx_model" cal --tables "$out" > "$work/model_cal.txt"; then
+    echo "calibrate: the logic's calibration did not end done:" >&2
+    grep -E '^(# calibration|cal_fail|end_cal|pu_|pd_)' "$work/model_cal.txt" >&2 || true
+    exit 1
+fi
+pu_code=$(figure pu_code "$work/model_cal.txt")
+pd_code=$(figure pd_code "$work/model_cal.txt")
+echo "calibrate: $SIGNOFF_CORNER, pu $pu_code, pd $pd_code, comparator offset" \
+    "$(figure comparator_offset_mv "$work/model_cal.txt") mV" >&2
+echo "pu_code = $pu_code"
+echo "pd_code = $pd_code"

@@ -1,0 +1,399 @@
+#!/usr/bin/env bash
+# Every table of the link model at the corner of $SIGNOFF_HEADER, into DIR: calibration first
+# (bench/lib/calibrate.sh), then the driver at the calibrated codes. Prints the codes and a few
+# figures of the tables, and tables_cpu_s, the CPU time of the whole run.
+# usage: tables.sh DIR
+set -euo pipefail
+shopt -s inherit_errexit
+
+: "${SIGNOFF_HEADER:?SIGNOFF_HEADER is not set}"
+: "${SIGNOFF_NETLIST:?SIGNOFF_NETLIST is not set}"
+: "${SIGNOFF_VDD:?SIGNOFF_VDD is not set}"
+: "${SIGNOFF_VS:?SIGNOFF_VS is not set}"
+: "${SIGNOFF_CORNER:?SIGNOFF_CORNER is not set}"
+out=${1:?usage: tables.sh DIR}
+root=$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)
+mkdir -p "$out"
+out=$(cd "$out" && pwd)
+work=$out/link
+mkdir -p "$work"
+linktable=$root/build/bin/tx_linktable
+make -s --no-print-directory -C "$root" build/bin/tx_linktable build/bin/tx_model >&2
+source "$root/bench/lib/drvfeed.sh"
+
+value_of() {
+    local value
+    value=$(sed -n "s/^$1 = //p" "$2" | tail -1)
+    [ -n "$value" ] || { echo "tables: no $1 in $2" >&2; exit 1; }
+    echo "$value"
+}
+calc() { awk "BEGIN { printf \"%.9g\", $1 }"; }
+
+# the corner's passive scales, from the header that every deck includes
+header_param() {
+    local value
+    value=$(sed -n "s/^\.param $1 *= *\([-+0-9.eE]*\) *\$/\1/p" "$SIGNOFF_HEADER" | tail -1)
+    [ -n "$value" ] || { echo "tables: no .param $1 in $SIGNOFF_HEADER" >&2; exit 1; }
+    echo "$value"
+}
+cscale=$(header_param cscale)
+rscale=$(header_param rscale)
+
+"$root/bench/lib/calibrate.sh" "$out" > "$out/codes.txt"
+pu_code=$(value_of pu_code "$out/codes.txt")
+pd_code=$(value_of pd_code "$out/codes.txt")
+about="corner $SIGNOFF_CORNER (vdd $SIGNOFF_VDD V, vs $SIGNOFF_VS V, ${SIGNOFF_TEMP:-?} C), schematic"
+about+=", pu_code $pu_code, pd_code $pd_code"
+"$linktable" setup --vdd "$SIGNOFF_VDD" --vs "$SIGNOFF_VS" --cscale "$cscale" --rscale "$rscale" --pu "$pu_code" \
+    --pd "$pd_code" --about "$about" --out "$out"
+
+# Every driver deck starts from the state of one power-up transient (data 0, post code 0, pads
+# held at a quarter and three quarters of vs), given to its operating point as nodesets. Found
+# from nothing, that operating point takes about 1700 Newton iterations (30 s at tt); from the
+# nodesets it takes a few. At 400 ps the trim code steps to 255 and the pads to 0, the state at
+# the start of the leg tables' sweep.
+code_pwl() {
+    local level
+    level=$(level_of $(( ($1 >> $2) & 1 )))
+    echo "pwl(0 0 50p $level 400p $level 410p {vdd})"
+}
+
+# the driver with its serial inputs from sources src_*, its post selects through kit buffers from
+# sources src_post0..4, codes on nets pu0..7 and pd0..7, awake
+driver_block() {
+    local bit
+    serial_inputs
+    for bit in 0 1 2 3 4; do
+        echo "xbuf_post$bit 0 vddb src_post$bit post$bit BUFx4_ASAP7_75t_L"
+        echo "cw_post$bit post$bit 0 {0.15f*cscale*wl}"
+    done
+    cat <<DECK
+
+xdrv vdd vs 0 txp txn sm smb sp spb 0 post0 post1 post2 post3 post4
++ pu0 pu1 pu2 pu3 pu4 pu5 pu6 pu7
++ pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 tx_drv
+DECK
+}
+
+# post code 0
+post_zero() {
+    local bit
+    for bit in 0 1 2 3 4; do echo "vsrc_post$bit src_post$bit 0 0"; done
+}
+
+# codes as static levels, as the logic's registers hold them
+level_of() { if [ "$1" = 1 ]; then echo "{vdd}"; else echo 0; fi; }
+static_codes() {
+    local bit
+    for bit in 0 1 2 3 4 5 6 7; do
+        echo "vpu$bit pu$bit 0 $(level_of $(( ($1 >> bit) & 1 )))"
+        echo "vpd$bit pd$bit 0 $(level_of $(( ($2 >> bit) & 1 )))"
+    done
+}
+
+powerup() {
+    local dir=$work/powerup
+    mkdir -p "$dir"
+    kit_cells "$dir"
+    cat > "$dir/powerup.sp" <<DECK
+tables: driver power-up at pu $pu_code, pd $pd_code, then every trim leg on, corner $SIGNOFF_CORNER
+$(fill_common)
+
+.options method=gear
+vdd vdd 0 pwl(0 0 50p {vdd})
+vddb vddb 0 pwl(0 0 50p {vdd})
+vvs vs 0 pwl(0 0 50p {vs})
+vsrc_sm src_sm 0 0
+vsrc_smb src_smb 0 pwl(0 0 50p {vdd})
+vsrc_sp src_sp 0 0
+vsrc_spb src_spb 0 pwl(0 0 50p {vdd})
+$(post_zero)
+$(for bit in 0 1 2 3 4 5 6 7; do
+    echo "vpu$bit pu$bit 0 $(code_pwl "$pu_code" $bit)"
+    echo "vpd$bit pd$bit 0 $(code_pwl "$pd_code" $bit)"
+  done)
+$(driver_block)
+vpadp txp 0 pwl(0 0 50p {0.25*vs} 400p {0.25*vs} 450p 0)
+vpadn txn 0 pwl(0 0 50p {0.75*vs} 400p {0.75*vs} 450p 0)
+
+.control
+tran 1p 800p 0 5p uic
+set wr_singlescale
+set wr_vecnames
+wrdata powerup.txt all
+let tend = time[length(time)-1]
+echo "tran_end = \$&tend"
+.endc
+.end
+DECK
+    "$root/bench/lib/ngspice.sh" "$dir" powerup.sp 800e-12 >&2
+    "$linktable" nodeset --wave "$dir/powerup.txt" --at 395e-12 --out "$work/nodeset_codes.sp"
+    "$linktable" nodeset --wave "$dir/powerup.txt" --at 795e-12 --out "$work/nodeset_all_legs.sp"
+}
+
+# the driver's own capacitance on each pad as the swing bench takes it: AC at 6 GHz with the pads
+# held, data 0 (N pull-up and P pull-down on)
+capacitance() {
+    local dir=$work/cap
+    mkdir -p "$dir"
+    kit_cells "$dir"
+    cat > "$dir/cap.sp" <<DECK
+tables: driver's own pad capacitance, pu $pu_code, pd $pd_code, corner $SIGNOFF_CORNER
+$(fill_common)
+.include $work/nodeset_codes.sp
+
+vdd vdd 0 {vdd}
+vddb vddb 0 {vdd}
+vvs vs 0 {vs}
+vsrc_sm src_sm 0 0
+vsrc_smb src_smb 0 {vdd}
+vsrc_sp src_sp 0 0
+vsrc_spb src_spb 0 {vdd}
+$(post_zero)
+$(static_codes "$pu_code" "$pd_code")
+$(driver_block)
+
+* each pad held at its level into 100 ohm, without the pad capacitor
+vpadp txp 0 dc {0.25*vs} ac 1
+vpadn txn 0 dc {0.75*vs} ac 1
+
+.control
+ac lin 3 5e9 7e9
+let pullup_im = imag(-i(vpadn))
+let pulldown_im = imag(-i(vpadp))
+set wr_singlescale
+set wr_vecnames
+wrdata cap.txt pullup_im pulldown_im
+.endc
+.end
+DECK
+    "$root/bench/lib/ngspice.sh" "$dir" cap.sp >&2
+    "$linktable" driver-cap --ac "$dir/cap.txt" --frequency 6e9 --pullup pullup_im --pulldown pulldown_im \
+        --about "$about" --out "$out" > "$dir/figures.txt"
+}
+
+# each leg group's current against the pad voltage, every trim leg on: the N pull-up and the P
+# pull-down, both pads swept together, each current read in its leg's resistor
+leg_tables() {
+    local dir=$work/iv lets="" names="" saves="" side group segment sum column leg
+    mkdir -p "$dir"
+    kit_cells "$dir"
+    for side in pu pd; do
+        for group in base 0 1 2 3 4 5 6 7; do
+            column=${side}_b$group
+            [ $group = base ] && column=${side}_base
+            sum=""
+            for segment in main post0 post1 post2 post3 post4; do
+                leg=pdp
+                [ $side = pu ] && leg=pun
+                sum+="+@r.xdrv.x_$segment.x_$leg${group/base/_base}.rleg[i]"
+                saves+=" @r.xdrv.x_$segment.x_$leg${group/base/_base}.rleg[i]"
+            done
+            lets+="let $column = ${sum#+}"$'\n'
+            names+=" $column"
+        done
+    done
+    cat > "$dir/iv.sp" <<DECK
+tables: driver leg groups against pad voltage, every trim leg on, corner $SIGNOFF_CORNER
+$(fill_common)
+.include $work/nodeset_all_legs.sp
+
+vdd vdd 0 {vdd}
+vddb vddb 0 {vdd}
+vvs vs 0 {vs}
+vsrc_sm src_sm 0 0
+vsrc_smb src_smb 0 {vdd}
+vsrc_sp src_sp 0 0
+vsrc_spb src_spb 0 {vdd}
+$(post_zero)
+$(static_codes 255 255)
+$(driver_block)
+
+vsweep pad 0 0
+vpadp pad txp 0
+vpadn pad txn 0
+
+.control
+save$saves
+dc vsweep 0 $SIGNOFF_VS $(calc "$SIGNOFF_VS / 90")
+$lets
+set wr_singlescale
+set wr_vecnames
+wrdata iv.txt$names
+.endc
+.end
+DECK
+    "$root/bench/lib/ngspice.sh" "$dir" iv.sp >&2
+    "$linktable" driver-iv --sweep "$dir/iv.txt" --units 64 --about "$about" --out "$out"
+}
+
+# CHANNEL: a lone one bit from the serial inputs through the pads, the channel and the far end,
+# FFE off; vs is ideal here because the model adds the Vs ripple itself
+pulse() {
+    local channel=$1 dir=$work/pulse_$1 launch=100e-12 tstop bits
+    case $channel in short) tstop=2.6e-9 ;; long) tstop=5.1e-9 ;; esac
+    bits=010
+    mkdir -p "$dir"
+    kit_cells "$dir"
+    local start
+    start=$(calc "$launch - $ui")
+    cat > "$dir/pulse.sp" <<DECK
+tables: far-end pulse response, $channel channel, pu $pu_code, pd $pd_code, corner $SIGNOFF_CORNER
+$(fill_common)
+.include $root/bench/channel/$channel.sp
+.include $root/bench/farend.sp
+.include $work/nodeset_codes.sp
+
+.options method=gear
+vdd vdd 0 {vdd}
+vddb vddb 0 {vdd}
+vvs vs 0 {vs}
+vsrc_sm src_sm 0 pwl($(pattern_pwl $bits "$start" 1 0 0))
+vsrc_smb src_smb 0 pwl($(pattern_pwl $bits "$start" 1 0 1))
+vsrc_sp src_sp 0 pwl($(pattern_pwl $bits "$start" 1 "$ui" 0))
+vsrc_spb src_spb 0 pwl($(pattern_pwl $bits "$start" 1 "$ui" 1))
+$(post_zero)
+$(static_codes "$pu_code" "$pd_code")
+$(driver_block)
+xpadp txp 0 tx_pad
+xpadn txn 0 tx_pad
+xch txp txn rxp rxn 0 chan_$channel
+xfe rxp rxn 0 farend
+
+.control
+tran 1p $tstop 0 5p
+let tend = time[length(time)-1]
+echo "tran_end = \$&tend"
+let vdiff = v(rxp) - v(rxn)
+let sm = v(sm)
+set wr_singlescale
+set wr_vecnames
+wrdata pulse.txt sm vdiff
+.endc
+.end
+DECK
+    "$root/bench/lib/ngspice.sh" "$dir" pulse.sp "$tstop" >&2
+    "$linktable" pulse --wave "$dir/pulse.txt" --input sm --output vdiff --vdd "$SIGNOFF_VDD" --step 1e-12 \
+        --channel "$channel" --about "$about" --out "$out" > "$dir/figures.txt"
+}
+
+# The Vs current: a pattern holding every 3-bit window once, repeated without a break into 100 ohm
+# with the pads, vs ideal and its current read in its source. The post code steps every lead + 8
+# bits over the codes simulated, and the last 8 bits of each step are measured; the table writer
+# interpolates the other codes.
+vs_pattern=00010111
+vs_codes="0 8 16 23"
+vs_lead=3
+vs_current() {
+    local dir=$work/vs data=100e-12 block count tstop periods
+    mkdir -p "$dir"
+    kit_cells "$dir"
+    count=$(wc -w <<< "$vs_codes")
+    block=$(( ${#vs_pattern} + vs_lead ))
+    tstop=$(calc "$data + ($count * $block + 3) * $ui")
+    periods=$(( (count * block) / ${#vs_pattern} + 2 ))
+    post_source() {
+        local bit=$1 k=0 code level last=-1 t out=""
+        for code in $vs_codes; do
+            level=$(post_bits "$code" | cut -d' ' -f$((bit + 1)))
+            if [ "$last" = -1 ]; then
+                out="0 $(level_of "$level")"
+            elif [ "$level" != "$last" ]; then
+                t=$(calc "($data + $k * $block * $ui) * 1e12")
+                out+=" ${t}p $(level_of "$last") $(calc "$t + 10")p $(level_of "$level")"
+            fi
+            last=$level k=$((k + 1))
+        done
+        echo "$out"
+    }
+    cat > "$dir/vs.sp" <<DECK
+tables: Vs current per pattern at post codes $vs_codes, pu $pu_code, pd $pd_code, corner $SIGNOFF_CORNER
+$(fill_common)
+.include $work/nodeset_codes.sp
+
+.options method=gear
+vdd vdd 0 {vdd}
+vddb vddb 0 {vdd}
+vvs vs 0 {vs}
+vsrc_sm src_sm 0 pwl($(pattern_pwl $vs_pattern "$data" $periods 0 0))
+vsrc_smb src_smb 0 pwl($(pattern_pwl $vs_pattern "$data" $periods 0 1))
+vsrc_sp src_sp 0 pwl($(pattern_pwl $vs_pattern "$data" $periods "$ui" 0))
+vsrc_spb src_spb 0 pwl($(pattern_pwl $vs_pattern "$data" $periods "$ui" 1))
+$(for bit in 0 1 2 3 4; do echo "vsrc_post$bit src_post$bit 0 pwl($(post_source $bit))"; done)
+$(static_codes "$pu_code" "$pd_code")
+$(driver_block)
+xpadp txp 0 tx_pad
+xpadn txn 0 tx_pad
+rload txp txn 100
+
+* a 2 ps step ceiling: with 5 ps the run stopped at ff (-40 C) on a collapsed time step after a
+* post code step
+.control
+tran 1p $tstop 0 2p
+let tend = time[length(time)-1]
+echo "tran_end = \$&tend"
+let sm = v(sm)
+let vdiff = v(txp) - v(txn)
+let ivs = -i(vvs)
+set wr_singlescale
+set wr_vecnames
+wrdata vs.txt sm vdiff ivs
+.endc
+.end
+DECK
+    "$root/bench/lib/ngspice.sh" "$dir" vs.sp "$tstop" >&2
+    "$linktable" vs-current --wave "$dir/vs.txt" --input sm --pads vdiff --current ivs --pattern $vs_pattern \
+        --codes "${vs_codes// /,}" --lead $vs_lead --ui $ui --vdd "$SIGNOFF_VDD" --about "$about" \
+        --out "$out" > "$dir/figures.txt"
+}
+
+static_tables() {
+    capacitance
+    leg_tables
+}
+
+# NAME ARGS... in the background, its output in its own log
+start_job() {
+    local name=$1
+    shift
+    "$@" > "$work/$name.log" 2>&1 &
+    job_pids+=($!) job_names+=("$name")
+}
+finish_jobs() {
+    local k failed=0
+    for k in "${!job_pids[@]}"; do
+        if ! wait "${job_pids[$k]}"; then
+            failed=1
+            echo "tables: ${job_names[$k]} failed ($work/${job_names[$k]}.log):" >&2
+            tail -5 "$work/${job_names[$k]}.log" >&2
+        fi
+    done
+    job_pids=() job_names=()
+    [ $failed = 0 ] || exit 1
+}
+
+# two ngspice runs at a time once the power-up state exists
+job_pids=() job_names=()
+powerup
+start_job pulse_long pulse long
+start_job vs_current vs_current
+finish_jobs
+start_job pulse_short pulse short
+start_job static static_tables
+finish_jobs
+
+# every table read back by the model, which stops at a missing, short or garbled one
+for channel in short long; do
+    "$root/build/bin/tx_model" sweep --channel $channel --tables "$out" > "$work/sweep_$channel.txt"
+done
+
+echo "pu_code = $pu_code"
+echo "pd_code = $pd_code"
+grep -h ' = ' "$work/cap/figures.txt" "$work/pulse_short/figures.txt" "$work/pulse_long/figures.txt" \
+    "$work/vs/figures.txt"
+for channel in short long; do
+    echo "best_post_code_$channel = $(value_of best_post_code "$work/sweep_$channel.txt")"
+done
+times > "$work/times.txt"
+awk 'NR == 2 { split($1, a, /[ms]/); split($2, b, /[ms]/); printf "tables_cpu_s = %.1f\n", 60 * (a[1] + b[1]) + a[2] + b[2] }' \
+    "$work/times.txt"

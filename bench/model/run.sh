@@ -1,0 +1,19 @@
+#!/usr/bin/env bash
+# Command bench "model" of signoff/tx.toml: the link model's tables from ngspice at the corner, then
+# cold and warm training on both channels and a PRBS-31 run on the long channel in the model.
+set -euo pipefail
+shopt -s inherit_errexit
+
+: "${SIGNOFF_DIR:?}" "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_VDD:?}" "${SIGNOFF_VS:?}" "${SIGNOFF_CORNER:?}"
+root=$PWD
+make -s --no-print-directory build/bin/tx_model >&2
+
+"$root/bench/lib/tables.sh" "$SIGNOFF_DIR/tables" > "$SIGNOFF_DIR/tables.txt"
+
+# the codes are the model's own, from its cold training on the same tables
+grep -vE '^(pu_code|pd_code) = ' "$SIGNOFF_DIR/tables.txt"
+status=0
+"$root/build/bin/tx_model" bench --tables "$SIGNOFF_DIR/tables" > "$SIGNOFF_DIR/model.txt" || status=$?
+cat "$SIGNOFF_DIR/model.txt"
+[ $status = 0 ] || echo "model: a training or PRBS run did not end as it should (status $status)" >&2
+exit $status

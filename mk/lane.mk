@@ -1,0 +1,20 @@
+.PHONY: lane
+
+# The transistor lane at one corner through signoff: its figures go to runs/ and its far-end eye
+# to doc/. The record is kept when a row is missed, so that the figure can be read.
+LANE_RUN = $(BUILD)/signoff/tx.sim.lane/spec/lane/$(CORNER)
+LANE_RECORD = runs/lane_$(CORNER)_$(CHANNEL).txt
+lane: tools
+	@mkdir -p runs $(BUILD)
+	@status=0; \
+	CHANNEL=$(CHANNEL) signoff sim signoff/tx.toml lane --corner $(CORNER) > $(BUILD)/lane_$(CORNER).log 2>&1 \
+	  || status=$$?; \
+	cat $(BUILD)/lane_$(CORNER).log; \
+	test -s $(LANE_RUN)/figures.txt || { echo "lane: no figures, see $(LANE_RUN)/command.log" >&2; exit 1; }; \
+	{ echo "# command: make lane CORNER=$(CORNER) CHANNEL=$(CHANNEL) (signoff sim signoff/tx.toml lane --corner $(CORNER)), signoff exit status $$status"; \
+	  echo "# corner $(CORNER), $(CHANNEL) channel, schematic (transistors); model_* figures from the link model on the same bits and codes"; \
+	  cat $(LANE_RUN)/figures.txt; } > $(LANE_RECORD); \
+	gnuplot -e "data='$(LANE_RUN)/eye.txt'; out='doc/eye_$(CORNER)_$(CHANNEL).png'; heading='lane, $(CORNER), $(CHANNEL) channel, schematic'" \
+	  tools/measure/eye.gp; \
+	echo "record: $(LANE_RECORD), eye plot: doc/eye_$(CORNER)_$(CHANNEL).png"; \
+	grep -E '^(bits|errors|eye_height_mv|eye_width_ui|model_eye_height_mv|eye_height_error_pct|post_code|pu_code|pd_code) = ' $(LANE_RECORD)

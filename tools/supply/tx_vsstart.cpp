@@ -1,0 +1,8 @@
+#include "supply.hpp"
+
+#include <iostream>
+
+int main(int argc, char** argv)
+{
+    return supply::run_start({argv + 1, argv + argc}, std::cout, std::cerr);
+}
