@@ -4,10 +4,10 @@
 * pre-driver load. A p stack takes the opposite phases, ck180 standing for ck0 low.
 
 * true branch 0, window ck0 high and ck90 low
-nt0n3 mt ck0 t0n2 vss nmos_lvt l=20n nfin=12 asej={jarea(12)} adej={jarea(12)} psej={jperim(12)} pdej={jperim(12)} $ 12 fins: three in series act as 4, FO5 into the output inverter, tables/fo4_ss.csv
+nt0n3 mt ck0 t0n2 vss nmos_lvt l=20n nfin=12 asej={jarea(12)} adej={jarea(12)} psej={jperim(12)} pdej={jperim(12)} $ 12 fins: three in series act as 4, FO3 into the first buffer stage and four branch drains, tables/fo4_ss.csv
 nt0n2 t0n2 ck270 t0n1 vss nmos_lvt l=20n nfin=12 asej={jarea(12)} adej={jarea(12)} psej={jperim(12)} pdej={jperim(12)} $ 12 fins: as its stack partner
 nt0n1 t0n1 s0 vss vss nmos_lvt l=20n nfin=12 asej={jarea(12)} adej={jarea(12)} psej={jperim(12)} pdej={jperim(12)} $ 12 fins: as its stack partner
-nt0p3 mt ck180 t0p2 vdd pmos_lvt l=20n nfin=12 asej={jarea(12)} adej={jarea(12)} psej={jperim(12)} pdej={jperim(12)} $ 12 fins: three in series act as 4, FO5 into the output inverter, tables/fo4_ss.csv
+nt0p3 mt ck180 t0p2 vdd pmos_lvt l=20n nfin=12 asej={jarea(12)} adej={jarea(12)} psej={jperim(12)} pdej={jperim(12)} $ 12 fins: three in series act as 4, FO3 into the first buffer stage and four branch drains, tables/fo4_ss.csv
 nt0p2 t0p2 ck90 t0p1 vdd pmos_lvt l=20n nfin=12 asej={jarea(12)} adej={jarea(12)} psej={jperim(12)} pdej={jperim(12)} $ 12 fins: as its stack partner
 nt0p1 t0p1 s0 vdd vdd pmos_lvt l=20n nfin=12 asej={jarea(12)} adej={jarea(12)} psej={jperim(12)} pdej={jperim(12)} $ 12 fins: as its stack partner
 ct0n2 t0n2 vss {0.15f*cscale*wl}
@@ -103,9 +103,17 @@ cc3p1 c3p1 vss {0.15f*cscale*wl}
 cmt mt vss {0.15f*cscale*wl}
 cmc mc vss {0.15f*cscale*wl}
 
-* output inverters
-noutp out mt vdd vdd pmos_lvt l=20n nfin=20 asej={jarea(20)} adej={jarea(20)} psej={jperim(20)} pdej={jperim(20)} $ 20 fins: 7.4 fF of pre-driver input, about 128 gate fins, FO3, tables/fo4_ss.csv
-noutn out mt vss vss nmos_lvt l=20n nfin=20 asej={jarea(20)} adej={jarea(20)} psej={jperim(20)} pdej={jperim(20)} $ 20 fins: 7.4 fF of pre-driver input, about 128 gate fins, FO3, tables/fo4_ss.csv
-noutbp outb mc vdd vdd pmos_lvt l=20n nfin=20 asej={jarea(20)} adej={jarea(20)} psej={jperim(20)} pdej={jperim(20)} $ 20 fins: as out
-noutbn outb mc vss vss nmos_lvt l=20n nfin=20 asej={jarea(20)} adej={jarea(20)} psej={jperim(20)} pdej={jperim(20)} $ 20 fins: as out
+* output buffers
+* Each output is taken from the other polarity's merge node through two inverters, because one
+* inverter sized for the serial net would load the merge node with about 100 gate fins.
+nbtp bt mt vdd vdd pmos_lvt l=20n nfin=12 asej={jarea(12)} adej={jarea(12)} psej={jperim(12)} pdej={jperim(12)} $ 12 fins: FO4.7 into the 104-fin last stage, tables/fo4_ss.csv
+nbtn bt mt vss vss nmos_lvt l=20n nfin=10 asej={jarea(10)} adej={jarea(10)} psej={jperim(10)} pdej={jperim(10)} $ 10 fins: as nbtp, n to p 0.84 for equal edges, tables/gmid_pmos_lvt_ss.csv
+nbcp bc mc vdd vdd pmos_lvt l=20n nfin=12 asej={jarea(12)} adej={jarea(12)} psej={jperim(12)} pdej={jperim(12)} $ 12 fins: as nbtp
+nbcn bc mc vss vss nmos_lvt l=20n nfin=10 asej={jarea(10)} adej={jarea(10)} psej={jperim(10)} pdej={jperim(10)} $ 10 fins: as nbtn
+cbt bt vss {0.15f*cscale*wl}
+cbc bc vss {0.15f*cscale*wl}
+noutp out bc vdd vdd pmos_lvt l=20n nfin=56 asej={jarea(56)} adej={jarea(56)} psej={jperim(56)} pdej={jperim(56)} $ 56 fins: as noutn, n to p 0.84 for equal edges, tables/gmid_pmos_lvt_ss.csv
+noutn out bc vss vss nmos_lvt l=20n nfin=48 asej={jarea(48)} adej={jarea(48)} psej={jperim(48)} pdej={jperim(48)} $ 48 fins: 64 pre-driver inputs (8 fF budget) and 64 x 0.15 fF of wire, up to 19.5 fF at ss, FO4, tables/fo4_ss.csv
+noutbp outb bt vdd vdd pmos_lvt l=20n nfin=56 asej={jarea(56)} adej={jarea(56)} psej={jperim(56)} pdej={jperim(56)} $ 56 fins: as out
+noutbn outb bt vss vss nmos_lvt l=20n nfin=48 asej={jarea(48)} adej={jarea(48)} psej={jperim(48)} pdej={jperim(48)} $ 48 fins: as out
 .ends tx_mux4

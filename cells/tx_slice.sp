@@ -32,8 +32,10 @@ cw_ck4p0 ck4p0_t vss {0.15f*cscale*wl}
 cw_ck4p90 ck4p90_t vss {0.15f*cscale*wl}
 cw_ck4p180 ck4p180_t vss {0.15f*cscale*wl}
 cw_ck4p270 ck4p270_t vss {0.15f*cscale*wl}
-cw_sm sm vss {0.15f*cscale*wl}
-cw_smb smb vss {0.15f*cscale*wl}
-cw_sp sp vss {0.15f*cscale*wl}
-cw_spb spb vss {0.15f*cscale*wl}
+
+* the serial nets run past all 64 pre-driver units
+cw_sm sm vss {0.15f*cscale*wl} m=64
+cw_smb smb vss {0.15f*cscale*wl} m=64
+cw_sp sp vss {0.15f*cscale*wl} m=64
+cw_spb spb vss {0.15f*cscale*wl} m=64
 .ends tx_slice

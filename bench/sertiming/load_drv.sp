@@ -1,5 +1,5 @@
 * driver at post code 0 and trim code 81, into pads and a 100 ohm termination
-.include @ROOT@/cells/tx_drv.sp
+.include @WORK@/tx_drv.sp
 vdrv vddd 0 {vdd}
 vvs vs 0 {vs}
 xdrv vddd vs 0 txp txn dm dmb dp dpb 0 0 0 0 0 0

@@ -1,5 +1,6 @@
-* Stand-in for the serial inputs of tx_drv at post code 0, used by the sweeps. Each net carries one
-* inverter of 64 fins a side, which draws 5.2 fC an edge at tt against 5.1 fC for the pre-drivers.
+* Stand-in for the serial inputs of tx_drv at post code 0, for sweeps with SERTIMING_LOAD=standin.
+* Each net carries one inverter of 64 fins a side, which draws 5.2 fC an edge at tt, as the
+* pre-drivers of the first lane did (5.1 fC); it is heavier than the present pre-driver.
 vdrv vddd 0 {vdd}
 .subckt sertiming_load a vdd vss
 nn y a vss vss nmos_lvt l=20n nfin=64 asej={jarea(64)} adej={jarea(64)} psej={jperim(64)} pdej={jperim(64)} $ 64 fins: one fin a side for each of 64 units

@@ -5,6 +5,7 @@ set -euo pipefail
 : "${SIGNOFF_HEADER:?run through signoff sim}"
 : "${SIGNOFF_NETLIST:?run through signoff sim}"
 : "${SIGNOFF_VDD:?run through signoff sim}"
+: "${SIGNOFF_CSCALE:?run through signoff sim}"
 export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
 
 root=$PWD
@@ -14,6 +15,9 @@ vdd=$SIGNOFF_VDD
 check=$root/build/bin/sercheck
 make -s --no-print-directory build/bin/sercheck >&2
 bench/lib/kitcell.sh BUFx4_ASAP7_75t_L > "$work/kitcells.sp"
+
+# every run of the bench includes the same copy of the driver, taken once here
+cp "$root/cells/tx_drv.sp" "$work/tx_drv.sp"
 
 # Six words, bit 0 first. From the second word on, every UI position meets 00, 01, 10 and 11 from
 # the UI before it and has an isolated 0 and 1, and every stream changes both ways at both clock edges.
@@ -27,10 +31,16 @@ phase_reach=100
 launch_reach=200
 halvings=4
 
-# sweeps load the taps with load_standin.sp unless SERTIMING_LOAD=drv, because tx_drv costs
-# about 110 CPU seconds per simulated ns
-sweep_load=$here/load_standin.sp
-[ "${SERTIMING_LOAD:-}" = drv ] && sweep_load=$here/load_drv.sp
+# every run loads the taps with tx_drv; SERTIMING_LOAD=standin gives the sweeps the stand-in,
+# which costs a quarter of the CPU time and is pessimistic on the pulse
+sweep_load=$here/load_drv.sp
+case ${SERTIMING_LOAD:-drv} in
+    drv) ;;
+    standin) sweep_load=$here/load_standin.sp ;;
+    *) echo "sertiming: SERTIMING_LOAD must be drv or standin" >&2; exit 1 ;;
+esac
+jobs=${SERTIMING_JOBS:-2}
+[[ $jobs =~ ^[1-9][0-9]*$ ]] || { echo "sertiming: SERTIMING_JOBS must be a positive count" >&2; exit 1; }
 
 calc() { awk "BEGIN { printf \"%.6g\", ($1) }"; }
 ps() { echo "$(calc "$1")e-12"; }
@@ -84,7 +94,7 @@ simulate() {
             -e "s|@TSTOP@|$(ps "$tstop")|" -e "s|@EFROM@|$(ps "$efrom")|" -e "s|@ETO@|$(ps "$eto")|" \
             "$here/sertiming.sp"
     } | awk -v data="$(data_sources dm "$launch" "$main"; data_sources dp "$launch" "$post")" \
-            -v load="$(sed "s|@ROOT@|$root|g" "$load")" \
+            -v load="$(sed -e "s|@ROOT@|$root|g" -e "s|@WORK@|$work|g" "$load")" \
             '$0 == "@DATA@" { print data; next } $0 == "@LOAD@" { print load; next } { print }' > "$dir/deck.sp"
     bench/lib/ngspice.sh "$dir" deck.sp "$(ps "$tstop")" >&2
 }
@@ -133,11 +143,11 @@ edge() {
     echo "$good"
 }
 
-# tasks run two at a time, so that no more than two simulations run at once
+# tasks run SERTIMING_JOBS at a time
 pool() {
     local running=0 failed=0 task
     for task in "$@"; do
-        if [ $running -ge 2 ]; then
+        if [ $running -ge "$jobs" ]; then
             wait -n || failed=1
             running=$((running - 1))
         fi
@@ -151,6 +161,19 @@ pool() {
     return $failed
 }
 
+# the driver's serial inputs alone, each edge's charge through an ammeter
+input_stop=800
+input_run() {
+    local dir=$work/input
+    mkdir -p "$dir"
+    ln -sf ../kitcells.sp "$dir/kitcells.sp"
+    sed -e "s|@ROOT@|$root|g" -e "s|@HEADER@|$SIGNOFF_HEADER|" -e "s|@NETLIST@|$SIGNOFF_NETLIST|" \
+        -e "s|@TSTOP@|$(ps "$input_stop")|" "$here/input.sp" |
+        awk -v load="$(sed -e "s|@ROOT@|$root|g" -e "s|@WORK@|$work|g" "$here/load_drv.sp")" '$0 == "@LOAD@" { print load; next } { print }' \
+        > "$dir/deck.sp"
+    bench/lib/ngspice.sh "$dir" deck.sp "$(ps "$input_stop")" >&2
+}
+
 nominal_run() {
     simulate nominal "$nominal_offset" "$nominal_launch" "$here/load_drv.sp" "${words[*]}" "$(delayed "${words[@]}")"
 }
@@ -162,7 +185,7 @@ launch_high() { edge launch "$nominal_launch" "$(calc "$nominal_launch + $launch
 figure() { printf '%s = %s\n' "$1" "$2"; }
 pick() { sed -n "s/^$1 = //p" "$2"; }
 
-pool nominal_run phase_low phase_high launch_low launch_high || { echo "sertiming: a simulation failed" >&2; exit 1; }
+pool nominal_run input_run phase_low phase_high launch_low launch_high || { echo "sertiming: a simulation failed" >&2; exit 1; }
 
 # nominal run on the real driver
 nominal=nominal
@@ -184,6 +207,23 @@ figure pulse_pct "$pulse"
 # from the launch of the second word at its source to its first bit crossing at the tap output
 bits_dm=$work/$nominal/bits_dm.txt
 figure latency_ps "$(calc "$(pick first_ui_ps "$bits_dm") + $(pick sample_phase_ui "$bits_dm") * 62.5 - ($start + 500 + $nominal_launch)")"
+
+# serial net edges, 10 to 90%, worst of both taps
+"$check" edges --wave "$wave" --vdd "$vdd" --from "$(ps "$start + 700")" \
+    --signal "v(dm)" --signal "v(dmb)" --signal "v(dp)" --signal "v(dpb)" > "$work/edges.txt"
+figure serial_rise_ps "$(pick rise_ps "$work/edges.txt")"
+figure serial_fall_ps "$(pick fall_ps "$work/edges.txt")"
+figure serial_runts "$(pick runts "$work/edges.txt")"
+
+# switched capacitance of the driver's serial inputs, and with the serial net's wire
+worst=0
+for net in dm dmb dp dpb; do
+    "$check" charge --wave "$work/input/wave.txt" --vdd "$vdd" --from "$(ps 300)" \
+        --voltage "v($net)" --current "i(vi$net)" --window 62.5e-12 > "$work/input_$net.txt"
+    worst=$(calc "$(pick cap_ff "$work/input_$net.txt") > $worst ? $(pick cap_ff "$work/input_$net.txt") : $worst")
+done
+figure predriver_cin_ff "$worst"
+figure serial_load_ff "$(calc "$worst + 64 * 0.15 * $SIGNOFF_CSCALE")"
 
 # setup and hold at the 4:1 mux inputs, worst of both taps
 from=$(ps "$start + 700")
@@ -255,4 +295,4 @@ figure dm_arrival_max_ps "$(pick arrival_ps "$work/arrival_high.txt")"
 
 echo "# bits 0, 1, 4 and 5 of a word are taken on the ck2i falling edge, bits 2, 3, 6 and 7 on the ck2q falling edge"
 echo "# sweeps: ck4 offset $nominal_offset +- $phase_reach ps and data launch $nominal_launch +- $launch_reach ps at the sources, each side halved $halvings times"
-echo "# sweep load: $(basename "$sweep_load"), nominal run on tx_drv"
+echo "# sweep load: $(basename "$sweep_load"), nominal run on tx_drv, serial nets 64 x 0.15 fF of wire each"

@@ -26,7 +26,11 @@ xmain vddl 0 vddm dm0 dm1 dm2 dm3 dm4 dm5 dm6 dm7
 xpost vddl 0 vddm dp0 dp1 dp2 dp3 dp4 dp5 dp6 dp7
 + ck2i_t ck2i_c ck2q_t ck2q_c ck4p0_t ck4p90_t ck4p180_t ck4p270_t dp dpb tx_sertap
 
-* load on the serial outputs
+* serial nets, each past the 64 pre-driver units as in tx_slice, and the driver
+cwdm dm 0 {0.15f*cscale*wl} m=64
+cwdmb dmb 0 {0.15f*cscale*wl} m=64
+cwdp dp 0 {0.15f*cscale*wl} m=64
+cwdpb dpb 0 {0.15f*cscale*wl} m=64
 @LOAD@
 
 * The kit cells' milliohm parasitic resistors keep Newton from meeting the default 1 pA current

@@ -271,6 +271,85 @@ SkewResult phase_error(const Wave& wave, const std::vector<Pair>& pairs, double 
     return result;
 }
 
+EdgeResult edge_times(const Wave& wave, const std::vector<std::string>& signals, double from, double vdd) {
+    if (signals.empty()) throw fail("no signal for the edge times");
+    EdgeResult result;
+    for (const auto& s : signals) {
+        const auto& v = wave.column(s);
+        auto low = crossings(wave, v, 0.1 * vdd, from);
+        auto middle = crossings(wave, v, 0.5 * vdd, from);
+        auto high = crossings(wave, v, 0.9 * vdd, from);
+        for (size_t k = 0; k < middle.size(); ++k) {
+            const auto& c = middle[k];
+            const auto& start = c.rising ? low : high;
+            const auto& stop = c.rising ? high : low;
+            double limit = k + 1 < middle.size() ? middle[k + 1].time : wave.time.back();
+
+            // the start level crossed in this direction before the half-supply crossing
+            const Crossing* begin = nullptr;
+            for (const auto& x : start)
+                if (x.time <= c.time && x.rising == c.rising) begin = &x;
+            const Crossing* end = nullptr;
+            for (const auto& x : stop)
+                if (x.time >= c.time && x.rising == c.rising) {
+                    end = &x;
+                    break;
+                }
+            // an edge cut by the start of the record or still moving at its end is left out
+            if (!begin || (k > 0 && begin->time < middle[k - 1].time)) continue;
+            if (!end || end->time > limit) {
+                if (k + 1 < middle.size()) ++result.runts;
+                continue;
+            }
+            double t = end->time - begin->time;
+            if (c.rising) {
+                result.rise = std::max(result.rise, t);
+                ++result.rising;
+            } else {
+                result.fall = std::max(result.fall, t);
+                ++result.falling;
+            }
+        }
+    }
+    if (result.rising == 0 || result.falling == 0) throw fail("no complete rising and falling edge");
+    return result;
+}
+
+double switched_capacitance(const Wave& wave, const std::string& voltage, const std::string& current,
+                            double from, double window, double vdd) {
+    if (!(window > 0)) throw fail("the charge window must be positive");
+    const auto& v = wave.column(voltage);
+    const auto& i = wave.column(current);
+    double worst = 0;
+    int edges = 0;
+    for (const auto& c : crossings(wave, v, vdd / 2, from)) {
+        double a = c.time - window / 2, b = c.time + window / 2;
+        if (a < wave.time.front() || b > wave.time.back()) continue;
+        double swing = wave.at(v, b) - wave.at(v, a);
+        if (std::fabs(swing) < 0.8 * vdd)
+            throw fail(voltage + " swings only " + std::to_string(swing) + " V over the window at " +
+                       std::to_string(c.time * 1e12) + " ps");
+
+        // trapezoids over the samples inside, and the interpolated ends
+        double charge = 0, t0 = a, i0 = wave.at(i, a);
+        for (size_t j = 0; j < wave.time.size(); ++j) {
+            if (wave.time[j] <= a) continue;
+            if (wave.time[j] >= b) break;
+            charge += 0.5 * (i0 + i[j]) * (wave.time[j] - t0);
+            t0 = wave.time[j];
+            i0 = i[j];
+        }
+        charge += 0.5 * (i0 + wave.at(i, b)) * (b - t0);
+        double capacitance = charge / swing;
+        if (!(capacitance > 0))
+            throw fail(current + " carries charge against the edge of " + voltage + " (sign or column wrong)");
+        worst = std::max(worst, capacitance);
+        ++edges;
+    }
+    if (edges == 0) throw fail("no full edge of " + voltage + " inside the record");
+    return worst;
+}
+
 double arrival(const Wave& wave, const std::string& clock, const std::vector<std::string>& signals,
                double from, double period, double vdd, bool rising_only) {
     std::vector<double> rises;

@@ -79,6 +79,23 @@ struct SkewResult {
 // mean delay of each pair and edge direction, and the largest departure from the mean of them all
 SkewResult phase_error(const Wave& wave, const std::vector<Pair>& pairs, double from, double vdd);
 
+struct EdgeResult {
+    int rising = 0;
+    int falling = 0;
+    int runts = 0;
+    double rise = 0;
+    double fall = 0;
+};
+
+// slowest 10 to 90% rise and 90 to 10% fall of full-swing transitions; a transition that turns back
+// before it completes is counted as a runt
+EdgeResult edge_times(const Wave& wave, const std::vector<std::string>& signals, double from, double vdd);
+
+// largest charge drawn per volt over a full-swing input edge, the current integrated over window
+// centred on the half-supply crossing
+double switched_capacitance(const Wave& wave, const std::string& voltage, const std::string& current,
+                            double from, double window, double vdd);
+
 // circular mean of the signal crossings after a clock rise, folded into (-period/2, period/2]
 double arrival(const Wave& wave, const std::string& clock, const std::vector<std::string>& signals,
                double from, double period, double vdd, bool rising_only = false);

@@ -18,6 +18,8 @@ const char* usage =
     "  delay    --clock NET --signal NET [--signal NET ...]\n"
     "  skew     --pair IN,OUT [--pair IN,!OUT ...]\n"
     "  arrival  --clock NET --period T --signal NET [--signal NET ...] [--rising 1]\n"
+    "  edges    --signal NET [--signal NET ...]\n"
+    "  charge   --voltage NET --current NET --window T\n"
     "times in seconds; figures are printed as name = value in ps or mV\n";
 
 struct Options {
@@ -108,6 +110,21 @@ int run(const std::string& command, const Options& options) {
         double t = serwave::arrival(wave, options.one("clock"), options.many("signal"), from,
                                     options.number("period"), vdd, rising);
         print("arrival_ps", t * 1e12);
+        return 0;
+    }
+    if (command == "edges") {
+        auto r = serwave::edge_times(wave, options.many("signal"), from, vdd);
+        print("rising_edges", r.rising);
+        print("falling_edges", r.falling);
+        print("runts", r.runts);
+        print("rise_ps", r.rise * 1e12);
+        print("fall_ps", r.fall * 1e12);
+        return 0;
+    }
+    if (command == "charge") {
+        double c = serwave::switched_capacitance(wave, options.one("voltage"), options.one("current"), from,
+                                                 options.number("window"), vdd);
+        print("cap_ff", c * 1e15);
         return 0;
     }
     throw std::runtime_error("unknown command " + command);

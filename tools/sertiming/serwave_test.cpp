@@ -236,3 +236,95 @@ TEST_CASE("reading: good, missing, truncated and garbled records") {
     CHECK(sample.names.front() == "v(dm)");
     CHECK(sample.time.size() == 4);
 }
+
+namespace {
+
+// a level that moves linearly from low to high over rise and back over fall, centred on each change
+double trapezoid(double t, const std::vector<double>& changes, double rise, double fall, double top) {
+    double v = 0;
+    bool up = true;
+    for (double c : changes) {
+        double span = up ? rise : fall;
+        if (t < c - span / 2) break;
+        double f = std::min(1.0, (t - (c - span / 2)) / span);
+        v = up ? top * f : top * (1 - f);
+        up = !up;
+    }
+    return v;
+}
+
+}  // namespace
+
+TEST_CASE("edges: the slowest rise and fall are taken apart, in either order") {
+    std::vector<double> changes{200 * ps, 400 * ps, 600 * ps, 800 * ps};
+    auto fast = [&](double t) { return trapezoid(t, changes, 10 * ps, 10 * ps, vdd); };
+    auto slow_rise = [&](double t) { return trapezoid(t, changes, 20 * ps, 10 * ps, vdd); };
+    auto slow_fall = [&](double t) { return trapezoid(t, changes, 10 * ps, 30 * ps, vdd); };
+    auto wave = make_wave(1000 * ps, {{"fast", fast}, {"rise", slow_rise}, {"fall", slow_fall}});
+
+    auto one = serwave::edge_times(wave, {"fast"}, 100 * ps, vdd);
+    CHECK(one.rising == 2);
+    CHECK(one.falling == 2);
+    CHECK(one.runts == 0);
+    CHECK(one.rise / ps == doctest::Approx(8).epsilon(1e-3));
+    CHECK(one.fall / ps == doctest::Approx(8).epsilon(1e-3));
+
+    auto two = serwave::edge_times(wave, {"rise", "fall"}, 100 * ps, vdd);
+    auto three = serwave::edge_times(wave, {"fall", "rise"}, 100 * ps, vdd);
+    CHECK(two.rise / ps == doctest::Approx(16).epsilon(1e-3));
+    CHECK(two.fall / ps == doctest::Approx(24).epsilon(1e-3));
+    CHECK(three.rise / ps == doctest::Approx(two.rise / ps));
+    CHECK(three.fall / ps == doctest::Approx(two.fall / ps));
+}
+
+TEST_CASE("edges: a pulse that turns back below 90% is a runt") {
+    std::vector<double> full{200 * ps, 400 * ps}, runt{600 * ps, 640 * ps}, last{800 * ps, 900 * ps};
+    auto v = [&](double t) {
+        if (t < 500 * ps) return trapezoid(t, full, 10 * ps, 10 * ps, vdd);
+        if (t < 700 * ps) return trapezoid(t, runt, 40 * ps, 40 * ps, 0.8 * vdd);
+        return trapezoid(t, last, 10 * ps, 10 * ps, vdd);
+    };
+    auto wave = make_wave(1000 * ps, {{"v", v}});
+    auto r = serwave::edge_times(wave, {"v"}, 100 * ps, vdd);
+    CHECK(r.runts == 1);
+    CHECK(r.rising == 2);
+    CHECK(r.falling == 2);
+    CHECK(r.rise / ps == doctest::Approx(8).epsilon(1e-3));
+}
+
+TEST_CASE("edges: a signal without a full edge fails") {
+    auto flat = make_wave(500 * ps, {{"v", [](double) { return 0.3 * vdd; }}});
+    CHECK_THROWS_AS(serwave::edge_times(flat, {"v"}, 0, vdd), std::runtime_error);
+    CHECK_THROWS_AS(serwave::edge_times(flat, {"w"}, 0, vdd), std::runtime_error);
+}
+
+TEST_CASE("charge: C dV/dt gives C back, the worst edge in either order") {
+    // 10 ps ramps at 200, 400, 600 and 800 ps; 5 fF on rising edges and 7 fF on falling ones
+    std::vector<double> changes{200 * ps, 400 * ps, 600 * ps, 800 * ps};
+    auto v = [&](double t) { return trapezoid(t, changes, 10 * ps, 10 * ps, vdd); };
+    auto current = [&](double t, double rising, double falling) {
+        for (size_t k = 0; k < changes.size(); ++k)
+            if (std::fabs(t - changes[k]) < 5 * ps) return (k % 2 == 0 ? rising : -falling) * vdd / (10 * ps);
+        return 0.0;
+    };
+    auto wave = make_wave(1000 * ps, {{"v", v},
+                                      {"i57", [&](double t) { return current(t, 5e-15, 7e-15); }},
+                                      {"i75", [&](double t) { return current(t, 7e-15, 5e-15); }},
+                                      {"i55", [&](double t) { return current(t, 5e-15, 5e-15); }},
+                                      {"wrong", [&](double t) { return -current(t, 5e-15, 5e-15); }}});
+    CHECK(serwave::switched_capacitance(wave, "v", "i55", 100 * ps, 62.5 * ps, vdd) / 1e-15 ==
+          doctest::Approx(5).epsilon(0.01));
+    CHECK(serwave::switched_capacitance(wave, "v", "i57", 100 * ps, 62.5 * ps, vdd) / 1e-15 ==
+          doctest::Approx(7).epsilon(0.01));
+    CHECK(serwave::switched_capacitance(wave, "v", "i75", 100 * ps, 62.5 * ps, vdd) / 1e-15 ==
+          doctest::Approx(7).epsilon(0.01));
+    CHECK_THROWS_AS(serwave::switched_capacitance(wave, "v", "wrong", 100 * ps, 62.5 * ps, vdd), std::runtime_error);
+    CHECK_THROWS_AS(serwave::switched_capacitance(wave, "v", "i55", 900 * ps, 62.5 * ps, vdd), std::runtime_error);
+    CHECK_THROWS_AS(serwave::switched_capacitance(wave, "v", "none", 100 * ps, 62.5 * ps, vdd), std::runtime_error);
+
+    SUBCASE("an input that swings only part of the supply fails") {
+        auto half = [&](double t) { return trapezoid(t, changes, 10 * ps, 10 * ps, 0.6 * vdd) + 0.2 * vdd; };
+        auto w2 = make_wave(1000 * ps, {{"v", half}, {"i", [&](double t) { return current(t, 5e-15, 5e-15); }}});
+        CHECK_THROWS_AS(serwave::switched_capacitance(w2, "v", "i", 100 * ps, 62.5 * ps, vdd), std::runtime_error);
+    }
+}
