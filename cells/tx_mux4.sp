@@ -106,13 +106,13 @@ cmc mc vss {0.15f*cscale*wl}
 * output buffers
 * Each output is taken from the other polarity's merge node through two inverters, because one
 * inverter sized for the serial net would load the merge node with about 100 gate fins.
-nbtp bt mt vdd vdd pmos_lvt l=20n nfin=12 asej={jarea(12)} adej={jarea(12)} psej={jperim(12)} pdej={jperim(12)} $ 12 fins: FO4.7 into the 104-fin last stage, tables/fo4_ss.csv
-nbtn bt mt vss vss nmos_lvt l=20n nfin=10 asej={jarea(10)} adej={jarea(10)} psej={jperim(10)} pdej={jperim(10)} $ 10 fins: as nbtp, n to p 0.84 for equal edges, tables/gmid_pmos_lvt_ss.csv
-nbcp bc mc vdd vdd pmos_lvt l=20n nfin=12 asej={jarea(12)} adej={jarea(12)} psej={jperim(12)} pdej={jperim(12)} $ 12 fins: as nbtp
-nbcn bc mc vss vss nmos_lvt l=20n nfin=10 asej={jarea(10)} adej={jarea(10)} psej={jperim(10)} pdej={jperim(10)} $ 10 fins: as nbtn
+nbtp bt mt vdd vdd pmos_lvt l=20n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)} $ 8 fins: FO5 into the 104-fin last stage with nbtn; n to p 1.6 puts the switching point low, because the merge node rises through three PMOS in series and falls fast
+nbtn bt mt vss vss nmos_lvt l=20n nfin=13 asej={jarea(13)} adej={jarea(13)} psej={jperim(13)} pdej={jperim(13)} $ 13 fins: as nbtp; the serial nets rise 2 to 4 ps after they fall at ss (12/10 fins gave 15 ps)
+nbcp bc mc vdd vdd pmos_lvt l=20n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)} $ 8 fins: as nbtp
+nbcn bc mc vss vss nmos_lvt l=20n nfin=13 asej={jarea(13)} adej={jarea(13)} psej={jperim(13)} pdej={jperim(13)} $ 13 fins: as nbtn
 cbt bt vss {0.15f*cscale*wl}
 cbc bc vss {0.15f*cscale*wl}
-noutp out bc vdd vdd pmos_lvt l=20n nfin=56 asej={jarea(56)} adej={jarea(56)} psej={jperim(56)} pdej={jperim(56)} $ 56 fins: as noutn, n to p 0.84 for equal edges, tables/gmid_pmos_lvt_ss.csv
+noutp out bc vdd vdd pmos_lvt l=20n nfin=56 asej={jarea(56)} adej={jarea(56)} psej={jperim(56)} pdej={jperim(56)} $ 56 fins: as noutn, n to p 0.86 for equal edges, tables/gmid_pmos_lvt_ss.csv
 noutn out bc vss vss nmos_lvt l=20n nfin=48 asej={jarea(48)} adej={jarea(48)} psej={jperim(48)} pdej={jperim(48)} $ 48 fins: 64 pre-driver inputs (8 fF budget) and 64 x 0.15 fF of wire, up to 19.5 fF at ss, FO4, tables/fo4_ss.csv
 noutbp outb bt vdd vdd pmos_lvt l=20n nfin=56 asej={jarea(56)} adej={jarea(56)} psej={jperim(56)} pdej={jperim(56)} $ 56 fins: as out
 noutbn outb bt vss vss nmos_lvt l=20n nfin=48 asej={jarea(48)} adej={jarea(48)} psej={jperim(48)} pdej={jperim(48)} $ 48 fins: as out

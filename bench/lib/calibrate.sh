@@ -217,8 +217,9 @@ done
 
 # the logic's SAR on the tables; a cal_fail or a run that did not end ends the script
 if ! "$root/build/bin/tx_model" cal --tables "$out" > "$work/model_cal.txt"; then
-    echo "calibrate: the logic's calibration did not end done:" >&2
     grep -E '^(# calibration|cal_fail|end_cal|pu_|pd_)' "$work/model_cal.txt" >&2 || true
+    echo "calibrate: the logic's calibration did not end done ($(grep -m1 '^# calibration' "$work/model_cal.txt" |
+        sed 's/^# //'), $work/model_cal.txt)" >&2
     exit 1
 fi
 pu_code=$(figure pu_code "$work/model_cal.txt")
