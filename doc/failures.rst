@@ -150,6 +150,26 @@ Wake transient from the operating point
    power-up with the pads, bypass and inductor set where the idle run left them. Settling is
    0.091 ns at ss (runs/wake_ss.txt).
 
+Operating point of the swing bench's AC deck at -40 C
+   The AC deck that gives the driver's own pad capacitance failed its operating point through gmin
+   and source stepping at ss (-40 C) and at ff with rscale and cscale 1.2 (ngspice ended with a NaN
+   or 2.8e31 A in the vdd source), while the bench's transient ran. Fix: ``rshunt=1e9`` in that
+   deck, 1 nS from every node to ground, which adds only a real part to the current read at a pad
+   held by a source. At ss (-40 C) the swing is 0.409 Vppd and the pad capacitance 166 fF with the
+   pull-up on and 90 fF with the pull-down on (``signoff sim signoff/tx.toml swing --corner ss --at
+   temp=-40``, runs/crossed_swing_ss_cold_mended.txt, schematic). At ff with rscale and cscale 1.2
+   the swing is 0.459 Vppd and the pad capacitance 206 and 96 fF
+   (runs/crossed_swing_ff_rc12_mended.txt). At ss the figures did not move (0.411 Vppd, 166.5 and
+   90.0 fF, runs/crossed_swing_ss_rerun.txt).
+
+Idle operating point at ss and -40 C (open)
+   The wake bench's idle run, which starts from the operating point of the driver with the bench's
+   Vs network, fails at ss (-40 C) through gmin and source stepping and the transient operating
+   point (ngspice naming vsl, the inductor's node), after calibration has found codes 110 and 108
+   (runs/crossed_wake_ss_cold.txt, schematic). A trial on an earlier tree that started the idle run
+   from power-up with the pads at vs/2 and read the offset after 6 ns of idle ran, with an idle
+   offset of -0.12 mV and settling in 0.084 ns. Not mended yet.
+
 Calibration
 -----------
 
@@ -197,6 +217,30 @@ Pull-up after calibration at ss and ff
    2.2% from 50 ohm against the 2% entry of the calibration error table; part of it is the
    rounding of the null to a code (114.89 to 115 at ss). The row allows 10% (``make replica
    CORNER=ss``, ff; runs/replica_*.txt, schematic).
+
+Replica leg sweep at -40 C
+   At ss and -40 C the replica bench's leg sweep stopped at a zq voltage of 0.274 V with a collapsed
+   step, and in calibration at ff with rscale and cscale 1.2 (-40 C) and the seed1 offsets the
+   sweep's operating point failed through gmin and source stepping. ngspice named mode_b, a static
+   node; its singular-matrix warnings pointed at the inner drain nodes and stack nodes of off
+   switches, which carry only femtoamperes at -40 C. The circuit is static and its tables are
+   continuous: with more sweep iterations alone the ss (-40 C) sweep ran, and with nodesets it gave
+   the same currents within 0.06%. Fix: both leg sweeps (the replica bench and calibration) start
+   from nodesets at the replica's logic levels and allow 500 iterations a sweep step. At ss
+   (-40 C) the pull-up lands at 48.90 ohm and the pull-down at 50.20 ohm (codes 110 and 108), one
+   crossing each and no backward step (``signoff sim signoff/tx.toml replica --corner ss --at
+   temp=-40``, runs/crossed_replica_ss_cold_mended.txt, schematic).
+
+Comparator bench at -40 C
+   The comparator bench stopped at ss (-40 C) because the operating point of a staircase failed,
+   ngspice naming ck, with the inputs 0.45 mV apart in the swapped search. A clocked latch near
+   balance has no single DC solution. At ff with rscale and cscale 1.2 a staircase stopped with a
+   collapsed step. Calibration already ran these decisions from power-up under the trapezoidal
+   rule, and the bench had not followed. Fix: the bench's deck is the calibration's (supplies
+   ramped from power-up, trapezoidal rule, bench wires, the first staircase shifted by 1 uV off
+   exact balance). At ss (-40 C) the worst offset is 28.6 mV, cancelled to 16 uV by the swap, the
+   resolution 62.5 uV and the slowest decision 105 ps (runs/crossed_cmp_ss_cold_mended.txt,
+   schematic).
 
 Logic
 -----

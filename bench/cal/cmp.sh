@@ -70,7 +70,9 @@ search() {
 declare -A offset
 for case in nominal:0:0 pp:0.0125:0.0125 pn:0.0125:-0.0125 np:-0.0125:0.0125 nn:-0.0125:-0.0125; do
     IFS=: read -r name dvt_in dvt_load <<<"$case"
-    offset[$name,0]=$(search "${name}_s0" "$dvt_in" "$dvt_load" 0 -0.064 0.064)
+    # shifted by 1 uV, so that no level sits at exact balance, where a matched comparator stays
+    # metastable with no noise to resolve it
+    offset[$name,0]=$(search "${name}_s0" "$dvt_in" "$dvt_load" 0 -0.063999 0.064001)
     # swapped, the offset changes sign; 12 mV either side leaves room for what the swap does not cancel
     offset[$name,1]=$(search "${name}_s1" "$dvt_in" "$dvt_load" 1 "$(calc "0 - (${offset[$name,0]}) - 0.012")" \
         "$(calc "0 - (${offset[$name,0]}) + 0.012")")

@@ -5,10 +5,12 @@ comparator: one decision a ck500 cycle on a list of input levels
 .include @NETLIST@
 .include kitcells.sp
 
-.options method=gear
-
-vcmp vddc 0 {vdd}
-vbench bench 0 {vdd}
+* Supplies ramp from power-up (uic) under the trapezoidal rule, as in calibration: at ss (-40 C)
+* the operating point of a staircase failed with the inputs near balance, and at ff (-40 C,
+* rscale 1.2) a staircase stopped on a collapsed step.
+.options method=trap
+vcmp vddc 0 pwl(0 0 50p {vdd})
+vbench bench 0 pwl(0 0 50p {vdd})
 
 * ck500 falls at 1 ns + k 2 ns to start decision k, which the flop samples at the next rising edge
 vck ck_src 0 pulse({vdd} 0 1n 10p 10p 990p 2n)
@@ -29,8 +31,17 @@ xcmp vddc 0 inp inm ck en swap out tx_cmp dvt_in=@DVT_IN@ dvt_load=@DVT_LOAD@
 * the logic's flop
 xflop 0 bench ck out qn DFFHQNx1_ASAP7_75t_L
 
+* bench wires
+cw_ck ck 0 {0.15f*cscale*wl}
+cw_en en 0 {0.15f*cscale*wl}
+cw_swap swap 0 {0.15f*cscale*wl}
+cw_inp inp 0 {0.15f*cscale*wl}
+cw_inm inm 0 {0.15f*cscale*wl}
+cw_out out 0 {0.15f*cscale*wl}
+cw_qn qn 0 {0.15f*cscale*wl}
+
 .control
-tran 1p @TSTOP@ 0 5p
+tran 1p @TSTOP@ 0 5p uic
 let tend = time[length(time)-1]
 echo "tran_end = $&tend"
 let ck = v(ck)

@@ -3,6 +3,10 @@ replica: current of every leg against its node voltage
 .include @RULES@
 .include @HEADER@
 .include @NETLIST@
+.include nodesets.sp
+
+* a sweep step may need more than the default 50 iterations at -40 C
+.options itl2=500
 
 vdd vdd 0 {vdd}
 vvs vs 0 {vs}

@@ -46,12 +46,17 @@ for group in up1 up2 dn; do
     done
 done
 mkdir -p "$work/legs"
+replica_nodesets > "$work/legs/nodesets.sp"
 cat > "$work/legs/legs.sp" <<DECK
 calibrate: replica legs against their node voltage, corner $SIGNOFF_CORNER
 
 .include $root/bench/lib/rules.sp
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
+.include nodesets.sp
+
+* a sweep step may need more than the default 50 iterations at -40 C
+.options itl2=500
 
 vdd vdd 0 {vdd}
 vvs vs 0 {vs}

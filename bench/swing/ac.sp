@@ -6,6 +6,11 @@ swing: the driver's own capacitance on each pad, data 1
 .include @CELLS@/tx_drv.sp
 .include kitcells.sp
 
+* 1 Gohm from every node to ground: without it the operating point failed through gmin and source
+* stepping at ss (-40 C) and at ff (rscale and cscale 1.2). It adds 1 nS to a pad that is held by
+* a source, and nothing to the imaginary current that is read.
+.options rshunt=1e9
+
 vdd vdd 0 {vdd}
 vvs vs 0 {vs}
 vbench bench 0 {vdd}
