@@ -17,6 +17,13 @@ export PDK_ROOT ?= /opt/pdk
 BINS :=
 TESTS :=
 
+# Debian packages of the build, the tests and the plots, installed when missing
+DEBIAN_PACKAGES := g++ make gawk libfftw3-dev doctest-dev gnuplot-nox
+DEBIAN_STATUS := $(shell mk/debian.sh $(DEBIAN_PACKAGES) >&2; echo $$?)
+ifneq ($(DEBIAN_STATUS),0)
+$(error the Debian packages $(DEBIAN_PACKAGES) are needed and could not be installed)
+endif
+
 .PHONY: all tools test
 all: tools
 

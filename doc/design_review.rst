@@ -3,9 +3,10 @@ Design review
 
 The plan of the slice was reviewed before design work by reading and arithmetic, and each
 finding below changed the plan. A second reading of the plan raised five more cases (S1 to S5).
-The table keeps each failing case, its severity, the fix or the reason for none, and the test or
-run that covers it. Where that test or run is not built yet, the table says so, and the item is
-listed in signoff/pending.
+After the first transistor lane, its cells, benches and waveforms were read again (F1 to F8), and
+the revised plan was worked through by arithmetic (P1 to P8). The table keeps each failing case,
+its severity, the fix or the reason for none, and the test or run that covers it. Where that test
+or run is not built yet, the table says so, and the item is listed in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -34,44 +35,49 @@ listed in signoff/pending.
        untrimmed 75 ohm driver at ss, so the SAR saturated.
      - serious
      - 8-bit trim, base of 64 LSB, untrimmed design point at code 81.
-     - Logic bench cases at 35 and 75 ohm untrimmed with offsets of both signs, and the zout bench's
-       mismatch cases. Not built yet.
+     - The logic bench's eight cases at 35 and 75 ohm untrimmed with comparator offsets of +35 and
+       -35 mV, at vs of tt and of ss, calibrate without cal_fail (runs/logic_bench.txt), and the
+       zout bench's nine mismatch cases each calibrate on their own replica and comparator
+       (runs/zout_tt.txt, runs/zout_ss.txt, runs/zout_ff.txt).
    * - R3
      - Pull-down calibration at the zq pad put the external resistor in parallel with the replica
        pull-down, so both passes ran to code 0.
      - serious
      - A second replica pull-up (PU2) stacks on the replica pull-down at an inner node.
-     - The zout bench's pull-down figure and a logic bench case with the pull-down untrimmed at
-       35 and 75 ohm. Not built yet.
+     - The zout bench's pull-down figures, 50.1 to 50.6 ohm over the nine cases at ss
+       (runs/zout_ss.txt), and the logic bench's untrimmed cases, whose pull-down also starts at 35
+       and 75 ohm (runs/logic_bench.txt).
    * - R4
      - The calibration error table left out rounding, the reduced overdrive of the switch, the
        replica's tracking and the errors that the pull-down inherits (9.4% with rounding).
      - moderate
      - Half-LSB leg, rounded geometric mean, switch share of 15%, 0.5 mV comparator resolution.
-     - The zout bench with mismatch cases and a unit test of the SAR's rounding with unequal pass
-       codes in both orders. Not built yet.
+     - The zout bench with mismatch cases (runs/zout_*.txt), the logic bench's rounding cases with
+       unequal pass codes in both orders (runs/logic_bench.txt), and the model's unit tests of the
+       SAR's decisions (``make test``, test-model).
    * - R5
      - The model's Vs ripple was to come from a lane waveform that its own bench never makes.
      - moderate
      - The model computes the ripple from the Vs current of block runs through the Vs network.
-     - The lane prints the model's ripple beside its own. Not built yet (the model comes later).
+     - The lane prints model_vs_ripple_mv beside its own vs_ripple_mv (runs/lane_*_long.txt).
    * - R6
      - A word-half select that starts at reset release takes either phase, so the halves of the
        serial word could go out swapped.
      - moderate
      - Each fast stage's select is derived from the slower domain.
      - ``make test`` (test-words): reset released at each of the four ck2i phases gives the same
-       bit order, alignment and latency for PRBS-7 and PRBS-31.
+       bit order, alignment and latency for PRBS-7 and PRBS-31; the logic bench releases tx_top's
+       reset at each ck1g and ck2i phase (runs/logic_bench.txt).
    * - S1
      - At ss the pull-up's source is the pad, so its resistance falls with the pad voltage, and
        the small-signal impedance (dV/dI) lies below the ratio V/I that the SAR nulls.
      - serious
      - Output impedance is defined as dV/dI at vs/2 in every bench. Calibration must correct its
        target for the difference, or the pull-up switch share must be cut.
-     - The trim bench prints both. At the code that gives 50.1 ohm by dV/dI, the pull-up reads
-       53.5 ohm by V/I at tt (``make drvtrim CORNER=tt``, runs/drvtrim_tt.txt) and 54.6 ohm at ss
-       (``signoff sim signoff/tx.toml drvtrim --corner ss``), so the case holds with a 9% gap at
-       ss. The calibration loop and the zout bench are not built yet.
+     - The zout bench prints both for every case. The replica's divider tap sits at
+       (vs - Voff)/2 (P1), so over the nine cases the pull-up calibrates to 48.9 to 49.6 ohm by dV/dI at ss
+       (about 54 ohm by V/I), 49.8 to 50.3 at tt and 49.6 to 50.0 at ff (runs/zout_*.txt), inside
+       the 45 to 55 ohm row.
    * - S2
      - The hand-off of the 2 GHz words from the logic to the latch-muxes had no stated capture edge
        or arrival window, so words could interleave at one corner and fail setup at another.
@@ -88,18 +94,139 @@ listed in signoff/pending.
      - serious
      - The slicer returns the sliced bit and the level-error sign of the same UI, words are
        aligned before use, and training completes only near the model's best code.
-     - Not built yet (training logic and model).
+     - The logic bench's cold and warm training on both channels each end within two codes of the
+       model's best code (runs/logic_bench.txt); the model bench trains on ngspice tables at tt, ss
+       and ff (runs/model_bench_*.txt).
    * - S4
      - Codes taken from each corner's nominal replica tables ignore replica mismatch, so the zout
        bench would read the driver's own shift only and pass a failing part.
      - serious
      - Each mismatch case simulates its own replica and comparator, runs the SAR on them, and
        applies the codes to a driver with the same offsets.
-     - Not built yet (zout bench).
+     - The zout bench: every case runs calibration on its own replica and comparator simulation
+       with the case's offsets and drives a driver with the same offsets (runs/zout_*.txt).
    * - S5
      - With the half-weight leg on, a SAR that keeps a bit while the leg is weak ends 0.5 to 1.5 LSB
        low, so the pull-down total reaches 10.3% against 10%.
      - serious
      - Each trial is decided at the code less half an LSB (trial code minus one with the half leg
        on), and PU2's half leg is off during pull-down calibration.
-     - A unit test of the SAR's decisions and the zout bench. Not built yet.
+     - The model's unit tests of the SAR's decisions (``make test``, test-model) and the zout
+       bench (runs/zout_*.txt).
+   * - F1
+     - The post segments switched later than the main segment, by 9.8 to 19.7 ps at ss depending on
+       the main bit, because a post unit had to charge the stack node between its data and select
+       devices, which a main unit held at vdd.
+     - serious
+     - Two identical tri-state branches per segment, select devices next to the output.
+     - The skew bench prints main_post_skew_ps, worst over both main-bit states and both edges:
+       0.96 ps at tt, 1.12 at ss and 1.68 at ff (runs/skew_*.txt). The project row main_post_skew
+       (at most 2 ps, every corner) holds it in ``signoff run``.
+   * - F2
+     - The driver hung more capacitance on each pad than the pad itself (369 fF at ss with the
+       pull-up on), which cut de-emphasis at mid-bit to 6.9 dB in the ss lane.
+     - serious
+     - One base and eight binary trim legs per segment and side, sized by conductance for the
+       segment's unit count; post codes 0 to 23.
+     - The swing bench prints the driver's own capacitance on each pad, 167 fF with the pull-up on
+       and 90 fF with the pull-down on at ss (runs/swing_ss.txt), held by the project rows
+       driver_cap_pullup and driver_cap_pulldown (at most 270 fF at ss). The deemph bench at
+       mid-bit reaches 10.70 dB at code 23 at ss (runs/deemph_ss.txt).
+   * - F3
+     - The serial data nets carried one wire load where they run past 64 pre-driver inputs, and
+       the 4:1 mux output inverter was sized for 7.4 fF.
+     - moderate
+     - 64 x 0.15 fF on each serial net; the 4:1 mux output is taken through two inverters, whose
+       first stage has a low switching point so that the slow-rising merge node does not delay the
+       rising edge (15 ps of duty distortion at ss before that change).
+     - The serialiser timing bench at tt, ss and ff (runs/sertiming_*.txt), which now prints the
+       serial nets' edges and serial_duty_distortion_ps.
+   * - F4
+     - At ss the idle keeper lost to the leakage of the off legs, 29.6 to 34 mV below vs/2.
+     - moderate
+     - Keeper legs of about 4.7 kohm, 36 uA at ss against 1.73 uA of leakage on a pad.
+     - The wake bench prints idle_offset_p_mv and idle_offset_n_mv, -5.10 mV at ss
+       (runs/wake_ss.txt), held by the project rows idle_offset_p and idle_offset_n (within
+       10 mV at ss).
+   * - F5
+     - The lane started the bench inductor at the FFE-off current, so a 1.5 mA step rang the Vs
+       network through the compared bits.
+     - moderate
+     - A short run of the slice alone gives the mean Vs current of the lane's post code; the Vs
+       network starts so that the inductor carries it when the data arrive.
+     - The lane prints vs_start_ma and vs_current_ma (runs/lane_*_long.txt).
+   * - F6
+     - The lane's Vs ripple was 14 to 33 mV, several times the plan's figure.
+     - moderate
+     - The model takes the ripple from the Vs current per pattern through the Vs network, and the
+       lane prints both.
+     - The lane prints vs_ripple_mv and model_vs_ripple_mv: LANE_RIPPLE (runs/lane_*_long.txt).
+   * - F7
+     - The lane's eye was not shown to be converged in time step, and the ff lane needed a 1 ps
+       ceiling.
+     - moderate
+     - The ff failure was ngspice's charge tolerance (1e-14 C against 0.15 fF nets), mended with
+       chgtol 1e-16 and trtol 28; the lane runs with a 2 ps ceiling.
+     - runs/lane_convergence_ss.txt: 1 ps against 2 ps moved the ss eye by 0.05 mV, and 4 ps lost
+       1.47 mV; runs/lane_timestep_ff.txt. The lane takes LANE_CPU CPU minutes a corner after
+       its tables (runs/lane_*_long.txt, lane_cpu_s).
+   * - F8
+     - The trim bench sampled the impedance 68 ps after a pad step, before the off legs' tails
+       settled.
+     - moderate
+     - Each forced level is held 445 ps before its sample.
+     - The zout bench (bench/zout/run.sh), which also prints the drift between two holds of each
+       case (hold_drift_pct, under 0.002%).
+   * - P1
+     - The calibration divider tap sat above vs/2, which landed the pull-up at 43.8 ohm and needed
+       code 296 for a 75 ohm part with +35 mV of comparator offset.
+     - serious
+     - Tap at (vs - Voff)/2, ratio 0.482 of vs.
+     - The replica bench (runs/replica_*.txt), the zout bench at every corner (runs/zout_*.txt)
+       and the logic bench's untrimmed cases at 35 and 75 ohm with offsets of both signs
+       (runs/logic_bench.txt).
+   * - P2
+     - The sign-sign update carried no gradient, because e = sign(y*d - level) is unchanged when all
+       bits invert while d(k-1) flips.
+     - serious
+     - e(k) = sign(y(k) - level*d(k)), update by e(k)*d(k-1).
+     - The logic bench's training cases end within two codes of the model's best code on both
+       channels (runs/logic_bench.txt), and the model's unit tests check the loop's decisions in
+       both orders (``make test``, test-model).
+   * - P3
+     - The completion rule could not fire, since a window sum of exactly zero twice running is rare.
+     - serious
+     - A dead zone of 3 sqrt(N) holds the code; training completes after two held windows.
+     - The logic bench's cold and warm cases with their times (runs/logic_bench.txt), and the model
+       bench at tt, ss and ff (runs/model_bench_*.txt): cold training 7.8 to 10.6 us, warm 0.43 to
+       0.69 us.
+   * - P4
+     - The planned model-row fault could not be caught, because an uncancelled comparator offset
+       moves nothing at the nominal corners.
+     - serious
+     - A replica slip that the tables carry into cold training and that ends in cal_fail.
+     - The fault replica_base_slip (tests/faults/) on train_cold_long in ``signoff run``.
+   * - P5
+     - The divider residual at ss was undercounted, and the pull-down inherited it.
+     - moderate
+     - The pull-down nulls at the same tap and inherits none of it.
+     - The zout bench at ss: pull-down 50.1 to 50.6 ohm over the nine cases (runs/zout_ss.txt).
+   * - P6
+     - CI could not fit 30 minutes with the planned benches.
+     - moderate
+     - CI planned at 40 to 45 minutes; the lane at a 2 ps ceiling with a recorded convergence run;
+       faults aimed at short benches.
+     - CI's own time, recorded in the closing note of each working step.
+   * - P7
+     - The de-emphasis fault's named row could pass, because the smallest step is exactly 0 dB.
+     - moderate
+     - The fault is caught by the largest step.
+     - The fault drv_post_select (tests/faults/) on deemphasis_step in ``signoff run``; the patched
+       driver gives a largest step of 2.51 dB at ss.
+   * - P8
+     - The model built its pulse response itself.
+     - moderate
+     - Far-end pulse responses from ngspice at the same corner, the post tap by superposition.
+     - The model's agreement with the lane (model_agreement): MODEL_AGREEMENT
+       (runs/lane_*_long.txt). Superposition itself was checked against a transistor run at ss
+       with post code 20, within 0.43 mV of a 106 mV peak (doc/failures.rst, Lane).

@@ -242,6 +242,28 @@ Comparator bench at -40 C
    resolution 62.5 uV and the slowest decision 105 ps (runs/crossed_cmp_ss_cold_mended.txt,
    schematic).
 
+Comparator staircases at ff
+   In the calibration's comparator runs at ff (-40 C), gear integration stopped with a collapsed
+   time step on decisions near balance, and the operating point of some staircases failed. A
+   matched comparator at exact balance stays metastable, so the run has no smooth solution there.
+   Fix: the supplies ramp from power-up, the trapezoidal rule integrates, the bench nets carry
+   their wire load (without the one on ck the run still stopped), and the first staircase is
+   shifted by 1 uV off balance. Calibration at ff ends on codes 50 and 51
+   (``make model-bench CORNER=ff``, runs/model_bench_ff.txt, schematic tables).
+
+Link model
+----------
+
+Operating point of the driver tables
+   From nothing, the driver's operating point in each table deck took about 1,700 Newton
+   iterations (30 s at tt). Fix: one power-up transient at the calibrated codes gives nodesets
+   for every driver deck, from which the operating point takes a few iterations; the tables take
+   216 to 290 CPU seconds a corner (runs/model_bench_*.txt, tables_cpu_s).
+
+Vs current deck at ff
+   The deck that tables the Vs current per post code and pattern stopped at ff (-40 C) on a
+   collapsed time step after a post-code step under a 5 ps ceiling. Fix: a 2 ps ceiling.
+
 Logic
 -----
 
@@ -301,6 +323,19 @@ Timing bench arithmetic
    not recorded) and the energy window had zero length, and the energy was divided by 64 UI
    instead of 32 (a factor of 2). Both were fixed, and the checker's unit tests compare in
    picoseconds, because doctest's default approximate scale passed any value in seconds.
+
+Duty distortion of the serial nets
+   With the 4:1 mux output taken through two inverters of 12 and 10 fins and then 56 and 48, the
+   serial nets rose 15.3 ps later than they fell at ss (7.2 ps at tt, 3.9 ps at ff), because each
+   merge node rises through three PMOS in series and falls through three NMOS, and an inverter
+   of balanced edges detects the slow rise late. The pre-driver takes its true data from smb and
+   its complement from sm, so each pad turned on late and off early, and the driver's
+   differential edge spread over the gap. It was found when the lane at ss fell short of the
+   link model, whose pulse response is driven from clean buffered edges (Lane, below). A first
+   stage of 6 and 16 fins overshot to -7.2 ps at ss. Fix: 8 and 13 fins, which put the switching
+   point low; the distortion is 3.9 ps at ss, -1.3 ps at tt and -2.4 ps at ff (the serialiser
+   timing bench's nominal deck with the lane's solver settings, schematic), and the bench now
+   prints serial_duty_distortion_ps (runs/sertiming_*.txt).
 
 Lane
 ----

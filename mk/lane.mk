@@ -1,15 +1,17 @@
 .PHONY: lane
 
 # The transistor lane at one corner through signoff: its figures go to runs/ and its far-end eye
-# to doc/. The record is kept when a row is missed, so that the figure can be read.
-LANE_RUN = $(BUILD)/signoff/tx.sim.lane/spec/lane/$(CORNER)
+# to doc/. The record is kept when a row is missed, so that the figure can be read. Each corner and
+# channel has its own signoff folder, so that lanes can run side by side.
+LANE_OUT = $(BUILD)/signoff/lane_$(CORNER)_$(CHANNEL)
+LANE_RUN = $(LANE_OUT)/spec/lane/$(CORNER)
 LANE_RECORD = runs/lane_$(CORNER)_$(CHANNEL).txt
 lane: tools
 	@mkdir -p runs $(BUILD)
 	@status=0; \
-	CHANNEL=$(CHANNEL) signoff sim signoff/tx.toml lane --corner $(CORNER) > $(BUILD)/lane_$(CORNER).log 2>&1 \
+	CHANNEL=$(CHANNEL) signoff sim signoff/tx.toml lane --corner $(CORNER) --out $(LANE_OUT) > $(BUILD)/lane_$(CORNER)_$(CHANNEL).log 2>&1 \
 	  || status=$$?; \
-	cat $(BUILD)/lane_$(CORNER).log; \
+	cat $(BUILD)/lane_$(CORNER)_$(CHANNEL).log; \
 	test -s $(LANE_RUN)/figures.txt || { echo "lane: no figures, see $(LANE_RUN)/command.log" >&2; exit 1; }; \
 	{ echo "# command: make lane CORNER=$(CORNER) CHANNEL=$(CHANNEL) (signoff sim signoff/tx.toml lane --corner $(CORNER)), signoff exit status $$status"; \
 	  echo "# corner $(CORNER), $(CHANNEL) channel, schematic (transistors); model_* figures from the link model on the same bits and codes"; \

@@ -17,13 +17,15 @@ $(SERTIMING_OBJ)/serwave_test: $(SERTIMING_OBJ)/serwave_test.o $(SERTIMING_OBJ)/
 test-sertiming: $(SERTIMING_OBJ)/serwave_test
 	$<
 
-# the serialiser timing bench at one corner, recorded under runs/
+# the serialiser timing bench at one corner, recorded under runs/; each corner has its own
+# signoff folder, so that corners can run side by side
 SERTIMING_LOG = $(BUILD)/sertiming_$(CORNER).log
-SERTIMING_RUN = $(BUILD)/signoff/tx.sim.sertiming/spec/sertiming/$(CORNER)
+SERTIMING_OUT = $(BUILD)/signoff/sertiming_$(CORNER)
+SERTIMING_RUN = $(SERTIMING_OUT)/spec/sertiming/$(CORNER)
 
 .PHONY: sertiming sertiming-record
 sertiming: $(BIN)/sercheck
-	signoff sim signoff/tx.toml sertiming --corner $(CORNER) > $(SERTIMING_LOG) 2>&1 \
+	signoff sim signoff/tx.toml sertiming --corner $(CORNER) --out $(SERTIMING_OUT) > $(SERTIMING_LOG) 2>&1 \
 	  || { tail -30 $(SERTIMING_LOG); exit 1; }
 	$(MAKE) --no-print-directory sertiming-record CORNER=$(CORNER)
 

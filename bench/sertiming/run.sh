@@ -222,6 +222,9 @@ figure latency_ps "$(calc "$(pick first_ui_ps "$bits_dm") + $(pick sample_phase_
 figure serial_rise_ps "$(pick rise_ps "$work/edges.txt")"
 figure serial_fall_ps "$(pick fall_ps "$work/edges.txt")"
 figure serial_runts "$(pick runts "$work/edges.txt")"
+"$check" duty --wave "$wave" --vdd "$vdd" --from "$(ps "$start + 700")" --ui 62.5e-12 \
+    --signal "v(dm)" --signal "v(dmb)" --signal "v(dp)" --signal "v(dpb)" > "$work/duty.txt"
+figure serial_duty_distortion_ps "$(pick duty_distortion_ps "$work/duty.txt")"
 
 # switched capacitance of the driver's serial inputs, and with the serial net's wire
 worst=0

@@ -19,6 +19,7 @@ const char* usage =
     "  skew     --pair IN,OUT [--pair IN,!OUT ...]\n"
     "  arrival  --clock NET --period T --signal NET [--signal NET ...] [--rising 1]\n"
     "  edges    --signal NET [--signal NET ...]\n"
+    "  duty     --ui T --signal NET [--signal NET ...]\n"
     "  charge   --voltage NET --current NET --window T\n"
     "times in seconds; figures are printed as name = value in ps or mV\n";
 
@@ -119,6 +120,11 @@ int run(const std::string& command, const Options& options) {
         print("runts", r.runts);
         print("rise_ps", r.rise * 1e12);
         print("fall_ps", r.fall * 1e12);
+        return 0;
+    }
+    if (command == "duty") {
+        double d = serwave::duty_distortion(wave, options.many("signal"), from, options.number("ui"), vdd);
+        print("duty_distortion_ps", d * 1e12);
         return 0;
     }
     if (command == "charge") {

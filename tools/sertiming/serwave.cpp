@@ -315,6 +315,27 @@ EdgeResult edge_times(const Wave& wave, const std::vector<std::string>& signals,
     return result;
 }
 
+double duty_distortion(const Wave& wave, const std::vector<std::string>& signals, double from, double ui,
+                       double vdd) {
+    if (signals.empty()) throw fail("no signal for the duty distortion");
+    if (!(ui > 0)) throw fail("the unit interval must be positive");
+    double worst = 0;
+    bool first = true;
+    for (const auto& s : signals) {
+        std::vector<double> rising, falling;
+        for (const auto& c : crossings(wave, wave.column(s), vdd / 2, from)) {
+            double fraction = std::fmod(c.time - from, ui) / ui;
+            (c.rising ? rising : falling).push_back(fraction);
+        }
+        if (rising.empty() || falling.empty()) throw fail(s + " has no rising or no falling edge");
+        double difference = circular_mean(rising) - circular_mean(falling);
+        difference -= std::round(difference);
+        if (first || std::fabs(difference) > std::fabs(worst)) worst = difference;
+        first = false;
+    }
+    return worst * ui;
+}
+
 double switched_capacitance(const Wave& wave, const std::string& voltage, const std::string& current,
                             double from, double window, double vdd) {
     if (!(window > 0)) throw fail("the charge window must be positive");

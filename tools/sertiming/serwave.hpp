@@ -91,6 +91,12 @@ struct EdgeResult {
 // before it completes is counted as a runt
 EdgeResult edge_times(const Wave& wave, const std::vector<std::string>& signals, double from, double vdd);
 
+// half-supply crossing of the rising edges less that of the falling edges, each the circular mean
+// of its crossings folded on the unit interval; of several signals the one of largest magnitude,
+// with its sign
+double duty_distortion(const Wave& wave, const std::vector<std::string>& signals, double from, double ui,
+                       double vdd);
+
 // largest charge drawn per volt over a full-swing input edge, the current integrated over window
 // centred on the half-supply crossing
 double switched_capacitance(const Wave& wave, const std::string& voltage, const std::string& current,

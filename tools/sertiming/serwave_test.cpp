@@ -328,3 +328,30 @@ TEST_CASE("charge: C dV/dt gives C back, the worst edge in either order") {
         CHECK_THROWS_AS(serwave::switched_capacitance(w2, "v", "i", 100 * ps, 62.5 * ps, vdd), std::runtime_error);
     }
 }
+
+TEST_CASE("duty: late rises and early falls give their sum, the worst signal in either order") {
+    // every bit a change, rising on even UIs and falling on odd ones, each shifted from the grid
+    const double ui = 62.5 * ps;
+    auto changes = [&](double rise_shift, double fall_shift) {
+        std::vector<double> c;
+        for (int k = 4; k < 30; ++k) c.push_back(k * ui + (k % 2 == 0 ? rise_shift : fall_shift));
+        return c;
+    };
+    auto late = changes(6 * ps, -2 * ps), early = changes(-3 * ps, 1 * ps), even = changes(2 * ps, 2 * ps);
+    auto wave = make_wave(2000 * ps, {{"late", [&](double t) { return nrz(t, late, 0); }},
+                                      {"early", [&](double t) { return nrz(t, early, 0); }},
+                                      {"even", [&](double t) { return nrz(t, even, 0); }}});
+    CHECK(serwave::duty_distortion(wave, {"late"}, 100 * ps, ui, vdd) / ps == doctest::Approx(8).epsilon(1e-3));
+    CHECK(serwave::duty_distortion(wave, {"early"}, 100 * ps, ui, vdd) / ps == doctest::Approx(-4).epsilon(1e-3));
+    CHECK(std::fabs(serwave::duty_distortion(wave, {"even"}, 100 * ps, ui, vdd)) < 1e-3 * ps);
+    CHECK(serwave::duty_distortion(wave, {"early", "late"}, 100 * ps, ui, vdd) / ps == doctest::Approx(8).epsilon(1e-3));
+    CHECK(serwave::duty_distortion(wave, {"late", "early"}, 100 * ps, ui, vdd) / ps == doctest::Approx(8).epsilon(1e-3));
+    CHECK(serwave::duty_distortion(wave, {"even", "early"}, 100 * ps, ui, vdd) / ps == doctest::Approx(-4).epsilon(1e-3));
+}
+
+TEST_CASE("duty: a missing signal or one that never falls fails") {
+    auto step = make_wave(500 * ps, {{"v", [](double t) { return t > 200 * ps ? vdd : 0.0; }}});
+    CHECK_THROWS_AS(serwave::duty_distortion(step, {"v"}, 0, 62.5 * ps, vdd), std::runtime_error);
+    CHECK_THROWS_AS(serwave::duty_distortion(step, {"w"}, 0, 62.5 * ps, vdd), std::runtime_error);
+    CHECK_THROWS_AS(serwave::duty_distortion(step, {}, 0, 62.5 * ps, vdd), std::runtime_error);
+}

@@ -5,9 +5,13 @@ at transistor level on the ASAP7 predictive FinFET models (nmos_lvt and pmos_lvt
 logic supplies 8-bit words at 2 GHz for a main and a post tap. Each tap is serialised by CMOS
 latch-muxes at 2 GHz and a quarter-rate 4:1 mux with pulsed windows, and a low-swing push-pull
 driver with NMOS pull-up and pull-down legs in triode runs from a 0.45 V rail (Vs) with a 200 pF
-on-die bypass. The driver is 64 equal units per side; a post code k from 0 to 22 moves k units to
-the inverted previous bit, so the post-cursor weight is k/64 and the impedance does not change.
-Binary trim legs set the pull-up and pull-down impedance to 50 ohm.
+on-die bypass. The driver is six segments of 41, 1, 2, 4, 8 and 8 units; a post code k from 0 to
+23 moves k units to the inverted previous bit, so the post-cursor weight is k/64 and the impedance
+does not change. One base and eight binary trim legs per segment and side set the pull-up and
+pull-down impedance to 50 ohm. A replica of the legs and a StrongARM comparator calibrate the trim
+against an external 50 ohm resistor, and the logic (SystemVerilog) runs the calibration, trains
+the post code against a far-end slicer and holds the registers. A C++ link model wraps the
+Verilated logic and takes its tables from ngspice at the same corner.
 
 ```
  logic (SystemVerilog)                     slice (SPICE, transistors)                          bench
@@ -20,43 +24,67 @@ Binary trim legs set the pull-up and pull-down impedance to 50 ohm.
 
 ## Results
 
-Every figure below is from ngspice on the schematic (transistors) unless the source column says
-otherwise. Runs are recorded under runs/.
+Figures are from ngspice on the schematic (transistors) unless the source column says otherwise;
+none comes from an extracted layout, since no analog block is drawn on this kit. Codes are those
+that calibration and training found at the same corner: the logic's SAR on the replica and
+comparator tables, and cold training on the model's lane. Runs are recorded under runs/.
 
-| Figure | Value | Run | Corner | Source |
-|---|---|---|---|---|
-| PRBS-7 bits compared, long channel | 158 | `make lane CORNER=tt CHANNEL=long` (runs/lane_tt_long.txt) | tt | schematic |
-| Errors | 0 | same | tt | schematic |
-| Far-end eye height | 75.9 mV | same | tt | schematic |
-| Far-end eye width | 0.78 UI | same | tt | schematic |
-| Energy, 2:1 stage to pads, clocks and Vs | 0.345 pJ/bit | same | tt | schematic |
-| Short channel: bits, errors, eye height, width | 177, 0, 117.9 mV, 0.74 UI | `make lane CORNER=tt CHANNEL=short` (runs/lane_tt_short.txt) | tt | schematic |
-| Lane at ss, codes of tt: bits, errors | 157, 0 | `signoff run signoff/tx.toml` (lane at ss) | ss | schematic |
-| Lane at ss, codes of tt: eye height, width | 16.7 mV (unmet, 40), 0.49 UI | same | ss | schematic |
-| Lane at ss, trim codes of ss (109, 112): eye height, width | 22.0 mV, 0.54 UI | bench/lane.sh on the ss header (runs/lane_ss_long_sscodes.txt) | ss | schematic |
-| Lane at ff, codes of tt: bits, errors | 158, 0 | `signoff run signoff/tx.toml` (lane at ff) | ff | schematic |
-| Lane at ff, codes of tt: eye height, width | 100.9 mV, 0.80 UI | same | ff | schematic |
-| Post code | 22 | `POST_CODES="10 14 18 22" signoff sim signoff/tx.toml lane --corner tt` (runs/lane_post_sweep_tt.txt) | tt | schematic |
-| Trim codes (pull-up, pull-down) | 80, 81 | `make drvtrim CORNER=tt` (runs/drvtrim_tt.txt) | tt | schematic |
-| Pull-up, pull-down impedance (dV/dI at vs/2) | 50.1, 50.0 ohm | same | tt | schematic |
-| Serialiser windows, setup and hold of each at least | 59, 53, 56 ps | `make sertiming CORNER=tt` (ss, ff); runs/sertiming_tt.txt, _ss, _ff | tt, ss, ff | schematic |
-| Word arrival window after the ck2i edge | -117 to +233 ps (ss: -118 to +220 ps) | same | tt, ff (ss) | schematic |
-| Channel loss at 8 GHz (short, long) | 4.00, 14.00 dB | `make test` (test-channel) | none | channel model |
+### The lane: PRBS-7 through the long channel
 
-The lane runs at ss and ff in `signoff run` as well, with the trim and post codes found at tt.
-It is error-free at all three corners, but the eye at ss is 16.7 mV high against 40 mV; that row
-stays on the pending list until calibration and training supply per-corner codes. The specification's rows that are not met yet, and the parts
-not built yet, are listed in signoff/pending.
+LANE_TABLE
+
+`make lane CORNER=C CHANNEL=long` runs the lane at one corner (runs/lane_C_long.txt). The model
+columns come from the link model on the lane's own bits and codes.
+
+### Driver, calibration and serialiser
+
+| Figure | tt | ss | ff | Run | Source |
+|---|---|---|---|---|---|
+| Calibrated trim codes (pull-up, pull-down) | 81, 81 | 115, 113 | 50, 51 | `make model-bench CORNER=C` (runs/model_bench_*.txt) | schematic tables, logic's SAR in the model |
+| Pull-up impedance, nine mismatch cases (dV/dI at vs/2) | 49.8 to 50.3 ohm | 48.9 to 49.6 ohm | 49.6 to 50.0 ohm | `make zout CORNER=C` (runs/zout_*.txt) | schematic |
+| Pull-down impedance, nine mismatch cases | 50.0 to 50.1 ohm | 50.1 to 50.6 ohm | 50.0 to 50.1 ohm | same | schematic |
+| Swing into 100 ohm, FFE off | | 0.411 Vppd | | `make swing CORNER=ss` (runs/swing_ss.txt) | schematic |
+| Driver's own pad capacitance, pull-up on and pull-down on | | 167, 90 fF | | same | schematic |
+| De-emphasis at mid-bit, code 23 | | 10.70 dB | | `make deemph CORNER=ss` (runs/deemph_ss.txt) | schematic |
+| Largest and smallest step between codes | | 0.92, 0.28 dB | | same | schematic |
+| Wake from idle, codes held | | 0.091 ns | | `make wake CORNER=ss` (runs/wake_ss.txt) | schematic |
+| Idle common-mode offset of each pad | | -5.10 mV | | same | schematic |
+| Main to post tap skew at the pads | 0.95 ps | 1.12 ps | 1.68 ps | `make skew CORNER=C` (runs/skew_*.txt) | schematic |
+| Replica against driver, worst over codes 0 to 160 | 0.092% | 0.103% | 0.076% | `make replica CORNER=C` (runs/replica_*.txt) | schematic |
+| Comparator offset before the swap, worst case; resolution | 30.5 mV; 0.0625 mV | 33.2 mV; 0.0625 mV | | `make cmp CORNER=C` (runs/cmp_*.txt) | schematic |
+SERIAL_ROWS
+| Channel loss at 8 GHz (short, long) | 4.00, 14.00 dB | | | `make test` (test-channel) | channel model |
+
+### Training and the link model
+
+| Figure | tt | ss | ff | Run | Source |
+|---|---|---|---|---|---|
+| Cold training, short and long channel | 8.28, 7.77 us | 10.33, 10.59 us | 7.77, 6.75 us | `make model-bench CORNER=C` (runs/model_bench_*.txt) | model on schematic tables |
+| Warm training, short and long channel | 0.43, 0.43 us | 0.43, 0.43 us | 0.69, 0.43 us | same | model on schematic tables |
+| Trained post code, short and long channel | 6, 20 | 8, 20 | 5, 20 | same | model on schematic tables |
+| Estimated error rate, long channel, PRBS-31 (log10), 1 mV rms noise and 0.625 ps rms jitter | -168 | -133 | -189 | same | model on schematic tables |
+| Model run time, 1e6 bits, short channel | 1.7 s | | | `make model CHANNEL=short` (runs/model_short_tt.txt) | model |
+| Logic bench: cases, failures, unknown outputs after reset | 23, 0, 0 | | | `signoff sim signoff/tx.toml logic` (runs/logic_bench.txt) | Verilated RTL, ideal blocks |
+
+The error rate is an estimate from the model's noise-free eye with the Gaussian noise and jitter
+stated; it is not a measured rate. The specification's rows that are not met yet, and the parts
+not built yet, are listed in signoff/pending. The figures at the crossed corners (ss at -40 C, ff
+at 105 C and low supply, and both with the passives spread the other way) are recorded in
+runs/crossed_*.txt.
 
 ## Commands
 
-    make lane CORNER=tt CHANNEL=long    # transistor lane: bits sent, errors, far-end eye, eye plot
+    make lane CORNER=ss CHANNEL=long    # transistor lane on trained codes: bits, errors, eye, model eye
     make test                           # unit tests, channel checks, RTL lint and self-checks
     make check                          # the landing check: tools, tests, signoff run, pending list
 
 `make check` is the test command of the project, and `.ci/run` runs it after installing the
-packages it needs. Other targets: `make tables` (gm/ID and FO4 tables), `make sertiming` (the
-serialiser timing bench), `make drvtrim` (driver impedance and trim codes), `make channel-plot`.
+packages it needs; `make` itself installs the missing Debian packages of the build. Other
+targets, each recording its figures under runs/: `make model CHANNEL=short` (1e6 bits of PRBS-31
+after cold training on the model), `make train` (cold and warm training on both channels, with
+doc/train_C.png), `make model-bench`, `make wake`, `make swing`, `make deemph`, `make zout`,
+`make skew`, `make replica`, `make cmp`, `make sertiming` (the serialiser timing bench),
+`make tables` (gm/ID and FO4 tables) and `make channel-plot`; each takes `CORNER=tt|ss|ff`.
 
 ## Tools
 
@@ -72,8 +100,10 @@ and, from Debian, libfftw3-dev, doctest-dev and gnuplot-nox.
 |---|---|
 | cells/ | one block a file, hand-written SPICE subcircuits |
 | bench/ | ngspice benches and their scripts, channels, far end, clocks |
-| rtl/ | SystemVerilog: PRBS generator and checker, serialiser |
-| tools/ | C++: tables, channel check, words and PWL sources, eye and energy measurement |
+| rtl/ | SystemVerilog: registers, calibration SAR, FFE training, sequencer, PRBS, serialiser, top |
+| model/ | C++ link model around the Verilated logic, its tests and the logic bench |
+| tools/ | C++ measurements: tables, channel check, words and PWL sources, eye, energy, supply, driver, calibration and serialiser timing |
+| tests/ | test inputs (cases/) and the planted faults (faults/) |
 | tables/ | generated gm/ID and FO4 tables (`make tables`) |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | doc/ | design review, design failures, plots |
