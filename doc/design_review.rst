@@ -24,12 +24,11 @@ or run is not built yet, the table says so, and the item is listed in signoff/pe
      - Latch-muxes 0 and 1 on ck2i, 2 and 3 on ck2q, window k for stream k, ck4p0 rising 62.5 ps
        after stream 0 changes.
      - The serialiser timing bench (``make sertiming CORNER=tt``, runs/sertiming_tt.txt): the
-       ck4p0 edge may sit from -9.7 to 165.4 ps after the ck2i edge, and every window has at least
-       59 ps of setup and of hold at the nominal phase (tt, schematic); at ss the range is 2.1 to
-       164.6 ps with at least 53 ps of setup and of hold (``make sertiming CORNER=ss``,
-       runs/sertiming_ss.txt), and at ff -15.4 to 165.9 ps with at least 56 ps
-       (runs/sertiming_ff.txt). The lane is error-free at tt, ss and ff (``signoff run
-       signoff/tx.toml``).
+       ck4p0 edge may sit from -9.6 to 165.4 ps after the ck2i edge, and every window has at least
+       59.3 ps of setup and of hold at the nominal phase (tt, schematic); at ss the range is 2.1 to
+       164.6 ps with at least 53.8 ps (``make sertiming CORNER=ss``, runs/sertiming_ss.txt), and at
+       ff -15.4 to 165.9 ps with at least 55.9 ps (runs/sertiming_ff.txt). The lane is error-free
+       at tt, ss and ff (runs/lane_*_long.txt).
    * - R2
      - A 7-bit trim could not hold the calibration pass shifted by a 35 mV comparator offset for an
        untrimmed 75 ohm driver at ss, so the SAR saturated.
@@ -160,7 +159,7 @@ or run is not built yet, the table says so, and the item is listed in signoff/pe
      - moderate
      - The model takes the ripple from the Vs current per pattern through the Vs network, and the
        lane prints both.
-     - The lane prints vs_ripple_mv and model_vs_ripple_mv: LANE_RIPPLE (runs/lane_*_long.txt).
+     - The lane prints vs_ripple_mv and model_vs_ripple_mv: 4.8, 3.7 and 7.5 mV in the lane at tt, ss and ff against 4.4, 3.4 and 6.9 mV from the model (runs/lane_*_long.txt).
    * - F7
      - The lane's eye was not shown to be converged in time step, and the ff lane needed a 1 ps
        ceiling.
@@ -168,8 +167,8 @@ or run is not built yet, the table says so, and the item is listed in signoff/pe
      - The ff failure was ngspice's charge tolerance (1e-14 C against 0.15 fF nets), mended with
        chgtol 1e-16 and trtol 28; the lane runs with a 2 ps ceiling.
      - runs/lane_convergence_ss.txt: 1 ps against 2 ps moved the ss eye by 0.05 mV, and 4 ps lost
-       1.47 mV; runs/lane_timestep_ff.txt. The lane takes LANE_CPU CPU minutes a corner after
-       its tables (runs/lane_*_long.txt, lane_cpu_s).
+       1.47 mV; runs/lane_timestep_ff.txt. The lane takes 12.7, 11.2 and 16.2 CPU minutes at
+       tt, ss and ff after its tables (runs/lane_*_long.txt, lane_cpu_s).
    * - F8
      - The trim bench sampled the impedance 68 ps after a pad step, before the off legs' tails
        settled.
@@ -227,6 +226,6 @@ or run is not built yet, the table says so, and the item is listed in signoff/pe
      - The model built its pulse response itself.
      - moderate
      - Far-end pulse responses from ngspice at the same corner, the post tap by superposition.
-     - The model's agreement with the lane (model_agreement): MODEL_AGREEMENT
+     - The model's agreement with the lane (model_agreement): 10.5% at tt and 2.8% at ff, met; 40.6% at ss, unmet and pending
        (runs/lane_*_long.txt). Superposition itself was checked against a transistor run at ss
        with post code 20, within 0.43 mV of a 106 mV peak (doc/failures.rst, Lane).

@@ -318,7 +318,7 @@ NAND form of the 4:1 mux rejected
    on one shared node and a 20-fin output inverter.
 
 Timing bench arithmetic
-   A time helper passed unevaluated sums to awk, so the bit check started three words early
+   A time function passed unevaluated sums to awk, so the bit check started three words early
    (21 false errors, the serialiser timing bench, ``make sertiming``, schematic; its corner was
    not recorded) and the energy window had zero length, and the energy was divided by 64 UI
    instead of 32 (a factor of 2). Both were fixed, and the checker's unit tests compare in
@@ -326,16 +326,17 @@ Timing bench arithmetic
 
 Duty distortion of the serial nets
    With the 4:1 mux output taken through two inverters of 12 and 10 fins and then 56 and 48, the
-   serial nets rose 15.3 ps later than they fell at ss (7.2 ps at tt, 3.9 ps at ff), because each
+   serial nets rose 15.3 ps later than they fell at ss (7.2 ps at tt, 3.9 ps at ff; the timing
+   bench's nominal deck, schematic), because each
    merge node rises through three PMOS in series and falls through three NMOS, and an inverter
    of balanced edges detects the slow rise late. The pre-driver takes its true data from smb and
    its complement from sm, so each pad turned on late and off early, and the driver's
    differential edge spread over the gap. It was found when the lane at ss fell short of the
    link model, whose pulse response is driven from clean buffered edges (Lane, below). A first
    stage of 6 and 16 fins overshot to -7.2 ps at ss. Fix: 8 and 13 fins, which put the switching
-   point low; the distortion is 3.9 ps at ss, -1.3 ps at tt and -2.4 ps at ff (the serialiser
-   timing bench's nominal deck with the lane's solver settings, schematic), and the bench now
-   prints serial_duty_distortion_ps (runs/sertiming_*.txt).
+   point low; the distortion is 4.3 ps at ss, -1.5 ps at tt and -2.5 ps at ff, which the bench
+   now prints as serial_duty_distortion_ps (``make sertiming CORNER=C``, runs/sertiming_*.txt,
+   schematic), and every window keeps at least 53.8 ps of setup and of hold at ss.
 
 Lane
 ----
@@ -352,9 +353,11 @@ Lane run time (unmet aim)
    operating point about 80 s. With the 1 ps step ceiling that the ff corner then needed, a lane
    took about 25 minutes on one thread. With the solver settings below, a 2 ps ceiling, no
    operating point and a run that ends 2.5 ns after the last compared bit (133 or 134 compared
-   bits), the first lane's slice takes 14.6 CPU minutes at ss, 17.2 at tt and 21.7 at ff, against
-   an aim of 15 (runs/lane_ss_long.txt, runs/lane_tt_long.txt, runs/lane_ff_long.txt,
-   schematic). The ceiling is set by the channel ladder under gear integration (below).
+   bits), the first lane's slice took 14.6 CPU minutes at ss, 17.2 at tt and 21.7 at ff, against
+   an aim of 15. On the repaired driver the lane takes 12.7 CPU minutes at tt, 11.2 at ss and
+   16.2 at ff after its tables (lane_cpu_s in runs/lane_tt_long.txt, runs/lane_ss_long.txt and
+   runs/lane_ff_long.txt, schematic), so the aim is missed at ff only. The ceiling is set by the
+   channel ladder under gear integration (below).
 
 Operating point of the whole lane at ff
    At ff (-40 C) the operating point of the lane failed after gmin and source stepping and the
@@ -408,14 +411,48 @@ Idle-held start stalled (rejected)
    every step; 5 CPU minutes did not pass 523.5 ps. The same deck ran without the presets or
    without idle. The start-up current is taken into the Vs start instead.
 
-Eye at ss with the codes of tt (unmet)
-   With the trim and post codes found at tt, the lane at ss is error-free but its eye is
-   16.7 mV high and 0.49 UI wide (``signoff run signoff/tx.toml``, ss, 1 ps step ceiling;
-   15.9 mV and 0.48 UI with the earlier operating-point start), against the specification's
-   40 mV. At ss the trim bench finds codes 109 and 112 in place of 80 and 81 (``signoff sim
-   signoff/tx.toml drvtrim --corner ss``), so the driver runs about 20% above 50 ohm
-   (conductance 144 against 173 LSB). With those ss codes and post code 22 the eye is
-   22.0 mV and 0.54 UI (runs/lane_ss_long_sscodes.txt, ss, schematic), still short of 40 mV, so
-   calibration alone will not close the row: the driver's edges and the largest post weight
-   (22/64) at ss are the next things to examine. Calibrated and trained codes per corner come
-   with the logic and the model.
+Eye at ss with the codes of tt (resolved)
+   With the trim and post codes found at tt, the first lane at ss was error-free but its eye was
+   16.7 mV high and 0.49 UI wide (``signoff run signoff/tx.toml``, ss, first lane), against the
+   specification's 40 mV, and 22.0 mV with the trim codes of ss (runs/lane_ss_long_sscodes.txt).
+   The driver's repairs (post segments in step with the main segment, less capacitance on each
+   pad, codes up to 23) and codes from calibration and training at ss closed it: 50.7 mV on the
+   first serialiser output stage, then 44.6 mV once the serial nets carried their 64 wire loads,
+   and 53.5 mV and 0.712 UI with the duty distortion of the serial nets removed
+   (``make lane CORNER=ss CHANNEL=long``, runs/lane_ss_long.txt, codes 115, 113 and 20,
+   schematic).
+
+Model against the lane at ss (unmet)
+   The link model's eye on the lane's own bits and codes must lie within 20% of the lane's. It
+   does at tt (82.5 against 74.6 mV, 10.5%) and ff (89.4 against 86.9 mV, 2.8%), but not at ss
+   (runs/lane_*_long.txt, schematic lane, model on schematic tables at the same corner).
+
+   1. Trained lane with the serial nets loaded by 64 wire segments and the 4:1 mux output taken
+      through 12/10 and 56/48-fin inverters: model 75.2 mV, lane 44.6 mV, 68.5% (before that
+      load and stage, 75.2 against 50.7 mV, 48.4%). Per-bit samples showed that the lane's bits
+      just after a change fell short of the model's by 11 to 17 mV, in both polarities. The
+      model's own inputs were checked: the pulse deck at the lane's 2 ps ceiling and charge
+      tolerance gave 80.1 mV, a weaker kit buffer on the serial inputs 80.2 mV, and the
+      driver's superposition with post code 20 matched a transistor run within 0.43 mV of a
+      106 mV peak, all at ss. The serial nets rose 15 ps later than they fell at ss.
+   2. First stage of the 4:1 mux output at 8 and 13 fins, duty distortion 3.9 ps at ss
+      (Serialiser, above): lane 53.5 mV, model 75.2 mV, 40.6%
+      (``make lane CORNER=ss CHANNEL=long``).
+   3. Stacks of the 4:1 mux reordered, the data device next to the merge node, so that a branch's
+      inner nodes would not carry its previous bit: the serial nets' jitter within a window and
+      edge direction went from 2.7 to 1.9 ps rms on dm but from 2.3 to 2.5 ps on dp, and the duty
+      distortion rose to 7.2 ps (the serialiser timing bench's nominal deck at ss, schematic).
+      Rejected; the lane was not run on it.
+
+   Cause: the near-end mid-bit levels of the lane agree with the model's superposition within
+   4 mV of 200 mV, but the lane's near-end zero crossings move from the model's by -5 to +5 ps
+   (2.9 ps rms) with the data. Applied to the model's far-end samples through the slope of its
+   step response, those deviations bring the model's eye to 53.8 mV against the lane's 53.5 mV,
+   so the whole difference is the slice's data-dependent jitter at ss, which a pulse-response
+   model does not carry. At the serial nets at ss about 80% of that jitter follows the edge's
+   direction and the bit that the same window sent four UI earlier (a branch of the 4:1 mux
+   switching after a change of its stream is late by about 5 ps); at tt the jitter is 1.4 ps rms
+   and at ff 0.9 ps. A four-entry table of that dependence, taken from the serialiser's own run
+   and applied the same way, estimates the model's eye at 64.9 mV, 21% above the lane. The
+   near-end comparison and both estimates were computed from the lane's waveform and the
+   serialiser's nominal run at ss by short scripts outside the project, not by the model. Best figure: 40.6% at ss; the row stays pending.

@@ -379,6 +379,13 @@ peak-to-peak bypass deviation over the compared bits. A missing file, a characte
 are all ones or all zeros stop the command with a message that names the file (and the line of a
 bad character).
 
+The model's edges are those of the pulse response, driven from clean buffered edges, so it does
+not carry the serialiser's data-dependent jitter. At ss the slice's edges move by up to 5 ps with
+the data, about 80% of it set by the edge's direction and the bit that the same 4:1 mux window
+sent four UI earlier, and the model's eye there is 41% above the lane's (75.2 against 53.5 mV,
+runs/lane_ss_long.txt); at tt and ff the jitter is 1.4 and 0.9 ps rms and the two agree within
+11% and 3%.
+
 END values are those of the logic's STATUS register, -1 when the run had not ended after
 100 us. A training run that does not end done prints no training time, so that no row can pass on
 it.

@@ -31,10 +31,23 @@ comparator tables, and cold training on the model's lane. Runs are recorded unde
 
 ### The lane: PRBS-7 through the long channel
 
-LANE_TABLE
+| Figure | tt | ss | ff | Source |
+|---|---|---|---|---|
+| Bits compared, errors | 134, 0 | 133, 0 | 134, 0 | schematic |
+| Far-end eye height (specification: 40 mV at ss) | 74.6 mV | 53.5 mV | 86.9 mV | schematic |
+| Far-end eye width (specification: 0.40 UI at ss) | 0.76 UI | 0.71 UI | 0.78 UI | schematic |
+| Energy, 2:1 stage to pads, clocks and Vs | 0.199 pJ/bit | 0.192 pJ/bit | 0.218 pJ/bit | schematic |
+| Vs ripple over the compared bits | 4.8 mV | 3.7 mV | 7.5 mV | schematic |
+| Trim codes, post code | 81, 81, 20 | 115, 113, 20 | 50, 51, 20 | calibration and training on the model |
+| Model's eye height on the same bits and codes | 82.5 mV | 75.2 mV | 89.4 mV | model on schematic tables |
+| Model against lane (specification: within 20%) | 10.5% | 40.6% (unmet) | 2.8% | |
+| Model's Vs ripple | 4.4 mV | 3.4 mV | 6.9 mV | model on schematic tables |
+| CPU of the lane after its tables | 12.7 min | 11.2 min | 16.2 min | |
 
-`make lane CORNER=C CHANNEL=long` runs the lane at one corner (runs/lane_C_long.txt). The model
-columns come from the link model on the lane's own bits and codes.
+`make lane CORNER=C CHANNEL=long` runs the lane at one corner (runs/lane_C_long.txt, doc/eye_C_long.png).
+The model rows come from the link model on the lane's own bits and codes. At ss the model's eye is
+40.6% above the lane's: the slice's serialiser moves each edge by up to 5 ps with the data, which a
+pulse-response model does not carry (doc/failures.rst, Lane).
 
 ### Driver, calibration and serialiser
 
@@ -52,7 +65,10 @@ columns come from the link model on the lane's own bits and codes.
 | Main to post tap skew at the pads | 0.95 ps | 1.12 ps | 1.68 ps | `make skew CORNER=C` (runs/skew_*.txt) | schematic |
 | Replica against driver, worst over codes 0 to 160 | 0.092% | 0.103% | 0.076% | `make replica CORNER=C` (runs/replica_*.txt) | schematic |
 | Comparator offset before the swap, worst case; resolution | 30.5 mV; 0.0625 mV | 33.2 mV; 0.0625 mV | | `make cmp CORNER=C` (runs/cmp_*.txt) | schematic |
-SERIAL_ROWS
+| Serialiser: bits through both taps, errors; window pulse | 40, 0; 101.1% | 40, 0; 100.5% | 40, 0; 101.5% | `make sertiming CORNER=C` (runs/sertiming_*.txt) | schematic |
+| Serialiser: least setup and hold at the 4:1 mux windows | 61.0, 59.3 ps | 53.8, 64.2 ps | 66.2, 55.9 ps | same | schematic |
+| Serial nets: 10-90% rise and fall; duty distortion | 9.5, 10.6 ps; -1.5 ps | 14.8, 15.9 ps; 4.3 ps | 6.4, 7.4 ps; -2.5 ps | same | schematic |
+| Word arrival window after the ck2i rising edge | -117 to +233 ps | -118 to +220 ps | -117 to +233 ps | same | schematic |
 | Channel loss at 8 GHz (short, long) | 4.00, 14.00 dB | | | `make test` (test-channel) | channel model |
 
 ### Training and the link model
