@@ -119,7 +119,7 @@ or run is not built yet, the table says so, and the item is listed in signoff/pe
      - serious
      - Two identical tri-state branches per segment, select devices next to the output.
      - The skew bench prints main_post_skew_ps, worst over both main-bit states and both edges:
-       0.96 ps at tt, 1.12 at ss and 1.68 at ff (runs/skew_*.txt). The project row main_post_skew
+       0.95 ps at tt, 0.99 at ss and 1.64 at ff (runs/skew_*.txt). The project row main_post_skew
        (at most 2 ps, every corner) holds it in ``signoff run``.
    * - F2
      - The driver hung more capacitance on each pad than the pad itself (369 fF at ss with the

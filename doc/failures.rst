@@ -115,8 +115,8 @@ Post segments late against the main segment
    identical tri-state branches per segment, with the select devices next to the output, first
    gave 10.6 ps of skew at tt, because the small segments' nodes are dominated by the fixed
    0.15 fF wire and their drains, which the stage sizing ignored. Fix: each stage counts 6 fins of
-   wire and drains in its load, and the tri-state 12. The skew at the pads is 0.96 ps at tt,
-   1.12 ps at ss and 1.68 ps at ff against 2 ps (``make skew CORNER=tt``, ss, ff;
+   wire and drains in its load, and the tri-state 12. The skew at the pads is 0.95 ps at tt,
+   0.99 ps at ss and 1.64 ps at ff against 2 ps, at the calibrated codes (``make skew CORNER=tt``, ss, ff;
    runs/skew_*.txt, schematic). Timing the main tap from dm and the post tap from dp had first
    hidden about 2 ps, because it mixed the buffers' rise and fall delays; each tap is now timed
    from its own differential input.

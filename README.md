@@ -62,7 +62,7 @@ pulse-response model does not carry (doc/failures.rst, Lane).
 | Largest and smallest step between codes | | 0.92, 0.28 dB | | same | schematic |
 | Wake from idle, codes held | | 0.091 ns | | `make wake CORNER=ss` (runs/wake_ss.txt) | schematic |
 | Idle common-mode offset of each pad | | -5.10 mV | | same | schematic |
-| Main to post tap skew at the pads | 0.95 ps | 1.12 ps | 1.68 ps | `make skew CORNER=C` (runs/skew_*.txt) | schematic |
+| Main to post tap skew at the pads | 0.95 ps | 0.99 ps | 1.64 ps | `make skew CORNER=C` (runs/skew_*.txt) | schematic |
 | Replica against driver, worst over codes 0 to 160 | 0.092% | 0.103% | 0.076% | `make replica CORNER=C` (runs/replica_*.txt) | schematic |
 | Comparator offset before the swap, worst case; resolution | 30.5 mV; 0.0625 mV | 33.2 mV; 0.0625 mV | | `make cmp CORNER=C` (runs/cmp_*.txt) | schematic |
 | Serialiser: bits through both taps, errors; window pulse | 40, 0; 101.1% | 40, 0; 100.5% | 40, 0; 101.5% | `make sertiming CORNER=C` (runs/sertiming_*.txt) | schematic |
@@ -81,6 +81,16 @@ pulse-response model does not carry (doc/failures.rst, Lane).
 | Estimated error rate, long channel, PRBS-31 (log10), 1 mV rms noise and 0.625 ps rms jitter | -168 | -133 | -189 | same | model on schematic tables |
 | Model run time, 1e6 bits, short channel | 1.7 s | | | `make model CHANNEL=short` (runs/model_short_tt.txt) | model |
 | Logic bench: cases, failures, unknown outputs after reset | 23, 0, 0 | | | `signoff sim signoff/tx.toml logic` (runs/logic_bench.txt) | Verilated RTL, ideal blocks |
+
+### Planted faults
+
+Each fault is a patch that `signoff run` applies to a copy of the project; its row must then fail.
+
+| Fault | Patch | Caught by |
+|---|---|---|
+| The 1-unit post segment takes the 2-unit segment's select | tests/faults/drv_post_select.patch | deemphasis_step at ss (largest step 2.51 dB on the patched copy) |
+| The post-code update of the FFE loop moves against its sign | tests/faults/ffe_post_sign.patch | logic_failures (the training cases) |
+| The replica's PU1 base resistor written a decade low | tests/faults/replica_base_slip.patch | train_cold_long: calibration ends in cal_fail at every corner |
 
 The error rate is an estimate from the model's noise-free eye with the Gaussian noise and jitter
 stated; it is not a measured rate. The specification's rows that are not met yet, and the parts
