@@ -258,7 +258,8 @@ Operating point of the driver tables
    From nothing, the driver's operating point in each table deck took about 1,700 Newton
    iterations (30 s at tt). Fix: one power-up transient at the calibrated codes gives nodesets
    for every driver deck, from which the operating point takes a few iterations; the tables take
-   216 to 290 CPU seconds a corner (runs/model_bench_*.txt, tables_cpu_s).
+   about 210 to 290 CPU seconds a corner (tables_cpu_s in runs/model_bench_*.txt and
+   runs/lane_*_long.txt).
 
 Vs current deck at ff
    The deck that tables the Vs current per post code and pattern stopped at ff (-40 C) on a
