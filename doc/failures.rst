@@ -145,10 +145,9 @@ Time step of the driver benches
 Wake transient from the operating point
    A wake run that started from the operating point with the bench's Vs network stopped 0.13 ns
    after the wake at ss with "timestep too small" at the inductor's node (first driver, 10.5 CPU
-   minutes to that point), while the same deck ran with an ideal vs or from power-up. Fix: an
-   idle run from the operating point gives the idle offsets, and the wake run starts from
-   power-up with the pads, bypass and inductor set where the idle run left them. Settling is
-   0.091 ns at ss (runs/wake_ss.txt).
+   minutes to that point), while the same deck ran with an ideal vs or from power-up. Fix: the
+   wake run starts from power-up with the pads, bypass and inductor set where an idle run left
+   them. Settling is 0.091 ns at ss (runs/wake_ss.txt).
 
 Operating point of the swing bench's AC deck at -40 C
    The AC deck that gives the driver's own pad capacitance failed its operating point through gmin
@@ -162,13 +161,27 @@ Operating point of the swing bench's AC deck at -40 C
    (runs/crossed_swing_ff_rc12_mended.txt). At ss the figures did not move (0.411 Vppd, 166.5 and
    90.0 fF, runs/crossed_swing_ss_rerun.txt).
 
-Idle operating point at ss and -40 C (open)
-   The wake bench's idle run, which starts from the operating point of the driver with the bench's
-   Vs network, fails at ss (-40 C) through gmin and source stepping and the transient operating
-   point (ngspice naming vsl, the inductor's node), after calibration has found codes 110 and 108
-   (runs/crossed_wake_ss_cold.txt, schematic). A trial on an earlier tree that started the idle run
-   from power-up with the pads at vs/2 and read the offset after 6 ns of idle ran, with an idle
-   offset of -0.12 mV and settling in 0.084 ns. Not mended yet.
+Idle operating point at ss and -40 C
+   The wake bench's idle run started from the operating point of the driver, which failed at ss
+   (-40 C) through gmin stepping, source stepping and the transient operating point, ngspice
+   naming vsl, the inductor's node (codes 110 and 108, runs/crossed_wake_ss_cold.txt,
+   schematic). With 1 pS from every node to ground (``rshunt=1e12``), and with an ideal vs on the
+   bypass in place of the bench network, gmin and source stepping failed in the same way and the
+   transient operating point had not ended after 7 and 2.5 CPU minutes
+   (runs/crossed_wake_ss_cold_idle_op.txt), so the Vs network is not the cause. At -40 C the off legs and gates carry only femtoamperes, and
+   Newton iteration from zero bias does not reach the solution. The circuit holds its idle state
+   there. Started from power-up with the pads at vs/2 and the bypass at vs, the pads first fall
+   up to 70 mV below vs/2 as the supplies ramp and the legs' inner nodes charge, and the keeper
+   then returns them with a time constant of about 1 ns (-18.8, -7.0, -2.5, -1.1 and -0.4 mV
+   over the first five nanoseconds) to within 0.05 mV of vs/2, and the wake settles in
+   0.084 ns (codes 110 and 108 given, runs/crossed_wake_ss_cold_powerup_codes.txt, which read
+   its offset too early at -0.56 mV). Fix: the idle run starts from power-up, reads the offset
+   from 8 to 10.8 ns, and fails when the two halves of that window differ by more than 0.1 mV.
+   At ss (-40 C) the offset is -0.04 mV on each pad and settling 0.084 ns
+   (``signoff sim signoff/tx.toml wake --corner ss --at temp=-40``,
+   runs/crossed_wake_ss_cold_mended.txt, 8.2 CPU minutes). At ss the figures did not move
+   (-5.107 against -5.099 mV, 0.0907 ns, codes 115 and 113, runs/crossed_wake_ss_rerun.txt), and
+   the bench takes 6.8 CPU minutes there against the 3 minutes planned for it.
 
 Calibration
 -----------
@@ -250,6 +263,49 @@ Comparator staircases at ff
    their wire load (without the one on ck the run still stopped), and the first staircase is
    shifted by 1 uV off balance. Calibration at ff ends on codes 50 and 51
    (``make model-bench CORNER=ff``, runs/model_bench_ff.txt, schematic tables).
+
+First comparator decision after power-up
+   In calibration at ss (-40 C), the zout cases pn_plus and rd_minus stopped with "staircase
+   cmp_s1_2 holds no threshold". The first stage of the swapped search had bracketed the threshold
+   between -29.156 and -29.031 mV. The second stage decided its first level, -29.281 mV, as above
+   the threshold, and then decided every level right, flipping between -29.117 and -29.094 mV.
+   The first decision after power-up starts from the state that the supply ramp leaves in the
+   comparator rather than from a previous decision, and it was off by more than 0.19 mV. Fix:
+   every staircase of the calibration decides its first level once more in a lead-in cycle that
+   is not read. Both cases then calibrate, to codes 110 and 109 and to 111 and 108, the nominal
+   codes stay at 110 and 108, and the pull-up lies from 48.36 to 49.41 ohm and the pull-down from
+   49.82 to 50.49 ohm over the nine cases (``signoff sim signoff/tx.toml zout --corner ss --at
+   temp=-40``, runs/crossed_zout_ss_cold_mended.txt, schematic; the failing run is
+   runs/crossed_zout_ss_cold.txt). The comparator bench's own staircases have no lead-in yet;
+   they ran at ss (-40 C) (runs/crossed_cmp_ss_cold_mended.txt).
+
+Comparator decisions near balance at ff (open)
+   At ff (-40 C) the calibration's comparator staircases can stop with a collapsed time step,
+   ngspice naming ck, at a decision whose input lies within about a millivolt of the threshold.
+   At ff with rscale and cscale 1.2, the zout bench lost seed3 this way, and case pn_plus stopped
+   at its data flip (1.76 ns) with a collapsed step at an inner node of a kit buffer
+   (runs/crossed_zout_ff_rc12.txt). With ``chgtol=1e-16`` in the zout deck and the calibration's
+   comparator deck, for the reason found in the lane (Time step at ff and -40 C, below), both ran,
+   but seed4 then stopped in its calibration, and seed1's second swapped staircase decided 0 at
+   -2.490 mV above a 1 at -2.514 mV, a history effect larger than its 23 uV step
+   (runs/crossed_zout_ff_rc12_mended.txt). Over the two runs every case was measured once or more,
+   with pull-ups from 51.81 to 52.35 ohm and pull-downs from 49.80 to 50.44 ohm (schematic). At
+   the locked ff corner the calibration of seed2 stops this way with the committed calibration and
+   seed4 with the lead-in cycle, and a staircase that stops in one variant runs in another (a 1 ps
+   ceiling, gear, no lead-in, or no chgtol; runs/crossed_zout_ff_calibration_trials.txt). Which
+   decision stops depends on the exact time points, so no solver option tried is a fix. The zout
+   deck keeps ``chgtol=1e-16``, which mended its data flip, and the calibration's comparator deck
+   does not. Not mended: the decision runs need a form that does not stop on a metastable cycle,
+   and the search one that tolerates an out-of-order decision next to the threshold.
+
+Replica nodesets in the PD sweep (open)
+   At ff the replica leg sweep of zout case rd_plus failed its operating point at the start of the
+   inner-node sweep, ngspice naming xrep.mode_b (runs/crossed_zout_ff_rerun.txt). That sweep runs
+   with mode at vdd for PD calibration, while the nodesets added for -40 C (Replica leg sweep at
+   -40 C, above) hold the replica's PU-calibration levels, mode_b among them. Without the nodesets
+   the same deck ran in 5 s, and more iterations did not help
+   (runs/crossed_replica_legs_ff_rd_plus.txt). Not mended yet: each sweep needs the nodesets of
+   its own mode, so the two sweeps must run as two decks.
 
 Link model
 ----------

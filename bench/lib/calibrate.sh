@@ -98,13 +98,20 @@ tap=$(figure tap_v "$work/replica.txt")
 # drives them at a null
 kitcells > "$work/kitcells.sp"
 flop_options() {
-    echo --clock ck --qn qn --vdd "$SIGNOFF_VDD" --from 1.5e-9 --delay 0.5e-9 --invert "$1"
+    echo --clock ck --qn qn --vdd "$SIGNOFF_VDD" --from $first_read --delay 0.5e-9 --invert "$1"
 }
 
-# DIR SWAP LEVELS...: one staircase, level k decided in ck500 cycle k
+# The first level is also decided once in a lead-in cycle that is not read. At ss (-40 C) the first
+# decision after power-up read 0.2 mV away from the threshold that the following decisions held, so
+# a staircase that began near the threshold showed none.
+first_read=3.5e-9
+
+# DIR SWAP LEVELS...: one staircase, level k decided in ck500 cycle k + 1
 staircase() {
-    local dir=$1 swap=$2 p m k=0 level last t tstop swap_level=0
+    local dir=$1 swap=$2 p m k=0 level last t tstop swap_level=0 levels
     shift 2
+    levels=$(echo "$@" | tr ' ' ',')
+    set -- "$1" "$@"
     last=$1
     p="0 $(calc "$tap + $1")" m="0 $tap"
     for level in "$@"; do
@@ -168,7 +175,7 @@ wrdata cmp.txt ck qn
 .end
 DECK
     "$root/bench/lib/ngspice.sh" "$dir" cmp.sp "$tstop" >&2
-    echo "$@" | tr ' ' ',' > "$dir/levels.txt"
+    echo "$levels" > "$dir/levels.txt"
 }
 
 # SWAP LOW HIGH: staircases of 17 levels from LOW to HIGH, each over the last bracket widened by a
@@ -217,7 +224,7 @@ runs=()
 for swap in 0 1; do
     while read -r dir; do runs+=(--run "$swap,$dir/levels.txt,$dir/cmp.txt"); done < "$work/runs_$swap.txt"
 done
-"$linktable" comparator "${runs[@]}" --vdd "$SIGNOFF_VDD" --from 1.5e-9 --delay 0.5e-9 --about "$about" \
+"$linktable" comparator "${runs[@]}" --vdd "$SIGNOFF_VDD" --from $first_read --delay 0.5e-9 --about "$about" \
     --out "$out" > "$work/comparator.txt"
 
 # the logic's SAR on the tables; a cal_fail or a run that did not end ends the script

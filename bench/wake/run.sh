@@ -20,15 +20,21 @@ echo "pd_code = $pd_code"
 post_code=23
 echo "post_code = $post_code"
 
-# Two runs. The first holds idle from the operating point with data running and gives the pads'
-# idle offset. The second starts from power-up (uic) with the pads, the bypass and the bench inductor
-# where the first left them, and wakes: a transient from the operating point stopped on a collapsed
-# time step at the wake at ss.
+# Two runs, each from power-up (uic). The first holds idle with data running, from the pads at vs/2
+# and the bypass at vs, and gives the pads' idle offset once the keeper has settled them. The second
+# starts with the pads, the bypass and the bench inductor where the first left them, and wakes. A
+# transient from the operating point stopped on a collapsed time step at the wake at ss, and the
+# operating point itself failed at ss (-40 C).
 pattern=111101011001000
 data_start=100e-12
 horizon=4e-9
 period=$(awk -v n=${#pattern} -v u=$ui 'BEGIN { printf "%.6g", n * u }')
-idle_stop=300e-12
+
+# Power-up leaves the pads up to 70 mV below vs/2, and the keeper settles their common mode with a
+# time constant of about 1 ns (2.35 kohm on 0.4 pF). The offset is read after eight of those, over
+# one period of the Vs network's 356 MHz ring.
+idle_from=8e-9
+idle_stop=10.8e-9
 
 # six bits of idle after power-up; the final period starts at least the horizon after the wake
 wake_at=$(awk -v s=$data_start -v u=$ui 'BEGIN { printf "%.6g", s + 6 * u + 0.5e-12 }')
@@ -74,13 +80,16 @@ DECK
 
 kit_cells "$work"
 
-{ deck "wake idle" "0 {vdd}" "vdd vdd 0 {vdd}
-vddb vddb 0 {vdd}" ""
+half_vs=$(awk -v v="$SIGNOFF_VS" 'BEGIN { printf "%.6g", v / 2 }')
+{ deck "wake idle" "0 {vdd}" "* supplies ramp from power-up, the pads at vs/2 and the bypass at vs
+vdd vdd 0 pwl(0 0 50p {vdd})
+vddb vddb 0 pwl(0 0 50p {vdd})
+.ic v(txp)=$half_vs v(txn)=$half_vs v(vs)=$SIGNOFF_VS" ""
   cat <<DECK
 
 .control
 save v(txp) v(txn) v(vs) i(lvs)
-tran 0.5p $idle_stop 0 2p
+tran 0.5p $idle_stop 0 2p uic
 let tend = time[length(time)-1]
 echo "tran_end = \$&tend"
 let v_txp = v(txp)
@@ -95,7 +104,7 @@ wrdata idle.txt v_txp v_txn vs i_lvs
 DECK
 } > "$work/idle.sp"
 "$root/bench/lib/ngspice.sh" "$work" idle.sp "$idle_stop" >&2
-"$meas" idle --wave "$work/idle.txt" --from "$data_start" --to "$idle_stop"
+"$meas" idle --wave "$work/idle.txt" --from "$idle_from" --to "$idle_stop" --drift 0.1e-3
 read -r pad_p pad_n vs_idle ivs < <(tail -1 "$work/idle.txt" | awk '{ print $2, $3, $4, $5 }')
 
 { deck "wake" "0 {vdd} ${wake_ps}p {vdd} $(awk -v w="$wake_ps" 'BEGIN { printf "%.6g", w + 10 }')p 0" \

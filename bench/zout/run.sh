@@ -65,7 +65,9 @@ zout: case $name, corner $SIGNOFF_CORNER, pu $pu_code, pd $pd_code
 $(fill_common)
 
 * supplies ramp from power-up (uic): the driver's operating point takes thousands of Newton iterations
-.options method=gear
+* chgtol as in the lane: with the default 1e-14 C, the data flip of a case at ff with rscale and
+* cscale 1.2 stopped with a collapsed time step
+.options method=gear chgtol=1e-16
 vdd vdd 0 pwl(0 0 50p {vdd})
 vddb vddb 0 pwl(0 0 50p {vdd})
 vvs vs 0 pwl(0 0 50p {vs})
@@ -108,12 +110,15 @@ DECK
   "$meas" zcase --wave "$dir/zout.txt" --first "$first" --second "$second" --case "$name" --lookback 200e-12
 }
 
-# two cases at a time, each one ngspice run at a time; the figures in the order of the cases
+# ZOUT_JOBS cases at a time (default 2), each one ngspice run at a time; the figures in the order
+# of the cases
+jobs=${ZOUT_JOBS:-2}
+case $jobs in ''|*[!0-9]*|0) echo "zout: ZOUT_JOBS '$jobs' is not a count" >&2; exit 1 ;; esac
 cases=(nominal pn_plus pn_minus rd_plus rd_minus seed1 seed2 seed3 seed4)
 status=0
-for ((k = 0; k < ${#cases[@]}; k += 2)); do
+for ((k = 0; k < ${#cases[@]}; k += jobs)); do
   pids=()
-  for name in "${cases[@]:k:2}"; do
+  for name in "${cases[@]:k:jobs}"; do
     mkdir -p "$work/$name"
     ( zout_case "$name" ) > "$work/$name.figures" 2> "$work/$name.log" &
     pids+=($!)

@@ -384,10 +384,14 @@ static int run_wake(const std::vector<std::string>& args, std::ostream& out)
 
 static int run_idle(const std::vector<std::string>& args, std::ostream& out)
 {
-    measure::Options options(args, {"wave", "from", "to"});
+    measure::Options options(args, {"wave", "from", "to", "drift"});
     Wave wave = measure::read_wave(options.get("wave"));
     double from = options.number("from"), to = options.number("to");
     const auto& vs = wave.column("vs");
+    if (options.has("drift")) {
+        check_idle_settled(wave.time(), wave.column("v_txp"), vs, from, to, options.number("drift"), "txp");
+        check_idle_settled(wave.time(), wave.column("v_txn"), vs, from, to, options.number("drift"), "txn");
+    }
     print_figure(out, "idle_offset_p_mv", 1e3 * idle_offset(wave.time(), wave.column("v_txp"), vs, from, to));
     print_figure(out, "idle_offset_n_mv", 1e3 * idle_offset(wave.time(), wave.column("v_txn"), vs, from, to));
     return 0;

@@ -100,6 +100,11 @@ Wake wake_settle(const std::vector<double>& time, const std::vector<double>& dif
 double idle_offset(const std::vector<double>& time, const std::vector<double>& pad, const std::vector<double>& vs,
                    double from, double to);
 
+// throws when the mean of pad - vs/2 over the second half of [from, to] differs from the first half's
+// by more than limit (volts), so that a pad still settling is never read as an offset
+void check_idle_settled(const std::vector<double>& time, const std::vector<double>& pad, const std::vector<double>& vs,
+                        double from, double to, double limit, const std::string& name);
+
 // delvtrand of each switch group of the driver and, drawn after them, of the replica groups and the
 // comparator pairs (cmp_in, cmp_load, the value put on each pair as plus and minus), in volts
 struct Mismatch {

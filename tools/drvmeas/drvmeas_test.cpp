@@ -459,6 +459,21 @@ TEST_CASE("idle offset is the time-weighted mean of pad minus vs/2")
     CHECK_THROWS_AS(idle_offset(time, pad, vs, 200e-12, 100e-12), Failure);
 }
 
+TEST_CASE("idle offset still settling fails")
+{
+    // a pad rising 2 mV over 400 ps moves by 1 mV between the halves, either way round
+    std::vector<double> time = {0, 100e-12, 200e-12, 300e-12, 400e-12};
+    std::vector<double> rising = {0.220, 0.2205, 0.221, 0.2215, 0.222};
+    std::vector<double> falling(rising.rbegin(), rising.rend());
+    std::vector<double> flat(time.size(), 0.221);
+    std::vector<double> vs(time.size(), 0.45);
+    CHECK_THROWS_AS(check_idle_settled(time, rising, vs, 0, 400e-12, 0.5e-3, "txp"), Failure);
+    CHECK_THROWS_AS(check_idle_settled(time, falling, vs, 0, 400e-12, 0.5e-3, "txp"), Failure);
+    CHECK_NOTHROW(check_idle_settled(time, rising, vs, 0, 400e-12, 1.5e-3, "txp"));
+    CHECK_NOTHROW(check_idle_settled(time, flat, vs, 0, 400e-12, 1e-6, "txp"));
+    CHECK_THROWS_AS(check_idle_settled(time, flat, vs, 0, 400e-12, 0, "txp"), Failure);
+}
+
 TEST_CASE("idle command on a known table")
 {
     auto figure = [](const std::string& text, const std::string& name) {
@@ -474,6 +489,13 @@ TEST_CASE("idle command on a known table")
     REQUIRE(late == 0);
     CHECK(figure(lines, "idle_offset_p_mv") == near(5, 1e-9));
     CHECK(figure(lines, "idle_offset_n_mv") == near(5, 1e-9));
+    // the pads ramp by 10 mV a nanosecond, so the halves of 2 to 3 ns differ by 5 mV
+    CHECK(run_tool({"idle", "--wave", cases + "/zout_good.txt", "--from", "1e-9", "--to", "3e-9", "--drift", "1e-3"})
+              .first != 0);
+    CHECK(run_tool({"idle", "--wave", cases + "/zout_good.txt", "--from", "2e-9", "--to", "3e-9", "--drift", "4e-3"})
+              .first != 0);
+    CHECK(run_tool({"idle", "--wave", cases + "/zout_good.txt", "--from", "2e-9", "--to", "3e-9", "--drift", "6e-3"})
+              .first == 0);
 }
 
 TEST_CASE("hold drift of a leg current")

@@ -111,4 +111,16 @@ double idle_offset(const std::vector<double>& time, const std::vector<double>& p
     return sum / (to - from);
 }
 
+void check_idle_settled(const std::vector<double>& time, const std::vector<double>& pad, const std::vector<double>& vs,
+                        double from, double to, double limit, const std::string& name)
+{
+    if (!(limit > 0))
+        throw Failure("idle drift limit " + show(limit) + " V is not positive");
+    double middle = 0.5 * (from + to);
+    double drift = idle_offset(time, pad, vs, middle, to) - idle_offset(time, pad, vs, from, middle);
+    if (std::fabs(drift) > limit)
+        throw Failure(name + " moves by " + show(drift) + " V between the halves of the idle window " + show(from) +
+                      " to " + show(to) + " s, more than " + show(limit) + " V: not settled");
+}
+
 }
