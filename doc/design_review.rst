@@ -75,7 +75,7 @@ or run is not built yet, the table says so, and the item is listed in signoff/pe
        target for the difference, or the pull-up switch share must be cut.
      - The zout bench prints both for every case. The replica's divider tap sits at
        (vs - Voff)/2 (P1), so over the nine cases the pull-up calibrates to 48.9 to 49.6 ohm by dV/dI at ss
-       (about 54 ohm by V/I), 49.8 to 50.3 at tt and 49.6 to 50.0 at ff (runs/zout_*.txt), inside
+       (about 54 ohm by V/I), 49.8 to 50.5 at tt and 50.9 to 51.7 at ff (runs/zout_*.txt), inside
        the 45 to 55 ohm row.
    * - S2
      - The hand-off of the 2 GHz words from the logic to the latch-muxes had no stated capture edge

@@ -238,8 +238,9 @@ Replica leg sweep at -40 C
    node; its singular-matrix warnings pointed at the inner drain nodes and stack nodes of off
    switches, which carry only femtoamperes at -40 C. The circuit is static and its tables are
    continuous: with more sweep iterations alone the ss (-40 C) sweep ran, and with nodesets it gave
-   the same currents within 0.06%. Fix: both leg sweeps (the replica bench and calibration) start
-   from nodesets at the replica's logic levels and allow 500 iterations a sweep step. At ss
+   the same currents within 0.06%. Fix: both leg sweeps (the replica bench and calibration) allow
+   500 iterations a sweep step. Nodesets at the replica's PU-calibration levels were tried as well
+   and taken out again (Replica nodesets in the PD sweep, below). At ss
    (-40 C) the pull-up lands at 48.90 ohm and the pull-down at 50.20 ohm (codes 110 and 108), one
    crossing each and no backward step (``signoff sim signoff/tx.toml replica --corner ss --at
    temp=-40``, runs/crossed_replica_ss_cold_mended.txt, schematic).
@@ -279,33 +280,36 @@ First comparator decision after power-up
    runs/crossed_zout_ss_cold.txt). The comparator bench's own staircases have no lead-in yet;
    they ran at ss (-40 C) (runs/crossed_cmp_ss_cold_mended.txt).
 
-Comparator decisions near balance at ff (open)
-   At ff (-40 C) the calibration's comparator staircases can stop with a collapsed time step,
-   ngspice naming ck, at a decision whose input lies within about a millivolt of the threshold.
-   At ff with rscale and cscale 1.2, the zout bench lost seed3 this way, and case pn_plus stopped
-   at its data flip (1.76 ns) with a collapsed step at an inner node of a kit buffer
-   (runs/crossed_zout_ff_rc12.txt). With ``chgtol=1e-16`` in the zout deck and the calibration's
-   comparator deck, for the reason found in the lane (Time step at ff and -40 C, below), both ran,
-   but seed4 then stopped in its calibration, and seed1's second swapped staircase decided 0 at
-   -2.490 mV above a 1 at -2.514 mV, a history effect larger than its 23 uV step
-   (runs/crossed_zout_ff_rc12_mended.txt). Over the two runs every case was measured once or more,
-   with pull-ups from 51.81 to 52.35 ohm and pull-downs from 49.80 to 50.44 ohm (schematic). At
-   the locked ff corner the calibration of seed2 stops this way with the committed calibration and
-   seed4 with the lead-in cycle, and a staircase that stops in one variant runs in another (a 1 ps
-   ceiling, gear, no lead-in, or no chgtol; runs/crossed_zout_ff_calibration_trials.txt). Which
-   decision stops depends on the exact time points, so no solver option tried is a fix. The zout
-   deck keeps ``chgtol=1e-16``, which mended its data flip, and the calibration's comparator deck
-   does not. Not mended: the decision runs need a form that does not stop on a metastable cycle,
-   and the search one that tolerates an out-of-order decision next to the threshold.
+Comparator decisions at ff
+   At ff (-40 C) the calibration's comparator staircases could stop with a collapsed time step,
+   ngspice naming ck, in mismatch cases. At ff with rscale and cscale 1.2 the zout bench lost
+   seed3 this way, and case pn_plus stopped at its data flip (1.76 ns) with a collapsed step at an
+   inner node of a kit buffer (runs/crossed_zout_ff_rc12.txt). With ``chgtol=1e-16`` in the zout
+   deck, for the reason found in the lane (Time step at ff and -40 C, below), the data flip ran,
+   and it stays there. Then seed4 stopped in its calibration, and seed1's second swapped staircase
+   decided 0 at -2.490 mV above a 1 at -2.514 mV, a history effect larger than its 23 uV step
+   (runs/crossed_zout_ff_rc12_mended.txt). At the locked ff corner seed2 stopped with one form
+   of the calibration and seed4 with another, and a staircase that stops in one variant runs in
+   another (runs/crossed_zout_ff_calibration_trials.txt). The seed4 staircase stopped in the same
+   cycle at 19.08 ns with its levels raised by 2.67 mV, so the stop depends on the time points and
+   not on the level. Fix: a staircase that stops runs once more with a 2 ps step ceiling in place
+   of 5 ps, and the bench prints a line that says so; the seed4 staircase then ran in 29 s.
+   The zout bench then completes at every corner: pull-up 49.8 to 50.5 ohm at tt, 48.9 to
+   49.6 at ss and 50.9 to 51.7 at ff over the nine cases (``make zout CORNER=C``,
+   runs/zout_*.txt, schematic), and 48.4 to 49.4 ohm at ss and -40 C
+   (runs/crossed_zout_ss_cold_final.txt).
 
-Replica nodesets in the PD sweep (open)
+Replica nodesets in the PD sweep
    At ff the replica leg sweep of zout case rd_plus failed its operating point at the start of the
    inner-node sweep, ngspice naming xrep.mode_b (runs/crossed_zout_ff_rerun.txt). That sweep runs
    with mode at vdd for PD calibration, while the nodesets added for -40 C (Replica leg sweep at
-   -40 C, above) hold the replica's PU-calibration levels, mode_b among them. Without the nodesets
+   -40 C, above) held the replica's PU-calibration levels, mode_b among them. Without the nodesets
    the same deck ran in 5 s, and more iterations did not help
-   (runs/crossed_replica_legs_ff_rd_plus.txt). Not mended yet: each sweep needs the nodesets of
-   its own mode, so the two sweeps must run as two decks.
+   (runs/crossed_replica_legs_ff_rd_plus.txt). Fix: the nodesets were taken out of both leg
+   sweeps, which keep 500 iterations a sweep step.At ss (-40 C) the replica bench
+   still lands at 48.90 and 50.20 ohm on codes 110 and 108 without them
+   (runs/crossed_replica_ss_cold_no_nodesets.txt), and zout's nine cases calibrate there
+   (runs/crossed_zout_ss_cold_final.txt).
 
 Link model
 ----------

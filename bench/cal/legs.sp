@@ -3,7 +3,6 @@ replica: current of every leg against its node voltage
 .include @RULES@
 .include @HEADER@
 .include @NETLIST@
-.include nodesets.sp
 
 * a sweep step may need more than the default 50 iterations at -40 C
 .options itl2=500

@@ -47,22 +47,6 @@ calc() {
 
 legs="base b0 b1 b2 b3 b4 b5 b6 b7 half"
 
-# Nodesets at the replica's logic levels in PU calibration (rep_en high, rep_mode low, every code
-# bit high), as a start for the solver. Without them a leg sweep stopped at ss (-40 C), and its
-# operating point failed at ff (-40 C, rscale 1.2) with the seed1 offsets, on the femtoampere stack
-# and drain nodes of the off switches.
-replica_nodesets() {
-    local k line
-    echo ".nodeset v(xrep.mode_b)={vdd} v(xrep.en_up1_b)=0 v(xrep.en_up1)={vdd} v(xrep.en_dn_b)={vdd}"
-    echo ".nodeset v(xrep.en_dn)=0 v(xrep.en_b)=0 v(xrep.en_all)={vdd}"
-    for k in $legs; do
-        [ $k = base ] && continue
-        line=".nodeset v(xrep.g_up1_${k}_b)=0 v(xrep.g_up1_$k)={vdd} v(xrep.g_dn_${k}_b)={vdd} v(xrep.g_dn_$k)=0"
-        [ $k = half ] || line+=" v(xrep.g_up2_${k}_b)={vdd} v(xrep.g_up2_$k)=0"
-        echo "$line"
-    done
-}
-
 # current of every replica leg against its node voltage, each read in its own resistor with the node
 # forced: legs/legs_zq.txt (PU1) and legs/legs_ri.txt (PU2 and PD), with the tap and vs
 leg_tables() {
@@ -80,7 +64,6 @@ leg_tables() {
         done
     done
     mkdir -p "$work/legs"
-    replica_nodesets > "$work/legs/nodesets.sp"
     fill -e "s|@SAVES@|$saves|" -e "s|@STEP@|$step|g" -e "s|@LETS_ZQ@|$lets_zq|" -e "s|@LETS_RI@|$lets_ri|" \
         -e "s|@NAMES_ZQ@|$names_zq|" -e "s|@NAMES_RI@|$names_ri|" "$root/bench/cal/legs.sp" > "$work/legs/legs.sp"
     "$root/bench/lib/ngspice.sh" "$work/legs" legs.sp >&2

@@ -46,15 +46,12 @@ for group in up1 up2 dn; do
     done
 done
 mkdir -p "$work/legs"
-replica_nodesets > "$work/legs/nodesets.sp"
 cat > "$work/legs/legs.sp" <<DECK
 calibrate: replica legs against their node voltage, corner $SIGNOFF_CORNER
 
 .include $root/bench/lib/rules.sp
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
-.include nodesets.sp
-
 * a sweep step may need more than the default 50 iterations at -40 C
 .options itl2=500
 
@@ -106,10 +103,26 @@ flop_options() {
 # a staircase that began near the threshold showed none.
 first_read=3.5e-9
 
-# DIR SWAP LEVELS...: one staircase, level k decided in ck500 cycle k + 1
+# DIR SWAP LEVELS...: one staircase, level k decided in ck500 cycle k + 1. At ff (-40 C) a
+# decision can stop ngspice with a collapsed time step, ngspice naming ck, in mismatch cases, and
+# which decision stops depends on the exact time points, not on the level. Such a staircase runs
+# once more with a 2 ps step ceiling in place of 5 ps.
 staircase() {
-    local dir=$1 swap=$2 p m k=0 level last t tstop swap_level=0 levels
+    local dir=$1 swap=$2
     shift 2
+    mkdir -p "$dir"
+    if staircase_run "$dir" "$swap" 5p "$@" 2> "$dir/first_try.log"; then
+        return
+    fi
+    mv "$dir/run.log" "$dir/first_try_run.log"
+    echo "calibrate: staircase $dir stopped (first_try.log), run again with a 2 ps step ceiling" >&2
+    staircase_run "$dir" "$swap" 2p "$@"
+}
+
+# DIR SWAP CEILING LEVELS...: the staircase's deck and run
+staircase_run() {
+    local dir=$1 swap=$2 ceiling=$3 p m k=0 level last t tstop swap_level=0 levels
+    shift 3
     levels=$(echo "$@" | tr ' ' ',')
     set -- "$1" "$@"
     last=$1
@@ -163,7 +176,7 @@ xflop 0 bench ck out qn DFFHQNx1_ASAP7_75t_L
 $(for net in ck en swap inp inm out qn; do echo "cw_$net $net 0 {0.15f*cscale*wl}"; done)
 
 .control
-tran 1p $tstop 0 5p uic
+tran 1p $tstop 0 $ceiling uic
 let tend = time[length(time)-1]
 echo "tran_end = \$&tend"
 let ck = v(ck)
@@ -174,7 +187,7 @@ wrdata cmp.txt ck qn
 .endc
 .end
 DECK
-    "$root/bench/lib/ngspice.sh" "$dir" cmp.sp "$tstop" >&2
+    "$root/bench/lib/ngspice.sh" "$dir" cmp.sp "$tstop" >&2 || return 1
     echo "$levels" > "$dir/levels.txt"
 }
 

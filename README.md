@@ -54,8 +54,8 @@ pulse-response model does not carry (doc/failures.rst, Lane).
 | Figure | tt | ss | ff | Run | Source |
 |---|---|---|---|---|---|
 | Calibrated trim codes (pull-up, pull-down) | 81, 81 | 115, 113 | 50, 51 | `make model-bench CORNER=C` (runs/model_bench_*.txt) | schematic tables, logic's SAR in the model |
-| Pull-up impedance, nine mismatch cases (dV/dI at vs/2) | 49.8 to 50.3 ohm | 48.9 to 49.6 ohm | 49.6 to 50.0 ohm | `make zout CORNER=C` (runs/zout_*.txt) | schematic |
-| Pull-down impedance, nine mismatch cases | 50.0 to 50.1 ohm | 50.1 to 50.6 ohm | 50.0 to 50.1 ohm | same | schematic |
+| Pull-up impedance, nine mismatch cases (dV/dI at vs/2) | 49.8 to 50.5 ohm | 48.9 to 49.6 ohm | 50.9 to 51.7 ohm | `make zout CORNER=C` (runs/zout_*.txt) | schematic |
+| Pull-down impedance, nine mismatch cases | 50.0 to 50.4 ohm | 50.1 to 50.6 ohm | 50.0 to 50.6 ohm | same | schematic |
 | Swing into 100 ohm, FFE off | | 0.411 Vppd | | `make swing CORNER=ss` (runs/swing_ss.txt) | schematic |
 | Driver's own pad capacitance, pull-up on and pull-down on | | 167, 90 fF | | same | schematic |
 | De-emphasis at mid-bit, code 23 | | 10.70 dB | | `make deemph CORNER=ss` (runs/deemph_ss.txt) | schematic |
@@ -96,7 +96,8 @@ The error rate is an estimate from the model's noise-free eye with the Gaussian 
 stated; it is not a measured rate. The specification's rows that are not met yet, and the parts
 not built yet, are listed in signoff/pending. The figures at the crossed corners (ss at -40 C, ff
 at 105 C and low supply, and both with the passives spread the other way) are recorded in
-runs/crossed_*.txt.
+runs/crossed_*.txt; the cases that first failed there and were mended (zout and wake at ss and
+-40 C) are held as rows of signoff/tx.toml.
 
 ## Commands
 
