@@ -325,7 +325,8 @@ Commands
 
 Every command takes ``--tables FOLDER`` or ``--ideal`` with the ideal options, and the noise
 options. A run that does not end as it should (calibration not done, training not done, the
-checker not locked) exits with status 1 after printing its figures.
+checker not locked) exits with status 1 after printing its figures, except ``bench``, whose
+figures carry the failure (below).
 
 .. list-table::
    :header-rows: 1
@@ -387,8 +388,10 @@ runs/lane_ss_long.txt); at tt and ff the jitter is 1.4 and 0.9 ps rms and the tw
 11% and 3%.
 
 END values are those of the logic's STATUS register, -1 when the run had not ended after
-100 us. A training run that does not end done prints no training time, so that no row can pass on
-it.
+100 us. A training run that does not end done never trained, so its time is printed as the
+model's limit of 100 us, and no row can pass on it. ``bench`` exits 0 once every figure is
+printed, and runs_not_done is 1 when a training run did not end done or the PRBS checker did not
+lock; a row that reads the figures then fails on them, as it must for a planted fault.
 
 The trace of ``train --trace`` is a table in the format above with the columns run (0 cold,
 1 warm), time_us (from the run command), state (STATUS.STATE), post_code, level_mv (fe_level),

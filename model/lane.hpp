@@ -69,6 +69,8 @@ struct TrainResult {
 };
 
 TrainResult run_command(Lane& lane, uint32_t command, long limit_cycles);
+// the model's limit on a training run: 50,000 ck500 cycles
+constexpr double train_limit_us = 100;
 TrainResult cold_training(Lane& lane, long limit_cycles = 50000);
 TrainResult warm_training(Lane& lane, long limit_cycles = 50000);
 TrainResult calibration(Lane& lane, long limit_cycles = 50000);

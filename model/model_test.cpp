@@ -268,6 +268,22 @@ TEST_CASE("a comparator slip in its table ends calibration in cal_fail")
     CHECK(!result.done);
 }
 
+TEST_CASE("a training run that fails reports the model's limit as its time")
+{
+    // a reference outside the calibration range: cold training ends on cal_fail
+    std::ostringstream out, err;
+    CHECK(tx_model({"train", "--channel", "short", "--ideal", "--r-ext-ohm", "20"}, out, err) == 1);
+    CHECK(out.str().find("train_cold_short_us = 100\n") != std::string::npos);
+    CHECK(out.str().find("# train_cold_short_us is the model's limit") != std::string::npos);
+    CHECK(out.str().find("end_cold_short = 2\n") != std::string::npos);
+    CHECK(out.str().find("train_warm_short_us = ") != std::string::npos);
+
+    std::ostringstream good, good_err;
+    CHECK(tx_model({"train", "--channel", "short", "--ideal"}, good, good_err) == 0);
+    CHECK(good.str().find("train_cold_short_us = 100\n") == std::string::npos);
+    CHECK(good.str().find("is the model's limit") == std::string::npos);
+}
+
 namespace {
 
 // far-end returns made by hand from the sent bits, 100 ns late, one word a ck500 cycle

@@ -13,7 +13,13 @@ shopt -s inherit_errexit
 : "${SIGNOFF_VDD:?SIGNOFF_VDD is not set}"
 : "${SIGNOFF_VS:?SIGNOFF_VS is not set}"
 : "${SIGNOFF_CORNER:?SIGNOFF_CORNER is not set}"
-out=${1:?usage: calibrate.sh DIR}
+out=${1:?usage: calibrate.sh DIR [--keep-on-fail]}
+keep_on_fail=0
+case ${2:-} in
+    '') ;;
+    --keep-on-fail) keep_on_fail=1 ;;
+    *) echo "calibrate: unknown option '$2'" >&2; exit 1 ;;
+esac
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)
 mkdir -p "$out/cal"
 out=$(cd "$out" && pwd)
@@ -240,12 +246,15 @@ done
 "$linktable" comparator "${runs[@]}" --vdd "$SIGNOFF_VDD" --from $first_read --delay 0.5e-9 --about "$about" \
     --out "$out" > "$work/comparator.txt"
 
-# the logic's SAR on the tables; a cal_fail or a run that did not end ends the script
+# The logic's SAR on the tables. A cal_fail or a run that did not end ends the script, unless
+# --keep-on-fail asks for the codes that the logic kept (the model's tables, whose own calibration
+# then fails in the model's cold training).
 if ! "$root/build/bin/tx_model" cal --tables "$out" > "$work/model_cal.txt"; then
     grep -E '^(# calibration|cal_fail|end_cal|pu_|pd_)' "$work/model_cal.txt" >&2 || true
     echo "calibrate: the logic's calibration did not end done ($(grep -m1 '^# calibration' "$work/model_cal.txt" |
         sed 's/^# //'), $work/model_cal.txt)" >&2
-    exit 1
+    [ $keep_on_fail = 1 ] || exit 1
+    echo "calibrate: the codes that the logic kept are used" >&2
 fi
 pu_code=$(figure pu_code "$work/model_cal.txt")
 pd_code=$(figure pd_code "$work/model_cal.txt")

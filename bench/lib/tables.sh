@@ -39,7 +39,7 @@ header_param() {
 cscale=$(header_param cscale)
 rscale=$(header_param rscale)
 
-"$root/bench/lib/calibrate.sh" "$out" > "$out/codes.txt"
+"$root/bench/lib/calibrate.sh" "$out" --keep-on-fail > "$out/codes.txt"
 pu_code=$(value_of pu_code "$out/codes.txt")
 pd_code=$(value_of pd_code "$out/codes.txt")
 about="corner $SIGNOFF_CORNER (vdd $SIGNOFF_VDD V, vs $SIGNOFF_VS V, ${SIGNOFF_TEMP:-?} C), schematic"
