@@ -69,11 +69,12 @@ struct TrainResult {
 };
 
 TrainResult run_command(Lane& lane, uint32_t command, long limit_cycles);
-// the model's limit on a training run: 50,000 ck500 cycles
-constexpr double train_limit_us = 100;
-TrainResult cold_training(Lane& lane, long limit_cycles = 50000);
-TrainResult warm_training(Lane& lane, long limit_cycles = 50000);
-TrainResult calibration(Lane& lane, long limit_cycles = 50000);
+// the model's limit on a training run, in ck500 cycles of 2 ns
+constexpr long train_limit_cycles = 50000;
+constexpr double train_limit_us = train_limit_cycles * 2e-3;
+TrainResult cold_training(Lane& lane, long limit_cycles = train_limit_cycles);
+TrainResult warm_training(Lane& lane, long limit_cycles = train_limit_cycles);
+TrainResult calibration(Lane& lane, long limit_cycles = train_limit_cycles);
 
 struct PrbsRun {
     long bits = 0;

@@ -221,7 +221,7 @@ struct CalibrationRig {
 // a run from the command's write edge to the fall of train_busy, timed as the lane's runs are;
 // watch, when given, is called after every cycle with the cycles since the write
 TrainResult command_run(Logic& logic, uint32_t command, const std::function<void(long)>& watch = {},
-                        long limit_cycles = 50000)
+                        long limit_cycles = train_limit_cycles)
 {
     TrainResult result;
     logic.write(reg::ctrl, command);
