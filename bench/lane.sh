@@ -126,8 +126,10 @@ $(for cell in $levels; do echo ".include $root/cells/$cell.sp"; done)
 .include kitcells.sp
 .include $data
 
-* the IP's vdd apart from the bench buffers'
-vddip vdd 0 {vdd}
+* the IP's vdd apart from the bench buffers', a source for each block's share
+vddck vddck 0 {vdd}
+vddser vddser 0 {vdd}
+vddpre vdd 0 {vdd}
 vddb vddb 0 {vdd}
 vssb vssb 0 0
 
@@ -144,7 +146,7 @@ $(for net in dm0 dm1 dm2 dm3 dm4 dm5 dm6 dm7 dp0 dp1 dp2 dp3 dp4 dp5 dp6 dp7 ck2
 xclk vddb vssb ck2i ck2q ck4p0 ck4p90 ck4p180 ck4p270 bench_clocks ck4offset=$ck4_offset
 
 * slice
-xslice vdd vsx 0 dm0 dm1 dm2 dm3 dm4 dm5 dm6 dm7 dp0 dp1 dp2 dp3 dp4 dp5 dp6 dp7
+xslice vddck vddser vdd vsx 0 dm0 dm1 dm2 dm3 dm4 dm5 dm6 dm7 dp0 dp1 dp2 dp3 dp4 dp5 dp6 dp7
 + ck2i ck2q ck4p0 ck4p90 ck4p180 ck4p270 $(driver_controls "$post") txp txn tx_slice
 DECK
 }
@@ -325,7 +327,7 @@ $(cat start/start_alter.txt)
 tran 0.5p $tstop 0 $max_step uic
 let tend = time[length(time)-1]
 echo "tran_end = \$&tend"
-wrdata wave.txt v(rxp) v(rxn) v(txp) v(txn) i(vddip) i(vsb) v(vsx)
+wrdata wave.txt v(rxp) v(rxn) v(txp) v(txn) i(vddck) i(vddser) i(vddpre) i(vsb) v(vsx)
 .endc
 .end
 DECK
@@ -350,7 +352,8 @@ DECK
 
   {
     cat eye_far.txt
-    "$bin/tx_energy" --wave wave.txt --supply "i(vddip)=$SIGNOFF_VDD" --supply "i(vsb)=$SIGNOFF_VS" \
+    "$bin/tx_energy" --wave wave.txt --supply "i(vddck)=$SIGNOFF_VDD" --supply "i(vddser)=$SIGNOFF_VDD" \
+      --supply "i(vddpre)=$SIGNOFF_VDD" --supply "i(vsb)=$SIGNOFF_VS" \
       --from "$from" --to "$to" --bits "$compare"
     "$bin/tx_supply" --wave wave.txt --node 'v(vsx)' --source 'i(vsb)' --from "$slice_from" --to "$slice_to" |
       sed 's/^/vs_/'

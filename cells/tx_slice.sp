@@ -1,17 +1,17 @@
 * transmitter slice: clock buffers, main and post serialiser taps, driver, pads and vs bypass
-.subckt tx_slice vdd vs vss
+.subckt tx_slice vddck vddser vdd vs vss
 + dm0 dm1 dm2 dm3 dm4 dm5 dm6 dm7 dp0 dp1 dp2 dp3 dp4 dp5 dp6 dp7
 + ck2i ck2q ck4p0 ck4p90 ck4p180 ck4p270 idle post0 post1 post2 post3 post4
 + pu0 pu1 pu2 pu3 pu4 pu5 pu6 pu7 pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 txp txn
 
 * clocks
-xckbuf vdd vss ck2i ck2q ck4p0 ck4p90 ck4p180 ck4p270
+xckbuf vddck vss ck2i ck2q ck4p0 ck4p90 ck4p180 ck4p270
 + ck2i_t ck2i_c ck2q_t ck2q_c ck4p0_t ck4p90_t ck4p180_t ck4p270_t tx_ckbuf
 
 * main tap and post tap
-xmain vdd vss vdd dm0 dm1 dm2 dm3 dm4 dm5 dm6 dm7
+xmain vddser vss vddser dm0 dm1 dm2 dm3 dm4 dm5 dm6 dm7
 + ck2i_t ck2i_c ck2q_t ck2q_c ck4p0_t ck4p90_t ck4p180_t ck4p270_t sm smb tx_sertap
-xpost vdd vss vdd dp0 dp1 dp2 dp3 dp4 dp5 dp6 dp7
+xpost vddser vss vddser dp0 dp1 dp2 dp3 dp4 dp5 dp6 dp7
 + ck2i_t ck2i_c ck2q_t ck2q_c ck4p0_t ck4p90_t ck4p180_t ck4p270_t sp spb tx_sertap
 
 * driver and pads
@@ -23,15 +23,15 @@ xpadn txn vss tx_pad
 * vs bypass
 cbypass vs vss {200p*cscale}
 
-* local nets between blocks
-cw_ck2i_t ck2i_t vss {0.15f*cscale*wl}
-cw_ck2i_c ck2i_c vss {0.15f*cscale*wl}
-cw_ck2q_t ck2q_t vss {0.15f*cscale*wl}
-cw_ck2q_c ck2q_c vss {0.15f*cscale*wl}
-cw_ck4p0 ck4p0_t vss {0.15f*cscale*wl}
-cw_ck4p90 ck4p90_t vss {0.15f*cscale*wl}
-cw_ck4p180 ck4p180_t vss {0.15f*cscale*wl}
-cw_ck4p270 ck4p270_t vss {0.15f*cscale*wl}
+* clock nets between blocks, each past both serialiser taps
+cw_ck2i_t ck2i_t vss {0.15f*cscale*wl} m=2
+cw_ck2i_c ck2i_c vss {0.15f*cscale*wl} m=2
+cw_ck2q_t ck2q_t vss {0.15f*cscale*wl} m=2
+cw_ck2q_c ck2q_c vss {0.15f*cscale*wl} m=2
+cw_ck4p0 ck4p0_t vss {0.15f*cscale*wl} m=2
+cw_ck4p90 ck4p90_t vss {0.15f*cscale*wl} m=2
+cw_ck4p180 ck4p180_t vss {0.15f*cscale*wl} m=2
+cw_ck4p270 ck4p270_t vss {0.15f*cscale*wl} m=2
 
 * the serial nets run past all 64 pre-driver units
 cw_sm sm vss {0.15f*cscale*wl} m=64
