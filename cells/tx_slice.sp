@@ -23,11 +23,12 @@ xpadn txn vss tx_pad
 * vs bypass
 cbypass vs vss {200p*cscale}
 
-* clock nets between blocks, each past both serialiser taps
-cw_ck2i_t ck2i_t vss {0.15f*cscale*wl} m=2
-cw_ck2i_c ck2i_c vss {0.15f*cscale*wl} m=2
-cw_ck2q_t ck2q_t vss {0.15f*cscale*wl} m=2
-cw_ck2q_c ck2q_c vss {0.15f*cscale*wl} m=2
+* clock nets between blocks: each 2 GHz net runs past two latch-muxes in each tap, each 4 GHz
+* phase past the 4:1 mux of each tap
+cw_ck2i_t ck2i_t vss {0.15f*cscale*wl} m=4
+cw_ck2i_c ck2i_c vss {0.15f*cscale*wl} m=4
+cw_ck2q_t ck2q_t vss {0.15f*cscale*wl} m=4
+cw_ck2q_c ck2q_c vss {0.15f*cscale*wl} m=4
 cw_ck4p0 ck4p0_t vss {0.15f*cscale*wl} m=2
 cw_ck4p90 ck4p90_t vss {0.15f*cscale*wl} m=2
 cw_ck4p180 ck4p180_t vss {0.15f*cscale*wl} m=2

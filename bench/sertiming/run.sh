@@ -61,6 +61,7 @@ data_sources() {
             }
             print line sprintf(" %.6ge-12 %g)", start + n * 500 + 1000, substr(w[n], b + 1, 1) * vdd)
             print "xb" net " 0 vddb src" net " " net " BUFx4_ASAP7_75t_L"
+            print "cw" net " " net " 0 {0.15f*cscale*wl}"
         }
     }'
 }

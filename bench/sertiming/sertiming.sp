@@ -17,6 +17,16 @@ xclocks vddb 0 ck2i ck2q ck4p0 ck4p90 ck4p180 ck4p270 bench_clocks start=@START@
 xckbuf vddck 0 ck2i ck2q ck4p0 ck4p90 ck4p180 ck4p270
 + ck2i_t ck2i_c ck2q_t ck2q_c ck4p0_t ck4p90_t ck4p180_t ck4p270_t tx_ckbuf
 
+* clock nets to the taps, loaded as in tx_slice
+cwck2i_t ck2i_t 0 {0.15f*cscale*wl} m=4
+cwck2i_c ck2i_c 0 {0.15f*cscale*wl} m=4
+cwck2q_t ck2q_t 0 {0.15f*cscale*wl} m=4
+cwck2q_c ck2q_c 0 {0.15f*cscale*wl} m=4
+cwck4p0 ck4p0_t 0 {0.15f*cscale*wl} m=2
+cwck4p90 ck4p90_t 0 {0.15f*cscale*wl} m=2
+cwck4p180 ck4p180_t 0 {0.15f*cscale*wl} m=2
+cwck4p270 ck4p270_t 0 {0.15f*cscale*wl} m=2
+
 * data words
 @DATA@
 
