@@ -14,6 +14,14 @@ vck4p90 src4p90 vssb pwl(0 0 10p {vdd} 125p {vdd} 135p 0 250p 0) r=0 td={start+c
 vck4p180 src4p180 vssb pwl(0 0 10p {vdd} 125p {vdd} 135p 0 250p 0) r=0 td={start+ck4offset+125p-5p}
 vck4p270 src4p270 vssb pwl(0 0 10p {vdd} 125p {vdd} 135p 0 250p 0) r=0 td={start+ck4offset+187.5p-5p}
 
+* wire from each source to its buffer
+cwsrc2i src2i vssb {0.15f*cscale*wl}
+cwsrc2q src2q vssb {0.15f*cscale*wl}
+cwsrc4p0 src4p0 vssb {0.15f*cscale*wl}
+cwsrc4p90 src4p90 vssb {0.15f*cscale*wl}
+cwsrc4p180 src4p180 vssb {0.15f*cscale*wl}
+cwsrc4p270 src4p270 vssb {0.15f*cscale*wl}
+
 * kit buffers
 xbck2i vssb vddb src2i ck2i BUFx4_ASAP7_75t_L
 xbck2q vssb vddb src2q ck2q BUFx4_ASAP7_75t_L

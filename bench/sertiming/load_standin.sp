@@ -6,6 +6,7 @@ vdrv vddd 0 {vdd}
 nn y a vss vss nmos_lvt l=20n nfin=64 asej={jarea(64)} adej={jarea(64)} psej={jperim(64)} pdej={jperim(64)} $ 64 fins: one fin a side for each of 64 units
 np y a vdd vdd pmos_lvt l=20n nfin=64 asej={jarea(64)} adej={jarea(64)} psej={jperim(64)} pdej={jperim(64)} $ 64 fins: one fin a side for each of 64 units
 cy y vss 4f
+cwy y vss {0.15f*cscale*wl}
 .ends sertiming_load
 xloaddm dm vddd 0 sertiming_load
 xloaddmb dmb vddd 0 sertiming_load

@@ -1,0 +1,1 @@
+* a file with no subcircuit in it

@@ -1,0 +1,9 @@
+* a cell cut short in the middle of a device
+.subckt chain vdd vss a y
+nn1 m1 a vss vss nmos_lvt l=20n nfin=2
+np1 m1 a vdd vdd pmos_lvt l=20n nfin=2
+nn2 m2 m1 vss vss nmos_lvt l=20n nfin=2
+the rest of this cell was lost
+cm1 m1 vss {0.15f*cscale*wl}
+cm2 m2 vss {0.15f*cscale*wl}
+.ends chain
