@@ -57,6 +57,8 @@ one() {
         [ -d "$dir" ] || continue
         found=1
         name=${bench}_$(folder_name "$(basename "$dir")")
+        # a temperature pinned to the corner's own names no crossed run
+        [ "$extra" = - ] || name=${name%_temp${extra#temp=}}
         rows=$(grep -E '^row ' "$root/build/wireload_${bench}_$corner.log" || true)
         {
             echo "# command: make wireload ($command --out build/signoff/wireload_${bench}_$corner), signoff exit status $status"
