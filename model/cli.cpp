@@ -12,6 +12,8 @@ const char* usage =
     "       tx_model cal (--tables FOLDER | --ideal) [options]\n"
     "       tx_model train --channel short|long [--trace FILE] (--tables FOLDER | --ideal) [options]\n"
     "       tx_model prbs --channel short|long [--bits N] [--poly 7|31] (--tables FOLDER | --ideal) [options]\n"
+    "       tx_model bathtub --channel short|long [--bits N] [--poly 7|31] [--steps N] (--tables FOLDER | --ideal)\n"
+    "                        [options]\n"
     "       tx_model sweep --channel short|long (--tables FOLDER | --ideal) [options]\n"
     "       tx_model bench [--bits N] (--tables FOLDER | --ideal) [options]\n"
     "       tx_model lane --channel short|long --bits FILE --lead-in N --compare N --pu-code N --pd-code N\n"
@@ -34,6 +36,14 @@ std::string channel_of(const Arguments& arguments)
     if (channel != "short" && channel != "long")
         throw Failure("--channel must be short or long");
     return channel;
+}
+
+int poly_of(const Arguments& arguments)
+{
+    long poly = arguments.whole("poly", 31);
+    if (poly != 7 && poly != 31)
+        throw Failure("--poly must be 7 or 31");
+    return int(poly);
 }
 
 }  // namespace
@@ -64,9 +74,11 @@ int tx_model(const std::vector<std::string>& args, std::ostream& out, std::ostre
         }
 
         Arguments arguments(rest, with(source_options(), {"channel", "bits", "poly", "trace", "lead-in", "compare",
-                                                          "pu-code", "pd-code", "post-code", "samples"}));
+                                                          "pu-code", "pd-code", "post-code", "samples", "steps"}));
         if (arguments.has("trace") && command != "train")
             throw Failure("--trace belongs to train");
+        if (arguments.has("steps") && command != "bathtub")
+            throw Failure("--steps belongs to bathtub");
         for (const char* name : {"lead-in", "compare", "pu-code", "pd-code", "post-code", "samples"})
             if (arguments.has(name) && command != "lane")
                 throw Failure(std::string("--") + name + " belongs to lane");
@@ -99,11 +111,13 @@ int tx_model(const std::vector<std::string>& args, std::ostream& out, std::ostre
         long bits = arguments.whole("bits", 1000000);
         if (bits < 10000 || bits > 100000000)
             throw Failure("--bits must lie between 1e4 and 1e8");
-        if (command == "prbs") {
-            long poly = arguments.whole("poly", 31);
-            if (poly != 7 && poly != 31)
-                throw Failure("--poly must be 7 or 31");
-            return run_prbs(source, channel_of(arguments), bits, int(poly), out);
+        if (command == "prbs")
+            return run_prbs(source, channel_of(arguments), bits, poly_of(arguments), out);
+        if (command == "bathtub") {
+            long steps = arguments.whole("steps", 64);
+            if (steps < 4 || steps > 1000 || steps % 2 != 0)
+                throw Failure("--steps must be an even number from 4 to 1000");
+            return run_bathtub(source, channel_of(arguments), bits, poly_of(arguments), int(steps), out);
         }
         if (command == "bench")
             return run_bench(source, bits, out);

@@ -190,7 +190,7 @@ PrbsRun prbs_run(Lane& lane, long bits, int poly)
     run.locked = (prbs >> 16) & 1;
     run.ripple_v = lane.link.ripple();
     run.eye = analyse_run(lane.link.pulse(), lane.link.cursor_time(run.post_code), lane.link.sent_symbols,
-                          lane.link.sent_bits, 256, lane.options.noise);
+                          lane.link.sent_bits, run_lead_in, lane.options.noise);
     run.bits = run.eye.bits;
     run.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - begin).count();
     return run;

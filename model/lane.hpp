@@ -87,6 +87,9 @@ struct PrbsRun {
     double seconds = 0;
 };
 
+// bits of a long run that its eye and error-rate estimate skip
+constexpr long run_lead_in = 256;
+
 PrbsRun prbs_run(Lane& lane, long bits, int poly);
 
 }  // namespace model

@@ -355,24 +355,54 @@ double eye_height(const std::vector<double>& y, const std::vector<uint8_t>& bits
     return lowest_one - highest_zero;
 }
 
+RunSpan run_span(const Pulse& pulse, size_t symbols, long lead_in)
+{
+    Taps shape = taps_at(pulse, pulse.peak_time());
+    RunSpan span;
+    span.pre = shape.pre + 1;
+    span.length = int(shape.values.size()) + 2;
+    span.first = std::max(lead_in, long(span.length));
+    span.last = long(symbols) - span.pre - 1;
+    if (span.last - span.first < 1000)
+        throw Failure("run too short for its eye: " + std::to_string(symbols) + " bits");
+    return span;
+}
+
+double estimate_log10_ber(const std::vector<double>& y, const std::vector<double>& dy,
+                          const std::vector<uint8_t>& bits, long first, const Noise& noise)
+{
+    if (y.empty() || dy.size() != y.size() || first < 0 || first + y.size() > bits.size())
+        throw Failure("error-rate estimate asked outside the recorded bits");
+
+    // summed in the log domain, because the terms underflow a double far inside the eye
+    double largest = -1e300;
+    std::vector<double> logs(y.size());
+    for (size_t m = 0; m < y.size(); ++m) {
+        double margin = bits[first + m] ? y[m] : -y[m];
+        double sigma = std::sqrt(noise.sigma_v * noise.sigma_v + noise.jitter_s * noise.jitter_s * dy[m] * dy[m]);
+        logs[m] = log_q(margin / sigma);
+        largest = std::max(largest, logs[m]);
+    }
+    double sum = 0;
+    for (double value : logs)
+        sum += std::exp(value - largest);
+    return (largest + std::log(sum / double(y.size()))) / std::log(10.0);
+}
+
 RunEye analyse_run(const Pulse& pulse, double cursor_time, const std::vector<double>& symbols,
                    const std::vector<uint8_t>& bits, long lead_in, const Noise& noise)
 {
-    Taps shape = taps_at(pulse, pulse.peak_time());
-    const int pre = shape.pre + 1, length = int(shape.values.size()) + 2;
-    const long first = std::max(lead_in, long(length));
-    const long last = long(symbols.size()) - pre - 1;
-    if (last - first < 1000)
-        throw Failure("run too short for its eye: " + std::to_string(symbols.size()) + " bits");
+    const RunSpan span = run_span(pulse, symbols.size(), lead_in);
+    const long first = span.first, last = span.last;
 
     auto height_at = [&](double time) {
-        return eye_height(samples_at(taps_at(pulse, time, pre, length), symbols, first, last), bits, first);
+        return eye_height(samples_at(taps_at(pulse, time, span.pre, span.length), symbols, first, last), bits, first);
     };
 
     RunEye eye;
     eye.bits = last - first + 1;
     eye.cursor_time = cursor_time;
-    Taps taps = taps_at(pulse, cursor_time, pre, length);
+    Taps taps = taps_at(pulse, cursor_time, span.pre, span.length);
     std::vector<double> y = samples_at(taps, symbols, first, last);
     std::vector<double> dy = samples_at(taps, symbols, first, last, true);
     eye.height = eye_height(y, bits, first);
@@ -402,20 +432,57 @@ RunEye analyse_run(const Pulse& pulse, double cursor_time, const std::vector<dou
         eye.width_ui = std::min(1.0, width / ui_s);
     }
 
-    // mean over the bits of Q(margin / sigma), summed in the log domain
-    double largest = -1e300;
-    std::vector<double> logs(y.size());
-    for (size_t m = 0; m < y.size(); ++m) {
-        double margin = bits[first + m] ? y[m] : -y[m];
-        double sigma = std::sqrt(noise.sigma_v * noise.sigma_v + noise.jitter_s * noise.jitter_s * dy[m] * dy[m]);
-        logs[m] = log_q(margin / sigma);
-        largest = std::max(largest, logs[m]);
-    }
-    double sum = 0;
-    for (double value : logs)
-        sum += std::exp(value - largest);
-    eye.log10_ber = (largest + std::log(sum / double(y.size()))) / std::log(10.0);
+    eye.log10_ber = estimate_log10_ber(y, dy, bits, first, noise);
     return eye;
+}
+
+Bathtub bathtub(const Pulse& pulse, double cursor_time, const std::vector<double>& symbols,
+                const std::vector<uint8_t>& bits, long lead_in, const Noise& noise, int steps)
+{
+    if (steps < 2 || steps % 2 != 0)
+        throw Failure("a bathtub needs an even number of steps, so that the slicer's phase is one of them");
+    const RunSpan span = run_span(pulse, symbols.size(), lead_in);
+    Bathtub tub;
+    for (int k = 0; k <= steps; ++k) {
+        const double phase = double(2 * k - steps) / (2 * steps);
+        Taps taps = taps_at(pulse, cursor_time + phase * ui_s, span.pre, span.length);
+        std::vector<double> y = samples_at(taps, symbols, span.first, span.last);
+        std::vector<double> dy = samples_at(taps, symbols, span.first, span.last, true);
+        tub.phase_ui.push_back(phase);
+        tub.log10_ber.push_back(estimate_log10_ber(y, dy, bits, span.first, noise));
+    }
+    return tub;
+}
+
+double bathtub_width_ui(const Bathtub& tub, double target)
+{
+    const auto& phase = tub.phase_ui;
+    const auto& value = tub.log10_ber;
+    if (phase.size() < 2 || value.size() != phase.size())
+        throw Failure("a bathtub needs at least two phases");
+    size_t lowest = 0;
+    for (size_t k = 1; k < value.size(); ++k)
+        if (value[k] < value[lowest])
+            lowest = k;
+    if (!(value[lowest] < target))
+        return 0;
+
+    // outward from the lowest point to the first phase at or above the target; an edge that
+    // stays below it ends at the last phase swept
+    auto edge = [&](int direction) {
+        long k = long(lowest);
+        while (true) {
+            long next = k + direction;
+            if (next < 0 || next >= long(value.size()))
+                return phase[k];
+            if (value[next] >= target) {
+                double share = (target - value[k]) / (value[next] - value[k]);
+                return phase[k] + share * (phase[next] - phase[k]);
+            }
+            k = next;
+        }
+    };
+    return edge(1) - edge(-1);
 }
 
 ReplicaBench::ReplicaBench(const Tables& tables, uint64_t seed)

@@ -159,11 +159,34 @@ struct RunEye {
     double log10_ber = 0;
 };
 
+// the bits of a recorded run that its eye reads, and the span of taps around each
+struct RunSpan {
+    int pre = 0, length = 0;
+    long first = 0, last = 0;
+};
+
+RunSpan run_span(const Pulse& pulse, size_t symbols, long lead_in);
+
 std::vector<double> samples_at(const Taps& taps, const std::vector<double>& symbols, long first, long last,
                                bool slopes = false);
 double eye_height(const std::vector<double>& y, const std::vector<uint8_t>& bits, long first);
+// mean over the bits of Q(margin / sigma), as its log10; dy is the slope of each sample
+double estimate_log10_ber(const std::vector<double>& y, const std::vector<double>& dy,
+                          const std::vector<uint8_t>& bits, long first, const Noise& noise);
 RunEye analyse_run(const Pulse& pulse, double cursor_time, const std::vector<double>& symbols,
                    const std::vector<uint8_t>& bits, long lead_in, const Noise& noise);
+
+// the estimate at phases from -0.5 to +0.5 UI around the slicer's cursor time, in `steps` equal steps
+struct Bathtub {
+    std::vector<double> phase_ui, log10_ber;
+};
+
+Bathtub bathtub(const Pulse& pulse, double cursor_time, const std::vector<double>& symbols,
+                const std::vector<uint8_t>& bits, long lead_in, const Noise& noise, int steps);
+
+// span of phase around the lowest point over which the estimate stays below target, the crossings
+// interpolated linearly between phases
+double bathtub_width_ui(const Bathtub& tub, double target);
 
 // the logic's replica and comparator, decisions from the tables
 struct ReplicaInputs {

@@ -117,10 +117,15 @@ void figure(std::ostream& out, const std::string& name, double value)
     out << name << " = " << text << "\n";
 }
 
-void state_assumptions(std::ostream& out, const Source& source)
+void describe_source(std::ostream& out, const Source& source)
 {
     out << "# model: " << source.about << "\n";
     out << "# far-end slicer: Gaussian noise and random jitter as stated, seed " << source.noise.seed << "\n";
+}
+
+void state_assumptions(std::ostream& out, const Source& source)
+{
+    describe_source(out, source);
     figure(out, "noise_mv_rms", source.noise.sigma_v * 1e3);
     figure(out, "jitter_ps_rms", source.noise.jitter_s * 1e12);
 }
@@ -387,6 +392,52 @@ int run_prbs(const Source& source, const std::string& channel, long bits, int po
     figure(out, "checker_errors", run.checker_errors);
     figure(out, "checker_locked", run.locked);
     figure(out, "run_seconds", run.seconds);
+    return cold.done && run.locked ? 0 : 1;
+}
+
+int run_bathtub(const Source& source, const std::string& channel, long bits, int poly, int steps, std::ostream& out)
+{
+    describe_source(out, source);
+    out << "# noise_mv and jitter_ps are rms at the slicer\n";
+    figure(out, "noise_mv", source.noise.sigma_v * 1e3);
+    figure(out, "jitter_ps", source.noise.jitter_s * 1e12);
+
+    Lane lane(source.tables, lane_options(source, channel));
+    lane.start();
+    TrainResult cold = cold_training(lane);
+    report_run(out, "cold_" + channel, cold);
+    figure(out, "pu_code", cold.pu_code);
+    figure(out, "pd_code", cold.pd_code);
+    PrbsRun run = prbs_run(lane, bits, poly);
+    Bathtub tub = bathtub(lane.link.pulse(), lane.link.cursor_time(run.post_code), lane.link.sent_symbols,
+                          lane.link.sent_bits, run_lead_in, source.noise, steps);
+
+    out << "# PRBS-" << poly << ", " << channel << " channel, at the trained codes; eye from noise-free samples at "
+        << "the slicer's phase\n";
+    figure(out, "bits", run.bits);
+    figure(out, "post_code", run.post_code);
+    figure(out, "eye_height_mv", run.eye.height * 1e3);
+    figure(out, "eye_width_ui", run.eye.width_ui);
+    figure(out, "vs_ripple_mv", run.ripple_v * 1e3);
+    figure(out, "checker_errors", run.checker_errors);
+    figure(out, "checker_locked", run.locked);
+
+    out << "# bathtub: phase in UI from the slicer's phase, and the log10 of the error rate that the model "
+           "estimates there from the noise-free samples at the stated noise and jitter; not a measured rate\n";
+    figure(out, "bathtub_steps", steps);
+    size_t lowest = 0;
+    for (size_t k = 0; k < tub.phase_ui.size(); ++k) {
+        figure(out, "bathtub_phase_ui_" + std::to_string(k), tub.phase_ui[k]);
+        figure(out, "bathtub_log10_ber_" + std::to_string(k), tub.log10_ber[k]);
+        if (tub.log10_ber[k] < tub.log10_ber[lowest])
+            lowest = k;
+    }
+    figure(out, "log10_ber", tub.log10_ber[steps / 2]);
+    figure(out, "bathtub_lowest_log10_ber", tub.log10_ber[lowest]);
+    figure(out, "bathtub_lowest_phase_ui", tub.phase_ui[lowest]);
+    if (tub.log10_ber.front() < -12 || tub.log10_ber.back() < -12)
+        out << "# the estimate is still below 1e-12 at an end of the sweep, so the width ends there\n";
+    figure(out, "bathtub_width_1e12_ui", bathtub_width_ui(tub, -12));
     return cold.done && run.locked ? 0 : 1;
 }
 

@@ -35,6 +35,7 @@ Source load_source(const Arguments& arguments, bool calibration_only = false);
 IdealBlocks ideal_blocks(const Arguments& arguments);
 
 void figure(std::ostream& out, const std::string& name, double value);
+void describe_source(std::ostream& out, const Source& source);
 void state_assumptions(std::ostream& out, const Source& source);
 
 double pullup_ohm(const Tables& tables, int code);
@@ -45,6 +46,8 @@ int run_calibration(const Source& source, std::ostream& out);
 int run_training(const Source& source, const std::string& channel, std::ostream& out,
                  const std::string& trace_path = "");
 int run_prbs(const Source& source, const std::string& channel, long bits, int poly, std::ostream& out);
+// cold training, a PRBS run at the trained codes, and the estimate across one UI of sampling phase
+int run_bathtub(const Source& source, const std::string& channel, long bits, int poly, int steps, std::ostream& out);
 int run_sweep(const Source& source, const std::string& channel, std::ostream& out);
 int run_bench(const Source& source, long bits, std::ostream& out);
 
