@@ -120,7 +120,9 @@ or run is not built yet, the table says so, and the item is listed in signoff/pe
      - Two identical tri-state branches per segment, select devices next to the output.
      - The skew bench prints main_post_skew_ps, worst over both main-bit states and both edges:
        0.95 ps at tt, 0.99 at ss and 1.64 at ff (runs/skew_*.txt). The project row main_post_skew
-       (at most 2 ps, every corner) holds it in ``signoff run``.
+       (at most 2 ps, every corner) holds it in ``signoff run``. With every wire load doubled it
+       reads 2.12 ps at tt and 5.88 ps at ss (runs/wireload/skew_*.txt), which the datasheet
+       states (doc/failures.rst, Wire loads).
    * - F2
      - The driver hung more capacitance on each pad than the pad itself (369 fF at ss with the
        pull-up on), which cut de-emphasis at mid-bit to 6.9 dB in the ss lane.
@@ -139,7 +141,10 @@ or run is not built yet, the table says so, and the item is listed in signoff/pe
        first stage has a low switching point so that the slow-rising merge node does not delay the
        rising edge (15 ps of duty distortion at ss before that change).
      - The serialiser timing bench at tt, ss and ff (runs/sertiming_*.txt), which now prints the
-       serial nets' edges and serial_duty_distortion_ps.
+       serial nets' edges and serial_duty_distortion_ps. The netlist check (``make netcheck``, run
+       by ``make test``) fails on any local net without its wire load and on a net that runs past
+       k instances of one block with less than k loads, and the fault wire_load_missing
+       (tests/faults/) is caught by it in ``signoff run``.
    * - F4
      - At ss the idle keeper lost to the leakage of the off legs, 29.6 to 34 mV below vs/2.
      - moderate
@@ -226,6 +231,6 @@ or run is not built yet, the table says so, and the item is listed in signoff/pe
      - The model built its pulse response itself.
      - moderate
      - Far-end pulse responses from ngspice at the same corner, the post tap by superposition.
-     - The model's agreement with the lane (model_agreement): 10.5% at tt and 2.8% at ff, met; 40.6% at ss, unmet and pending
+     - The model's agreement with the lane (model_agreement): 10.5% at tt and 2.9% at ff, met; 40.9% at ss, unmet and pending
        (runs/lane_*_long.txt). Superposition itself was checked against a transistor run at ss
        with post code 20, within 0.43 mV of a 106 mV peak (doc/failures.rst, Lane).

@@ -516,4 +516,40 @@ Model against the lane at ss (unmet)
    and at ff 0.9 ps. A four-entry table of that dependence, taken from the serialiser's own run
    and applied the same way, estimates the model's eye at 64.9 mV, 21% above the lane. The
    near-end comparison and both estimates were computed from the lane's waveform and the
-   serialiser's nominal run at ss by short scripts outside the project, not by the model. Best figure: 40.6% at ss; the row stays pending.
+   serialiser's nominal run at ss by short scripts outside the project, not by the model. Best figure: 40.6% at ss; on the present tree, whose 2 GHz clock nets carry four wire loads (Wire loads, below), it is 40.9% (``signoff run signoff/tx.toml --only spec``, ss, schematic). The row stays pending.
+
+Wire loads
+----------
+
+Loads missing outside the cells
+   The netlist check (``make netcheck``) found seven local nets without a wire load when it was
+   first run: the six source nets of the bench clocks and the output of the serialiser bench's
+   stand-in load. Reading the benches against it showed that the serialiser timing bench loaded
+   none of its clock and data nets, which tx_slice and the lane load, and that tx_slice gave each
+   2 GHz clock net one load for each tap although it runs past two latch-muxes in each. Fix: the
+   loads were added (the bench sources are ideal, so no figure moves there), each 2 GHz net in the
+   slice and in the timing bench carries four and each 4 GHz phase two. The timing bench was run
+   again at every corner (runs/sertiming_*.txt, schematic).
+
+Main to post skew at doubled wire loads
+   With every wire load doubled (``make wireload``, runs/wireload/skew_*.txt, schematic) the lag
+   of the post tap behind the main tap at the pads is 2.12 ps at tt and 5.88 ps at ss, against
+   the project's budget of 2 ps (0.95 and 0.99 ps at wl = 1); at ff it is 0.36 ps. At ss the main
+   tap's delay grows by about 5 ps and the post tap's by about 9 ps. Cause: each net of the
+   pre-driver carries the same 0.15 fF however many units its segment drives, so in the post
+   segments of 1 to 8 units, whose select and data stages are a few fins, the wire is a far larger
+   share of each node's load than in the 41-unit main segment; the tri-state select node alone
+   carries five wired nets. Attempt: the pre-driver sized for doubled wire (2.5 fins of wire
+   counted as 5, 6 as 8.5 and the tri-state's 12 as 24), which cut the growth of the post tap's
+   delay at ss from 9 to 7 ps: skew 1.85 ps at ss and 2.08 ps at tt at wl = 1, 3.08 and 0.86 ps
+   at wl = 2 (``signoff sim signoff/tx.toml skew --corner C --at wl=W``, schematic). It broke the
+   row at tt at wl = 1 and still missed at ss at wl = 2, so it was not kept. A post segment built
+   from the main segment's own unit stages would track it at any wire load; that change reaches
+   the pre-driver, the driver benches and the lane, and was not made in this step. The datasheet
+   states the figures at wl = 2.
+
+Model against the lane at doubled wire loads
+   At wl = 2 the model's eye at ss is 49.8% above the lane's (73.0 against 48.8 mV,
+   runs/wireload/lane_ss.txt), against 40.9% at wl = 1; the lane's eye at ss falls by 4.6 mV and
+   the model's by 2.2 mV. The cause is the one under Lane (data-dependent jitter of the serialiser,
+   which grows with the load on its nets). The row is pending at wl = 1 already.

@@ -97,6 +97,13 @@ right side of zero and sigma_k^2 = sigma_n^2 + (sigma_j y'_k)^2. It is printed a
      - 1
      - ``--seed``
 
+The bathtub repeats the estimate with the slicer's phase moved across one UI, on the same symbols
+and bits. Its width at 1e-12 is the span of phase around the lowest estimate over which the
+estimate stays below -12, each crossing interpolated linearly in log10 between the swept phases.
+A width that reaches an end of the sweep is cut there, and the output says so. The phase is counted
+from the slicer's phase, which is chosen by the worst-case eye and need not be the middle of the
+bathtub.
+
 Tables from ngspice
 -------------------
 
@@ -344,6 +351,11 @@ figures carry the failure (below).
    * - ``prbs --channel C [--bits N] [--poly 7|31]``
      - cold training, then N bits (default 1e6) of PRBS at the trained codes: bits,
        eye_height_mv, eye_width_ui, log10_ber, vs_ripple_mv, checker_errors, run_seconds
+   * - ``bathtub --channel C [--bits N] [--poly 7|31] [--steps N]``
+     - cold training and N bits of PRBS as ``prbs`` runs them, then the error-rate estimate at
+       steps + 1 phases from -0.5 to +0.5 UI around the slicer's phase (default 64 steps, even):
+       noise_mv, jitter_ps, bathtub_phase_ui_K and bathtub_log10_ber_K, log10_ber at the slicer's
+       phase, bathtub_lowest_log10_ber and bathtub_lowest_phase_ui, bathtub_width_1e12_ui
    * - ``sweep --channel C``
      - eye_mv_0 to eye_mv_23 and best_post_code
    * - ``bench [--bits N]``
@@ -416,6 +428,10 @@ Make targets
      - the tables as above, then ``train`` on both channels: runs/train_K.txt, and
        doc/train_K.png with the post code, the presets' counts and the refinement's post sums
        against time
+   * - ``make bathtub CORNER=K CHANNEL=C``
+     - the tables as for ``make model``, then ``bathtub`` with 1e6 bits and 64 steps;
+       runs/bathtub_K_C.txt holds the output with model_cpu_seconds and tables_cpu_s, and
+       doc/bathtub_K_C.png the plot
    * - ``make model-bench CORNER=K``
      - the command bench ``model`` through signoff, recorded in runs/model_bench_K.txt
 

@@ -1,6 +1,7 @@
 #include <doctest/doctest.h>
 
 #include "runs.hpp"
+#include "test_support.hpp"
 
 #include <cmath>
 #include <sstream>
@@ -90,16 +91,6 @@ Bathtub curve(const std::vector<double>& phase, const std::vector<double>& value
     tub.phase_ui = phase;
     tub.log10_ber = value;
     return tub;
-}
-
-std::string failure_of(const std::function<void()>& action)
-{
-    try {
-        action();
-    } catch (const Failure& problem) {
-        return problem.what();
-    }
-    return "";
 }
 
 }  // namespace

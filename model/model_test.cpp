@@ -2,6 +2,7 @@
 #include <doctest/doctest.h>
 
 #include "runs.hpp"
+#include "test_support.hpp"
 
 #include "Vtx_top.h"
 
@@ -63,16 +64,6 @@ Tables with_known_pulse()
     for (auto& row : tables.vs_current.amps)
         row.fill(0);
     return tables;
-}
-
-std::string failure_of(const std::function<void()>& action)
-{
-    try {
-        action();
-    } catch (const Failure& problem) {
-        return problem.what();
-    }
-    return "";
 }
 
 }  // namespace

@@ -1171,11 +1171,13 @@ class Datasheet:
 
     def energy_section(self, rows):
         lines = heading("Energy per bit by block", "-")
-        lines += paragraph(
-            "The lane integrates the current of each supply of the slice over its compared bits, from the CMOS "
-            "2:1 stage to the pads, the clock buffers and the Vs rail included (PRBS-7, long channel, trained "
-            "codes, schematic). Records made before the slice took a supply for each CMOS block give the three "
-            "CMOS supplies together. All figures are in pJ/bit.")
+        text = ("The lane integrates the current of each supply of the slice over its compared bits, from the CMOS "
+                "2:1 stage to the pads, the clock buffers and the Vs rail included (PRBS-7, long channel, trained "
+                "codes, schematic).")
+        if any("not split" in row for row in rows):
+            text += (" Records made before the slice took a supply for each CMOS block give the three CMOS "
+                     "supplies together.")
+        lines += paragraph(text + " All figures are in pJ/bit.")
         header = ["Corner"] + [label.capitalize() for _, label in SUPPLIES] + \
                  ["CMOS supplies together", "Driver legs (vs)", "Total", "Record"]
         lines += list_table(header, rows, [10, 10, 10, 10, 10, 10, 8, 32])

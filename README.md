@@ -34,19 +34,22 @@ comparator tables, and cold training on the model's lane. Runs are recorded unde
 | Figure | tt | ss | ff | Source |
 |---|---|---|---|---|
 | Bits compared, errors | 134, 0 | 133, 0 | 134, 0 | schematic |
-| Far-end eye height (specification: 40 mV at ss) | 74.6 mV | 53.5 mV | 86.9 mV | schematic |
-| Far-end eye width (specification: 0.40 UI at ss) | 0.76 UI | 0.71 UI | 0.78 UI | schematic |
+| Far-end eye height (specification: 40 mV at ss) | 74.7 mV | 53.4 mV | 86.9 mV | schematic |
+| Far-end eye width (specification: 0.40 UI at ss) | 0.76 UI | 0.71 UI | 0.79 UI | schematic |
 | Energy, 2:1 stage to pads, clocks and Vs | 0.199 pJ/bit | 0.192 pJ/bit | 0.218 pJ/bit | schematic |
 | Vs ripple over the compared bits | 4.8 mV | 3.7 mV | 7.5 mV | schematic |
 | Trim codes, post code | 81, 81, 20 | 115, 113, 20 | 50, 51, 20 | calibration and training on the model |
 | Model's eye height on the same bits and codes | 82.5 mV | 75.2 mV | 89.4 mV | model on schematic tables |
-| Model against lane (specification: within 20%) | 10.5% | 40.6% (unmet) | 2.8% | |
+| Model against lane (specification: within 20%) | 10.5% | 40.9% (unmet) | 2.9% | |
 | Model's Vs ripple | 4.4 mV | 3.4 mV | 6.9 mV | model on schematic tables |
-| CPU of the lane after its tables | 12.7 min | 11.2 min | 16.2 min | |
+| CPU of the lane after its tables | 13.2 min | 11.9 min | 17.0 min | |
 
-`make lane CORNER=C CHANNEL=long` runs the lane at one corner (runs/lane_C_long.txt, doc/eye_C_long.png).
-The model rows come from the link model on the lane's own bits and codes. At ss the model's eye is
-40.6% above the lane's: the slice's serialiser moves each edge by up to 5 ps with the data, which a
+The figures are those of the lane bench in `signoff run signoff/tx.toml --only spec`
+(runs/lane_C_long.txt, doc/eye_C_long.png); `make lane CORNER=C CHANNEL=long` runs it at one
+corner. The lane takes a supply for each CMOS block, so it also gives the energy of the clock
+buffers, the serialiser taps, the pre-drivers and the driver legs apart (doc/datasheet.rst). The
+model rows come from the link model on the lane's own bits and codes. At ss the model's eye is
+40.9% above the lane's: the slice's serialiser moves each edge by up to 5 ps with the data, which a
 pulse-response model does not carry (doc/failures.rst, Lane).
 
 ### Driver, calibration and serialiser
@@ -79,18 +82,43 @@ pulse-response model does not carry (doc/failures.rst, Lane).
 | Warm training, short and long channel | 0.43, 0.43 us | 0.43, 0.43 us | 0.69, 0.43 us | same | model on schematic tables |
 | Trained post code, short and long channel | 6, 20 | 8, 20 | 5, 20 | same | model on schematic tables |
 | Estimated error rate, long channel, PRBS-31 (log10), 1 mV rms noise and 0.625 ps rms jitter | -168 | -133 | -189 | same | model on schematic tables |
+| Bathtub, long channel, PRBS-31, 1 mV rms noise and 0.625 ps rms jitter: log10 of the estimate at the slicer's phase; width below 1e-12 | -157.5; 0.578 UI | -124.4; 0.545 UI | | `make bathtub CORNER=C CHANNEL=long` (runs/bathtub_C_long.txt, doc/bathtub_C_long.png) | model on schematic tables |
 | Model run time, 1e6 bits, short channel | 1.7 s | | | `make model CHANNEL=short` (runs/model_short_tt.txt) | model |
 | Logic bench: cases, failures, unknown outputs after reset | 23, 0, 0 | | | `signoff sim signoff/tx.toml logic` (runs/logic_bench.txt) | Verilated RTL, ideal blocks |
 
+### Wire loads doubled
+
+No analog block is drawn on this kit, so the layout step is a study in which every estimated wire
+load is doubled (wl = 2). `make wireload` runs every transistor bench again at the corners of its
+rows, on codes from calibration and training on the model at wl = 2, and records each run under
+runs/wireload/. The margin of every row at wl = 1 and wl = 2 is tabulated in the datasheet,
+[doc/datasheet.rst](doc/datasheet.rst), which `make datasheet` generates from the recorded runs.
+
+| Figure at wl = 1 and wl = 2 (schematic) | tt | ss | ff |
+|---|---|---|---|
+| Far-end eye height, long channel | 74.7, 71.2 mV | 53.4, 48.8 mV | 86.9, 85.5 mV |
+| Energy per bit | 0.199, 0.210 pJ | 0.192, 0.206 pJ | 0.218, 0.228 pJ |
+| Main to post tap skew (project budget 2 ps) | 0.95, 2.12 ps (fails at wl = 2) | 0.99, 5.88 ps (fails at wl = 2) | 1.64, 0.36 ps |
+| Least setup and hold at the 4:1 mux windows (budget 20 ps at ss) | | 53.1, 46.8 ps; 65.0, 67.9 ps | |
+
+Every other row holds at wl = 2: no errors at any corner, pull-up and pull-down impedance move by
+less than 0.2 ohm, swing 0.411 Vppd, de-emphasis 10.65 dB with a largest step of 0.93 dB, wake
+0.10 ns (all at ss). The main to post skew grows because each pre-driver net carries the same
+wire however few units its segment drives, so the small post segments slow down more than the
+main segment (doc/failures.rst, Wire loads). The model's agreement with the lane at ss, pending
+at wl = 1, is 49.8% at wl = 2.
+
 ### Planted faults
 
-Each fault is a patch that `signoff run` applies to a copy of the project; its row must then fail.
+Each fault is a patch that `signoff run` applies to a copy of the project; its row, or the
+check named, must then fail.
 
 | Fault | Patch | Caught by |
 |---|---|---|
 | The 1-unit post segment takes the 2-unit segment's select | tests/faults/drv_post_select.patch | deemphasis_step at ss (largest step 2.51 dB on the patched copy) |
 | The post-code update of the FFE loop moves against its sign | tests/faults/ffe_post_sign.patch | logic_failures (the training cases) |
 | The replica's PU1 base resistor written a decade low | tests/faults/replica_base_slip.patch | train_cold_long: calibration ends in cal_fail at every corner |
+| The true mux node of the latch-mux left without its wire load | tests/faults/wire_load_missing.patch | the netlist check, `make netcheck` |
 
 The error rate is an estimate from the model's noise-free eye with the Gaussian noise and jitter
 stated; it is not a measured rate. The specification's rows that are not met yet, and the parts
@@ -111,7 +139,11 @@ targets, each recording its figures under runs/: `make model CHANNEL=short` (1e6
 after cold training on the model), `make train` (cold and warm training on both channels, with
 doc/train_C.png), `make model-bench`, `make wake`, `make swing`, `make deemph`, `make zout`,
 `make skew`, `make replica`, `make cmp`, `make sertiming` (the serialiser timing bench),
-`make tables` (gm/ID and FO4 tables) and `make channel-plot`; each takes `CORNER=tt|ss|ff`.
+`make tables` (gm/ID and FO4 tables), `make bathtub` (the model's error-rate estimate across the
+UI, doc/bathtub_C_long.png) and `make channel-plot`; each takes `CORNER=tt|ss|ff`. `make wireload`
+runs the wire-load study and `make datasheet` writes doc/datasheet.rst from the recorded runs;
+`make netcheck` (part of `make test`) checks that every local net of the cells carries its wire
+load.
 
 ## Tools
 
@@ -119,7 +151,7 @@ The project needs `signoff`, the sign-off command of this machine. `make check` 
 `signoff run signoff/tx.toml`, whose last line is the verdict. Only SIGNOFF PASS is signed off;
 SIGNOFF OPEN means that everything that failed is on signoff/pending. It also needs ngspice 45
 with OSDI, the ASAP7 kit under `$PDK_ROOT`, Verilator, Icarus Verilog, Yosys with read_slang, g++
-and, from Debian, libfftw3-dev, doctest-dev and gnuplot-nox.
+and, from Debian, libfftw3-dev, doctest-dev, gnuplot-nox and python3 (the datasheet's generator).
 
 ## Tree
 
@@ -129,9 +161,9 @@ and, from Debian, libfftw3-dev, doctest-dev and gnuplot-nox.
 | bench/ | ngspice benches and their scripts, channels, far end, clocks |
 | rtl/ | SystemVerilog: registers, calibration SAR, FFE training, sequencer, PRBS, serialiser, top |
 | model/ | C++ link model around the Verilated logic, its tests and the logic bench |
-| tools/ | C++ measurements: tables, channel check, words and PWL sources, eye, energy, supply, driver, calibration and serialiser timing |
+| tools/ | C++ measurements: tables, channel check, words and PWL sources, eye, energy, supply, driver, calibration, serialiser timing and the wire-load netlist check; the datasheet's generator (Python) |
 | tests/ | test inputs (cases/) and the planted faults (faults/) |
 | tables/ | generated gm/ID and FO4 tables (`make tables`) |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | design review, design failures, plots |
+| doc/ | datasheet (generated), design review, design failures, logic and model manuals, plots |
 | runs/ | recorded runs |

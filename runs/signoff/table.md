@@ -4,10 +4,10 @@
 | PRBS-7, 16 Gb/s, long channel, typical corner: bits compared (transistors) | at least 127 | 134 | bits | tt | 134 | 134 | met on the schematic |
 | PRBS-7, 16 Gb/s, long channel, trained taps: errors (transistors) | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
 | PRBS-7, 16 Gb/s, long channel, trained taps: bits compared per corner (transistors) | at least 127 | 133 | bits | ss | 133 | 134 | met on the schematic |
-| Far-end eye height at the termination, long channel, trained taps (transistors) | at least 40 | 53.521 | mV | ss | 53.521 | 53.521 | met on the schematic |
+| Far-end eye height at the termination, long channel, trained taps (transistors) | at least 40 | 53.392 | mV | ss | 53.392 | 53.392 | met on the schematic |
 | Far-end eye width at the termination, long channel, trained taps (transistors) | at least 0.4 | 0.712 | UI | ss | 0.712 | 0.712 | met on the schematic |
-| Energy from the CMOS 2:1 stage to the pads, clock buffers and Vs rail included (transistors) | at most 0.8 | 0.19892 | pJ/bit | tt | 0.19892 | 0.19892 | met on the schematic |
-| Link model against the transistor lane: far-end eye height, same bits and codes | at most 20 | 40.59 | % | ss | 2.81 | 40.59 | missed on the schematic |
+| Energy from the CMOS 2:1 stage to the pads, clock buffers and Vs rail included (transistors) | at most 0.8 | 0.19909 | pJ/bit | tt | 0.19909 | 0.19909 | met on the schematic |
+| Link model against the transistor lane: far-end eye height, same bits and codes | at most 20 | 40.93 | % | ss | 2.87 | 40.93 | missed on the schematic |
 | Differential swing into 100 ohm with FFE off (transistors) | at least 0.34 | 0.41109 | V | ss | 0.41109 | 0.41109 | met on the schematic |
 | Pull-up impedance at mid-swing after calibration, mismatch seeds included (transistors) | at least 45, at most 55 | 51.673 | ohm | ff | 48.85 | 51.673 | met on the schematic |
 | Pull-down impedance at mid-swing after calibration, mismatch seeds included (transistors) | at least 45, at most 55 | 50.637 | ohm | ss | 49.99 | 50.637 | met on the schematic |
