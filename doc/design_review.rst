@@ -25,9 +25,9 @@ or run is not built yet, the table says so, and the item is listed in signoff/pe
        after stream 0 changes.
      - The serialiser timing bench (``make sertiming CORNER=tt``, runs/sertiming_tt.txt): the
        ck4p0 edge may sit from -9.6 to 165.4 ps after the ck2i edge, and every window has at least
-       59.3 ps of setup and of hold at the nominal phase (tt, schematic); at ss the range is 2.1 to
-       164.6 ps with at least 53.8 ps (``make sertiming CORNER=ss``, runs/sertiming_ss.txt), and at
-       ff -15.4 to 165.9 ps with at least 55.9 ps (runs/sertiming_ff.txt). The lane is error-free
+       59.7 ps of setup and of hold at the nominal phase (tt, schematic); at ss the range is 2.1 to
+       164.6 ps with at least 53.1 ps (``make sertiming CORNER=ss``, runs/sertiming_ss.txt), and at
+       ff -15.4 to 165.9 ps with at least 56.1 ps (runs/sertiming_ff.txt). The lane is error-free
        at tt, ss and ff (runs/lane_*_long.txt).
    * - R2
      - A 7-bit trim could not hold the calibration pass shifted by a 35 mV comparator offset for an
@@ -83,7 +83,7 @@ or run is not built yet, the table says so, and the item is listed in signoff/pe
      - serious
      - Bits 0, 1, 4 and 5 of a word are taken on the ck2i falling edge and bits 2, 3, 6 and 7 on the
        ck2q falling edge. A word may arrive from -117 to +233 ps after the ck2i rising edge at tt
-       and at ff, and from -118 to +220 ps at ss.
+       and at ff, and from -117 to +220 ps at ss.
      - The serialiser timing bench sweeps the word launch and prints the window
        (runs/sertiming_tt.txt, runs/sertiming_ss.txt and runs/sertiming_ff.txt). The flow's
        output constraint and lane runs at both ends of the window are not built yet.

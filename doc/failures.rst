@@ -395,9 +395,10 @@ Duty distortion of the serial nets
    differential edge spread over the gap. It was found when the lane at ss fell short of the
    link model, whose pulse response is driven from clean buffered edges (Lane, below). A first
    stage of 6 and 16 fins overshot to -7.2 ps at ss. Fix: 8 and 13 fins, which put the switching
-   point low; the distortion is 4.3 ps at ss, -1.5 ps at tt and -2.5 ps at ff, which the bench
+   point low; the distortion is 4.2 ps at ss, -1.5 ps at tt and -2.5 ps at ff, which the bench
    now prints as serial_duty_distortion_ps (``make sertiming CORNER=C``, runs/sertiming_*.txt,
-   schematic), and every window keeps at least 53.8 ps of setup and of hold at ss.
+   schematic, with the clock and data nets of the bench loaded as in the slice), and every window
+   keeps at least 53.1 ps of setup and of hold at ss.
 
 Lane
 ----

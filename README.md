@@ -69,9 +69,9 @@ pulse-response model does not carry (doc/failures.rst, Lane).
 | Replica against driver, worst over codes 0 to 160 | 0.092% | 0.103% | 0.076% | `make replica CORNER=C` (runs/replica_*.txt) | schematic |
 | Comparator offset before the swap, worst case; resolution | 30.5 mV; 0.0625 mV | 33.2 mV; 0.0625 mV | | `make cmp CORNER=C` (runs/cmp_*.txt) | schematic |
 | Serialiser: bits through both taps, errors; window pulse | 40, 0; 101.1% | 40, 0; 100.5% | 40, 0; 101.5% | `make sertiming CORNER=C` (runs/sertiming_*.txt) | schematic |
-| Serialiser: least setup and hold at the 4:1 mux windows | 61.0, 59.3 ps | 53.8, 64.2 ps | 66.2, 55.9 ps | same | schematic |
-| Serial nets: 10-90% rise and fall; duty distortion | 9.5, 10.6 ps; -1.5 ps | 14.8, 15.9 ps; 4.3 ps | 6.4, 7.4 ps; -2.5 ps | same | schematic |
-| Word arrival window after the ck2i rising edge | -117 to +233 ps | -118 to +220 ps | -117 to +233 ps | same | schematic |
+| Serialiser: least setup and hold at the 4:1 mux windows | 60.6, 59.7 ps | 53.1, 65.0 ps | 65.9, 56.1 ps | same | schematic |
+| Serial nets: 10-90% rise and fall; duty distortion | 9.5, 10.6 ps; -1.5 ps | 14.8, 15.9 ps; 4.2 ps | 6.4, 7.3 ps; -2.5 ps | same | schematic |
+| Word arrival window after the ck2i rising edge | -117 to +233 ps | -117 to +220 ps | -117 to +233 ps | same | schematic |
 | Channel loss at 8 GHz (short, long) | 4.00, 14.00 dB | | | `make test` (test-channel) | channel model |
 
 ### Training and the link model
