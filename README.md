@@ -94,6 +94,10 @@ rows, on codes from calibration and training on the model at wl = 2, and records
 runs/wireload/. The margin of every row at wl = 1 and wl = 2 is tabulated in the datasheet,
 [doc/datasheet.rst](doc/datasheet.rst), which `make datasheet` generates from the recorded runs.
 
+The first figure of each pair is from `signoff run signoff/tx.toml --only spec` (runs/signoff/,
+runs/lane_C_long.txt) or, for the serialiser, `make sertiming CORNER=ss` (runs/sertiming_ss.txt);
+the second from `make wireload` (runs/wireload/BENCH_C.txt). All are from the schematic.
+
 | Figure at wl = 1 and wl = 2 (schematic) | tt | ss | ff |
 |---|---|---|---|
 | Far-end eye height, long channel | 74.7, 71.2 mV | 53.4, 48.8 mV | 86.9, 85.5 mV |
