@@ -21,11 +21,20 @@ done
 # levels above the leaf cells of $SIGNOFF_NETLIST, included by path
 levels="tx_drv tx_sertap tx_slice"
 
-# timing
-ui=62.5e-12
-period=500e-12
+# timing at the line rate, RATE_GBPS 16 unless set
+# The ck4 offset scales with the UI. The serialiser's phase window runs from 2 to 165 ps at ss and
+# 16 Gb/s (runs/sertiming_ss.txt), and its late end lies three UI after a stream change, so at
+# 20 Gb/s it shrinks to about 2 to 127 ps and 56 ps keeps the share of it that 70 ps has at 16 Gb/s.
+# At 20 Gb/s the long channel's eye is closed with FFE off, so the checker never locks from the reset
+# post code. Cold training then starts with the top preset (23) written to the codes register.
+rate=${RATE_GBPS:-16}
+case $rate in
+  16) ui=62.5e-12 period=500e-12 rate_ck4_offset=70e-12 start_post=0 ;;
+  20) ui=50e-12 period=400e-12 rate_ck4_offset=56e-12 start_post=23 ;;
+  *) echo "lane: RATE_GBPS must be 16 or 20, not '$rate'" >&2; exit 1 ;;
+esac
 launch=${LAUNCH:-200e-12}
-ck4_offset=${CK4_OFFSET:-70e-12}
+ck4_offset=${CK4_OFFSET:-$rate_ck4_offset}
 lead_in=16
 compare=128
 # Step ceiling: under Gear the channel ladder needs 2 ps, the far end alone moving by 2.0 mV at
@@ -47,9 +56,10 @@ cycles=$(awk -v t="$tstop" -v l="$launch" -v p="$period" 'BEGIN { c = (t - l) / 
 # stand in for them in design runs. The tables are made in either case, for the model's eye.
 lane_codes() {
   tables=$SIGNOFF_DIR/tables
-  "$root/bench/lib/tables.sh" "$tables" > "$SIGNOFF_DIR/tables.txt"
+  RATE_GBPS=$rate "$root/bench/lib/tables.sh" "$tables" > "$SIGNOFF_DIR/tables.txt"
   local status=0
-  "$bin/tx_model" train --channel "$channel" --tables "$tables" > "$SIGNOFF_DIR/train.txt" || status=$?
+  "$bin/tx_model" train --channel "$channel" --tables "$tables" --rate-gbps "$rate" --start-post-code $start_post \
+    > "$SIGNOFF_DIR/train.txt" || status=$?
   [ $status = 0 ] || { echo "lane: cold or warm training on the model did not end done (train.txt)" >&2; exit 1; }
   local name
   for name in pu_code pd_code post_code_cold_$channel best_post_code_$channel; do
@@ -143,7 +153,7 @@ vssb vssb 0 0
 $(for net in dm0 dm1 dm2 dm3 dm4 dm5 dm6 dm7 dp0 dp1 dp2 dp3 dp4 dp5 dp6 dp7 ck2i ck2q ck4p0 ck4p90 ck4p180 ck4p270; do echo "cw_$net $net 0 {0.15f*cscale*wl}"; done)
 
 * clocks
-xclk vddb vssb ck2i ck2q ck4p0 ck4p90 ck4p180 ck4p270 bench_clocks ck4offset=$ck4_offset
+xclk vddb vssb ck2i ck2q ck4p0 ck4p90 ck4p180 ck4p270 bench_clocks ck4offset=$ck4_offset period=$period
 
 * slice
 xslice vddck vddser vdd vsx 0 dm0 dm1 dm2 dm3 dm4 dm5 dm6 dm7 dp0 dp1 dp2 dp3 dp4 dp5 dp6 dp7
@@ -369,8 +379,8 @@ model_eye() {
   local post=$1 bits lane_height
   bits=$(sed -n 's/^bits = //p' eye_far.txt)
   lane_height=$(sed -n 's/^eye_height_mv = //p' eye_far.txt)
-  "$bin/tx_model" lane --tables "$tables" --channel "$channel" --bits bits.txt --lead-in "$lead_in" \
-    --compare "$bits" --pu-code "$pu_code" --pd-code "$pd_code" --post-code "$post" > model_eye.txt
+  "$bin/tx_model" lane --tables "$tables" --rate-gbps "$rate" --channel "$channel" --bits bits.txt \
+    --lead-in "$lead_in" --compare "$bits" --pu-code "$pu_code" --pd-code "$pd_code" --post-code "$post" > model_eye.txt
   local name value
   for name in eye_height_mv eye_width_ui vs_ripple_mv errors; do
     value=$(sed -n "s/^$name = //p" model_eye.txt)

@@ -17,7 +17,7 @@ const double step = 0.5e-12;
 double knotted(const std::vector<double>& knots, double t)
 {
     const int middle = int(knots.size() / 2);
-    double position = (t - cursor) / ui_s + middle;
+    double position = (t - cursor) / default_ui_s + middle;
     if (position <= 0 || position >= double(knots.size() - 1))
         return 0;
     int lower = int(position);

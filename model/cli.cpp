@@ -10,7 +10,8 @@ namespace {
 const char* usage =
     "usage: tx_model tables --out FOLDER [ideal options]\n"
     "       tx_model cal (--tables FOLDER | --ideal) [options]\n"
-    "       tx_model train --channel short|long [--trace FILE] (--tables FOLDER | --ideal) [options]\n"
+    "       tx_model train --channel short|long [--trace FILE] [--start-post-code N] (--tables FOLDER | --ideal)\n"
+    "                      [options]\n"
     "       tx_model prbs --channel short|long [--bits N] [--poly 7|31] (--tables FOLDER | --ideal) [options]\n"
     "       tx_model bathtub --channel short|long [--bits N] [--poly 7|31] [--steps N] (--tables FOLDER | --ideal)\n"
     "                        [options]\n"
@@ -21,7 +22,7 @@ const char* usage =
     "       tx_model logic\n"
     "ideal options: --vs V --pullup-offset-mv MV --untrimmed-pu-ohm R --untrimmed-pd-ohm R --r-ext-ohm R\n"
     "               --cmp-offset-mv MV --cmp-resolution-mv MV --driver-cap-ff C --cscale S --edge-ps T\n"
-    "options: --noise-mv MV (1) --jitter-ps PS (0.625) --seed N (1)\n";
+    "options: --noise-mv MV (1) --jitter-ps PS (0.625) --seed N (1) --rate-gbps R (16)\n";
 
 std::set<std::string> with(std::set<std::string> names, std::initializer_list<const char*> more)
 {
@@ -74,9 +75,11 @@ int tx_model(const std::vector<std::string>& args, std::ostream& out, std::ostre
         }
 
         Arguments arguments(rest, with(source_options(), {"channel", "bits", "poly", "trace", "lead-in", "compare",
-                                                          "pu-code", "pd-code", "post-code", "samples", "steps"}));
-        if (arguments.has("trace") && command != "train")
-            throw Failure("--trace belongs to train");
+                                                          "pu-code", "pd-code", "post-code", "samples", "steps",
+                                                          "start-post-code"}));
+        for (const char* name : {"trace", "start-post-code"})
+            if (arguments.has(name) && command != "train")
+                throw Failure(std::string("--") + name + " belongs to train");
         if (arguments.has("steps") && command != "bathtub")
             throw Failure("--steps belongs to bathtub");
         for (const char* name : {"lead-in", "compare", "pu-code", "pd-code", "post-code", "samples"})
@@ -85,8 +88,12 @@ int tx_model(const std::vector<std::string>& args, std::ostream& out, std::ostre
         Source source = load_source(arguments, command == "cal");
         if (command == "cal")
             return run_calibration(source, out);
-        if (command == "train")
-            return run_training(source, channel_of(arguments), out, arguments.text("trace", ""));
+        if (command == "train") {
+            long start = arguments.whole("start-post-code", 0);
+            if (start < 0 || start > max_post_code)
+                throw Failure("--start-post-code must lie between 0 and 23");
+            return run_training(source, channel_of(arguments), out, arguments.text("trace", ""), int(start));
+        }
         if (command == "sweep")
             return run_sweep(source, channel_of(arguments), out);
         if (command == "lane") {

@@ -66,13 +66,14 @@ PulseTable ideal_pulse(const IdealBlocks& blocks, const std::string& route_name,
     channel::Pulse pulse;
     pulse.start_s = 20e-12;
     pulse.edge_s = blocks.edge;
-    pulse.width_s = ui_s;
+    pulse.width_s = blocks.ui_s;
     pulse.amplitude_v = 2 * drive;
 
     PulseTable table;
     table.path = "ideal pulse response, " + route_name + " channel";
     table.start = 0;
     table.step = blocks.step;
+    table.ui_s = blocks.ui_s;
     table.volts = channel::pulse_response(transfer, pulse, blocks.step, blocks.points);
     const double zeros = -drive * transfer(0).real();
     for (double& v : table.volts)
@@ -104,6 +105,7 @@ Tables ideal_tables(const IdealBlocks& blocks)
 
     Tables tables;
     tables.source = "ideal blocks";
+    tables.ui_s = blocks.ui_s;
     Setup& setup = tables.setup;
     setup.vdd = blocks.vdd;
     setup.vs = blocks.vs;
@@ -154,7 +156,7 @@ Tables ideal_tables(const IdealBlocks& blocks)
             int oldest = (pattern >> 2) & 1, previous = (pattern >> 1) & 1, bit = pattern & 1;
             State before = state(post, previous, oldest), now = state(post, bit, previous);
             double charge = near_cap * (std::max(0.0, now.vp - before.vp) + std::max(0.0, now.vn - before.vn));
-            tables.vs_current.amps[post][pattern] = now.amps + charge / ui_s;
+            tables.vs_current.amps[post][pattern] = now.amps + charge / blocks.ui_s;
         }
 
     // replica, 64 units, tracking the driver
@@ -184,10 +186,10 @@ std::string describe(const IdealBlocks& blocks)
     std::snprintf(text, sizeof text,
                   "ideal blocks: vs %.4g V, pull-up offset %.4g mV, untrimmed %.4g/%.4g ohm, pads %.4g fF, "
                   "driver %.4g fF, edge %.4g ps, external resistor %.4g ohm, comparator offset %.4g mV, "
-                  "resolution %.4g mV",
+                  "resolution %.4g mV, rate %.4g Gb/s",
                   blocks.vs, blocks.pullup_offset * 1e3, blocks.untrimmed_pullup_ohm, blocks.untrimmed_pulldown_ohm,
                   blocks.pad_cap * blocks.cscale * 1e15, blocks.driver_cap * 1e15, blocks.edge * 1e12, blocks.r_ext,
-                  blocks.comparator_offset * 1e3, blocks.comparator_resolution * 1e3);
+                  blocks.comparator_offset * 1e3, blocks.comparator_resolution * 1e3, 1e-9 / blocks.ui_s);
     return text;
 }
 

@@ -17,6 +17,7 @@ struct IdealBlocks {
     double pad_cap = 200e-15;
     double driver_cap = 200e-15;
     double edge = 15e-12;                // 0 to 100% of each data edge
+    double ui_s = default_ui_s;
     double r_ext = 50;
     double comparator_offset = 0;        // referred to the comparator's plus input
     double comparator_resolution = 0.5e-3;

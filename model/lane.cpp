@@ -24,14 +24,20 @@ int encode_post(int code)
     return low | (middle << 3) | (upper << 4);
 }
 
+long back_channel_cycles(double ui_s)
+{
+    return long(std::ceil(100e-9 / (32 * ui_s) - 1e-6));
+}
+
 Lane::Lane(const Tables& tables, const LaneOptions& options_in)
-    : link(tables, options_in.channel, options_in.noise, 0),
+    : logic(32 * tables.pulse(options_in.channel).ui_s),
+      link(tables, options_in.channel, options_in.noise, 0),
       replica(tables, options_in.noise.seed ^ 0x5a5a5a5aull),
       options(options_in)
 {
     word_offset = options.word_offset >= 0
                       ? options.word_offset % 32
-                      : int(std::lround(link.pulse().peak_time() / ui_s)) % 32;
+                      : int(std::lround(link.pulse().peak_time() / link.pulse().ui())) % 32;
     logic.on_ck2i = [this] { take_word(); };
     logic.on_ck500 = [this] { clock_edge(); };
 }
@@ -120,6 +126,7 @@ TrainResult run_command(Lane& lane, uint32_t command, long limit_cycles)
         logic.cycle();
     result.ended = !logic.top().train_busy;
     result.cycles = logic.ck500_edges() - start;
+    result.cycle_s = logic.cycle_s();
 
     result.status = logic.read(reg::status);
     result.end_reason = reg::end_reason(result.status);

@@ -8,10 +8,13 @@
 
 namespace model {
 
+// ck500 cycles of the 100 ns back channel at a UI, rounded up
+long back_channel_cycles(double ui_s);
+
 struct LaneOptions {
     std::string channel = "long";
     Noise noise;
-    long back_cycles = 50;  // 100 ns at 500 MHz
+    long back_cycles = 50;  // 100 ns at 500 MHz, back_channel_cycles at another rate
     int word_offset = -1;   // far-end word boundary in UIs after the sent words', -1: the channel's delay
 };
 
@@ -61,17 +64,17 @@ struct TrainResult {
     int end_reason = 0;
     long cycles = 0;        // from the command's write edge to busy low, counted by the model
     long logic_cycles = 0;  // TRAIN_CYCLES
+    double cycle_s = 2e-9;  // ck500 at the rate
     int pu_code = 0, pd_code = 0, post_code = 0;
     int trained_code = 0, level_mv = 0, steps = 0, windows = 0;
     bool done = false, cal_fail = false;
 
-    double time_us() const { return cycles * 2e-3; }
+    double time_us() const { return cycles * cycle_s * 1e6; }
 };
 
 TrainResult run_command(Lane& lane, uint32_t command, long limit_cycles);
-// the model's limit on a training run, in ck500 cycles of 2 ns
+// the model's limit on a training run, in ck500 cycles (100 us at 500 MHz)
 constexpr long train_limit_cycles = 50000;
-constexpr double train_limit_us = train_limit_cycles * 2e-3;
 TrainResult cold_training(Lane& lane, long limit_cycles = train_limit_cycles);
 TrainResult warm_training(Lane& lane, long limit_cycles = train_limit_cycles);
 TrainResult calibration(Lane& lane, long limit_cycles = train_limit_cycles);

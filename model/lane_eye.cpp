@@ -51,13 +51,14 @@ struct Sent {
     double ripple = 0;
 };
 
-Sent send(const Tables& tables, const std::vector<uint8_t>& bits, const LaneEyeSetup& setup, double ratio)
+Sent send(const Tables& tables, const std::vector<uint8_t>& bits, const LaneEyeSetup& setup, double ratio,
+          double ui_s)
 {
     const auto& currents = tables.vs_current.amps[setup.post_code];
     double mean = 0;
     for (double amps : currents)
         mean += amps / 8;
-    Supply supply(tables.setup.vs, tables.setup.cscale, mean);
+    Supply supply(tables.setup.vs, tables.setup.cscale, mean, ui_s);
 
     Sent sent;
     double low = 0, high = 0;
@@ -95,13 +96,14 @@ LaneEye lane_eye(const Tables& tables, const std::vector<uint8_t>& bits, const L
     if (setup.lead_in + setup.compare > long(bits.size()))
         throw Failure("the lead-in and the compared bits need " + std::to_string(setup.lead_in + setup.compare) +
                       " bits, the file holds " + std::to_string(bits.size()));
+    const Pulse pulse(tables.pulse(setup.channel));
+    const double ui_s = pulse.ui();
     if (!(setup.step > 0) || setup.step > ui_s / 4)
         throw Failure("the latency step must be positive and at most a quarter UI");
 
-    const Pulse pulse(tables.pulse(setup.channel));
     Driver driver(tables);
     const double ratio = driver.swing_ratio(setup.pu_code, setup.pd_code);
-    const Sent sent = send(tables, bits, setup, ratio);
+    const Sent sent = send(tables, bits, setup, ratio, ui_s);
     const long count = long(sent.symbols.size());
 
     // far-end samples of the compared bits at one latency

@@ -16,7 +16,7 @@ const double cursor = 1000e-12;
 double hat(double t)
 {
     const double knots[] = {0, 0.005, 0.1, 0.02, 0};
-    double position = (t - cursor) / ui_s + 2;
+    double position = (t - cursor) / default_ui_s + 2;
     if (position <= 0 || position >= 4)
         return 0;
     int lower = int(position);

@@ -28,7 +28,7 @@ double crossing(Function difference, double top)
 }  // namespace
 
 Pulse::Pulse(const PulseTable& table)
-    : first(table.start), step(table.step), zeros_level(table.volts.front())
+    : ui_s(table.ui_s), first(table.start), step(table.step), zeros_level(table.volts.front())
 {
     values.reserve(table.volts.size());
     double highest = 0;
@@ -42,6 +42,8 @@ Pulse::Pulse(const PulseTable& table)
     }
     if (!(highest > 0))
         throw Failure(table.path + ": pulse response never rises above its first value");
+    if (!(ui_s > 0 && step > 0 && step <= ui_s / 4))
+        throw Failure(table.path + ": the time step must be positive and at most a quarter UI");
 }
 
 double Pulse::at(double time) const
@@ -64,6 +66,7 @@ Taps taps_at(const Pulse& pulse, double cursor_time, int pre, int length)
     Taps taps;
     taps.cursor_time = cursor_time;
     taps.pre = pre;
+    const double ui_s = pulse.ui();
     for (int i = 0; i < length; ++i) {
         double time = cursor_time + (i - pre) * ui_s;
         taps.values.push_back(pulse.at(time));
@@ -90,8 +93,8 @@ Taps taps_at(const Pulse& pulse, double cursor_time)
             first = std::min(first, t);
             last = std::max(last, t);
         }
-    int pre = int(std::ceil((pulse.peak_time() - first) / ui_s)) + 1;
-    int post = int(std::ceil((last - pulse.peak_time()) / ui_s)) + 1;
+    int pre = int(std::ceil((pulse.peak_time() - first) / pulse.ui())) + 1;
+    int post = int(std::ceil((last - pulse.peak_time()) / pulse.ui())) + 1;
     return taps_at(pulse, cursor_time, pre, pre + post + 1);
 }
 
@@ -132,7 +135,7 @@ Phase best_phase(const Pulse& pulse, int code)
 {
     Taps shape = taps_at(pulse, pulse.peak_time());
     Phase best{pulse.peak_time(), -1e9};
-    const int reach = int(std::floor(0.5 * ui_s / pulse.resolution()));
+    const int reach = int(std::floor(0.5 * pulse.ui() / pulse.resolution()));
     for (int i = -reach; i <= reach; ++i) {
         double time = pulse.peak_time() + i * pulse.resolution();
         double eye = peak_distortion_eye(with_post(taps_at(pulse, time, shape.pre, int(shape.values.size())), code));
@@ -172,7 +175,7 @@ double log_q(double x)
 }
 
 // zero-order hold over one UI, exp of the augmented matrix by its series
-Supply::Supply(double vs_volts, double cscale, double amps) : vs(vs_volts), start_amps(amps)
+Supply::Supply(double vs_volts, double cscale, double amps, double ui_s) : vs(vs_volts), start_amps(amps)
 {
     const double capacitance = bypass * cscale;
     const double a[3][3] = {{-resistance / inductance, -1 / inductance, 0},
@@ -255,7 +258,8 @@ Link::Link(const Tables& tables_in, const std::string& channel, const Noise& noi
       response(tables_in.pulse(channel)),
       noise(noise_in),
       driver(tables_in),
-      supply(tables_in.setup.vs, tables_in.setup.cscale, mean_current(tables_in.vs_current, start_code)),
+      supply(tables_in.setup.vs, tables_in.setup.cscale, mean_current(tables_in.vs_current, start_code),
+             response.ui()),
       generator(noise_in.seed)
 {
     Taps shape = taps_at(response, response.peak_time());
@@ -399,6 +403,7 @@ RunEye analyse_run(const Pulse& pulse, double cursor_time, const std::vector<dou
         return eye_height(samples_at(taps_at(pulse, time, span.pre, span.length), symbols, first, last), bits, first);
     };
 
+    const double ui_s = pulse.ui();
     RunEye eye;
     eye.bits = last - first + 1;
     eye.cursor_time = cursor_time;
@@ -445,7 +450,7 @@ Bathtub bathtub(const Pulse& pulse, double cursor_time, const std::vector<double
     Bathtub tub;
     for (int k = 0; k <= steps; ++k) {
         const double phase = double(2 * k - steps) / (2 * steps);
-        Taps taps = taps_at(pulse, cursor_time + phase * ui_s, span.pre, span.length);
+        Taps taps = taps_at(pulse, cursor_time + phase * pulse.ui(), span.pre, span.length);
         std::vector<double> y = samples_at(taps, symbols, span.first, span.last);
         std::vector<double> dy = samples_at(taps, symbols, span.first, span.last, true);
         tub.phase_ui.push_back(phase);

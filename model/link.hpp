@@ -23,9 +23,10 @@ public:
     double start() const { return first; }
     double stop() const { return first + step * double(values.size() - 1); }
     double resolution() const { return step; }
+    double ui() const { return ui_s; }
 
 private:
-    double first, step, zeros_level, peak = 0;
+    double ui_s, first, step, zeros_level, peak = 0;
     std::vector<double> values;
 };
 
@@ -63,10 +64,10 @@ struct Sweep {
 
 Sweep sweep_post_codes(const Pulse& pulse);
 
-// noise and jitter stated in every report
+// noise and jitter stated in every report; the jitter stays 1% of the 16 Gb/s UI at any rate
 struct Noise {
     double sigma_v = 1e-3;
-    double jitter_s = 0.01 * ui_s;
+    double jitter_s = 0.01 * default_ui_s;
     uint64_t seed = 1;
 };
 
@@ -76,7 +77,7 @@ double log_q(double x);
 // Vs network: 1 nH and 0.2 ohm from the bench onto 200 pF scaled by cscale, stepped one UI at a time
 class Supply {
 public:
-    Supply(double vs, double cscale, double start_amps);
+    Supply(double vs, double cscale, double start_amps, double ui_s);
     void step(double amps);
     double deviation() const { return state[1]; }
 

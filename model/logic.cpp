@@ -14,8 +14,10 @@ const char* end_name(int reason)
     return reason >= 0 && reason < 8 ? names[reason] : "unknown";
 }
 
-Logic::Logic() : context(std::make_unique<VerilatedContext>())
+Logic::Logic(double cycle_s) : context(std::make_unique<VerilatedContext>()), cycle_seconds(cycle_s)
 {
+    if (!(cycle_s > 0))
+        throw Failure("the ck500 cycle must be positive");
     model = std::make_unique<Vtx_top>(context.get());
     model->rst_n = 1;
     model->reg_wr = 0;

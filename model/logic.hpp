@@ -4,6 +4,8 @@
 #include <functional>
 #include <memory>
 
+#include "tables.hpp"
+
 class VerilatedContext;
 class Vtx_top;
 
@@ -28,10 +30,12 @@ inline int state(uint32_t status) { return int((status >> 12) & 7); }
 
 const char* end_name(int reason);
 
-// Verilated tx_top on a 125 ps tick, ck500, ck1g and ck2i rising together every 2 ns
+// Verilated tx_top on a 125 ps tick, ck500, ck1g and ck2i rising together every 2 ns. The ticks are
+// those of 16 Gb/s at any rate. cycle_s is a ck500 cycle (32 UI) at the line rate, which turns counts
+// of cycles into time.
 class Logic {
 public:
-    Logic();
+    explicit Logic(double cycle_s = 32 * default_ui_s);
     ~Logic();
     Logic(const Logic&) = delete;
     Logic& operator=(const Logic&) = delete;
@@ -48,6 +52,7 @@ public:
     Vtx_top& top() { return *model; }
     long long now_ps() const { return time_ps; }
     long ck500_edges() const { return edges; }
+    double cycle_s() const { return cycle_seconds; }
 
     std::function<void()> on_ck2i;
     std::function<void()> on_ck500;
@@ -62,6 +67,7 @@ private:
     std::unique_ptr<Vtx_top> model;
     long long time_ps = 0;
     long edges = 0;
+    double cycle_seconds;
 };
 
 }  // namespace model

@@ -24,10 +24,10 @@ const double step = 0.5e-12;
 const double cursor = 1000e-12;
 
 // knots at the UI around the cursor: 5 mV, 100 mV, 20 mV, straight lines between, zero outside
-double hat(double t)
+double hat(double t, double ui = default_ui_s)
 {
     const double knots[] = {0, 0.005, 0.1, 0.02, 0};
-    double position = (t - cursor) / ui_s + 2;
+    double position = (t - cursor) / ui + 2;
     if (position <= 0 || position >= 4)
         return 0;
     int lower = int(position);
@@ -35,14 +35,15 @@ double hat(double t)
     return knots[lower] + share * (knots[lower + 1] - knots[lower]);
 }
 
-PulseTable known_pulse()
+PulseTable known_pulse(double ui = default_ui_s)
 {
     PulseTable table;
     table.path = "known pulse";
+    table.ui_s = ui;
     table.start = 0;
     table.step = step;
     for (int i = 0; i <= 5000; ++i)
-        table.volts.push_back(-0.125 + 2 * hat(i * step));
+        table.volts.push_back(-0.125 + 2 * hat(i * step, ui));
     return table;
 }
 
@@ -124,7 +125,7 @@ TEST_CASE("post tap by superposition equals the direct sum of main and post puls
 
     double offset = pulse.zeros();
     for (int j = -40; j <= 40; ++j)
-        offset += pulse.at(time + j * ui_s);
+        offset += pulse.at(time + j * default_ui_s);
 
     size_t compared = 0;
     double worst = 0;
@@ -133,8 +134,8 @@ TEST_CASE("post tap by superposition equals the direct sum of main and post puls
             continue;
         double direct = offset;
         for (size_t n = 0; n < bits.size(); ++n) {
-            double shift = time + (sample.index - long(n)) * ui_s;
-            direct += (2 * bits[n] - 1) * ((64.0 - code) / 64 * pulse.at(shift) - code / 64.0 * pulse.at(shift - ui_s));
+            double shift = time + (sample.index - long(n)) * default_ui_s;
+            direct += (2 * bits[n] - 1) * ((64.0 - code) / 64 * pulse.at(shift) - code / 64.0 * pulse.at(shift - default_ui_s));
         }
         worst = std::max(worst, std::abs(sample.y - direct));
         ++compared;
@@ -170,9 +171,138 @@ TEST_CASE("driver swing and replica null of the ideal blocks")
     CHECK(comparator.resolution() == doctest::Approx(0.5e-3).epsilon(1e-3));
 }
 
+TEST_CASE("a 20 Gb/s pulse is sampled at its own 50 ps UI")
+{
+    // the known pulse with its knots 50 ps apart: a tap read 62.5 ps off the cursor would see
+    // 15 and 3.75 mV in place of 20 and 5 mV, an eye of 162.5 mV
+    const double ui = ui_of_rate(20);
+    CHECK(ui == doctest::Approx(50e-12));
+    PulseTable table = known_pulse(ui);
+    Pulse pulse(table);
+    CHECK(pulse.ui() == doctest::Approx(50e-12));
+    Phase best = best_phase(pulse, 0);
+    CHECK(best.cursor_time == doctest::Approx(cursor).epsilon(1e-6));
+    CHECK(best.eye == doctest::Approx(0.15).epsilon(1e-6));
+
+    Taps taps = with_post(taps_at(pulse, cursor), 13);
+    CHECK(taps.values[taps.pre - 1] == doctest::Approx(51 * 0.005 / 64));
+    CHECK(taps.values[taps.pre + 1] == doctest::Approx((51 * 0.02 - 13 * 0.1) / 64));
+
+    // the eye closes at the same fractions of its own UI
+    std::vector<int> bits = prbs7(5000);
+    std::vector<double> symbols;
+    std::vector<uint8_t> sent;
+    for (int bit : bits) {
+        symbols.push_back(2 * bit - 1);
+        sent.push_back(uint8_t(bit));
+    }
+    RunEye eye = analyse_run(pulse, cursor, symbols, sent, 64, Noise{0.01, 0, 1});
+    CHECK(eye.height == doctest::Approx(0.15).epsilon(1e-6));
+    CHECK(eye.width_ui == doctest::Approx(0.075 / 0.19 + 0.075 / 0.16).epsilon(0.012));
+
+    // the same table read as 16 Gb/s finds the wrong taps
+    table.ui_s = default_ui_s;
+    CHECK(best_phase(Pulse(table), 0).eye == doctest::Approx(0.1625).epsilon(1e-6));
+}
+
+TEST_CASE("the rate is 8 to 32 Gb/s and the logic's clocks follow it")
+{
+    CHECK(ui_of_rate(16) == default_ui_s);
+    CHECK(failure_of([] { ui_of_rate(0); }).find("outside 8 to 32") != std::string::npos);
+    CHECK(failure_of([] { ui_of_rate(40); }).find("outside 8 to 32") != std::string::npos);
+    CHECK(back_channel_cycles(default_ui_s) == 50);
+    CHECK(back_channel_cycles(50e-12) == 63);
+
+    std::ostringstream out, err;
+    CHECK(tx_model({"train", "--channel", "short", "--ideal", "--rate-gbps", "2O"}, out, err) == 1);
+    CHECK(err.str().find("--rate-gbps: '2O' is not a number") != std::string::npos);
+    CHECK(tx_model({"train", "--channel", "short", "--ideal", "--rate-gbps", "64"}, out, err) == 1);
+
+    // a training at 20 Gb/s counts its time in ck500 cycles of 1.6 ns
+    IdealBlocks blocks;
+    blocks.ui_s = 50e-12;
+    Tables tables = ideal_tables(blocks);
+    CHECK(tables.pulse_short.ui_s == doctest::Approx(50e-12));
+    LaneOptions options;
+    options.channel = "short";
+    options.back_cycles = back_channel_cycles(blocks.ui_s);
+    Lane lane(tables, options);
+    CHECK(lane.logic.cycle_s() == doctest::Approx(1.6e-9));
+    lane.start();
+    TrainResult cold = cold_training(lane);
+    CHECK(cold.done);
+    CHECK(cold.time_us() == doctest::Approx(cold.cycles * 1.6e-3));
+
+    std::ostringstream report, report_err;
+    CHECK(tx_model({"train", "--channel", "short", "--ideal", "--rate-gbps", "20"}, report, report_err) == 0);
+    CHECK(report.str().find("ck500 cycles of 1.6 ns (625 MHz)") != std::string::npos);
+}
+
+TEST_CASE("at 20 Gb/s the long channel locks only from a start post code")
+{
+    // with FFE off the eye is closed, so the checker never locks and the cold run times out
+    std::ostringstream out, err;
+    CHECK(tx_model({"train", "--channel", "long", "--ideal", "--rate-gbps", "20"}, out, err) == 1);
+    CHECK(out.str().find("cold_long: ended by timeout_lock") != std::string::npos);
+
+    std::ostringstream started, started_err;
+    CHECK(tx_model({"train", "--channel", "long", "--ideal", "--rate-gbps", "20", "--start-post-code", "23"}, started,
+                   started_err) == 0);
+    CHECK(started.str().find("cold_long: ended by done") != std::string::npos);
+
+    std::ostringstream bad, bad_err;
+    CHECK(tx_model({"train", "--channel", "long", "--ideal", "--start-post-code", "24"}, bad, bad_err) == 1);
+    CHECK(bad_err.str().find("--start-post-code must lie between 0 and 23") != std::string::npos);
+    CHECK(tx_model({"sweep", "--channel", "long", "--ideal", "--start-post-code", "3"}, bad, bad_err) == 1);
+    CHECK(bad_err.str().find("--start-post-code belongs to train") != std::string::npos);
+}
+
+TEST_CASE("tables made at 20 Gb/s are read at 20 Gb/s only")
+{
+    const std::string folder = scratch + "/rate20";
+    fs::remove_all(folder);
+    IdealBlocks blocks;
+    blocks.ui_s = 50e-12;
+    write_tables(ideal_tables(blocks), folder, "corner tt, test, rate 20 Gb/s");
+    Tables read = read_tables(folder, 50e-12);
+    CHECK(read.ui_s == doctest::Approx(50e-12));
+    CHECK(read.pulse_long.ui_s == doctest::Approx(50e-12));
+    CHECK(failure_of([&] { read_tables(folder); }).find("made at 20 Gb/s, read at 16 Gb/s") != std::string::npos);
+
+    // tables that state no rate were made at 16 Gb/s
+    const std::string plain = scratch + "/rate16";
+    fs::remove_all(plain);
+    write_tables(ideal_tables(IdealBlocks()), plain, "corner tt, test");
+    CHECK(failure_of([&] { read_tables(plain, 50e-12); }).find("made at 16 Gb/s, read at 20 Gb/s") !=
+          std::string::npos);
+
+    std::ostringstream out, err;
+    CHECK(tx_model({"sweep", "--channel", "long", "--tables", folder, "--rate-gbps", "20"}, out, err) == 0);
+    CHECK(tx_model({"sweep", "--channel", "long", "--tables", folder}, out, err) == 1);
+}
+
+TEST_CASE("Vs network at 50 ps steps dips after the same 0.70 ns, 14 UI")
+{
+    Supply supply(0.45, 1, 0, 50e-12);
+    double lowest = 0;
+    int lowest_at = 0;
+    for (int n = 0; n < 12500; ++n) {
+        supply.step(1e-3);
+        if (supply.deviation() < lowest) {
+            lowest = supply.deviation();
+            lowest_at = n;
+        }
+    }
+    CHECK(supply.deviation() == doctest::Approx(-0.2e-3).epsilon(1e-3));
+    CHECK(lowest_at >= 12);
+    CHECK(lowest_at <= 15);
+    CHECK(lowest < -1.9e-3);
+    CHECK(lowest > -2.4e-3);
+}
+
 TEST_CASE("Vs network rings at 356 MHz and settles at the drop across 0.2 ohm")
 {
-    Supply supply(0.45, 1, 0);
+    Supply supply(0.45, 1, 0, default_ui_s);
     double lowest = 0;
     int lowest_at = 0;
     for (int n = 0; n < 10000; ++n) {
@@ -412,6 +542,8 @@ TEST_CASE("a missing, truncated or garbled table stops the model at its file and
         {"driver_iv_header.txt", "driver_iv.txt", "driver_iv.txt:2: header"},
         {"pulse_coarse.txt", "pulse_short.txt", "pulse_short.txt:4: time step must be 1 ps or finer"},
         {"replica_setup_nan.txt", "replica_setup.txt", "replica_setup.txt:3: 'nan' is not a number"},
+        {"pulse_rate20.txt", "pulse_short.txt", "pulse_short.txt:1: made at 20 Gb/s, read at 16 Gb/s"},
+        {"pulse_rate_garbled.txt", "pulse_short.txt", "pulse_short.txt:1: the rate in"},
     };
     for (const auto& b : broken) {
         CAPTURE(b.input);

@@ -64,7 +64,7 @@ const std::set<std::string>& source_options()
     static const std::set<std::string> names = {
         "tables",        "ideal",          "vs",           "pullup-offset-mv", "untrimmed-pu-ohm",
         "untrimmed-pd-ohm", "r-ext-ohm",   "cmp-offset-mv", "cmp-resolution-mv", "driver-cap-ff",
-        "cscale",        "edge-ps",        "noise-mv",     "jitter-ps",        "seed"};
+        "cscale",        "edge-ps",        "noise-mv",     "jitter-ps",        "seed",             "rate-gbps"};
     return names;
 }
 
@@ -81,6 +81,7 @@ IdealBlocks ideal_blocks(const Arguments& a)
     blocks.driver_cap = 1e-15 * a.number("driver-cap-ff", blocks.driver_cap * 1e15);
     blocks.cscale = a.number("cscale", blocks.cscale);
     blocks.edge = 1e-12 * a.number("edge-ps", blocks.edge * 1e12);
+    blocks.ui_s = ui_of_rate(a.number("rate-gbps", default_rate_gbps));
     return blocks;
 }
 
@@ -95,7 +96,9 @@ Source load_source(const Arguments& a, bool calibration_only)
             if (a.has(name))
                 throw Failure(std::string("--") + name + " sets an ideal block and needs --ideal, not --tables");
         const std::string folder = a.text("tables", "");
-        source.tables = calibration_only ? read_calibration_tables(folder) : read_tables(folder);
+        const double ui_s = ui_of_rate(a.number("rate-gbps", default_rate_gbps));
+        source.tables = calibration_only ? read_calibration_tables(folder) : read_tables(folder, ui_s);
+        source.tables.ui_s = ui_s;
         source.about = "tables from " + source.tables.source;
     } else {
         IdealBlocks blocks = ideal_blocks(a);
@@ -119,7 +122,11 @@ void figure(std::ostream& out, const std::string& name, double value)
 
 void describe_source(std::ostream& out, const Source& source)
 {
+    const double ui_s = source.tables.ui_s;
     out << "# model: " << source.about << "\n";
+    out << "# rate " << 1e-9 / ui_s << " Gb/s (UI " << ui_s * 1e12 << " ps); the logic's clocks follow it, so every "
+        << "time in us is counted in ck500 cycles of " << 32 * ui_s * 1e9 << " ns (" << 1e-6 / (32 * ui_s)
+        << " MHz)\n";
     out << "# far-end slicer: Gaussian noise and random jitter as stated, seed " << source.noise.seed << "\n";
 }
 
@@ -152,6 +159,7 @@ LaneOptions lane_options(const Source& source, const std::string& channel)
     LaneOptions options;
     options.channel = channel;
     options.noise = source.noise;
+    options.back_cycles = back_channel_cycles(source.tables.ui_s);
     return options;
 }
 
@@ -166,7 +174,7 @@ void report_run(std::ostream& out, const std::string& suffix, const TrainResult&
         figure(out, "train_" + suffix + "_us", result.time_us());
     } else {
         out << "# train_" << suffix << "_us is the model's limit, because the run did not end done\n";
-        figure(out, "train_" + suffix + "_us", train_limit_us);
+        figure(out, "train_" + suffix + "_us", train_limit_cycles * result.cycle_s * 1e6);
     }
     figure(out, "end_" + suffix, result.ended ? result.end_reason : -1);
     figure(out, "post_code_" + suffix, result.post_code);
@@ -200,7 +208,8 @@ struct CalibrationRig {
     ReplicaBench replica;
     long decisions = 0;
 
-    CalibrationRig(const Tables& tables, uint64_t seed) : replica(tables, seed ^ 0x5a5a5a5aull)
+    CalibrationRig(const Tables& tables, uint64_t seed)
+        : logic(32 * tables.ui_s), replica(tables, seed ^ 0x5a5a5a5aull)
     {
         logic.on_ck500 = [this] {
             Vtx_top& top = logic.top();
@@ -239,6 +248,7 @@ TrainResult command_run(Logic& logic, uint32_t command, const std::function<void
     }
     result.ended = !logic.top().train_busy;
     result.cycles = logic.ck500_edges() - start;
+    result.cycle_s = logic.cycle_s();
     result.status = logic.read(reg::status);
     result.end_reason = reg::end_reason(result.status);
     result.done = result.status & reg::done;
@@ -292,7 +302,7 @@ public:
             in_presets = false;
         last_post = post;
         double count = preset >= 0 ? double(logic.read(reg::fom0 + preset) & 0x1fff) : -1.0;
-        rows.push_back({double(run), cycles * 2e-3, double(state), double(post), double(top.fe_level),
+        rows.push_back({double(run), cycles * logic.cycle_s() * 1e6, double(state), double(post), double(top.fe_level),
                         double(post_sum), double(preset), count});
     }
 
@@ -340,11 +350,18 @@ int run_calibration(const Source& source, std::ostream& out)
     return result.ended && result.end_reason == 1 ? 0 : 1;
 }
 
-int run_training(const Source& source, const std::string& channel, std::ostream& out, const std::string& trace_path)
+int run_training(const Source& source, const std::string& channel, std::ostream& out, const std::string& trace_path,
+                 int start_post_code)
 {
+    if (start_post_code < 0 || start_post_code > max_post_code)
+        throw Failure("start post code " + std::to_string(start_post_code) + " outside 0 to 23");
     state_assumptions(out, source);
     Lane lane(source.tables, lane_options(source, channel));
     lane.start();
+    if (start_post_code != 0) {
+        out << "# the cold run locks at post code " << start_post_code << ", written to the codes register first\n";
+        lane.logic.write(reg::codes, uint32_t(start_post_code) << 16);
+    }
     TrainResult cold, warm;
     if (trace_path.empty()) {
         cold = cold_training(lane);

@@ -42,9 +42,11 @@ double pullup_ohm(const Tables& tables, int code);
 double pulldown_ohm(const Tables& tables, int code);
 
 int run_calibration(const Source& source, std::ostream& out);
-// trace_path, when given, receives the post code and figures of merit of both runs against time
+// trace_path, when given, receives the post code and figures of merit of both runs against time;
+// start_post_code is written to the codes register before the cold run, which holds it until the
+// presets begin
 int run_training(const Source& source, const std::string& channel, std::ostream& out,
-                 const std::string& trace_path = "");
+                 const std::string& trace_path = "", int start_post_code = 0);
 int run_prbs(const Source& source, const std::string& channel, long bits, int poly, std::ostream& out);
 // cold training, a PRBS run at the trained codes, and the estimate across one UI of sampling phase
 int run_bathtub(const Source& source, const std::string& channel, long bits, int poly, int steps, std::ostream& out);

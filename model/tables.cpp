@@ -166,11 +166,25 @@ Setup read_setup(const std::string& path)
     return setup;
 }
 
-PulseTable read_pulse(const std::string& path)
+// A table made at one rate and read at another would shift every tap, so a table that states its
+// rate must be read at it; one that states none was made at 16 Gb/s.
+void need_rate(const Table& table, double ui_s)
+{
+    double made = stated_rate_gbps(table);
+    if (made == 0)
+        made = default_rate_gbps;
+    const double asked = 1e-9 / ui_s;
+    if (!(std::abs(made - asked) < 1e-6 * asked))
+        throw Failure(table.path + ":1: made at " + show(made) + " Gb/s, read at " + show(asked) + " Gb/s");
+}
+
+PulseTable read_pulse(const std::string& path, double ui_s)
 {
     Table table = read_table(path, pulse_shape());
+    need_rate(table, ui_s);
     PulseTable pulse;
     pulse.path = path;
+    pulse.ui_s = ui_s;
     pulse.start = table.rows.front()[0];
     pulse.step = (table.rows.back()[0] - pulse.start) / double(table.rows.size() - 1);
     need(pulse.step > 0 && pulse.step <= 1e-12 + 1e-18, table, 1, "time step must be 1 ps or finer");
@@ -265,6 +279,8 @@ Table parse_table(const std::string& text, const std::string& path, const TableS
     number = 1;
     if (!comment(line) || split(line).size() < 2)
         throw Failure(here() + ": the first line must be a comment saying what the table is and its corner");
+    table.about = line.substr(line.find('#') + 1);
+    table.about.erase(0, std::min(table.about.size(), table.about.find_first_not_of(' ')));
 
     bool ended = false;
     while (std::getline(in, line)) {
@@ -437,11 +453,35 @@ Tables read_calibration_tables(const std::string& folder)
     return tables;
 }
 
-Tables read_tables(const std::string& folder)
+double ui_of_rate(double gbps)
+{
+    if (!(gbps >= 8 && gbps <= 32))
+        throw Failure("rate " + show(gbps) + " Gb/s outside 8 to 32 Gb/s");
+    return 1e-9 / gbps;
+}
+
+double stated_rate_gbps(const Table& table)
+{
+    const std::string key = "rate ";
+    for (size_t at = table.about.find(key); at != std::string::npos; at = table.about.find(key, at + 1)) {
+        if (at > 0 && table.about[at - 1] != ' ' && table.about[at - 1] != ',')
+            continue;
+        const char* begin = table.about.c_str() + at + key.size();
+        char* end = nullptr;
+        double value = std::strtod(begin, &end);
+        if (end == begin || std::string(end).rfind(" Gb/s", 0) != 0)
+            throw Failure(table.path + ":1: the rate in '" + table.about + "' is not 'rate N Gb/s'");
+        return value;
+    }
+    return 0;
+}
+
+Tables read_tables(const std::string& folder, double ui_s)
 {
     auto path = [&](const std::string& file) { return folder + "/" + file; };
     Tables tables;
     tables.source = folder;
+    tables.ui_s = ui_s;
     tables.setup = read_setup(path("setup.txt"));
     const double vs = tables.setup.vs;
 
@@ -457,10 +497,11 @@ Tables read_tables(const std::string& folder)
              tables.cap.pulldown_on < 1e-11,
          cap, 0, "capacitances must lie between 0 and 10 pF");
 
-    tables.pulse_short = read_pulse(path("pulse_short.txt"));
-    tables.pulse_long = read_pulse(path("pulse_long.txt"));
+    tables.pulse_short = read_pulse(path("pulse_short.txt"), ui_s);
+    tables.pulse_long = read_pulse(path("pulse_long.txt"), ui_s);
 
     Table vs_current = read_table(path("vs_current.txt"), vs_current_shape());
+    need_rate(vs_current, ui_s);
     for (size_t row = 0; row < vs_current.rows.size(); ++row) {
         int code = whole(vs_current, row, "post_code", 0, max_post_code);
         need(code == int(row), vs_current, row, "post_code " + std::to_string(code) + " out of order");

@@ -11,7 +11,11 @@ struct Failure : std::runtime_error {
     using std::runtime_error::runtime_error;
 };
 
-constexpr double ui_s = 62.5e-12;
+// The line rate is a run-time setting, 16 Gb/s unless a command sets another (--rate-gbps). The
+// logic's clocks follow it, ck500 running at 32 UI a cycle.
+constexpr double default_rate_gbps = 16;
+constexpr double default_ui_s = 62.5e-12;
+double ui_of_rate(double gbps);
 constexpr int units = 64;
 constexpr int max_post_code = 23;
 constexpr int trim_bits = 8;
@@ -23,6 +27,7 @@ struct Table {
     std::vector<std::vector<double>> rows;
     std::vector<int> lines;
     int end_line = 0;
+    std::string about;  // the first line, without its '#'
 
     size_t index(const std::string& column) const;
     std::vector<double> column(const std::string& name) const;
@@ -67,6 +72,7 @@ struct DriverCap {
 
 struct PulseTable {
     std::string path;
+    double ui_s = default_ui_s;  // width of the pulse sent
     double start = 0;
     double step = 0;
     std::vector<double> volts;
@@ -93,6 +99,7 @@ struct Comparator {
 
 struct Tables {
     std::string source;
+    double ui_s = default_ui_s;
     Setup setup;
     LegGroups pullup, pulldown;
     DriverCap cap;
@@ -110,9 +117,12 @@ const TableShape& table_shape(const std::string& file);
 
 // every table of a corner, or the calibration tables alone; the latter leave every link table and
 // every setup figure but vs empty or not a number, so that nothing can run on a stand-in
-Tables read_tables(const std::string& folder);
+Tables read_tables(const std::string& folder, double ui_s = default_ui_s);
 Tables read_calibration_tables(const std::string& folder);
 void write_tables(const Tables& tables, const std::string& folder, const std::string& about);
+
+// the rate that a table's first line states ("rate 20 Gb/s"), or 0 when it states none
+double stated_rate_gbps(const Table& table);
 
 double interpolate(const std::vector<double>& x, const std::vector<double>& y, double at);
 

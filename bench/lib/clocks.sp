@@ -1,18 +1,19 @@
 * bench clocks through kit buffers on the bench supply vddb
 * needs BUFx4_ASAP7_75t_L from bench/lib/kitcell.sh and the corner's vdd parameter
-* ck2i first rises at start, ck2q 125 ps later and ck4p0 ck4offset after ck2i, at the sources (start and start + ck4offset at least 5 ps)
+* period is the ck2i/ck2q period (500p at 16 Gb/s, 400p at 20 Gb/s); every edge follows from it
+* ck2i first rises at start, ck2q a quarter period later and ck4p0 ck4offset after ck2i, at the sources (start and start + ck4offset at least 5 ps)
 * each source repeats its period until the end of the run
-.subckt bench_clocks vddb vssb ck2i ck2q ck4p0 ck4p90 ck4p180 ck4p270 start=200p ck4offset=80p
+.subckt bench_clocks vddb vssb ck2i ck2q ck4p0 ck4p90 ck4p180 ck4p270 start=200p ck4offset=80p period=500p
 
-* 2 GHz, 10 ps edges
-vck2i src2i vssb pwl(0 0 10p {vdd} 250p {vdd} 260p 0 500p 0) r=0 td={start-5p}
-vck2q src2q vssb pwl(0 0 10p {vdd} 250p {vdd} 260p 0 500p 0) r=0 td={start+125p-5p}
+* ck2i and ck2q, 10 ps edges
+vck2i src2i vssb pwl(0 0 10p {vdd} {period/2} {vdd} {period/2+10p} 0 {period} 0) r=0 td={start-5p}
+vck2q src2q vssb pwl(0 0 10p {vdd} {period/2} {vdd} {period/2+10p} 0 {period} 0) r=0 td={start+period/4-5p}
 
-* 4 GHz phases, 62.5 ps apart
-vck4p0 src4p0 vssb pwl(0 0 10p {vdd} 125p {vdd} 135p 0 250p 0) r=0 td={start+ck4offset-5p}
-vck4p90 src4p90 vssb pwl(0 0 10p {vdd} 125p {vdd} 135p 0 250p 0) r=0 td={start+ck4offset+62.5p-5p}
-vck4p180 src4p180 vssb pwl(0 0 10p {vdd} 125p {vdd} 135p 0 250p 0) r=0 td={start+ck4offset+125p-5p}
-vck4p270 src4p270 vssb pwl(0 0 10p {vdd} 125p {vdd} 135p 0 250p 0) r=0 td={start+ck4offset+187.5p-5p}
+* ck4 phases at twice the rate, an eighth of the period apart
+vck4p0 src4p0 vssb pwl(0 0 10p {vdd} {period/4} {vdd} {period/4+10p} 0 {period/2} 0) r=0 td={start+ck4offset-5p}
+vck4p90 src4p90 vssb pwl(0 0 10p {vdd} {period/4} {vdd} {period/4+10p} 0 {period/2} 0) r=0 td={start+ck4offset+period/8-5p}
+vck4p180 src4p180 vssb pwl(0 0 10p {vdd} {period/4} {vdd} {period/4+10p} 0 {period/2} 0) r=0 td={start+ck4offset+period/4-5p}
+vck4p270 src4p270 vssb pwl(0 0 10p {vdd} {period/4} {vdd} {period/4+10p} 0 {period/2} 0) r=0 td={start+ck4offset+3*period/8-5p}
 
 * wire from each source to its buffer
 cwsrc2i src2i vssb {0.15f*cscale*wl}

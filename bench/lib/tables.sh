@@ -2,7 +2,9 @@
 # Every table of the link model at the corner of $SIGNOFF_HEADER, into DIR: calibration first
 # (bench/lib/calibrate.sh), then the driver at the calibrated codes. Prints the codes and a few
 # figures of the tables, and tables_cpu_s, the CPU time of the whole run.
-# usage: tables.sh DIR
+# usage: [RATE_GBPS=16|20] tables.sh DIR
+# The pulse responses and the Vs current are made at the rate's UI and say so ("rate 20 Gb/s"), so
+# that the model refuses them at another rate. Calibration does not depend on the rate.
 set -euo pipefail
 shopt -s inherit_errexit
 
@@ -20,6 +22,13 @@ mkdir -p "$work"
 linktable=$root/build/bin/tx_linktable
 make -s --no-print-directory -C "$root" build/bin/tx_linktable build/bin/tx_model >&2
 source "$root/bench/lib/drvfeed.sh"
+
+rate=${RATE_GBPS:-16}
+case $rate in
+  16) ui=62.5e-12 ;;
+  20) ui=50e-12 ;;
+  *) echo "tables: RATE_GBPS must be 16 or 20, not '$rate'" >&2; exit 1 ;;
+esac
 
 value_of() {
     local value
@@ -43,7 +52,7 @@ rscale=$(header_param rscale)
 pu_code=$(value_of pu_code "$out/codes.txt")
 pd_code=$(value_of pd_code "$out/codes.txt")
 about="corner $SIGNOFF_CORNER (vdd $SIGNOFF_VDD V, vs $SIGNOFF_VS V, ${SIGNOFF_TEMP:-?} C), schematic"
-about+=", pu_code $pu_code, pd_code $pd_code"
+about+=", pu_code $pu_code, pd_code $pd_code, rate $rate Gb/s"
 "$linktable" setup --vdd "$SIGNOFF_VDD" --vs "$SIGNOFF_VS" --cscale "$cscale" --rscale "$rscale" --pu "$pu_code" \
     --pd "$pd_code" --about "$about" --out "$out"
 
@@ -384,7 +393,7 @@ finish_jobs
 
 # every table read back by the model, which stops at a missing, short or garbled one
 for channel in short long; do
-    "$root/build/bin/tx_model" sweep --channel $channel --tables "$out" > "$work/sweep_$channel.txt"
+    "$root/build/bin/tx_model" sweep --channel $channel --tables "$out" --rate-gbps "$rate" > "$work/sweep_$channel.txt"
 done
 
 echo "pu_code = $pu_code"

@@ -270,8 +270,13 @@ VsCurrent vs_current_rows(const measure::Wave& wave, const std::string& input, c
     double edge = crossing(time, wave.column(input), 0.5 * run.vdd, time.front(), true);
     VsCurrent result;
     result.delay = crossing(time, wave.column(pads), 0, edge, true) - edge;
-    if (result.delay >= run.ui)
-        throw Failure("the pads cross " + show(result.delay) + " s after the input, more than a UI");
+    // the crossing belongs to the first rising bit while it comes before the pattern's next rise,
+    // which lets the driver's delay exceed a UI at the higher rates
+    long next_rise = first_one + 1;
+    while (!(bit(next_rise) == 1 && bit(next_rise - 1) == 0))
+        ++next_rise;
+    if (result.delay >= double(next_rise - first_one) * run.ui)
+        throw Failure("the pads cross " + show(result.delay) + " s after the input, past the pattern's next rising bit");
     const auto& amps = wave.column(current);
 
     std::vector<std::vector<double>> measured(codes.size(), std::vector<double>(8, 0));

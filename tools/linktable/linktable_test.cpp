@@ -210,72 +210,81 @@ TEST_CASE("Vs current per pattern and post code, measured and interpolated")
     const std::string pattern = "00010111";
     const std::vector<int> codes{0, 8, 16, 23};
     const int lead = 3;
-    const double edge = 100e-12, delay = 20e-12;
-    auto amps = [](int code, int index) { return 1e-3 * (2 + 0.1 * code + 0.002 * code * code + 0.05 * index); };
+    const double edge = 100e-12;
+    for (double delay : {20e-12, 1.3 * ui}) {
+        CAPTURE(delay);
+        auto amps = [](int code, int index) { return 1e-3 * (2 + 0.1 * code + 0.002 * code * code + 0.05 * index); };
 
-    // the first rising input edge is bit 3; each bit's current steps at its window's start, a
-    // quarter UI before the pads cross, and holds over the window
-    const long bits = long(codes.size()) * (lead + 8);
-    const double start = edge - 3 * ui;
-    auto window = [&](long n) { return start + double(n) * ui + delay - 0.25 * ui; };
-    auto current_of = [&](long n) {
-        if (n < 0 || n >= bits)
-            return 0.0;
-        auto bit = [&](long k) { return pattern[size_t(((k % 8) + 8) % 8)] - '0'; };
-        return amps(codes[n / (lead + 8)], 4 * bit(n - 2) + 2 * bit(n - 1) + bit(n));
-    };
-    auto ramp = [](double t, double at, double half, double low, double high) {
-        return t <= at - half ? low : t >= at + half ? high : low + (high - low) * (t - at + half) / (2 * half);
-    };
-    std::vector<std::pair<double, double>> points;  // time and the current from there on
-    for (long n = -1; n <= bits; ++n) {
-        points.push_back({window(n), current_of(n - 1)});
-        points.push_back({window(n) + 1e-16, current_of(n)});
-    }
-    for (double t : {0.0, edge - 5e-12, edge + 5e-12, edge + delay - 1e-12, edge + delay + 1e-12}) {
-        long n = long(std::floor((t - window(0)) / ui));
-        points.push_back({t, current_of(n)});
-    }
-    std::sort(points.begin(), points.end());
-    measure::Wave wave;
-    wave.source = "test vs wave";
-    wave.names = {"time", "sm", "vdiff", "ivs"};
-    wave.columns.resize(4);
-    for (const auto& [t, current] : points) {
-        if (t < 0)
-            continue;
-        wave.columns[0].push_back(t);
-        wave.columns[1].push_back(ramp(t, edge, 5e-12, 0, 0.7));
-        wave.columns[2].push_back(ramp(t, edge + delay, 1e-12, -0.2, 0.2));
-        wave.columns[3].push_back(current);
-    }
-
-    VsRun run;
-    run.pattern = pattern;
-    run.codes = codes;
-    run.lead = lead;
-    VsCurrent result = vs_current_rows(wave, "sm", "vdiff", "ivs", run);
-    CHECK(result.delay == near(delay, 1e-16));
-    REQUIRE(result.rows.size() == 24);
-    for (int code : {0, 5, 8, 13, 20, 23})
-        for (int index : {0, 3, 5, 7}) {
-            CAPTURE(code);
-            CAPTURE(index);
-            CHECK(result.rows[code][1 + index] == near(amps(code, index), 1e-9));
+        // the first rising input edge is bit 3; each bit's current steps at its window's start, a
+        // quarter UI before the pads cross, and holds over the window
+        const long bits = long(codes.size()) * (lead + 8);
+        const double start = edge - 3 * ui;
+        auto window = [&](long n) { return start + double(n) * ui + delay - 0.25 * ui; };
+        auto current_of = [&](long n) {
+            if (n < 0 || n >= bits)
+                return 0.0;
+            auto bit = [&](long k) { return pattern[size_t(((k % 8) + 8) % 8)] - '0'; };
+            return amps(codes[n / (lead + 8)], 4 * bit(n - 2) + 2 * bit(n - 1) + bit(n));
+        };
+        auto ramp = [](double t, double at, double half, double low, double high) {
+            return t <= at - half ? low : t >= at + half ? high : low + (high - low) * (t - at + half) / (2 * half);
+        };
+        std::vector<std::pair<double, double>> points;  // time and the current from there on
+        for (long n = -1; n <= bits; ++n) {
+            points.push_back({window(n), current_of(n - 1)});
+            points.push_back({window(n) + 1e-16, current_of(n)});
+        }
+        for (double t : {0.0, edge - 5e-12, edge + 5e-12, edge + delay - 1e-12, edge + delay + 1e-12}) {
+            long n = long(std::floor((t - window(0)) / ui));
+            points.push_back({t, current_of(n)});
+        }
+        std::sort(points.begin(), points.end());
+        measure::Wave wave;
+        wave.source = "test vs wave";
+        wave.names = {"time", "sm", "vdiff", "ivs"};
+        wave.columns.resize(4);
+        for (const auto& [t, current] : points) {
+            if (t < 0)
+                continue;
+            wave.columns[0].push_back(t);
+            wave.columns[1].push_back(ramp(t, edge, 5e-12, 0, 0.7));
+            wave.columns[2].push_back(ramp(t, edge + delay, 1e-12, -0.2, 0.2));
+            wave.columns[3].push_back(current);
         }
 
-    VsRun lacking = run;
-    lacking.pattern = "00110011";
-    CHECK_THROWS_AS(vs_current_rows(wave, "sm", "vdiff", "ivs", lacking), Failure);
-    VsRun short_lead = run;
-    short_lead.lead = 1;
-    CHECK_THROWS_AS(vs_current_rows(wave, "sm", "vdiff", "ivs", short_lead), Failure);
-    VsRun short_codes = run;
-    short_codes.codes = {0, 23};
-    CHECK_THROWS_AS(vs_current_rows(wave, "sm", "vdiff", "ivs", short_codes), Failure);
-    VsRun past_end = run;
-    past_end.lead = 5;
-    CHECK_THROWS_AS(vs_current_rows(wave, "sm", "vdiff", "ivs", past_end), Failure);
+        VsRun run;
+        run.pattern = pattern;
+        run.codes = codes;
+        run.lead = lead;
+        VsCurrent result = vs_current_rows(wave, "sm", "vdiff", "ivs", run);
+        CHECK(result.delay == near(delay, 1e-16));
+        REQUIRE(result.rows.size() == 24);
+        for (int code : {0, 5, 8, 13, 20, 23})
+            for (int index : {0, 3, 5, 7}) {
+                CAPTURE(code);
+                CAPTURE(index);
+                CHECK(result.rows[code][1 + index] == near(amps(code, index), 1e-9));
+            }
+
+        VsRun lacking = run;
+        lacking.pattern = "00110011";
+        CHECK_THROWS_AS(vs_current_rows(wave, "sm", "vdiff", "ivs", lacking), Failure);
+        VsRun short_lead = run;
+        short_lead.lead = 1;
+        CHECK_THROWS_AS(vs_current_rows(wave, "sm", "vdiff", "ivs", short_lead), Failure);
+        VsRun short_codes = run;
+        short_codes.codes = {0, 23};
+        CHECK_THROWS_AS(vs_current_rows(wave, "sm", "vdiff", "ivs", short_codes), Failure);
+        VsRun past_end = run;
+        past_end.lead = 5;
+        CHECK_THROWS_AS(vs_current_rows(wave, "sm", "vdiff", "ivs", past_end), Failure);
+
+        // past the pattern's next rising bit (two UI after the first) the crossing is refused
+        VsRun slow = run;
+        slow.ui = delay / 2.05;
+        if (delay > ui)
+            CHECK_THROWS_AS(vs_current_rows(wave, "sm", "vdiff", "ivs", slow), Failure);
+    }
 }
 
 TEST_CASE("written tables read back with the model's reader, and bad inputs fail with the file and line")
