@@ -14,7 +14,7 @@ bin=$root/build/bin
 : "${SIGNOFF_CORNER:?}"
 channel=${CHANNEL:-long}
 case $channel in short|long) ;; *) echo "lane: unknown channel $channel" >&2; exit 1 ;; esac
-for tool in tx_words tx_pwl tx_eye tx_energy tx_supply tx_vsstart tx_model; do
+for tool in tx_words tx_pwl tx_eye tx_energy tx_supply tx_vsstart tx_model sercheck; do
   [ -x "$bin/$tool" ] || { echo "lane: $bin/$tool is missing (run make tools)" >&2; exit 1; }
 done
 
@@ -328,6 +328,7 @@ tran 0.5p $tstop 0 $max_step uic
 let tend = time[length(time)-1]
 echo "tran_end = \$&tend"
 wrdata wave.txt v(rxp) v(rxn) v(txp) v(txn) i(vddck) i(vddser) i(vddpre) i(vsb) v(vsx)
+wrdata arrival.txt v(ck2i) $(for net in dm0 dm1 dm2 dm3 dm4 dm5 dm6 dm7 dp0 dp1 dp2 dp3 dp4 dp5 dp6 dp7; do echo -n "v($net) "; done)
 .endc
 .end
 DECK
@@ -341,6 +342,14 @@ DECK
   "$bin/tx_eye" --wave wave.txt --pos 'v(txp)' --neg 'v(txn)' --bits bits.txt --ui "$ui" --t0 "$launch" \
     --lead-in "$lead_in" --max-latency 2e-9 > eye_near.txt
   local near bits from to slice_from slice_to
+
+  # word arrival at the slice's pins after the ck2i rising edge there, over the compared words
+  "$bin/sercheck" arrival --wave arrival.txt --vdd "$SIGNOFF_VDD" \
+    --from "$(awk -v l="$launch" -v n="$lead_in" -v u="$ui" 'BEGIN { printf "%.6e", l + n * u }')" \
+    --clock 'v(ck2i)' --period "$period" \
+    $(for net in dm0 dm1 dm2 dm3 dm4 dm5 dm6 dm7 dp0 dp1 dp2 dp3 dp4 dp5 dp6 dp7; do echo -n "--signal v($net) "; done) |
+    sed 's/^arrival_ps = /word_arrival_ps = /' > arrival_figure.txt
+  grep -q '^word_arrival_ps = ' arrival_figure.txt || { echo "lane: no word arrival from sercheck ($dir)" >&2; exit 1; }
   near=$(sed -n 's/^latency_ps = //p' eye_near.txt)
   bits=$(sed -n 's/^bits = //p' eye_far.txt)
   [ -n "$near" ] && [ -n "$bits" ] || { echo "lane: no latency or bit count from the eye tool ($dir)" >&2; exit 1; }
@@ -358,6 +367,8 @@ DECK
     "$bin/tx_supply" --wave wave.txt --node 'v(vsx)' --source 'i(vsb)' --from "$slice_from" --to "$slice_to" |
       sed 's/^/vs_/'
     cat start/start.txt
+    cat arrival_figure.txt
+    echo "launch_ps = $(awk -v l="$launch" 'BEGIN { printf "%.1f", l * 1e12 }')"
     echo "post_code = $post"
     model_eye "$post"
   } | sed "s/^\([a-z_0-9]*\) = /\1$suffix = /" > figures.txt

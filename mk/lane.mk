@@ -20,3 +20,9 @@ lane: tools
 	  tools/measure/eye.gp; \
 	echo "record: $(LANE_RECORD), eye plot: doc/eye_$(CORNER)_$(CHANNEL).png"; \
 	grep -E '^(bits|errors|eye_height_mv|eye_width_ui|model_eye_height_mv|eye_height_error_pct|post_code|pu_code|pd_code) = ' $(LANE_RECORD)
+
+# the lane at ss at both ends of the logic's output window (runs/flow.txt from make flow, and the
+# nominal lane's arrival from make lane CORNER=ss), recorded in runs/lane_window_ss_{early,late}.txt
+.PHONY: lane-window
+lane-window: tools
+	bench/window/run.sh
