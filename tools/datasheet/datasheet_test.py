@@ -151,6 +151,35 @@ class SweepTest(unittest.TestCase):
             datasheet.deemph_sweep(record("deemph_extra_code.txt"))
 
 
+class WindowTest(unittest.TestCase):
+    def test_margins_inside_the_window(self):
+        early, late = datasheet.window_margins(41.5, 150.25, -117.3, 220.2)
+        self.assertAlmostEqual(early, 158.8)
+        self.assertAlmostEqual(late, 69.95)
+
+    def test_arrival_outside_the_window_is_negative(self):
+        early, late = datasheet.window_margins(-130.0, 230.0, -117.3, 220.2)
+        self.assertAlmostEqual(early, -12.7)
+        self.assertAlmostEqual(late, -9.8)
+
+    def test_swapped_arrival_or_window_fails(self):
+        with self.assertRaises(DatasheetError):
+            datasheet.window_margins(150.25, 41.5, -117.3, 220.2)
+        with self.assertRaises(DatasheetError):
+            datasheet.window_margins(41.5, 150.25, 220.2, -117.3)
+
+    def test_lane_summary(self):
+        summary = datasheet.lane_summary(datasheet.read_record(
+            os.path.join(CASES, "project", "runs", "lane20_ss_long.txt")))
+        self.assertEqual(summary, ["134", "3", "31.5", "0.52"])
+
+    def test_errors_beyond_the_bits_fail(self):
+        record = datasheet.Record("x", ["command: x"], {"bits": [3.0], "errors": [5.0], "eye_height_mv": [1.0],
+                                                        "eye_width_ui": [0.1]})
+        with self.assertRaises(DatasheetError):
+            datasheet.lane_summary(record)
+
+
 class ProjectTest(unittest.TestCase):
     def setUp(self):
         scratch = os.environ.get("DATASHEET_SCRATCH")
@@ -164,7 +193,7 @@ class ProjectTest(unittest.TestCase):
         for relative in PROJECT_SOURCES:
             os.makedirs(os.path.dirname(os.path.join(self.root, relative)), exist_ok=True)
             shutil.copy(os.path.join(ROOT, relative), os.path.join(self.root, relative))
-        for plot, _ in datasheet.PLOTS:
+        for plot in [plot for plot, _ in datasheet.PLOTS] + [datasheet.FLOW_LAYOUT]:
             with open(os.path.join(self.root, plot), "wb") as handle:
                 handle.write(b"\x89PNG\r\n\x1a\n")
         self.out = os.path.join(self.root, "doc", "datasheet.rst")
@@ -236,6 +265,29 @@ class ProjectTest(unittest.TestCase):
         self.assertIn("``make wireload: signoff sim signoff/tx.toml zout --corner tt --at temp=25 --at wl=2``", text)
         self.assertIn("the flow is not built in the test input", text)
         self.assertIn(".. figure:: bathtub_ss_long.png", text)
+
+        # the flow, the lane at the window's ends and the 20 Gb/s lane
+        flat = " ".join(text.split())
+        self.assertIn("- Margin to the start of the latch-muxes' window - 159.2 - ps", flat)
+        self.assertIn("- Margin to the end of the latch-muxes' window - 69.55 - ps", flat)
+        self.assertIn(".. figure:: flow_layout.png", text)
+        self.assertIn("* - Late - 150.2 - 149.7 - 133 - 0 - 53.1 - 0.71 - runs/lane_window_ss_late.txt", flat)
+        self.assertIn("* - ss - 134 - 3 - 31.5 - 0.52 - 0.17 - 22 - 115, 113 - runs/lane20_ss_long.txt", flat)
+
+    def test_missing_flow_record_fails(self):
+        os.remove(self.path("runs/flow.txt"))
+        self.assertEqual(self.main(), 1)
+        self.assertFalse(os.path.exists(self.out))
+
+    def test_window_run_off_the_flow_arrival_fails(self):
+        self.edit("runs/lane_window_ss_early.txt", "target_arrival_ps = 41.5", "target_arrival_ps = 40.5")
+        with self.assertRaises(DatasheetError):
+            self.build()
+
+    def test_missing_20g_corner_fails(self):
+        os.remove(self.path("runs/lane20_ff_long.txt"))
+        with self.assertRaises(DatasheetError):
+            self.build()
 
     def test_missing_wireload_record_fails(self):
         os.remove(self.path("runs/wireload/zout_ss_temp-40.txt"))
