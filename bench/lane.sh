@@ -189,7 +189,9 @@ lane_start() {
   [ -z "${LANE_START:-}" ] || { echo "lane: LANE_START may only be zero" >&2; exit 1; }
 
   # slice alone: the start-up up to 550 ps, then the pattern, measured over a period at the pads
-  local settled=550e-12 from=900e-12 end=1.4e-9 byte=23
+  # one word period of the pattern, so that the mean holds whole repeats of the byte at either rate
+  local settled=550e-12 from=900e-12 end byte=23
+  end=$(awk -v f="$from" -v p="$period" 'BEGIN { printf "%.4e", f + p }')
   mkdir -p slice
   cd slice
   "$root/bench/lib/kitcell.sh" BUFx4_ASAP7_75t_L > kitcells.sp
