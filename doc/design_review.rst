@@ -28,7 +28,9 @@ or run is not built yet, the table says so, and the item is listed in signoff/pe
        59.7 ps of setup and of hold at the nominal phase (tt, schematic); at ss the range is 2.1 to
        164.6 ps with at least 53.1 ps (``make sertiming CORNER=ss``, runs/sertiming_ss.txt), and at
        ff -15.4 to 165.9 ps with at least 56.1 ps (runs/sertiming_ff.txt). The lane is error-free
-       at tt, ss and ff (runs/lane_*_long.txt).
+       at tt, ss and ff (runs/lane_*_long.txt), and at 20 Gb/s with the ck4 offset scaled to 56 ps
+       over 136, 136 and 137 bits at tt, ss and ff (``make lane20 CORNER=C``,
+       runs/lane20_*_long.txt, schematic).
    * - R2
      - A 7-bit trim could not hold the calibration pass shifted by a 35 mV comparator offset for an
        untrimmed 75 ohm driver at ss, so the SAR saturated.
@@ -85,8 +87,14 @@ or run is not built yet, the table says so, and the item is listed in signoff/pe
        ck2q falling edge. A word may arrive from -117 to +233 ps after the ck2i rising edge at tt
        and at ff, and from -117 to +220 ps at ss.
      - The serialiser timing bench sweeps the word launch and prints the window
-       (runs/sertiming_tt.txt, runs/sertiming_ss.txt and runs/sertiming_ff.txt). The flow's
-       output constraint and lane runs at both ends of the window are not built yet.
+       (runs/sertiming_tt.txt, runs/sertiming_ss.txt and runs/sertiming_ff.txt). The logic's
+       SDC (flow/tx_top.sdc) constrains dm and dp to that window, each bit against its own
+       capture edge, and the routed logic places every word 73.6 to 194.9 ps after the ck2i
+       rising edge over its slow and fast corners with a 5% derate (``make flow``,
+       runs/flow.txt, routed layout with extracted parasitics). The lane at ss with the words
+       arriving at 73.6 and at 194.9 ps compares 134 and 136 bits without error, with eyes of
+       53.5 and 53.3 mV (``make lane-window``, runs/lane_window_ss_early.txt and
+       runs/lane_window_ss_late.txt, schematic).
    * - S3
      - A far-end return of error signs alone cannot serve both preset selection (counts of wrong
        bits) and sign-sign refinement (level-error sign), and it is not aligned to the bits.

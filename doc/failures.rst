@@ -554,3 +554,78 @@ Model against the lane at doubled wire loads
    runs/wireload/lane_ss.txt), against 40.9% at wl = 1; the lane's eye at ss falls by 4.6 mV and
    the model's by 2.2 mV. The cause is the one under Lane (data-dependent jitter of the serialiser,
    which grows with the load on its nets). The row is pending at wl = 1 already.
+
+Logic flow
+----------
+
+Each entry is from the stock OpenROAD flow on the logic (``make flow``, routed layout with
+extracted parasitics, slow Liberty corner with the 5% derate unless it says otherwise).
+
+Comparator input budget
+   With cmp_out given an input delay of 1400 ps, repair after the floorplan ended at -673 ps on
+   the SAR's product register, because a decision runs into the 9 x 9 multiply of the geometric
+   mean and the budget left it about 600 ps. Fix: the budget follows the chain that sets it,
+   cmp_en's own output budget (400 ps) and twice the comparator's slowest decision at ss (118 ps,
+   runs/cmp_ss.txt), 700 ps in all. The routed path holds +213 ps.
+
+Training level path on ripple adders
+   The far-end level update (a count, a compare, then the level plus or minus its step, all in one
+   ck500 cycle) missed by 183 ps after the clock tree and 278 ps after global routing. Cause: the
+   platform's adder map left ripple chains of full and half adders that ABC cannot restructure.
+   Fix: no adder map, so ABC maps the adders. The worst register-to-register path holds +273 ps.
+
+Output buffers on dm and dp
+   dp5 missed by 18.7 ps at global routing: 65 ps of ck2i tree, 94 ps from clock to output of the
+   flop, 27 ps of inverter and 31 ps of the port buffer, against the 200 ps that the latch-muxes'
+   window leaves after 20 ps of uncertainty. Fix: ports are buffered on the inputs only. dp5
+   holds +5.1 ps (runs/flow.txt). The flop is DFFASRHQNx1 because the serialiser's output
+   registers are reset asynchronously, and that cell comes in one drive strength only. A
+   synchronous reset there would map to the stronger flops and give about 20 ps more.
+
+Comparator enable budget
+   cmp_en with a 300 ps budget missed by 48 ps after the clock tree and 57 ps after global
+   routing, because the ck500 tree alone takes about 195 ps at ss. Fix: a 400 ps budget, which
+   the comparator's input budget above includes. The routed path holds +80.3 ps.
+
+Output pins on one edge (rejected)
+   Placing ck2i, dm and dp on the edge that faces the slice gave -5.2 ps at global routing against
+   -3.35 ps without, so the pins were left to the placer.
+
+Report capture in the timing session
+   ``report_cell_usage`` redirected to a file stopped with STA-0566, and ``report_design_area``
+   prints only through the logger. Fix: each section of the timing report is captured through the
+   logger's string redirection.
+
+Layout picture
+   Drawn with the platform's layer colours, the routed block's PNG was 312 KB and unreadable,
+   because the pale fills of the lower layers wash out the metal. Fix: M1 to M7 in strong colours,
+   the layers below M1 hidden (119 KB).
+
+Lane at 20 Gb/s
+---------------
+
+Cold training at 20 Gb/s did not lock
+   On the long channel the model's cold training ended on the lock time-out at post code 0 after
+   1.995 us, and the warm run did the same (``tx_model train --channel long --rate-gbps 20`` on
+   the tt tables of ``make lane20 CORNER=tt``, model). The lock state runs at the post code of the
+   codes register, 0 after reset, and with FFE off the long channel's worst-case eye at 20 Gb/s is
+   -125 mV at tt. Fix: at 20 Gb/s the bench writes the top preset, 23, to the codes register
+   before the cold run (``--start-post-code 23``). Training then ends done at code 21 after
+   8.47 us at tt and at code 20 after 8.26 us at ff, in ck500 cycles of 1.6 ns. The logic is not
+   changed. The model's best code is 23, the top of the range.
+
+Vs current table at ss
+   At 20 Gb/s and ss the table of Vs current per pattern was refused ("the pads cross 5.63e-11 s
+   after the input, more than a UI") because the driver's delay, 56.3 ps, exceeds the 50 ps UI.
+   The reader only needs the crossing to belong to the first rising bit, which holds until the
+   pattern's next rise two UI later. Fix: the reader bounds the delay by that distance (its test
+   covers a delay of 1.3 UI and refuses one past the next rise).
+
+Eye at ss
+   At 20 Gb/s and ss the lane is error-free over 136 bits, but its eye is 3.4 mV high and
+   0.22 UI wide, against 44.3 mV and 0.61 UI from the model on the same bits and codes
+   (``make lane20 CORNER=ss``, runs/lane20_ss_long.txt, schematic; codes 115, 113 and 22). At tt
+   and ff the lane's eye is 37.9 and 45.4 mV. The model agrees within 14% at ff and is 32% high
+   at tt. The cause is the serialiser's data-dependent jitter, as for the model at 16 Gb/s and ss
+   (Lane), which is a larger share of a 50 ps UI. The rows at 20 Gb/s are a stretch of the
+   specification and gate nothing.
