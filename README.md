@@ -24,8 +24,9 @@ Verilated logic and takes its tables from ngspice at the same corner.
 
 ## Results
 
-Figures are from ngspice on the schematic (transistors) unless the source column says otherwise;
-none comes from an extracted layout, since no analog block is drawn on this kit. Codes are those
+Figures are from ngspice on the schematic (transistors) unless the source column says otherwise.
+No analog block is drawn on this kit, so only the logic's flow figures come from a routed layout
+with extracted parasitics. Codes are those
 that calibration and training found at the same corner: the logic's SAR on the replica and
 comparator tables, and cold training on the model's lane. Runs are recorded under runs/.
 
@@ -112,6 +113,47 @@ wire however few units its segment drives, so the small post segments slow down 
 main segment (doc/failures.rst, Wire loads). The model's agreement with the lane at ss, pending
 at wl = 1, is 49.8% at wl = 2.
 
+### The logic's flow and its output window
+
+The logic (tx_top) goes through the PDK's stock OpenROAD flow (OpenROAD-flow-scripts, platform
+asap7) by one script, flow/run.sh, with flow/config.mk and the SDC flow/tx_top.sdc beside it. The
+flow bench times the routed database with its extracted parasitics at the slow and the fast
+Liberty corner, one corner at a time, with a 5% derate on cells and nets. The SDC holds the dm and
+dp outputs to the window in which the latch-muxes take a word, -117 to +220 ps after the ck2i
+rising edge, each bit against its own capture edge. `make lane-window` then runs the ss lane with
+the words arriving at the earliest and at the latest time that the routed logic gives.
+
+| Figure | Value | Run | Source |
+|---|---|---|---|
+| Cells, area | 9804, 1245 um2 | `make flow` (runs/flow.txt, doc/flow_layout.png) | routed layout, extracted parasitics |
+| Worst setup and hold slack, slow corner, 5% derate | +5.1 ps, +54.4 ps | same | routed layout, extracted parasitics |
+| Worst setup and hold slack, fast corner, 5% derate | +107.1 ps, +18.0 ps | same | routed layout, extracted parasitics |
+| Violations after detailed routing | 0 | same | routed layout |
+| dm and dp arrival after the ck2i rising edge, both corners | 73.6 to 194.9 ps | same | routed layout, extracted parasitics |
+| Lane at ss, words arriving at 73.6 ps: bits, errors, eye | 134, 0, 53.5 mV, 0.71 UI | `make lane-window` (runs/lane_window_ss_early.txt) | schematic |
+| Lane at ss, words arriving at 194.9 ps: bits, errors, eye | 136, 0, 53.3 mV, 0.71 UI | same (runs/lane_window_ss_late.txt) | schematic |
+
+The worst setup path is the serialiser's last stage into dp5 at the slow corner. Its flops are
+reset asynchronously, which in this library leaves only the single-strength DFFASRHQNx1
+(doc/failures.rst, Logic flow).
+
+### 20 Gb/s (stretch)
+
+The same circuits run at 20 Gb/s with the clocks at 2.5 and 5 GHz, on trim codes from calibration
+and a post code from cold training on the model at 20 Gb/s (`make lane20 CORNER=C`,
+runs/lane20_C_long.txt, doc/eye20_C_long.png, schematic, long channel, PRBS-7).
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Bits compared, errors | 136, 0 | 136, 0 | 137, 0 |
+| Far-end eye height and width | 37.9 mV, 0.67 UI | 3.4 mV, 0.22 UI | 45.4 mV, 0.71 UI |
+| Energy per bit | 0.183 pJ | 0.178 pJ | 0.200 pJ |
+| Trim codes, post code | 81, 81, 21 | 115, 113, 22 | 50, 51, 20 |
+| Model's eye height on the same bits and codes | 50.2 mV | 44.3 mV | 51.6 mV |
+
+At ss the eye is nearly closed. The serialiser's data-dependent jitter, which the model does not
+carry, is a larger share of a 50 ps UI (doc/failures.rst, Lane at 20 Gb/s).
+
 ### Planted faults
 
 Each fault is a patch that `signoff run` applies to a copy of the project; its row, or the
@@ -147,14 +189,19 @@ doc/train_C.png), `make model-bench`, `make wake`, `make swing`, `make deemph`, 
 UI, doc/bathtub_C_long.png) and `make channel-plot`; each takes `CORNER=tt|ss|ff`. `make wireload`
 runs the wire-load study and `make datasheet` writes doc/datasheet.rst from the recorded runs;
 `make netcheck` (part of `make test`) checks that every local net of the cells carries its wire
-load.
+load. `make flow` runs the logic's OpenROAD flow and records its figures and picture,
+`make lane-window` runs the ss lane at both ends of the logic's output window, `make lane20
+CORNER=C` runs the lane at 20 Gb/s, and `make release-check` runs `signoff run signoff/tx.toml
+--release` and prints what stays open.
 
 ## Tools
 
 The project needs `signoff`, the sign-off command of this machine. `make check` runs
 `signoff run signoff/tx.toml`, whose last line is the verdict. Only SIGNOFF PASS is signed off;
 SIGNOFF OPEN means that everything that failed is on signoff/pending. It also needs ngspice 45
-with OSDI, the ASAP7 kit under `$PDK_ROOT`, Verilator, Icarus Verilog, Yosys with read_slang, g++
+with OSDI, the ASAP7 kit under `$PDK_ROOT`, Verilator, Icarus Verilog, Yosys with read_slang,
+OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` (platform asap7), KLayout's Python module
+under `$PYTHON_EXE` (the routed layout's picture), g++
 and, from Debian, libfftw3-dev, doctest-dev, gnuplot-nox and python3 (the datasheet's generator).
 
 ## Tree
@@ -164,8 +211,9 @@ and, from Debian, libfftw3-dev, doctest-dev, gnuplot-nox and python3 (the datash
 | cells/ | one block a file, hand-written SPICE subcircuits |
 | bench/ | ngspice benches and their scripts, channels, far end, clocks |
 | rtl/ | SystemVerilog: registers, calibration SAR, FFE training, sequencer, PRBS, serialiser, top |
+| flow/ | the logic's OpenROAD flow script, its configuration and SDC, the timing script and the layout picture |
 | model/ | C++ link model around the Verilated logic, its tests and the logic bench |
-| tools/ | C++ measurements: tables, channel check, words and PWL sources, eye, energy, supply, driver, calibration, serialiser timing and the wire-load netlist check; the datasheet's generator (Python) |
+| tools/ | C++ measurements: tables, channel check, words and PWL sources, eye, energy, supply, driver, calibration, serialiser timing, the flow's report reader and the wire-load netlist check; the datasheet's generator (Python) |
 | tests/ | test inputs (cases/) and the planted faults (faults/) |
 | tables/ | generated gm/ID and FO4 tables (`make tables`) |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
