@@ -1,20 +1,21 @@
-replica: current of every leg against its node voltage
+replica: current of every leg against its node voltage, @MODE@ calibration
 
 .include @RULES@
 .include @HEADER@
 .include @NETLIST@
+.include nodesets.sp
 
 * a sweep step may need more than the default 50 iterations at -40 C
 .options itl2=500
 
 vdd vdd 0 {vdd}
 vvs vs 0 {vs}
-vmode mode 0 0
+vmode mode 0 @MODE_LEVEL@
 
-* every leg on; PU2's half leg is held off inside the cell
+* every leg of the mode on; PU2's half leg is held off inside the cell
 xrep vdd vs 0 zq ri rep_out rep_tap vdd mode
 + vdd vdd vdd vdd vdd vdd vdd vdd vdd
-+ vdd vdd vdd vdd vdd vdd vdd vdd vdd tx_replica
++ vdd vdd vdd vdd vdd vdd vdd vdd vdd tx_replica@OFFSETS@
 
 * the node of each group forced from 0 to vs
 vzq zq 0 0
@@ -22,19 +23,12 @@ vri ri 0 0
 
 .control
 save @SAVES@ v(xrep.tap) v(vs)
-alter vmode dc = 0
-dc vzq 0 @VS@ @STEP@
-@LETS_ZQ@
+dc @SOURCE@ 0 @VS@ @STEP@
+@LETS@
 let tap = v(xrep.tap)
 let vs = v(vs)
 set wr_singlescale
 set wr_vecnames
-wrdata legs_zq.txt @NAMES_ZQ@ tap vs
-alter vmode dc = @VDD@
-dc vri 0 @VS@ @STEP@
-@LETS_RI@
-let tap = v(xrep.tap)
-let vs = v(vs)
-wrdata legs_ri.txt @NAMES_RI@ tap vs
+wrdata @TABLE@ @NAMES@ tap vs
 .endc
 .end

@@ -47,24 +47,50 @@ calc() {
 
 legs="base b0 b1 b2 b3 b4 b5 b6 b7 half"
 
-# current of every replica leg against its node voltage, each read in its own resistor with the node
-# forced: legs/legs_zq.txt (PU1) and legs/legs_ri.txt (PU2 and PD), with the tap and vs
-leg_tables() {
-    local saves="" lets_zq="" lets_ri="" names_zq="" names_ri="" group leg line step
-    step=$(calc "$SIGNOFF_VS / 128")
-    for group in up1 up2 dn; do
-        for leg in $legs; do
-            saves+=" @r.xrep.r_${group}_$leg[i]"
-            line="let ${group}_$leg = @r.xrep.r_${group}_$leg[i]\\n"
-            if [ $group = up1 ]; then
-                lets_zq+=$line names_zq+=" ${group}_$leg"
-            else
-                lets_ri+=$line names_ri+=" ${group}_$leg"
-            fi
-        done
+# MODE (pu or pd): nodesets at the replica's logic levels in that calibration mode, with rep_en
+# and every code bit high
+replica_nodesets() {
+    local up={vdd} down=0 k line
+    [ "$1" = pd ] && up=0 down={vdd}
+    echo ".nodeset v(xrep.mode_b)=$up v(xrep.en_up1_b)=$down v(xrep.en_up1)=$up"
+    echo ".nodeset v(xrep.en_dn_b)=$up v(xrep.en_dn)=$down v(xrep.en_b)=0 v(xrep.en_all)={vdd}"
+    for k in $legs; do
+        [ $k = base ] && continue
+        line=".nodeset v(xrep.g_up1_${k}_b)=$down v(xrep.g_up1_$k)=$up v(xrep.g_dn_${k}_b)=$up v(xrep.g_dn_$k)=$down"
+        [ $k = half ] || line+=" v(xrep.g_up2_${k}_b)=$up v(xrep.g_up2_$k)=$down"
+        echo "$line"
     done
-    mkdir -p "$work/legs"
-    fill -e "s|@SAVES@|$saves|" -e "s|@STEP@|$step|g" -e "s|@LETS_ZQ@|$lets_zq|" -e "s|@LETS_RI@|$lets_ri|" \
-        -e "s|@NAMES_ZQ@|$names_zq|" -e "s|@NAMES_RI@|$names_ri|" "$root/bench/cal/legs.sp" > "$work/legs/legs.sp"
-    "$root/bench/lib/ngspice.sh" "$work/legs" legs.sp >&2
+}
+
+# [OFFSETS]: current of every replica leg against its node voltage, each read in its own resistor
+# with the node forced, into legs/legs_zq.txt (PU1) and legs/legs_ri.txt (PU2 and PD) with the tap
+# and vs. OFFSETS are instance parameters of tx_replica (" dvt_pu1=...").
+# Each mode sweeps in a deck of its own, from nodesets at its own logic levels. The off switches'
+# stack and drain nodes carry only femtoamperes at -40 C, and Newton iteration from zero bias failed
+# the PU sweep's operating point at ff with rscale and cscale 1.2 (seed1 offsets), while nodesets
+# of the PU levels in one deck for both sweeps failed the PD sweep at ff (rd_plus).
+leg_tables() {
+    local offsets=${1:-} step mode groups group leg saves lets names level source table
+    step=$(calc "$SIGNOFF_VS / 128")
+    for mode in pu pd; do
+        if [ $mode = pu ]; then
+            groups=up1 level=0 source=vzq table=../legs_zq.txt
+        else
+            groups="up2 dn" level=$SIGNOFF_VDD source=vri table=../legs_ri.txt
+        fi
+        saves="" lets="" names=""
+        for group in $groups; do
+            for leg in $legs; do
+                saves+=" @r.xrep.r_${group}_$leg[i]"
+                lets+="let ${group}_$leg = @r.xrep.r_${group}_$leg[i]\\n"
+                names+=" ${group}_$leg"
+            done
+        done
+        mkdir -p "$work/legs/$mode"
+        replica_nodesets $mode > "$work/legs/$mode/nodesets.sp"
+        fill -e "s|@MODE@|${mode^^}|" -e "s|@MODE_LEVEL@|$level|" -e "s|@SOURCE@|$source|" -e "s|@TABLE@|$table|" \
+            -e "s|@OFFSETS@|$offsets|" -e "s|@SAVES@|$saves|" -e "s|@STEP@|$step|" -e "s|@LETS@|$lets|" \
+            -e "s|@NAMES@|$names|" "$root/bench/cal/legs.sp" > "$work/legs/$mode/legs.sp"
+        "$root/bench/lib/ngspice.sh" "$work/legs/$mode" legs.sp >&2
+    done
 }

@@ -38,61 +38,9 @@ done
 about="corner $SIGNOFF_CORNER (vdd $SIGNOFF_VDD V, vs $SIGNOFF_VS V, ${SIGNOFF_TEMP:-?} C), schematic"
 about+=", offsets pu1 $DVT_PU1 pu2 $DVT_PU2 pd $DVT_PD cmp_in $DVT_CMP_IN cmp_load $DVT_CMP_LOAD V"
 
-# replica legs, each current read in its own resistor with the node forced from 0 to vs
-saves="" lets_zq="" lets_ri="" names_zq="" names_ri=""
-for group in up1 up2 dn; do
-    for leg in $legs; do
-        saves+=" @r.xrep.r_${group}_$leg[i]"
-        line="let ${group}_$leg = @r.xrep.r_${group}_$leg[i]\\n"
-        if [ $group = up1 ]; then
-            lets_zq+=$line names_zq+=" ${group}_$leg"
-        else
-            lets_ri+=$line names_ri+=" ${group}_$leg"
-        fi
-    done
-done
-mkdir -p "$work/legs"
-cat > "$work/legs/legs.sp" <<DECK
-calibrate: replica legs against their node voltage, corner $SIGNOFF_CORNER
-
-.include $root/bench/lib/rules.sp
-.include $SIGNOFF_HEADER
-.include $SIGNOFF_NETLIST
-* a sweep step may need more than the default 50 iterations at -40 C
-.options itl2=500
-
-vdd vdd 0 {vdd}
-vvs vs 0 {vs}
-vmode mode 0 0
-
-* every leg on; PU2's half leg is held off inside the cell
-xrep vdd vs 0 zq ri rep_out rep_tap vdd mode
-+ vdd vdd vdd vdd vdd vdd vdd vdd vdd
-+ vdd vdd vdd vdd vdd vdd vdd vdd vdd tx_replica dvt_pu1=$DVT_PU1 dvt_pu2=$DVT_PU2 dvt_pd=$DVT_PD
-
-* the node of each group forced from 0 to vs
-vzq zq 0 0
-vri ri 0 0
-
-.control
-save $saves v(xrep.tap) v(vs)
-set wr_singlescale
-set wr_vecnames
-dc vzq 0 $SIGNOFF_VS $(calc "$SIGNOFF_VS / 128")
-$(printf "$lets_zq")
-let tap = v(xrep.tap)
-let vs = v(vs)
-wrdata legs_zq.txt $names_zq tap vs
-alter vmode dc = $SIGNOFF_VDD
-dc vri 0 $SIGNOFF_VS $(calc "$SIGNOFF_VS / 128")
-$(printf "$lets_ri")
-let tap = v(xrep.tap)
-let vs = v(vs)
-wrdata legs_ri.txt $names_ri tap vs
-.endc
-.end
-DECK
-"$root/bench/lib/ngspice.sh" "$work/legs" legs.sp >&2
+# replica legs, each current read in its own resistor with the node forced from 0 to vs, one deck
+# for each calibration mode
+leg_tables " dvt_pu1=$DVT_PU1 dvt_pu2=$DVT_PU2 dvt_pd=$DVT_PD"
 "$linktable" replica --zq "$work/legs/legs_zq.txt" --ri "$work/legs/legs_ri.txt" --r-ext 50 --about "$about" \
     --out "$out" > "$work/replica.txt"
 tap=$(figure tap_v "$work/replica.txt")
