@@ -180,8 +180,9 @@ or run is not built yet, the table says so, and the item is listed in signoff/pe
      - The ff failure was ngspice's charge tolerance (1e-14 C against 0.15 fF nets), mended with
        chgtol 1e-16 and trtol 28; the lane runs with a 2 ps ceiling.
      - runs/lane_convergence_ss.txt: 1 ps against 2 ps moved the ss eye by 0.05 mV, and 4 ps lost
-       1.47 mV; runs/lane_timestep_ff.txt. The lane takes 12.7, 11.2 and 16.2 CPU minutes at
-       tt, ss and ff after its tables (runs/lane_*_long.txt, lane_cpu_s).
+       1.47 mV; runs/lane_timestep_ff.txt. The lane takes 12.7, 11.2 and 14.6 CPU minutes at
+       tt, ss and ff after its tables (runs/lane_*_long.txt and runs/lane_cpu_ff_1.txt,
+       lane_cpu_s).
    * - F8
      - The trim bench sampled the impedance 68 ps after a pad step, before the off legs' tails
        settled.

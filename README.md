@@ -43,7 +43,7 @@ comparator tables, and cold training on the model's lane. Runs are recorded unde
 | Model's eye height on the same bits and codes | 82.5 mV | 75.2 mV | 89.4 mV | model on schematic tables |
 | Model against lane (specification: within 20%) | 10.5% | 40.9% (unmet) | 2.9% | |
 | Model's Vs ripple | 4.4 mV | 3.4 mV | 6.9 mV | model on schematic tables |
-| CPU of the lane after its tables | 13.2 min | 11.9 min | 17.0 min | |
+| CPU of the lane after its tables | 13.2 min | 11.9 min | 17.0 min (14.6 min with the cores less crowded, runs/lane_cpu_ff_1.txt) | |
 
 The figures are those of the lane bench in `signoff run signoff/tx.toml --only spec`
 (runs/lane_C_long.txt, doc/eye_C_long.png); `make lane CORNER=C CHANNEL=long` runs it at one
@@ -64,8 +64,8 @@ pulse-response model does not carry (doc/failures.rst, Lane).
 | Driver's own pad capacitance, pull-up on and pull-down on | | 167, 90 fF | | same | schematic |
 | De-emphasis at mid-bit, code 23 | | 10.70 dB | | `make deemph CORNER=ss` (runs/deemph_ss.txt) | schematic |
 | Largest and smallest step between codes | | 0.92, 0.28 dB | | same | schematic |
-| Wake from idle, codes held | | 0.091 ns | | `make wake CORNER=ss` (runs/wake_ss.txt) | schematic |
-| Idle common-mode offset of each pad | | -5.10 mV | | same | schematic |
+| Wake from idle, codes held | | 0.092 ns | | `make wake CORNER=ss` (runs/wake_ss.txt) | schematic |
+| Idle common-mode offset of each pad | | -5.11 mV | | same | schematic |
 | Main to post tap skew at the pads | 0.95 ps | 0.99 ps | 1.64 ps | `make skew CORNER=C` (runs/skew_*.txt) | schematic |
 | Replica against driver, worst over codes 0 to 160 | 0.092% | 0.103% | 0.076% | `make replica CORNER=C` (runs/replica_*.txt) | schematic |
 | Comparator offset before the swap, worst case; resolution | 30.5 mV; 0.0625 mV | 33.2 mV; 0.0625 mV | | `make cmp CORNER=C` (runs/cmp_*.txt) | schematic |
