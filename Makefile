@@ -18,7 +18,7 @@ BINS :=
 TESTS :=
 
 # Debian packages of the build, the tests and the plots, installed when missing
-DEBIAN_PACKAGES := g++ make gawk libfftw3-dev doctest-dev gnuplot-nox python3
+DEBIAN_PACKAGES := g++ make gawk libfftw3-dev doctest-dev gnuplot-nox python3 time
 DEBIAN_STATUS := $(shell mk/debian.sh $(DEBIAN_PACKAGES) >&2; echo $$?)
 ifneq ($(DEBIAN_STATUS),0)
 $(error the Debian packages $(DEBIAN_PACKAGES) are needed and could not be installed)

@@ -202,7 +202,7 @@ SIGNOFF OPEN means that everything that failed is on signoff/pending. It also ne
 with OSDI, the ASAP7 kit under `$PDK_ROOT`, Verilator, Icarus Verilog, Yosys with read_slang,
 OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` (platform asap7), KLayout's Python module
 under `$PYTHON_EXE` (the routed layout's picture), g++
-and, from Debian, libfftw3-dev, doctest-dev, gnuplot-nox and python3 (the datasheet's generator).
+and, from Debian, libfftw3-dev, doctest-dev, gnuplot-nox, python3 (the datasheet's generator) and time (the run time that `make flow` records).
 
 ## Tree
 
