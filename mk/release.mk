@@ -5,11 +5,12 @@
 release-check: tools
 	@mkdir -p $(BUILD) runs/signoff
 	@status=0; \
+	tree="$$(git rev-parse --short HEAD 2>/dev/null || echo unknown)$$(git diff --quiet HEAD -- 2>/dev/null || echo ', with changes not committed')"; \
 	signoff run signoff/tx.toml --release 2>&1 | tee $(BUILD)/release.log || status=$$?; \
 	spec=$(BUILD)/signoff/tx/spec; \
 	if [ -s $$spec/values.csv ] && [ -s $$spec/table.md ]; then \
 	  cp $$spec/values.csv $$spec/table.md runs/signoff/; \
-	  echo "signoff run signoff/tx.toml --release on the tree of commit $$(git rev-parse --short HEAD 2>/dev/null || echo unknown)$$(git diff --quiet HEAD -- 2>/dev/null || echo ', with changes not committed')" > runs/signoff/source.txt; \
+	  echo "signoff run signoff/tx.toml --release on the tree of commit $$tree" > runs/signoff/source.txt; \
 	else echo "release-check: the run left no specification table ($$spec)" >&2; status=1; fi; \
 	echo; \
 	echo "release-check: items that signoff did not pass"; \
