@@ -1,5 +1,6 @@
 #include "serwave.hpp"
 
+#include <cmath>
 #include <cstdio>
 #include <cstdlib>
 #include <iostream>
@@ -21,6 +22,8 @@ const char* usage =
     "  edges    --signal NET [--signal NET ...]\n"
     "  duty     --ui T --signal NET [--signal NET ...]\n"
     "  charge   --voltage NET --current NET --window T\n"
+    "usage: sercheck place --wave FILE --grid T --ui T --first BIT --bits COUNT --delay-max T\n"
+    "                      --pair NAME,POS,NEG,BITS [--pair ...] [--table FILE]\n"
     "times in seconds; figures are printed as name = value in ps or mV\n";
 
 struct Options {
@@ -58,8 +61,67 @@ Options parse(int argc, char** argv) {
 
 void print(const std::string& name, double value) { std::printf("%s = %.4g\n", name.c_str(), value); }
 
+// fixed point, so that a figure near zero never prints with an exponent
+void print_ps(const std::string& name, double seconds) { std::printf("%s = %.4f\n", name.c_str(), seconds * 1e12); }
+
+long count_of(const Options& options, const std::string& key) {
+    double value = options.number(key);
+    if (value != std::floor(value) || value < 0) throw std::runtime_error("--" + key + " must be a whole count");
+    return static_cast<long>(value);
+}
+
+int place(const serwave::Wave& wave, const Options& options) {
+    std::vector<std::string> names;
+    std::vector<serwave::Placement> pairs;
+    for (const auto& text : options.many("pair")) {
+        std::vector<std::string> fields;
+        std::istringstream in(text);
+        for (std::string field; std::getline(in, field, ',');) fields.push_back(field);
+        if (fields.size() != 4 || fields[0].empty()) throw std::runtime_error("--pair needs NAME,POS,NEG,BITS: " + text);
+        names.push_back(fields[0]);
+        pairs.push_back(serwave::place_edges(wave, fields[1], fields[2], fields[3], count_of(options, "first"),
+                                             count_of(options, "bits"), options.number("grid"), options.number("ui"),
+                                             options.number("delay-max")));
+    }
+
+    if (options.values.count("table")) {
+        std::FILE* table = std::fopen(options.one("table").c_str(), "w");
+        if (!table) throw std::runtime_error("cannot write " + options.one("table"));
+        std::fprintf(table, "pair bit window edge history time_ps deviation_ps residual_ps\n");
+        for (size_t i = 0; i < pairs.size(); ++i)
+            for (const auto& e : pairs[i].edges)
+                std::fprintf(table, "%s %ld %d %s %s %.4f %.4f %.4f\n", names[i].c_str(), e.bit, e.window,
+                             e.rising ? "rise" : "fall", e.history.c_str(), e.time * 1e12, e.deviation * 1e12,
+                             e.residual * 1e12);
+        if (std::fclose(table) != 0) throw std::runtime_error("cannot write " + options.one("table"));
+    }
+
+    for (size_t i = 0; i < pairs.size(); ++i) {
+        const auto& p = pairs[i];
+        const std::string& name = names[i];
+        print(name + "_edges", p.edges.size());
+        print_ps(name + "_delay_ps", p.delay);
+        for (int w = 0; w < 4; ++w) print_ps(name + "_window_offset_w" + std::to_string(w) + "_ps", p.window_offsets[w]);
+        print_ps(name + "_window_offset_ps", p.window_offset);
+        print_ps(name + "_duty_distortion_ps", p.duty_distortion);
+        print_ps(name + "_data_pp_ps", p.data_pp);
+        print_ps(name + "_data_rms_ps", p.data_rms);
+        print_ps(name + "_rise_same_ps", p.rise_same);
+        print_ps(name + "_rise_differ_ps", p.rise_differ);
+        print_ps(name + "_fall_same_ps", p.fall_same);
+        print_ps(name + "_fall_differ_ps", p.fall_differ);
+    }
+    auto worst = serwave::worst_of(pairs);
+    print_ps("window_offset_ps", worst.window_offset);
+    print_ps("duty_distortion_ps", worst.duty_distortion);
+    print_ps("data_pp_ps", worst.data_pp);
+    print_ps("data_rms_ps", worst.data_rms);
+    return 0;
+}
+
 int run(const std::string& command, const Options& options) {
     auto wave = serwave::read_wave_file(options.one("wave"));
+    if (command == "place") return place(wave, options);
     double vdd = options.number("vdd");
     double from = options.number("from");
 

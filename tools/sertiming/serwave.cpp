@@ -386,4 +386,162 @@ double arrival(const Wave& wave, const std::string& clock, const std::vector<std
     return (mean > 0.5 ? mean - 1 : mean) * period;
 }
 
+Placement place_edges(const Wave& wave, const std::string& pos, const std::string& neg, const std::string& pattern,
+                      long first, long count, double grid, double ui, double delay_max) {
+    for (char c : pattern)
+        if (c != '0' && c != '1') throw fail("pattern may hold only 0 and 1");
+    if (!(ui > 0)) throw fail("the unit interval must be positive");
+    if (!(delay_max > 0)) throw fail("the largest delay must be positive");
+    if (first < 16) throw fail("the first measured bit needs the 16 bits before it in the pattern");
+    if (count < 1 || first + count > static_cast<long>(pattern.size()))
+        throw fail("the measured bits run past the end of the pattern");
+    const auto& p = wave.column(pos);
+    const auto& n = wave.column(neg);
+    std::vector<double> diff(wave.time.size());
+    for (size_t j = 0; j < diff.size(); ++j) diff[j] = p[j] - n[j];
+    auto all = crossings(wave, diff, 0, -std::numeric_limits<double>::infinity());
+
+    std::vector<long> expected;
+    for (long b = first; b < first + count; ++b)
+        if (pattern[b] != pattern[b - 1]) expected.push_back(b);
+    if (expected.empty()) throw fail("the measured bits hold no transition");
+
+    // delay within one UI from the crossings' mean phase on the grid
+    std::vector<double> phases;
+    for (const auto& c : all) {
+        double x = (c.time - grid) / ui;
+        if (x >= first && x <= first + count) phases.push_back(x - std::floor(x));
+    }
+    if (phases.empty()) throw fail(pos + " - " + neg + " does not cross zero over the measured bits");
+    double phase = circular_mean(phases);
+
+    auto place = [&](long bit) { return grid + bit * ui; };
+    std::vector<std::vector<Crossing>> fits;
+    std::string misses;
+    for (double delay = phase * ui; delay <= delay_max; delay += ui) {
+        double begin = place(first) + delay - ui / 2, end = place(first + count) + delay - ui / 2;
+        std::ostringstream why;
+        why << "\n  delay " << delay * 1e12 << " ps: ";
+        if (begin < wave.time.front() || end > wave.time.back()) {
+            why << "the record does not cover " << begin * 1e12 << " to " << end * 1e12 << " ps";
+            misses += why.str();
+            continue;
+        }
+        std::vector<Crossing> inside;
+        for (const auto& c : all)
+            if (c.time >= begin && c.time < end) inside.push_back(c);
+        bool fit = inside.size() == expected.size();
+        if (!fit) why << inside.size() << " crossings for " << expected.size() << " transitions";
+        for (size_t i = 0; fit && i < inside.size(); ++i) {
+            long bit = expected[i];
+            bool rising = pattern[bit] == '1';
+            if (std::fabs(inside[i].time - (place(bit) + delay)) >= ui / 2 || inside[i].rising != rising) {
+                why << (inside[i].rising ? "rising" : "falling") << " crossing at " << inside[i].time * 1e12
+                    << " ps where bit " << bit << " expects a " << (rising ? "rising" : "falling") << " edge at "
+                    << (place(bit) + delay) * 1e12 << " ps";
+                fit = false;
+            }
+        }
+        if (fit)
+            fits.push_back(inside);
+        else
+            misses += why.str();
+    }
+    if (fits.empty())
+        throw fail("the crossings of " + pos + " - " + neg + " do not follow the pattern (bit error or glitch):" + misses);
+    if (fits.size() > 1) throw fail("the pattern fits the crossings of " + pos + " - " + neg + " at more than one delay");
+
+    std::vector<PlacedEdge> edges;
+    double delay = 0;
+    for (size_t i = 0; i < expected.size(); ++i) {
+        long bit = expected[i];
+        PlacedEdge e;
+        e.bit = bit;
+        e.window = static_cast<int>(bit % 4);
+        e.rising = pattern[bit] == '1';
+        for (long back = 16; back >= 0; back -= 4) e.history += pattern[bit - back];
+        e.time = fits[0][i].time;
+        e.deviation = e.time - place(bit);
+        delay += e.deviation / expected.size();
+        edges.push_back(e);
+    }
+    for (auto& e : edges) e.deviation -= delay;
+    Placement result = edge_figures(std::move(edges));
+    result.delay = delay;
+    return result;
+}
+
+Placement edge_figures(std::vector<PlacedEdge> edges) {
+    if (edges.empty()) throw fail("no edge to measure");
+    double sum[4][2] = {}, low[4][2], high[4][2];
+    int number[4][2] = {};
+    for (const auto& e : edges) {
+        if (e.window < 0 || e.window > 3) throw fail("an edge window must be 0 to 3");
+        if (e.history.size() != 5) throw fail("an edge history must hold five bits");
+        sum[e.window][e.rising] += e.deviation;
+        ++number[e.window][e.rising];
+    }
+
+    Placement result;
+    double mean[4][2], average = 0;
+    for (int w = 0; w < 4; ++w) {
+        for (int r = 0; r < 2; ++r) {
+            if (number[w][r] == 0)
+                throw fail("window " + std::to_string(w) + " has no " + (r ? "rising" : "falling") + " edge");
+            mean[w][r] = sum[w][r] / number[w][r];
+            low[w][r] = std::numeric_limits<double>::infinity();
+            high[w][r] = -std::numeric_limits<double>::infinity();
+        }
+        result.window_offsets[w] = (mean[w][0] + mean[w][1]) / 2;
+        average += result.window_offsets[w] / 4;
+    }
+    for (int w = 0; w < 4; ++w) {
+        result.window_offsets[w] -= average;
+        if (std::fabs(result.window_offsets[w]) > std::fabs(result.window_offset))
+            result.window_offset = result.window_offsets[w];
+    }
+
+    // split by direction, and by the stream's bit four UI earlier against the new bit
+    double split[2][2] = {}, rising = 0, falling = 0, squares = 0;
+    int split_number[2][2] = {}, rises = 0, falls = 0;
+    for (auto& e : edges) {
+        (e.rising ? rising : falling) += e.deviation;
+        ++(e.rising ? rises : falls);
+        bool same = e.history[3] == e.history[4];
+        split[e.rising][same] += e.deviation;
+        ++split_number[e.rising][same];
+        e.residual = e.deviation - mean[e.window][e.rising];
+        low[e.window][e.rising] = std::min(low[e.window][e.rising], e.residual);
+        high[e.window][e.rising] = std::max(high[e.window][e.rising], e.residual);
+        squares += e.residual * e.residual;
+    }
+    result.duty_distortion = rising / rises - falling / falls;
+    for (int w = 0; w < 4; ++w)
+        for (int r = 0; r < 2; ++r) result.data_pp = std::max(result.data_pp, high[w][r] - low[w][r]);
+    result.data_rms = std::sqrt(squares / edges.size());
+    for (int r = 0; r < 2; ++r)
+        for (int same = 0; same < 2; ++same)
+            if (split_number[r][same] == 0)
+                throw fail(std::string("no ") + (r ? "rising" : "falling") + " edge whose stream bit four UI earlier " +
+                           (same ? "equals" : "differs from") + " the new bit");
+    result.rise_same = split[1][1] / split_number[1][1];
+    result.rise_differ = split[1][0] / split_number[1][0];
+    result.fall_same = split[0][1] / split_number[0][1];
+    result.fall_differ = split[0][0] / split_number[0][0];
+    result.edges = std::move(edges);
+    return result;
+}
+
+EdgeWorst worst_of(const std::vector<Placement>& pairs) {
+    if (pairs.empty()) throw fail("no serial pair");
+    EdgeWorst worst;
+    for (const auto& p : pairs) {
+        if (std::fabs(p.window_offset) > std::fabs(worst.window_offset)) worst.window_offset = p.window_offset;
+        if (std::fabs(p.duty_distortion) > std::fabs(worst.duty_distortion)) worst.duty_distortion = p.duty_distortion;
+        worst.data_pp = std::max(worst.data_pp, p.data_pp);
+        worst.data_rms = std::max(worst.data_rms, p.data_rms);
+    }
+    return worst;
+}
+
 }  // namespace serwave

@@ -106,4 +106,54 @@ double switched_capacitance(const Wave& wave, const std::string& voltage, const 
 double arrival(const Wave& wave, const std::string& clock, const std::vector<std::string>& signals,
                double from, double period, double vdd, bool rising_only = false);
 
+struct PlacedEdge {
+    long bit = 0;
+    int window = 0;
+    bool rising = false;
+    std::string history;
+    double time = 0;
+    double deviation = 0;
+    double residual = 0;
+};
+
+struct Placement {
+    double delay = 0;
+    std::vector<PlacedEdge> edges;
+    double window_offsets[4] = {0, 0, 0, 0};
+    double window_offset = 0;
+    double duty_distortion = 0;
+    double data_pp = 0;
+    double data_rms = 0;
+    double rise_same = 0;
+    double rise_differ = 0;
+    double fall_same = 0;
+    double fall_differ = 0;
+};
+
+// Serial edges against an ideal grid: bit n of the pattern is sent in the window that opens at
+// grid + n*ui, and the edge into bit n is measured for n from first to first + count - 1. Every
+// transition of the pattern there must give exactly one crossing of pos - neg through zero in its
+// direction, within half a UI of its place, and there must be no other crossing; the delay from
+// the grid is searched in whole UI up to delay_max and must fit exactly once. Each edge is labelled
+// by its window (n mod 4), its direction and its stream's bits n-16, n-12, n-8, n-4 and n.
+Placement place_edges(const Wave& wave, const std::string& pos, const std::string& neg, const std::string& pattern,
+                      long first, long count, double grid, double ui, double delay_max);
+
+// figures of labelled edges whose deviation holds the mean delay already removed: window offsets
+// (each window's rising and falling means averaged, less the mean of the four), duty distortion
+// (rising mean less falling mean), data dependence (deviation less its window and direction mean,
+// largest peak to peak of a group and rms of all), and the means split by the stream bit four UI
+// earlier against the new bit
+Placement edge_figures(std::vector<PlacedEdge> edges);
+
+struct EdgeWorst {
+    double window_offset = 0;
+    double duty_distortion = 0;
+    double data_pp = 0;
+    double data_rms = 0;
+};
+
+// offsets and duty distortion of largest magnitude with their sign, the largest spreads
+EdgeWorst worst_of(const std::vector<Placement>& pairs);
+
 }  // namespace serwave

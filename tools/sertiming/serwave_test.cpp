@@ -3,6 +3,7 @@
 
 #include "serwave.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <functional>
 #include <sstream>
@@ -354,4 +355,206 @@ TEST_CASE("duty: a missing signal or one that never falls fails") {
     CHECK_THROWS_AS(serwave::duty_distortion(step, {"v"}, 0, 62.5 * ps, vdd), std::runtime_error);
     CHECK_THROWS_AS(serwave::duty_distortion(step, {"w"}, 0, 62.5 * ps, vdd), std::runtime_error);
     CHECK_THROWS_AS(serwave::duty_distortion(step, {}, 0, 62.5 * ps, vdd), std::runtime_error);
+}
+
+namespace {
+
+// serial bits of the edge bench's pattern: stream n mod 4 takes its bits from a de Bruijn sequence
+// of order 5, each stream rotated
+std::string stream_pattern(int bits) {
+    const std::string sequence = "00000100011001010011101011011111";
+    const int rotation[4] = {0, 24, 31, 20};
+    std::string out;
+    for (int n = 0; n < bits; ++n) out += sequence[(n / 4 + rotation[n % 4]) % 32];
+    return out;
+}
+
+struct Serial {
+    std::string bits;
+    double grid = 300 * ps;
+    double ui = 62.5 * ps;
+    double delay = 70 * ps;
+    long first = 24;
+    long count = 128;
+};
+
+// a differential pair whose crossing into bit n lies at grid + n ui + delay + shift(n)
+Wave serial_wave(const Serial& s, const std::function<double(long)>& shift, double stop,
+                 const std::vector<double>& extra = {}) {
+    std::vector<double> changes;
+    for (size_t n = 1; n < s.bits.size(); ++n)
+        if (s.bits[n] != s.bits[n - 1]) changes.push_back(s.grid + n * s.ui + s.delay + shift(static_cast<long>(n)));
+    changes.insert(changes.end(), extra.begin(), extra.end());
+    std::sort(changes.begin(), changes.end());
+    int level = s.bits[0] - '0';
+    return make_wave(stop, {{"v(dm)", [&](double t) { return nrz(t, changes, level); }},
+                            {"v(dmb)", [&](double t) { return vdd - nrz(t, changes, level); }}});
+}
+
+serwave::Placement place(const Wave& wave, const Serial& s, double delay_max = 187.5 * ps) {
+    return serwave::place_edges(wave, "v(dm)", "v(dmb)", s.bits, s.first, s.count, s.grid, s.ui, delay_max);
+}
+
+double stop_of(const Serial& s) { return s.grid + (s.first + s.count + 4) * s.ui; }
+
+}  // namespace
+
+TEST_CASE("place: window offsets, duty distortion and one late edge come out as set") {
+    Serial s;
+    s.bits = stream_pattern(160);
+    const double offset[4] = {0.8 * ps, -0.3 * ps, -0.9 * ps, 0.4 * ps};
+    const double duty = 1.2 * ps, late = 2 * ps;
+
+    // the late edge is the first rising edge of window 1 among the measured bits
+    long late_bit = -1;
+    int rising_w1 = 0, rises = 0, edges = 0;
+    for (long n = s.first; n < s.first + s.count; ++n) {
+        if (s.bits[n] == s.bits[n - 1]) continue;
+        ++edges;
+        if (s.bits[n] == '1') ++rises;
+        if (s.bits[n] == '1' && n % 4 == 1) {
+            ++rising_w1;
+            if (late_bit < 0) late_bit = n;
+        }
+    }
+    REQUIRE(late_bit > 0);
+    auto shift = [&](long n) {
+        return offset[n % 4] + (s.bits[n] == '1' ? duty / 2 : -duty / 2) + (n == late_bit ? late : 0.0);
+    };
+    auto wave = serial_wave(s, shift, stop_of(s));
+    auto r = place(wave, s);
+
+    CHECK(r.edges.size() == static_cast<size_t>(edges));
+    CHECK(r.delay / ps == doctest::Approx(70).epsilon(0.01));
+
+    // the late edge lifts its window's rising mean, half of which is its window's share
+    double lift = late / (2 * rising_w1);
+    for (int w = 0; w < 4; ++w)
+        CHECK(r.window_offsets[w] / ps == doctest::Approx((offset[w] + lift * ((w == 1) - 0.25)) / ps).epsilon(0.005));
+    CHECK(r.window_offset / ps == doctest::Approx((offset[2] - lift / 4) / ps).epsilon(0.005));
+    CHECK(r.duty_distortion / ps == doctest::Approx((duty + late / rises) / ps).epsilon(0.005));
+    CHECK(r.data_pp / ps == doctest::Approx(late / ps).epsilon(0.005));
+    CHECK(r.data_rms / ps ==
+          doctest::Approx(late / ps * std::sqrt((rising_w1 - 1.0) / rising_w1 / edges)).epsilon(0.005));
+
+    // labels of the late edge
+    bool found = false;
+    for (const auto& e : r.edges) {
+        if (e.bit != late_bit) continue;
+        found = true;
+        CHECK(e.window == 1);
+        CHECK(e.rising);
+        CHECK(e.history == std::string{s.bits[late_bit - 16], s.bits[late_bit - 12], s.bits[late_bit - 8],
+                                       s.bits[late_bit - 4], s.bits[late_bit]});
+        CHECK(e.residual / ps == doctest::Approx(late / ps * (1 - 1.0 / rising_w1)).epsilon(0.005));
+    }
+    CHECK(found);
+
+    SUBCASE("the opposite duty distortion gives the opposite sign") {
+        auto early = [&](long n) { return s.bits[n] == '1' ? -duty / 2 : duty / 2; };
+        auto r2 = place(serial_wave(s, early, stop_of(s)), s);
+        CHECK(r2.duty_distortion / ps == doctest::Approx(-1.2).epsilon(0.005));
+        CHECK(std::fabs(r2.window_offset / ps) < 0.005);
+        CHECK(r2.data_pp / ps < 0.005);
+    }
+    SUBCASE("the grid may be given a whole UI early") {
+        Serial t = s;
+        t.grid -= s.ui;
+        t.delay += s.ui;
+        auto r3 = place(serial_wave(t, shift, stop_of(s)), t);
+        CHECK(r3.delay / ps == doctest::Approx(132.5).epsilon(0.01));
+        CHECK(r3.window_offset / ps == doctest::Approx(r.window_offset / ps).epsilon(0.005));
+    }
+}
+
+TEST_CASE("place: the split by the stream bit four UI earlier") {
+    Serial s;
+    s.bits = stream_pattern(160);
+    // rising edges 1.5 ps late and falling edges 1 ps early where the bit four UI earlier differs
+    auto shift = [&](long n) {
+        if (s.bits[n - 4] == s.bits[n]) return 0.0;
+        return s.bits[n] == '1' ? 1.5 * ps : -1.0 * ps;
+    };
+    auto r = place(serial_wave(s, shift, stop_of(s)), s);
+    CHECK((r.rise_differ - r.rise_same) / ps == doctest::Approx(1.5).epsilon(0.005));
+    CHECK((r.fall_differ - r.fall_same) / ps == doctest::Approx(-1.0).epsilon(0.005));
+    CHECK(r.data_pp / ps == doctest::Approx(1.5).epsilon(0.005));
+}
+
+TEST_CASE("place: a bit error, a glitch, a swapped pair and a short record fail") {
+    Serial s;
+    s.bits = stream_pattern(160);
+    auto none = [](long) { return 0.0; };
+    CHECK_NOTHROW(place(serial_wave(s, none, stop_of(s)), s));
+
+    SUBCASE("an isolated bit lost is two missing crossings") {
+        long lost = -1;
+        for (long n = s.first + 40; n < s.first + s.count - 1 && lost < 0; ++n)
+            if (s.bits[n - 1] != s.bits[n] && s.bits[n + 1] != s.bits[n]) lost = n;
+        REQUIRE(lost > 0);
+        Serial sent = s;
+        sent.bits[lost] = sent.bits[lost - 1];
+        CHECK_THROWS_AS(place(serial_wave(sent, none, stop_of(s)), s), std::runtime_error);
+    }
+    SUBCASE("a glitch inside a run is two extra crossings") {
+        long run = -1;
+        for (long n = s.first + 40; n < s.first + s.count - 1 && run < 0; ++n)
+            if (s.bits[n] == s.bits[n + 1]) run = n;
+        REQUIRE(run > 0);
+        double middle = s.grid + (run + 1) * s.ui + s.delay;
+        CHECK_THROWS_AS(place(serial_wave(s, none, stop_of(s), {middle - 6 * ps, middle + 6 * ps}), s),
+                        std::runtime_error);
+    }
+    SUBCASE("the pair swapped gives every edge the wrong direction") {
+        auto wave = serial_wave(s, none, stop_of(s));
+        CHECK_THROWS_AS(serwave::place_edges(wave, "v(dmb)", "v(dm)", s.bits, s.first, s.count, s.grid, s.ui,
+                                             187.5 * ps),
+                        std::runtime_error);
+    }
+    SUBCASE("a record that ends before the last measured bit") {
+        CHECK_THROWS_AS(place(serial_wave(s, none, stop_of(s) - 10 * s.ui), s), std::runtime_error);
+    }
+    SUBCASE("a delay beyond the largest searched") {
+        CHECK_THROWS_AS(place(serial_wave(s, none, stop_of(s)), s, 60 * ps), std::runtime_error);
+    }
+    SUBCASE("a missing column") {
+        auto wave = serial_wave(s, none, stop_of(s));
+        CHECK_THROWS_AS(serwave::place_edges(wave, "v(dm)", "v(dpb)", s.bits, s.first, s.count, s.grid, s.ui,
+                                             187.5 * ps),
+                        std::runtime_error);
+    }
+    SUBCASE("too little history before the first measured bit") {
+        Serial early = s;
+        early.first = 12;
+        CHECK_THROWS_AS(place(serial_wave(s, none, stop_of(s)), early), std::runtime_error);
+    }
+}
+
+TEST_CASE("place: a garbled record and a record without the complement fail") {
+    CHECK_THROWS_AS(serwave::read_wave_file("tests/cases/sertiming/serial_garbled.txt"), std::runtime_error);
+    auto good = serwave::read_wave_file("tests/cases/sertiming/serial_pair.txt");
+    CHECK(good.column("v(dmb)").size() == 4);
+    auto partial = serwave::read_wave_file("tests/cases/sertiming/serial_no_dmb.txt");
+    CHECK_THROWS_AS(serwave::place_edges(partial, "v(dm)", "v(dmb)", stream_pattern(40), 16, 8, 0, 62.5 * ps, 187.5 * ps),
+                    std::runtime_error);
+}
+
+TEST_CASE("worst of two pairs, in either order") {
+    serwave::Placement a, b;
+    a.window_offset = -0.9 * ps;
+    a.duty_distortion = 0.5 * ps;
+    a.data_pp = 1.0 * ps;
+    a.data_rms = 0.3 * ps;
+    b.window_offset = 0.7 * ps;
+    b.duty_distortion = -1.4 * ps;
+    b.data_pp = 2.5 * ps;
+    b.data_rms = 0.2 * ps;
+    for (const auto& pairs : {std::vector<serwave::Placement>{a, b}, std::vector<serwave::Placement>{b, a}}) {
+        auto w = serwave::worst_of(pairs);
+        CHECK(w.window_offset / ps == doctest::Approx(-0.9));
+        CHECK(w.duty_distortion / ps == doctest::Approx(-1.4));
+        CHECK(w.data_pp / ps == doctest::Approx(2.5));
+        CHECK(w.data_rms / ps == doctest::Approx(0.3));
+    }
+    CHECK_THROWS_AS(serwave::worst_of({}), std::runtime_error);
 }

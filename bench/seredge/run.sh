@@ -1,0 +1,131 @@
+#!/usr/bin/env bash
+set -euo pipefail
+
+: "${SIGNOFF_DIR:?run through signoff sim}"
+: "${SIGNOFF_HEADER:?run through signoff sim}"
+: "${SIGNOFF_NETLIST:?run through signoff sim}"
+: "${SIGNOFF_VDD:?run through signoff sim}"
+export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
+
+root=$PWD
+here=$root/bench/seredge
+work=$SIGNOFF_DIR
+vdd=$SIGNOFF_VDD
+check=$root/build/bin/sercheck
+make -s --no-print-directory build/bin/sercheck >&2
+bench/lib/kitcell.sh BUFx4_ASAP7_75t_L > "$work/kitcells.sp"
+
+# times in ps at the sources: ck2i first rises at start, ck4p0 offset later, and the data change
+# launch after each ck2i rise; the ck4 offset is the lane's at 16 Gb/s
+start=200
+offset=70
+launch=60
+ui=62.5
+period=500
+
+# Step ceiling and truncation factor: at ss a 1 ps ceiling moved no edge by more than 0.1 ps and a
+# 4 ps ceiling moved edges by up to 0.4 ps (runs/seredge_convergence_ss.txt).
+max_step=${SEREDGE_MAX_STEP:-2}
+trtol=${SEREDGE_TRTOL:-28}
+[[ $max_step =~ ^[0-9]+(\.[0-9]+)?$ ]] || { echo "seredge: SEREDGE_MAX_STEP must be a time in ps" >&2; exit 1; }
+[[ $trtol =~ ^[0-9]+(\.[0-9]+)?$ ]] || { echo "seredge: SEREDGE_TRTOL must be a number" >&2; exit 1; }
+
+# Each stream carries a de Bruijn sequence of order 5, so its 32 bits hold every history of five
+# bits once. Stream k takes word bits k and k+4, so serial bit n is bit n/4 of stream n mod 4.
+# The rotations put 18 to 20 edges in every window, both directions and both relations to the bit
+# four UI earlier at least four times each, and none of them in step with another stream.
+sequence=00000100011001010011101011011111
+rotations="0 24 31 20"
+lead_words=3
+measured=128
+words=20
+first=$((lead_words * 8))
+delay_max=187.5
+
+calc() { awk "BEGIN { printf \"%.6g\", ($1) }"; }
+ps() { echo "$(calc "$1")e-12"; }
+
+# serial bits of the main tap, the pattern cyclic over 128 UI; the post tap sends each one UI later
+serial=$(awk -v s="$sequence" -v r="$rotations" -v n=$((words * 8)) '
+    BEGIN {
+        if (length(s) != 32) exit 1
+        for (i = 0; i < 32; i++) {
+            h = substr(s s, i + 1, 5)
+            if (h in seen) exit 1
+            seen[h] = 1
+        }
+        split(r, rot, " ")
+        for (b = 0; b < n; b++) printf "%s", substr(s, (int(b / 4) + rot[b % 4 + 1]) % 32 + 1, 1)
+    }') || { echo "seredge: the stream sequence is not a de Bruijn sequence of order 5" >&2; exit 1; }
+main_bits=$serial
+post_bits=${serial:127:1}${serial:0:${#serial}-1}
+
+# data sources and kit buffers of one tap: tap name, serial bits; word w is bits 8w to 8w+7, bit 0 first
+data_sources() {
+    awk -v tap="$1" -v bits="$2" -v start="$start" -v launch="$launch" -v period="$period" -v vdd="$vdd" '
+    BEGIN {
+        n = length(bits) / 8
+        for (b = 0; b < 8; b++) {
+            net = tap b
+            before = substr(bits, b + 1, 1)
+            line = "v" net " src" net " 0 pwl(0 " before * vdd
+            for (w = 1; w < n; w++) {
+                after = substr(bits, 8 * w + b + 1, 1)
+                if (before == after) continue
+                t = start + w * period + launch
+                line = line sprintf(" %.6ge-12 %g %.6ge-12 %g", t - 5, before * vdd, t + 5, after * vdd)
+                before = after
+            }
+            print line ")"
+            print "xb" net " 0 vddb src" net " " net " BUFx4_ASAP7_75t_L"
+            print "cw" net " " net " 0 {0.15f*cscale*wl}"
+        }
+    }'
+}
+
+# the window of serial bit 0 opens at the ck4p0 edge after the ck2i fall that takes word 0
+grid=$(calc "$start + $offset + $period / 2")
+tstop=$(calc "$grid + ($first + $measured) * $ui + $delay_max")
+
+dir=$work/run
+mkdir -p "$dir"
+ln -sf ../kitcells.sp "$dir/kitcells.sp"
+sed -e "s|@ROOT@|$root|g" -e "s|@HEADER@|$SIGNOFF_HEADER|" -e "s|@NETLIST@|$SIGNOFF_NETLIST|" \
+    -e "s|@OFFSET@|$(ps "$offset")|g" -e "s|@LAUNCH@|$(ps "$launch")|" -e "s|@START@|$(ps "$start")|" \
+    -e "s|@TSTOP@|$(ps "$tstop")|" -e "s|@STEP@|$(ps "$max_step")|" -e "s|@TRTOL@|$trtol|" "$here/seredge.sp" |
+    awk -v data="$(data_sources dm "$main_bits"; data_sources dp "$post_bits")" \
+        '$0 == "@DATA@" { print data; next } { print }' > "$dir/deck.sp"
+bench/lib/ngspice.sh "$dir" deck.sp "$(ps "$tstop")" >&2 || { echo "seredge: the simulation failed" >&2; exit 1; }
+wave=$dir/wave.txt
+
+# serial edges of both pairs against the grid
+"$check" place --wave "$wave" --grid "$(ps "$grid")" --ui "$(ps "$ui")" --first "$first" --bits "$measured" \
+    --delay-max "$(ps "$delay_max")" --pair "sm,v(dm),v(dmb),$main_bits" --pair "sp,v(dp),v(dpb),$post_bits" \
+    --table "$work/edges.txt" > "$work/place.txt" || { echo "seredge: the serial edges could not be placed" >&2; exit 1; }
+cat "$work/place.txt"
+
+# clock buffer phase error against its own inputs
+pick() { sed -n "s/^$1 = //p" "$2"; }
+"$check" skew --wave "$wave" --vdd "$vdd" --from "$(ps "$start")" \
+    --pair "v(ck4p0),v(ck4p0_t)" --pair "v(ck4p90),v(ck4p90_t)" \
+    --pair "v(ck4p180),v(ck4p180_t)" --pair "v(ck4p270),v(ck4p270_t)" > "$work/skew_ck4.txt"
+"$check" skew --wave "$wave" --vdd "$vdd" --from "$(ps "$start")" \
+    --pair "v(ck2i),v(ck2i_t)" --pair "v(ck2i),!v(ck2i_c)" \
+    --pair "v(ck2q),v(ck2q_t)" --pair "v(ck2q),!v(ck2q_c)" > "$work/skew_ck2.txt"
+e4=$(pick phase_error_ps "$work/skew_ck4.txt")
+e2=$(pick phase_error_ps "$work/skew_ck2.txt")
+echo "phase_error_ps = $(calc "$e4 > $e2 ? $e4 : $e2")"
+
+# CPU of the bench, the simulation included. times runs in this shell, because in a subshell it
+# would report only that subshell's children.
+times > "$work/times.txt"
+awk 'NR == 2 { split($1, a, /[ms]/); split($2, b, /[ms]/); printf "bench_cpu_s = %.1f\n", 60 * (a[1] + b[1]) + a[2] + b[2] }' \
+    "$work/times.txt"
+echo "time_points = $(($(wc -l < "$wave") - 1))"
+echo "max_step_ps = $max_step"
+echo "trtol = $trtol"
+
+echo "# serial bits from 0: the main tap $main_bits"
+echo "# every stream a de Bruijn sequence of order 5 ($sequence) rotated by $rotations, the post tap one UI later"
+echo "# edges into bits $first to $((first + measured - 1)) against a grid of $ui ps from $grid ps (ck4p0 source edge $((start + offset)) ps, ck4 offset $offset ps, data launch $launch ps)"
+echo "# load: tx_drv at post code 0 and trim code 81 into pads and 100 ohm, serial nets 64 x 0.15 fF of wire each"

@@ -1,0 +1,72 @@
+serialiser edges, ck4 offset @OFFSET@ s, data launch @LAUNCH@ s
+.include @ROOT@/bench/lib/rules.sp
+.include @HEADER@
+.include @NETLIST@
+.include @ROOT@/cells/tx_sertap.sp
+.include @ROOT@/cells/tx_drv.sp
+.include kitcells.sp
+.include @ROOT@/bench/lib/clocks.sp
+
+* supplies
+vbench vddb 0 {vdd}
+vckbuf vddck 0 {vdd}
+vlmux vddl 0 {vdd}
+vmux vddm 0 {vdd}
+vdrv vddd 0 {vdd}
+vvs vs 0 {vs}
+
+* clocks
+xclocks vddb 0 ck2i ck2q ck4p0 ck4p90 ck4p180 ck4p270 bench_clocks start=@START@ ck4offset=@OFFSET@
+xckbuf vddck 0 ck2i ck2q ck4p0 ck4p90 ck4p180 ck4p270
++ ck2i_t ck2i_c ck2q_t ck2q_c ck4p0_t ck4p90_t ck4p180_t ck4p270_t tx_ckbuf
+
+* clock nets to the taps, loaded as in tx_slice
+cwck2i_t ck2i_t 0 {0.15f*cscale*wl} m=4
+cwck2i_c ck2i_c 0 {0.15f*cscale*wl} m=4
+cwck2q_t ck2q_t 0 {0.15f*cscale*wl} m=4
+cwck2q_c ck2q_c 0 {0.15f*cscale*wl} m=4
+cwck4p0 ck4p0_t 0 {0.15f*cscale*wl} m=2
+cwck4p90 ck4p90_t 0 {0.15f*cscale*wl} m=2
+cwck4p180 ck4p180_t 0 {0.15f*cscale*wl} m=2
+cwck4p270 ck4p270_t 0 {0.15f*cscale*wl} m=2
+
+* data words
+@DATA@
+
+* taps
+xmain vddl 0 vddm dm0 dm1 dm2 dm3 dm4 dm5 dm6 dm7
++ ck2i_t ck2i_c ck2q_t ck2q_c ck4p0_t ck4p90_t ck4p180_t ck4p270_t dm dmb tx_sertap
+xpost vddl 0 vddm dp0 dp1 dp2 dp3 dp4 dp5 dp6 dp7
++ ck2i_t ck2i_c ck2q_t ck2q_c ck4p0_t ck4p90_t ck4p180_t ck4p270_t dp dpb tx_sertap
+
+* serial nets, each past the 64 pre-driver units as in tx_slice
+cwdm dm 0 {0.15f*cscale*wl} m=64
+cwdmb dmb 0 {0.15f*cscale*wl} m=64
+cwdp dp 0 {0.15f*cscale*wl} m=64
+cwdpb dpb 0 {0.15f*cscale*wl} m=64
+
+* driver at post code 0 and trim code 81, into pads and a 100 ohm termination
+xdrv vddd vs 0 txp txn dm dmb dp dpb 0 0 0 0 0 0
++ vddd 0 0 0 vddd 0 vddd 0 vddd 0 0 0 vddd 0 vddd 0 tx_drv
+xpadp txp 0 tx_pad
+xpadn txn 0 tx_pad
+rtermp txp tcm 50
+rtermn txn tcm 50
+ctcm tcm 0 10p
+
+* The kit cells' parasitic resistors need abstol 10 pA (see the serialiser timing bench). Gear and a
+* charge tolerance at the scale of a 0.15 fF net keep the truncation check active at the ceiling.
+* The run starts from zero bias with uic because the latch loops stall the operating point.
+.options abstol=1e-11 method=gear chgtol=1e-16 trtol=@TRTOL@
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+tran @STEP@ @TSTOP@ uic
+let tend = time[length(time)-1]
+echo "tran_end = $&tend"
+wrdata wave.txt v(dm) v(dmb) v(dp) v(dpb) v(ck2i) v(ck2q) v(ck4p0) v(ck4p90) v(ck4p180) v(ck4p270)
++ v(ck2i_t) v(ck2i_c) v(ck2q_t) v(ck2q_c) v(ck4p0_t) v(ck4p90_t) v(ck4p180_t) v(ck4p270_t)
+.endc
+.end
