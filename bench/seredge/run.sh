@@ -23,17 +23,18 @@ launch=60
 ui=62.5
 period=500
 
-# Step ceiling and truncation factor: at ss a 1 ps ceiling moved no edge by more than 0.1 ps and a
-# 4 ps ceiling moved edges by up to 0.4 ps (runs/seredge_convergence_ss.txt).
+# Step ceiling and truncation factor: at ss, halving the ceiling moved no edge by more than 0.1 ps,
+# and 4 ps moved edges by up to 0.4 ps (runs/seredge_convergence_ss.txt).
 max_step=${SEREDGE_MAX_STEP:-2}
 trtol=${SEREDGE_TRTOL:-28}
 [[ $max_step =~ ^[0-9]+(\.[0-9]+)?$ ]] || { echo "seredge: SEREDGE_MAX_STEP must be a time in ps" >&2; exit 1; }
 [[ $trtol =~ ^[0-9]+(\.[0-9]+)?$ ]] || { echo "seredge: SEREDGE_TRTOL must be a number" >&2; exit 1; }
 
-# Each stream carries a de Bruijn sequence of order 5, so its 32 bits hold every history of five
-# bits once. Stream k takes word bits k and k+4, so serial bit n is bit n/4 of stream n mod 4.
-# The rotations put 18 to 20 edges in every window, both directions and both relations to the bit
-# four UI earlier at least four times each, and none of them in step with another stream.
+# Every stream carries a de Bruijn sequence of order 5, whose 32 bits hold each history of five bits
+# once. Stream k takes word bits k and k+4, which makes serial bit n bit n/4 of stream n mod 4. The
+# rotations give every window 18 to 20 edges, with each direction meeting the bit four UI earlier
+# equal and unequal at least four times, and keep the streams out of step.
+# The three lead-in words cover the start from zero bias and 16 bits of history.
 sequence=00000100011001010011101011011111
 rotations="0 24 31 20"
 lead_words=3
