@@ -19,7 +19,7 @@ for tool in tx_words tx_pwl tx_eye tx_energy tx_supply tx_vsstart tx_model serch
 done
 
 # levels above the leaf cells of $SIGNOFF_NETLIST, included by path
-levels="tx_drv tx_sertap tx_slice"
+levels="tx_predrv tx_drvseg tx_drv tx_sertap tx_slice"
 
 # timing at the line rate, RATE_GBPS 16 unless set
 # The ck4 offset scales with the UI. The serialiser's phase window runs from 2 to 165 ps at ss and

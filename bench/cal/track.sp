@@ -4,6 +4,8 @@ replica: the driver's whole pull-up and pull-down at equal codes
 .include @HEADER@
 .include @NETLIST@
 .include @CELLS@/tx_drv.sp
+.include @CELLS@/tx_drvseg.sp
+.include @CELLS@/tx_predrv.sp
 .include kitcells.sp
 
 * supplies ramp in a transient, because the driver's operating point is slow to find; a 10 ps step

@@ -4,6 +4,8 @@ drvtrim: pattern through the pre-driver into 100 ohm with pads
 .include @HEADER@
 .include @NETLIST@
 .include @CELLS@/tx_drv.sp
+.include @CELLS@/tx_drvseg.sp
+.include @CELLS@/tx_predrv.sp
 .include kitcells.sp
 
 .options method=gear

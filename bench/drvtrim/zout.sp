@@ -4,6 +4,8 @@ drvtrim: pull-up and pull-down impedance at mid-swing
 .include @HEADER@
 .include @NETLIST@
 .include @CELLS@/tx_drv.sp
+.include @CELLS@/tx_drvseg.sp
+.include @CELLS@/tx_predrv.sp
 .include kitcells.sp
 
 * the supplies ramp up in a transient, and the pads are stepped through vs/2-10m, vs/2 and vs/2+10m,

@@ -110,6 +110,8 @@ fill_common() {
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $root/cells/tx_drv.sp
+.include $root/cells/tx_drvseg.sp
+.include $root/cells/tx_predrv.sp
 .include kitcells.sp
 DECK
 }

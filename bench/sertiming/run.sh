@@ -16,8 +16,8 @@ check=$root/build/bin/sercheck
 make -s --no-print-directory build/bin/sercheck >&2
 bench/lib/kitcell.sh BUFx4_ASAP7_75t_L > "$work/kitcells.sp"
 
-# every run of the bench includes the same copy of the driver, taken once here
-cp "$root/cells/tx_drv.sp" "$work/tx_drv.sp"
+# every run of the bench includes the same copy of the driver and the levels under it, taken once here
+for level in tx_drv tx_drvseg tx_predrv; do cp "$root/cells/$level.sp" "$work/$level.sp"; done
 
 # Six words, bit 0 first. From the second word on, every UI position meets 00, 01, 10 and 11 from
 # the UI before it and has an isolated 0 and 1, and every stream changes both ways at both clock edges.

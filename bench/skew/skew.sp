@@ -4,6 +4,8 @@ skew: main tap against post tap, every post segment selected
 .include @HEADER@
 .include @NETLIST@
 .include @CELLS@/tx_drv.sp
+.include @CELLS@/tx_drvseg.sp
+.include @CELLS@/tx_predrv.sp
 .include kitcells.sp
 
 .options method=gear

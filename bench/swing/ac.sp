@@ -4,6 +4,8 @@ swing: the driver's own capacitance on each pad, data 1
 .include @HEADER@
 .include @NETLIST@
 .include @CELLS@/tx_drv.sp
+.include @CELLS@/tx_drvseg.sp
+.include @CELLS@/tx_predrv.sp
 .include kitcells.sp
 
 * 1 Gohm from every node to ground: without it the operating point failed through gmin and source

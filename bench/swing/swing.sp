@@ -4,6 +4,8 @@ swing: static levels and edges into 100 ohm, FFE off
 .include @HEADER@
 .include @NETLIST@
 .include @CELLS@/tx_drv.sp
+.include @CELLS@/tx_drvseg.sp
+.include @CELLS@/tx_predrv.sp
 .include kitcells.sp
 
 .options method=gear

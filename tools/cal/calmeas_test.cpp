@@ -360,3 +360,81 @@ TEST_CASE("solve writes the node at every code, and fails on a table without the
     }
     CHECK(run({"solve", "--sweep", bare, "--group", "u", "--ohms", "50", "--out", out_path}, out, err) == 1);
 }
+
+// Replica legs of g0 per LSB of weight on a 0.45 V rail; the driver carries (1 + error) of the
+// replica's current at each code, so its impedance reads low by that error.
+static void track_case(const std::string& up, const std::string& down, const std::string& wave,
+                       const std::vector<long>& codes, const std::vector<double>& up_error,
+                       const std::vector<double>& down_error)
+{
+    const double g0 = 1.0 / 464e3, vs = 0.45;
+    for (const auto& [path, pullup] : {std::pair{up, true}, std::pair{down, false}}) {
+        std::ofstream file(path);
+        file.precision(12);
+        std::string prefix = pullup ? "u" : "d";
+        file << "v-sweep " << prefix << "_base";
+        for (int bit = 0; bit < 8; ++bit)
+            file << " " << prefix << "_b" << bit;
+        file << "\n";
+        for (int k = 0; k <= 90; ++k) {
+            double v = 0.005 * k, across = pullup ? vs - v : v;
+            file << v << " " << 64 * g0 * across;
+            for (int bit = 0; bit < 8; ++bit)
+                file << " " << (1 << bit) * g0 * across;
+            file << "\n";
+        }
+    }
+    std::ofstream file(wave);
+    file.precision(12);
+    file << "time v_txp i_up v_txn i_down\n";
+    for (size_t k = 0; k < codes.size(); ++k)
+        for (int sample = 0; sample < 3; ++sample) {
+            double v = 0.215 + 0.01 * sample, g = (64 + codes[k]) * g0;
+            file << 1e-9 + k * 1e-9 + sample * 0.2e-9 << " " << v << " " << g * (vs - v) * (1 + up_error[k]) << " "
+                 << v << " " << g * v * (1 + down_error[k]) << "\n";
+        }
+}
+
+TEST_CASE("tracking over codes prints each code's error and the largest magnitude, in either order")
+{
+    std::string up = scratch + "/track_up.txt", down = scratch + "/track_down.txt", wave = scratch + "/track.txt";
+    auto track = [&](const std::string& codes, std::ostream& out, const std::string& wave_path) {
+        std::ostringstream err;
+        return run({"track", "--sweep-up", up, "--sweep-down", down, "--wave", wave_path, "--codes", codes,
+                    "--start", "1e-9", "--period", "1e-9", "--offsets", "0,0.2e-9,0.4e-9", "--vs", "0.45", "--up",
+                    "u", "--down", "d", "--pad-up", "v_txp", "--current-up", "i_up", "--pad-down", "v_txn",
+                    "--current-down", "i_down"},
+                   out, err);
+    };
+
+    // the pull-up of code 81 reads 2% low against the replica, the rest less
+    track_case(up, down, wave, {0, 81}, {0.005, -0.02}, {0.01, 0});
+    std::ostringstream first;
+    CHECK(track("0,81", first, wave) == 0);
+    CHECK(first.str().find("track_pu_c0_pct = 0.5\n") != std::string::npos);
+    CHECK(first.str().find("track_pd_c0_pct = 1\n") != std::string::npos);
+    CHECK(first.str().find("track_pu_c81_pct = -2\n") != std::string::npos);
+    CHECK(first.str().find("replica_track_pct = 2\n") != std::string::npos);
+
+    track_case(up, down, wave, {81, 0}, {-0.02, 0.005}, {0, 0.01});
+    std::ostringstream swapped;
+    CHECK(track("81,0", swapped, wave) == 0);
+    CHECK(swapped.str().find("replica_track_pct = 2\n") != std::string::npos);
+
+    // the worst on the pull-down side, positive
+    track_case(up, down, wave, {255, 40}, {0.001, -0.004}, {0.015, 0.002});
+    std::ostringstream down_side;
+    CHECK(track("255,40", down_side, wave) == 0);
+    CHECK(down_side.str().find("track_pd_c255_pct = 1.5\n") != std::string::npos);
+    CHECK(down_side.str().find("replica_track_pct = 1.5\n") != std::string::npos);
+
+    std::ostringstream ignored;
+    CHECK(track("255,40", ignored, scratch + "/missing.txt") == 1);
+    std::string short_wave = scratch + "/track_short.txt";
+    {
+        std::ofstream file(short_wave);
+        file << "time v_txp i_up v_txn\n1e-9 0.215 1e-4 0.215\n2e-9 0.225 1e-4 0.225\n";
+    }
+    CHECK(track("255,40", ignored, short_wave) == 1);
+    CHECK(track("255,x", ignored, wave) == 1);
+}
