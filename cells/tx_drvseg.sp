@@ -6,8 +6,9 @@
 * bench/lib/rules.sp
 
 * select and data path: one stage for every 28 fins of NAND input on each data net, so that a
-* small segment, whose leg gates load its data nets more a unit, gets the stages to match. The
-* data nets run past two units of wire a stage.
+* small segment, whose leg gates load its data nets more a unit, gets the stages to match (24 in
+* the main segment, 3 to 6 in the post segments). The data nets carry two wire loads a stage, more
+* than one a unit in every segment.
 .param load={gateload(64*units)+gateload(units)+gateload(2*units)+gateload(4*units)+gateload(8*units)+gateload(16*units)+gateload(32*units)+gateload(64*units)+gateload(128*units)}
 .param stages={max(1, nint(load/28))}
 x_sel vdd vss dm dmb dp dpb post dt dc tx_ffesel mult={stages}
