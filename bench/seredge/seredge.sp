@@ -4,6 +4,8 @@ serialiser edges, ck4 offset @OFFSET@ s, data launch @LAUNCH@ s
 .include @NETLIST@
 .include @ROOT@/cells/tx_sertap.sp
 .include @ROOT@/cells/tx_drv.sp
+.include @ROOT@/cells/tx_drvseg.sp
+.include @ROOT@/cells/tx_predrv.sp
 .include kitcells.sp
 .include @ROOT@/bench/lib/clocks.sp
 
