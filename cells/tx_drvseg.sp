@@ -9,8 +9,7 @@
 * small segment, whose leg gates load its data nets more a unit, gets the stages to match (24 in
 * the main segment, 3 to 6 in the post segments). The data nets carry two wire loads a stage, more
 * than one a unit in every segment.
-.param load={gateload(64*units)+gateload(units)+gateload(2*units)+gateload(4*units)+gateload(8*units)+gateload(16*units)+gateload(32*units)+gateload(64*units)+gateload(128*units)}
-.param stages={max(1, nint(load/28))}
+.param stages={selstages(units)}
 x_sel vdd vss dm dmb dp dpb post dt dc tx_ffesel mult={stages}
 c_dt dt vss {2*0.15f*cscale*wl} m={stages}
 c_dc dc vss {2*0.15f*cscale*wl} m={stages}

@@ -38,3 +38,7 @@
 * NAND input that a leg position puts on each data net of its segment: one pull-up and one
 * pull-down gate stage, 3 fins for each fin of NAND (2 n and 1 p)
 .func gateload(lsb) {3*(gatenand_pu(lsb)+gatenand_pd(lsb))}
+
+* select stages of a segment of u units, one for every 28 fins of NAND input on each data net
+.func selload(u) {gateload(64*u)+gateload(u)+gateload(2*u)+gateload(4*u)+gateload(8*u)+gateload(16*u)+gateload(32*u)+gateload(64*u)+gateload(128*u)}
+.func selstages(u) {max(1, nint(selload(u)/28))}

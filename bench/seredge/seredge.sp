@@ -3,9 +3,6 @@ serialiser edges, ck4 offset @OFFSET@ s, data launch @LAUNCH@ s
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/cells/tx_sertap.sp
-.include @ROOT@/cells/tx_drv.sp
-.include @ROOT@/cells/tx_drvseg.sp
-.include @ROOT@/cells/tx_predrv.sp
 .include kitcells.sp
 .include @ROOT@/bench/lib/clocks.sp
 
@@ -15,7 +12,6 @@ vckbuf vddck 0 {vdd}
 vlmux vddl 0 {vdd}
 vmux vddm 0 {vdd}
 vdrv vddd 0 {vdd}
-vvs vs 0 {vs}
 
 * clocks
 xclocks vddb 0 ck2i ck2q ck4p0 ck4p90 ck4p180 ck4p270 bench_clocks start=@START@ ck4offset=@OFFSET@
@@ -47,14 +43,20 @@ cwdmb dmb 0 {0.15f*cscale*wl} m=64
 cwdp dp 0 {0.15f*cscale*wl} m=64
 cwdpb dpb 0 {0.15f*cscale*wl} m=64
 
-* driver at post code 0 and trim code 81, into pads and a 100 ohm termination
-xdrv vddd vs 0 txp txn dm dmb dp dpb 0 0 0 0 0 0
-+ vddd 0 0 0 vddd 0 vddd 0 vddd 0 0 0 vddd 0 vddd 0 tx_drv
-xpadp txp 0 tx_pad
-xpadn txn 0 tx_pad
-rtermp txp tcm 50
-rtermn txn tcm 50
-ctcm tcm 0 10p
+* The serial nets' next stage: the driver's select stages, as many to each segment as tx_drvseg
+* gives it, with their data nets' wire, at post code 0. The leg gates behind them are left out,
+* because with them no figure moved by more than 0.07 ps, at four times the CPU (runs/seredge_load_tt.txt).
+.subckt seredge_select vdd vss dm dmb dp dpb units=1
+x_sel vdd vss dm dmb dp dpb vss dt dc tx_ffesel mult={selstages(units)}
+c_dt dt vss {2*0.15f*cscale*wl} m={selstages(units)}
+c_dc dc vss {2*0.15f*cscale*wl} m={selstages(units)}
+.ends seredge_select
+xsel_main vddd 0 dm dmb dp dpb seredge_select units=41
+xsel_post0 vddd 0 dm dmb dp dpb seredge_select units=1
+xsel_post1 vddd 0 dm dmb dp dpb seredge_select units=2
+xsel_post2 vddd 0 dm dmb dp dpb seredge_select units=4
+xsel_post3 vddd 0 dm dmb dp dpb seredge_select units=8
+xsel_post4 vddd 0 dm dmb dp dpb seredge_select units=8
 
 * The kit cells' parasitic resistors need abstol 10 pA (see the serialiser timing bench). Gear and a
 * charge tolerance at the scale of a 0.15 fF net keep the truncation check active at the ceiling.
