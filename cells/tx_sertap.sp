@@ -1,7 +1,7 @@
 * one serialiser tap, four latch-muxes into the pulsed 4:1 mux
 * vddmux feeds the 4:1 mux alone, so that its energy can be measured apart from the latch-muxes
 .subckt tx_sertap vdd vss vddmux d0 d1 d2 d3 d4 d5 d6 d7
-+ ck2i_t ck2i_c ck2q_t ck2q_c ck4p0_t ck4p90_t ck4p180_t ck4p270_t out outb
++ ck2i_t ck2i_c ck2q_t ck2q_c win0 win1 win2 win3 out outb
 
 * streams 0 and 1 on ck2i, 2 and 3 on ck2q
 xlmux0 vdd vss d0 d4 ck2i_t ck2i_c s0 s0b tx_lmux2
@@ -17,6 +17,6 @@ cs1b s1b vss {0.15f*cscale*wl}
 cs2b s2b vss {0.15f*cscale*wl}
 cs3b s3b vss {0.15f*cscale*wl}
 
-* window k is ck4 phase k high and phase k+1 low
-xmux vddmux vss s0 s1 s2 s3 s0b s1b s2b s3b ck4p0_t ck4p90_t ck4p180_t ck4p270_t out outb tx_mux4
+* window k serves stream k
+xmux vddmux vss s0 s1 s2 s3 s0b s1b s2b s3b win0 win1 win2 win3 out outb tx_mux4
 .ends tx_sertap

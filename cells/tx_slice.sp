@@ -6,13 +6,13 @@
 
 * clocks
 xckbuf vddck vss ck2i ck2q ck4p0 ck4p90 ck4p180 ck4p270
-+ ck2i_t ck2i_c ck2q_t ck2q_c ck4p0_t ck4p90_t ck4p180_t ck4p270_t tx_ckbuf
++ ck2i_t ck2i_c ck2q_t ck2q_c win0 win1 win2 win3 tx_ckbuf
 
 * main tap and post tap
 xmain vddser vss vddser dm0 dm1 dm2 dm3 dm4 dm5 dm6 dm7
-+ ck2i_t ck2i_c ck2q_t ck2q_c ck4p0_t ck4p90_t ck4p180_t ck4p270_t sm smb tx_sertap
++ ck2i_t ck2i_c ck2q_t ck2q_c win0 win1 win2 win3 sm smb tx_sertap
 xpost vddser vss vddser dp0 dp1 dp2 dp3 dp4 dp5 dp6 dp7
-+ ck2i_t ck2i_c ck2q_t ck2q_c ck4p0_t ck4p90_t ck4p180_t ck4p270_t sp spb tx_sertap
++ ck2i_t ck2i_c ck2q_t ck2q_c win0 win1 win2 win3 sp spb tx_sertap
 
 * driver and pads
 xdrv vdd vs vss txp txn sm smb sp spb idle post0 post1 post2 post3 post4
@@ -23,16 +23,16 @@ xpadn txn vss tx_pad
 * vs bypass
 cbypass vs vss {200p*cscale}
 
-* clock nets between blocks: each 2 GHz net runs past two latch-muxes in each tap, each 4 GHz
-* phase past the 4:1 mux of each tap
+* clock nets between blocks: each 2 GHz net runs past two latch-muxes in each tap, each window
+* pulse past the 4:1 mux of each tap
 cw_ck2i_t ck2i_t vss {0.15f*cscale*wl} m=4
 cw_ck2i_c ck2i_c vss {0.15f*cscale*wl} m=4
 cw_ck2q_t ck2q_t vss {0.15f*cscale*wl} m=4
 cw_ck2q_c ck2q_c vss {0.15f*cscale*wl} m=4
-cw_ck4p0 ck4p0_t vss {0.15f*cscale*wl} m=2
-cw_ck4p90 ck4p90_t vss {0.15f*cscale*wl} m=2
-cw_ck4p180 ck4p180_t vss {0.15f*cscale*wl} m=2
-cw_ck4p270 ck4p270_t vss {0.15f*cscale*wl} m=2
+cw_win0 win0 vss {0.15f*cscale*wl} m=2
+cw_win1 win1 vss {0.15f*cscale*wl} m=2
+cw_win2 win2 vss {0.15f*cscale*wl} m=2
+cw_win3 win3 vss {0.15f*cscale*wl} m=2
 
 * the serial nets run past all 64 pre-driver units
 cw_sm sm vss {0.15f*cscale*wl} m=64

@@ -108,7 +108,7 @@ check_tap() {
     expected=$(printf '%s' "$@")
     local status=0
     "$check" bits --wave "$work/$name/wave.txt" --vdd "$vdd" --from "$(ps "$start + 625 + $offset")" \
-        --clock "v(ck4p0_t)" --pos "v($net)" --neg "v(${net}b)" --pattern "$expected" \
+        --clock "v(win0)" --pos "v($net)" --neg "v(${net}b)" --pattern "$expected" \
         > "$work/$name/bits_$net.txt" || status=$?
     [ $status -le 1 ] || { echo "sertiming: bit check of $name could not run" >&2; return 2; }
     return $status
@@ -239,10 +239,8 @@ figure serial_load_ff "$(calc "$worst + 64 * 0.15 * $SIGNOFF_CSCALE")"
 
 # setup and hold at the 4:1 mux inputs, worst of both taps
 from=$(ps "$start + 700")
-phases=(ck4p0_t ck4p90_t ck4p180_t ck4p270_t)
 for k in 0 1 2 3; do
-    window="v(${phases[k]}) v(${phases[(k + 3) % 4]}) !v(${phases[(k + 2) % 4]}) !v(${phases[(k + 1) % 4]})"
-    "$check" margins --wave "$wave" --vdd "$vdd" --from "$from" --window "$window" \
+    "$check" margins --wave "$wave" --vdd "$vdd" --from "$from" --window "v(win$k)" \
         --stream "v(xmain.s$k)" --stream "v(xmain.s${k}b)" --stream "v(xpost.s$k)" --stream "v(xpost.s${k}b)" \
         > "$work/margins_w$k.txt"
     figure "setup_w${k}_ps" "$(pick setup_ps "$work/margins_w$k.txt")"
@@ -264,10 +262,11 @@ for group in "ck2i_t 0 1" "ck2q_t 2 3"; do
 done
 figure clk_to_out_ps "$worst"
 
-# clock buffer phase error against its own inputs
+# clock buffer phase error against its own inputs; each window pulse rises after its own phase
+# and falls after the phase before it, the edges of the ideal window that the deck writes
 "$check" skew --wave "$wave" --vdd "$vdd" --from "$(ps "$start")" \
-    --pair "v(ck4p0),v(ck4p0_t)" --pair "v(ck4p90),v(ck4p90_t)" \
-    --pair "v(ck4p180),v(ck4p180_t)" --pair "v(ck4p270),v(ck4p270_t)" > "$work/skew_ck4.txt"
+    --pair "ideal_win0,v(win0)" --pair "ideal_win1,v(win1)" \
+    --pair "ideal_win2,v(win2)" --pair "ideal_win3,v(win3)" > "$work/skew_ck4.txt"
 "$check" skew --wave "$wave" --vdd "$vdd" --from "$(ps "$start")" \
     --pair "v(ck2i),v(ck2i_t)" --pair "v(ck2i),!v(ck2i_c)" \
     --pair "v(ck2q),v(ck2q_t)" --pair "v(ck2q),!v(ck2q_c)" > "$work/skew_ck2.txt"
