@@ -32,7 +32,11 @@ model ff -
 swing ss -
 skew tt -
 skew ss -
-skew ff -"
+skew ff -
+seredge tt -
+seredge ss -
+seredge ff -
+replica tt -"
 
 # record name of a run folder: ss_temp_-40.0_wl_2.0 -> ss_temp-40
 folder_name() {
