@@ -22,9 +22,9 @@ done
 levels="tx_drv tx_sertap tx_slice"
 
 # timing at the line rate, RATE_GBPS 16 unless set
-# The ck4 offset scales with the UI. The serialiser's phase window runs from 2 to 165 ps at ss and
+# The ck4 offset scales with the UI. The serialiser's phase window runs from -9 to 166 ps at ss and
 # 16 Gb/s (runs/sertiming_ss.txt), and its late end lies three UI after a stream change, so at
-# 20 Gb/s it shrinks to about 2 to 127 ps and 56 ps keeps the share of it that 70 ps has at 16 Gb/s.
+# 20 Gb/s it shrinks to about -9 to 129 ps and 56 ps keeps about the share of it that 70 ps has at 16 Gb/s.
 # At 20 Gb/s the long channel's eye is closed with FFE off, so the checker never locks from the reset
 # post code. Cold training then starts with the top preset (23) written to the codes register.
 rate=${RATE_GBPS:-16}

@@ -105,11 +105,12 @@ wave=$dir/wave.txt
     --table "$work/edges.txt" > "$work/place.txt" || { echo "seredge: the serial edges could not be placed" >&2; exit 1; }
 cat "$work/place.txt"
 
-# clock buffer phase error against its own inputs
+# clock buffer phase error against its own inputs; each window pulse rises after its own phase
+# and falls after the phase before it, the edges of the ideal window that the deck writes
 pick() { sed -n "s/^$1 = //p" "$2"; }
 "$check" skew --wave "$wave" --vdd "$vdd" --from "$(ps "$start")" \
-    --pair "v(ck4p0),v(ck4p0_t)" --pair "v(ck4p90),v(ck4p90_t)" \
-    --pair "v(ck4p180),v(ck4p180_t)" --pair "v(ck4p270),v(ck4p270_t)" > "$work/skew_ck4.txt"
+    --pair "ideal_win0,v(win0)" --pair "ideal_win1,v(win1)" \
+    --pair "ideal_win2,v(win2)" --pair "ideal_win3,v(win3)" > "$work/skew_ck4.txt"
 "$check" skew --wave "$wave" --vdd "$vdd" --from "$(ps "$start")" \
     --pair "v(ck2i),v(ck2i_t)" --pair "v(ck2i),!v(ck2i_c)" \
     --pair "v(ck2q),v(ck2q_t)" --pair "v(ck2q),!v(ck2q_c)" > "$work/skew_ck2.txt"

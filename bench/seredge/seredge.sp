@@ -18,26 +18,26 @@ vvs vs 0 {vs}
 * clocks
 xclocks vddb 0 ck2i ck2q ck4p0 ck4p90 ck4p180 ck4p270 bench_clocks start=@START@ ck4offset=@OFFSET@
 xckbuf vddck 0 ck2i ck2q ck4p0 ck4p90 ck4p180 ck4p270
-+ ck2i_t ck2i_c ck2q_t ck2q_c ck4p0_t ck4p90_t ck4p180_t ck4p270_t tx_ckbuf
++ ck2i_t ck2i_c ck2q_t ck2q_c win0 win1 win2 win3 tx_ckbuf
 
 * clock nets to the taps, loaded as in tx_slice
 cwck2i_t ck2i_t 0 {0.15f*cscale*wl} m=4
 cwck2i_c ck2i_c 0 {0.15f*cscale*wl} m=4
 cwck2q_t ck2q_t 0 {0.15f*cscale*wl} m=4
 cwck2q_c ck2q_c 0 {0.15f*cscale*wl} m=4
-cwck4p0 ck4p0_t 0 {0.15f*cscale*wl} m=2
-cwck4p90 ck4p90_t 0 {0.15f*cscale*wl} m=2
-cwck4p180 ck4p180_t 0 {0.15f*cscale*wl} m=2
-cwck4p270 ck4p270_t 0 {0.15f*cscale*wl} m=2
+cwwin0 win0 0 {0.15f*cscale*wl} m=2
+cwwin1 win1 0 {0.15f*cscale*wl} m=2
+cwwin2 win2 0 {0.15f*cscale*wl} m=2
+cwwin3 win3 0 {0.15f*cscale*wl} m=2
 
 * data words
 @DATA@
 
 * taps
 xmain vddl 0 vddm dm0 dm1 dm2 dm3 dm4 dm5 dm6 dm7
-+ ck2i_t ck2i_c ck2q_t ck2q_c ck4p0_t ck4p90_t ck4p180_t ck4p270_t dm dmb tx_sertap
++ ck2i_t ck2i_c ck2q_t ck2q_c win0 win1 win2 win3 dm dmb tx_sertap
 xpost vddl 0 vddm dp0 dp1 dp2 dp3 dp4 dp5 dp6 dp7
-+ ck2i_t ck2i_c ck2q_t ck2q_c ck4p0_t ck4p90_t ck4p180_t ck4p270_t dp dpb tx_sertap
++ ck2i_t ck2i_c ck2q_t ck2q_c win0 win1 win2 win3 dp dpb tx_sertap
 
 * serial nets, each past the 64 pre-driver units as in tx_slice
 cwdm dm 0 {0.15f*cscale*wl} m=64
@@ -66,7 +66,13 @@ option numdgt=7
 tran @STEP@ @TSTOP@ uic
 let tend = time[length(time)-1]
 echo "tran_end = $&tend"
+* ideal window k, phase k and phase k+3 both high at the clock buffer's inputs
+let ideal_win0 = (v(ck4p0) + v(ck4p270) - abs(v(ck4p0) - v(ck4p270))) / 2
+let ideal_win1 = (v(ck4p90) + v(ck4p0) - abs(v(ck4p90) - v(ck4p0))) / 2
+let ideal_win2 = (v(ck4p180) + v(ck4p90) - abs(v(ck4p180) - v(ck4p90))) / 2
+let ideal_win3 = (v(ck4p270) + v(ck4p180) - abs(v(ck4p270) - v(ck4p180))) / 2
 wrdata wave.txt v(dm) v(dmb) v(dp) v(dpb) v(ck2i) v(ck2q) v(ck4p0) v(ck4p90) v(ck4p180) v(ck4p270)
-+ v(ck2i_t) v(ck2i_c) v(ck2q_t) v(ck2q_c) v(ck4p0_t) v(ck4p90_t) v(ck4p180_t) v(ck4p270_t)
++ v(ck2i_t) v(ck2i_c) v(ck2q_t) v(ck2q_c) v(win0) v(win1) v(win2) v(win3)
++ ideal_win0 ideal_win1 ideal_win2 ideal_win3
 .endc
 .end
