@@ -105,7 +105,8 @@ wave=$dir/wave.txt
     --table "$work/edges.txt" > "$work/place.txt" || { echo "seredge: the serial edges could not be placed" >&2; exit 1; }
 cat "$work/place.txt"
 
-# clock buffer phase error against its own inputs
+# clock buffer phase error against its own inputs; each window pulse rises after its own phase
+# and falls after the phase before it, the edges of the ideal window that the deck writes
 pick() { sed -n "s/^$1 = //p" "$2"; }
 "$check" skew --wave "$wave" --vdd "$vdd" --from "$(ps "$start")" \
     --pair "ideal_win0,v(win0)" --pair "ideal_win1,v(win1)" \
