@@ -4,9 +4,10 @@ Design review
 The plan of the slice was reviewed before design work by reading and arithmetic, and each
 finding below changed the plan. A second reading of the plan raised five more cases (S1 to S5).
 After the first transistor lane, its cells, benches and waveforms were read again (F1 to F8), and
-the revised plan was worked through by arithmetic (P1 to P8). The table keeps each failing case,
-its severity, the fix or the reason for none, and the test or run that covers it. Where that test
-or run is not built yet, the table says so, and the item is listed in signoff/pending.
+the revised plan was worked through by arithmetic (P1 to P8). A third round followed when the
+whole specification stood (below the first table). The tables keep each failing case, its
+severity, the fix or the reason for none, and the test or run that covers it. Where that test or
+run is not built yet, the table says so, and the item is listed in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -235,11 +236,77 @@ or run is not built yet, the table says so, and the item is listed in signoff/pe
      - moderate
      - The fault is caught by the largest step.
      - The fault drv_post_select (tests/faults/) on deemphasis_step in ``signoff run``; the patched
-       driver gives a largest step of 2.51 dB at ss.
+       driver gives a largest step of 2.49 dB at ss (2.51 dB on the pre-driver before its select stages).
    * - P8
      - The model built its pulse response itself.
      - moderate
      - Far-end pulse responses from ngspice at the same corner, the post tap by superposition.
-     - The model's agreement with the lane (model_agreement): 10.5% at tt and 2.9% at ff, met; 40.9% at ss, unmet and pending
-       (runs/lane_*_long.txt). Superposition itself was checked against a transistor run at ss
-       with post code 20, within 0.43 mV of a 106 mV peak (doc/failures.rst, Lane).
+     - The model's agreement with the lane (model_agreement): 6.1%, 7.0% and 6.2% at tt, ss and
+       ff, met (runs/lane_*_long.txt) since the static 4:1 mux (D1 below); 40.9% at ss before.
+       Superposition itself was checked against a transistor run at ss with post code 20, within
+       0.43 mV of a 106 mV peak (Design failures, Lane).
+
+Third round
+-----------
+
+When every part of the specification stood and the model's agreement at ss was the one open row,
+the serialiser and driver netlists, the lane's waveforms at every corner, the logic, the link
+model and the tree were read again, and the revised plan was worked through by arithmetic. The
+findings of that round that concern the slice's circuits are below. Their labels are those of
+that round, so its S1 is not the S1 above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 25 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - D1
+     - The pulsed 4:1 mux remembered earlier bits. In a closed window the off stack's inner nodes
+       sat on the merge node through its on clock device with the charge of that window's earlier
+       bits, so the serial edges moved with the bit four UI earlier: 11.6 ps peak to peak and
+       3.21 ps rms within a window and direction at ss, and the lane's eye at ss 40.9% under the
+       model's.
+     - serious
+     - Window pulses formed once per phase in the clock buffers, and a static mux of NAND2
+       branches merged through folded NAND2 and NOR2 gates, so that every node is driven in every
+       state.
+     - The serialiser edge bench (seredge) and its rows at tt, ss and ff: data dependence 0.09 to
+       0.11 ps peak to peak and 0.025 to 0.037 ps rms, window offsets 0.12 ps at most, duty
+       distortion 0.011 ps at most (runs/seredge_*.txt; the first mux in
+       runs/seredge_first_mux_*.txt). The lane at ss: 79.6 mV against 53.4 mV on the same PRBS-7
+       bits, model agreement 7.0% (runs/lane_ss_long.txt); at 20 Gb/s and ss 50.7 mV against
+       3.4 mV (runs/lane20_ss_long.txt). All schematic.
+   * - W1
+     - The post tap lagged at doubled wire loads, because every pre-driver net carried the same
+       wire however few units its segment drives: main_post_skew 2.12 ps at tt and 5.88 ps at ss
+       with wl = 2, against 2 ps.
+     - moderate
+     - The select and data path of each segment built from one stage cell, as many stages as its
+       leg gates' load needs, and one gate-stage cell a leg whose nets carry a wire load for each
+       unit of leg width.
+     - The project row main_post_skew_doubled_wire at ss with wl = 2: 0.96 ps
+       (runs/wireload/skew_ss.txt); main_post_skew at wl = 1: 0.34, 0.19 and 0.46 ps at tt, ss
+       and ff (runs/skew_*.txt). Schematic.
+   * - S1
+     - The replica retyped the driver's sizing results as numbers, so a change of the driver
+       would not reach it, and no row ran the replica bench.
+     - moderate
+     - Leg fins and resistors of the driver and the replica from one set of sizing rules, written
+       once in the decks' shared rules.
+     - The project row replica_tracking at tt: replica against driver within 1% over codes,
+       0.093% (runs/replica_tt.txt, schematic).
+   * - Q3
+     - One 3 ps budget for the serial-net edges could not be met while the clock buffers had 3 ps
+       of phase error and the serial nets 4.2 ps of duty distortion.
+     - serious
+     - The serial pairs' crossings against the bench's ideal clock grid, split into window
+       offsets (1 ps), duty distortion (1.5 ps) and data dependence (2 ps peak to peak, 0.7 ps
+       rms), each a row, and the clock buffers' phase error within 1 ps.
+     - The rows serial_window_offset, serial_duty_distortion, serial_data_pp and serial_data_rms
+       at every corner, and the edge bench's phase_error_ps: 0.48, 0.32 and 0.35 ps at tt, ss and
+       ff (runs/seredge_*.txt, schematic). The measurement's tests: ``make test``
+       (test-sertiming).

@@ -410,8 +410,11 @@ Latch-mux and 4:1 mux at ss, first cut
 
 NAND form of the 4:1 mux rejected
    By analysis, a NAND3 window gate rises faster than it falls, which would glitch runs of ones,
-   and a four-high stack driving 8 fF would need about 60 fins. The 4:1 mux uses clocked branches
-   on one shared node and a 20-fin output inverter.
+   and a four-high stack driving 8 fF would need about 60 fins. The first 4:1 mux therefore used
+   clocked branches on one shared node and a 20-fin output inverter. That reason concerned a
+   clocked three-high stack in every branch. The static mux that later replaced it (Memory of the
+   first 4:1 mux, below) takes each window as a pulse formed once per phase, so no gate has a
+   clocked stack.
 
 Timing bench arithmetic
    A time function passed unevaluated sums to awk, so the bit check started three words early
@@ -434,6 +437,65 @@ Duty distortion of the serial nets
    now prints as serial_duty_distortion_ps (``make sertiming CORNER=C``, runs/sertiming_*.txt,
    schematic, with the clock and data nets of the bench loaded as in the slice), and every window
    keeps at least 53.1 ps of setup and of hold at ss.
+
+Memory of the first 4:1 mux
+   In each branch of the first 4:1 mux the NMOS and PMOS stacks were clock, clock and data, the
+   clock devices next to the merge node. In a closed window one clock device was on, so the stack's
+   inner nodes sat on the merge node with the charge of that window's earlier bits. On the serial
+   edge bench the differential crossings of each serial pair spread over 11.6 ps peak to peak
+   (3.21 ps rms) within a window and direction at ss, 6.86 ps (2.05 ps) at tt and 4.71 ps
+   (1.41 ps) at ff, and the window offsets reached 1.18 ps at ss, against 2 ps, 0.7 ps and 1 ps
+   (``make seredge CORNER=C``, runs/seredge_first_mux_*.txt, schematic, the serial nets loaded by
+   the whole driver). An edge after a change of its stream came 4.6 to 5.7 ps later at ss than one
+   without, in both directions, and the bit four UI earlier alone explained about 60% of the
+   variance, with the window about 80%. Reordering the stacks had already been tried (Lane, Model
+   against the lane at ss, attempt 3). Fix: each window is a pulse, phase k and phase k+3 of the
+   ck4 clocks through a NAND2 and an inverter in the clock buffers, formed once for both taps and
+   both polarities. Each branch is a NAND2 of its stream and its window, with the stream device
+   next to the output and a 1-fin PMOS that holds the inner node at vdd while the window is
+   closed, and the branches merge through folded NAND2 and NOR2 gates into two inverters. Every
+   node is driven in every state, and the true and complement trees are equal, so the duty
+   distortion of each pair cancels at its crossing. The edges now spread 0.09 to 0.11 ps peak to
+   peak (0.025 to 0.037 ps rms), the window offsets are 0.12 ps at most and the duty distortion
+   0.011 ps at most at tt, ss and ff (``make seredge CORNER=C``, runs/seredge_*.txt, schematic).
+   Without the holding PMOS the branches gave 0.18 ps and 0.038 ps at ss, and a single-ended
+   duty distortion of 6.1 ps; a plain NAND2 with the window on top gave 0.133 ps and 0.043 ps
+   (copies of the timing bench's nominal deck with the de Bruijn pattern and the whole driver,
+   ss, schematic).
+
+Window pulses, first cut
+   With a 4-fin PMOS in the window NAND and an 8/10-fin inverter after it, a window rose 13.3 ps
+   and fell 19.2 ps after its phases at ss, a phase error of 2.99 ps against the 1 ps budget. Fix:
+   6-fin PMOS and a 10/10-fin inverter, sized so that the rise through the stack and the fall
+   through one PMOS take equal time; the phase error is 0.33 ps at ss (a copy of the timing bench's
+   nominal deck, schematic).
+
+Complement 2 GHz clocks early
+   The complement of each 2 GHz clock passes an always-on transmission gate where the true clock
+   passes an inverter. At 6 fins it arrived 2.4 to 2.9 ps early at ss, most of the clock buffers'
+   1.82 ps phase error. Transmission gates of 4, 3 and 2 fins gave 0.80, 1.12 and 2.95 ps, and
+   the true clock's first inverter with an 8-fin PMOS overshot to 0.74 ps. Fix: 4 fins and a 7-fin
+   PMOS in the first inverter, which evens its rise and fall; the clock buffers' phase error is
+   0.48 ps at tt, 0.32 ps at ss and 0.35 ps at ff (``make seredge CORNER=C``, runs/seredge_*.txt,
+   schematic).
+
+First output inverter of the static mux
+   The first cut kept the old 13/8-fin first stage, whose low switching point suited the old
+   merge node, and the serial nets fell 6.5 ps after they rose at ss (stand-in load). With the
+   whole driver as load, 10/10, 8/12 and 6/14 fins (NMOS/PMOS) gave -0.73, +4.01 and +9.65 ps at
+   ss, and 10/10 fins -1.40 ps at tt and -1.71 ps at ff. Fix: 10/11 fins; the single-ended duty
+   distortion is -0.54, 0.49 and -1.06 ps at tt, ss and ff (``make sertiming CORNER=C``, schematic,
+   on the pre-driver before its select stages), and the differential figure of the edge bench
+   0.011 ps at most.
+
+Edge bench run time
+   With the whole driver as the serial nets' load, the edge bench took 466, 492 and 590 CPU s at
+   tt, ss and ff against an aim of 180 s, four fifths of it in the driver. A 4 ps step ceiling
+   saved 14% and moved edges by 0.42 ps (runs/seredge_convergence_ss.txt). Fix: the serial nets
+   are loaded by their next stage alone, the driver's select stages of every segment with the
+   wire of their data nets. On the first mux at tt this moved no figure by more than 0.07 ps and
+   took 150 against 604 CPU s (runs/seredge_load_tt.txt, schematic). The bench takes 155 to 207
+   CPU s a corner (runs/seredge_*.txt), so the aim is missed at ff only.
 
 Lane
 ----
@@ -524,7 +586,7 @@ Eye at ss with the codes of tt (resolved)
    (``make lane CORNER=ss CHANNEL=long``, runs/lane_ss_long.txt, codes 115, 113 and 20,
    schematic).
 
-Model against the lane at ss (unmet)
+Model against the lane at ss (resolved)
    The link model's eye on the lane's own bits and codes must lie within 20% of the lane's. It
    does at tt (82.5 against 74.6 mV, 10.5%) and ff (89.4 against 86.9 mV, 2.8%), but not at ss
    (runs/lane_*_long.txt, schematic lane, model on schematic tables at the same corner).
@@ -557,7 +619,18 @@ Model against the lane at ss (unmet)
    and at ff 0.9 ps. A four-entry table of that dependence, taken from the serialiser's own run
    and applied the same way, estimates the model's eye at 64.9 mV, 21% above the lane. The
    near-end comparison and both estimates were computed from the lane's waveform and the
-   serialiser's nominal run at ss by short scripts outside the project, not by the model. Best figure: 40.6% at ss; on the present tree, whose 2 GHz clock nets carry four wire loads (Wire loads, below), it is 40.9% (``signoff run signoff/tx.toml --only spec``, ss, schematic). The row stays pending.
+   serialiser's nominal run at ss by short scripts outside the project, not by the model. With
+   the 2 GHz clock nets at four wire loads (Wire loads, below) it was 40.9%
+   (``signoff run signoff/tx.toml --only spec``, ss, schematic).
+
+   Fix: the static 4:1 mux on window pulses (Serialiser, Memory of the first 4:1 mux), with the
+   pre-driver built from select stages (Wire loads). The lane gives 79.6 mV and 0.848 UI at ss
+   and the model 74.0 mV, 7.0%; at tt 88.0 against 82.7 mV (6.1%) and at ff 95.4 against 89.5 mV
+   (6.2%) (``make lane CORNER=C CHANNEL=long``, runs/lane_*_long.txt, codes 115, 113 and 20 at
+   ss, schematic lane, model on schematic tables). The eye at ss rose by 26.2 mV on the same
+   PRBS-7 bits. The model now lies 6 to 7% below the lane at every corner. Its pulse table is
+   driven from kit buffers rather than from the serialiser; the cause of the difference was not
+   traced further. The row is met.
 
 Wire loads
 ----------
@@ -584,16 +657,52 @@ Main to post skew at doubled wire loads
    counted as 5, 6 as 8.5 and the tri-state's 12 as 24), which cut the growth of the post tap's
    delay at ss from 9 to 7 ps: skew 1.85 ps at ss and 2.08 ps at tt at wl = 1, 3.08 and 0.86 ps
    at wl = 2 (``signoff sim signoff/tx.toml skew --corner C --at wl=W``, schematic). It broke the
-   row at tt at wl = 1 and still missed at ss at wl = 2, so it was not kept. A post segment built
-   from the main segment's own unit stages would track it at any wire load; that change reaches
-   the pre-driver, the driver benches and the lane, and was not made in this step. The datasheet
-   states the figures at wl = 2.
+   row at tt at wl = 1 and still missed at ss at wl = 2, so it was not kept.
 
-Model against the lane at doubled wire loads
-   At wl = 2 the model's eye at ss is 49.8% above the lane's (73.0 against 48.8 mV,
-   runs/wireload/lane_ss.txt), against 40.9% at wl = 1; the lane's eye at ss falls by 4.6 mV and
-   the model's by 2.2 mV. The cause is the one under Lane (data-dependent jitter of the serialiser,
-   which grows with the load on its nets). The row is pending at wl = 1 already.
+   Fix: the select and data path of every segment is built from one stage (tx_ffesel), as many
+   stages as the segment's leg gates load its data nets, and every leg's gate stage is one cell
+   (tx_leggate) whose gate net, NAND output and stack node carry one wire load for each unit of
+   leg width. Every node of a post segment then sees the main segment's load and wire in
+   proportion, and the skew is 0.34, 0.19 and 0.46 ps at tt, ss and ff at wl = 1, and 0.19 and
+   0.96 ps at tt and ss at wl = 2 (``make skew CORNER=C``, runs/skew_*.txt;
+   ``signoff sim signoff/tx.toml skew --corner C --at wl=2``, runs/wireload/skew_*.txt;
+   schematic). The attempts on the way, each on a copy of the skew deck at fixed codes with the
+   stage nodes probed (schematic):
+
+   1. One stage of one unit for every unit of the segment (m = u), leg gates as before: 6.89 ps
+      at ss and 7.45 ps at ss with wl = 2. Each data net feeds 18 leg-gate NANDs, and the small
+      legs hold them at their least size, 72 fins in the 1-unit segment and 42, 27.8 and 20.3 fins
+      a unit in the 2-, 4- and 8-unit segments against 14.2 in the main segment, so the small
+      segments' data edges lagged by 2.3 to 17.6 ps. Fix: stages counted from the leg gates' load.
+   2. Stages counted from the load, each leg-gate net at one wire load: 0.55 ps at ss and 2.62 ps
+      at ss with wl = 2, the post leg gates 1.2 to 3.2 ps late. Fix: leg-gate wire scaled with leg
+      width (1.51 ps at ss with wl = 2, but 43% more energy at ss with the first stage sizes).
+   3. One wire load on each stage net: 2.04 ps at ss with wl = 2, the gates rising 1.1 ps before
+      they fell, so that the post tap's delay moved by 2 ps with the main bit. Fix: a data
+      inverter of 4/3 fins (NMOS/PMOS).
+   4. Without the stage's first data inverter: 1.45 ps at tt and 1.59 ps at ss with wl = 2, rise
+      and fall 4 ps apart; with a 5/3-fin data inverter, 0.37 ps at tt and 1.35 ps at ss with
+      wl = 2 for 2.4% less energy. Not kept.
+   5. NANDs at an effort of 5: 2.34 ps at ss with wl = 2. Not kept.
+   6. A NAND-NAND select, the branch not selected held static: 3.19 ps at tt, the gates rising
+      10 ps before they fell, for 5% less energy. Not kept.
+   7. NAND data device 1.5 and enable 3 times larger: 3.6% less energy, 0.79 ps at tt with the post
+      pull-down gates 0.8 ps early. Not pursued.
+
+Pre-driver energy with the staged select (unmet aim)
+   The staged pre-driver takes 0.102 pJ/bit at tt against the 0.10 pJ/bit of its budget (0.079
+   before), with 5.4 fF on a serial input at tt against 4.2 fF before, 4.9 fF at ss and 6.3 fF at
+   ff, under the 8 fF that the 4:1 mux drives (``signoff sim signoff/tx.toml drvtrim --corner
+   C``, schematic). The cost is the wire of 46 select stages and the wider leg-gate stages.
+   Attempts 4, 6 and 7 above cut 2.4 to 5% and each broke the skew. The lane's energy at tt is
+   0.218 pJ/bit against the specification's 0.8 (runs/lane_tt_long.txt).
+
+Model against the lane at doubled wire loads (resolved)
+   On the first 4:1 mux, at wl = 2 the model's eye at ss was 49.8% above the lane's (73.0 against
+   48.8 mV, ``make wireload``, schematic), against 40.9% at wl = 1, because the serialiser's
+   data-dependent jitter grows with the load on its nets (Lane). The static 4:1 mux removed that
+   jitter (Serialiser, Memory of the first 4:1 mux); the figures at wl = 2 are in
+   runs/wireload/lane_*.txt and the datasheet.
 
 Logic flow
 ----------
@@ -661,11 +770,13 @@ Vs current table at ss
    pattern's next rise two UI later. Fix: the reader bounds the delay by that distance (its test
    covers a delay of 1.3 UI and refuses one past the next rise).
 
-Eye at ss
-   At 20 Gb/s and ss the lane is error-free over 136 bits, but its eye is 3.4 mV high and
+Eye at ss (resolved)
+   At 20 Gb/s and ss the lane was error-free over 136 bits, but its eye was 3.4 mV high and
    0.22 UI wide, against 44.3 mV and 0.61 UI from the model on the same bits and codes
    (``make lane20 CORNER=ss``, runs/lane20_ss_long.txt, schematic; codes 115, 113 and 22). At tt
    and ff the lane's eye is 37.9 and 45.4 mV. The model agrees within 14% at ff and is 32% high
    at tt. The cause is the serialiser's data-dependent jitter, as for the model at 16 Gb/s and ss
    (Lane), which is a larger share of a 50 ps UI. The rows at 20 Gb/s are a stretch of the
-   specification and gate nothing.
+   specification and gate nothing. With the static 4:1 mux the eye is 55.7, 50.7 and 61.1 mV and
+   0.82, 0.85 and 0.82 UI at tt, ss and ff over 136, 135 and 137 bits without error, against the
+   model's 49.6, 44.0 and 55.9 mV (``make lane20 CORNER=C``, runs/lane20_*_long.txt, schematic).

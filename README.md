@@ -3,7 +3,8 @@
 espalier-tx is a 16 Gb/s NRZ transmitter slice for the SerDes ports of a switch ASIC, designed
 at transistor level on the ASAP7 predictive FinFET models (nmos_lvt and pmos_lvt, l = 20 nm). The
 logic supplies 8-bit words at 2 GHz for a main and a post tap. Each tap is serialised by CMOS
-latch-muxes at 2 GHz and a quarter-rate 4:1 mux with pulsed windows, and a low-swing push-pull
+latch-muxes at 2 GHz and a static quarter-rate 4:1 mux on window pulses that the clock buffers
+form once per phase, and a low-swing push-pull
 driver with NMOS pull-up and pull-down legs in triode runs from a 0.45 V rail (Vs) with a 200 pF
 on-die bypass. The driver is six segments of 41, 1, 2, 4, 8 and 8 units; a post code k from 0 to
 23 moves k units to the inverted previous bit, so the post-cursor weight is k/64 and the impedance
@@ -35,23 +36,24 @@ comparator tables, and cold training on the model's lane. Runs are recorded unde
 | Figure | tt | ss | ff | Source |
 |---|---|---|---|---|
 | Bits compared, errors | 134, 0 | 133, 0 | 134, 0 | schematic |
-| Far-end eye height (specification: 40 mV at ss) | 74.7 mV | 53.4 mV | 86.9 mV | schematic |
-| Far-end eye width (specification: 0.40 UI at ss) | 0.76 UI | 0.71 UI | 0.79 UI | schematic |
-| Energy, 2:1 stage to pads, clocks and Vs | 0.199 pJ/bit | 0.192 pJ/bit | 0.218 pJ/bit | schematic |
-| Vs ripple over the compared bits | 4.8 mV | 3.7 mV | 7.5 mV | schematic |
+| Far-end eye height (specification: 40 mV at ss) | 88.0 mV | 79.6 mV | 95.4 mV | schematic |
+| Far-end eye width (specification: 0.40 UI at ss) | 0.84 UI | 0.85 UI | 0.84 UI | schematic |
+| Energy, 2:1 stage to pads, clocks and Vs | 0.218 pJ/bit | 0.210 pJ/bit | 0.236 pJ/bit | schematic |
+| Vs ripple over the compared bits | 5.0 mV | 4.2 mV | 7.7 mV | schematic |
 | Trim codes, post code | 81, 81, 20 | 115, 113, 20 | 50, 51, 20 | calibration and training on the model |
-| Model's eye height on the same bits and codes | 82.5 mV | 75.2 mV | 89.4 mV | model on schematic tables |
-| Model against lane (specification: within 20%) | 10.5% | 40.9% (unmet) | 2.9% | |
-| Model's Vs ripple | 4.4 mV | 3.4 mV | 6.9 mV | model on schematic tables |
-| CPU of the lane after its tables | 13.2 min | 11.9 min | 17.0 min (14.6 min with the cores less crowded, runs/lane_cpu_ff_1.txt) | |
+| Model's eye height on the same bits and codes | 82.7 mV | 74.0 mV | 89.5 mV | model on schematic tables |
+| Model against lane (specification: within 20%) | 6.1% | 7.0% | 6.2% | |
+| Model's Vs ripple | 4.7 mV | 3.8 mV | 7.3 mV | model on schematic tables |
+| CPU of the lane after its tables | 14.8 min | 13.2 min | 16.9 min | |
 
 The figures are those of the lane bench in `signoff run signoff/tx.toml --only spec`
 (runs/lane_C_long.txt, doc/eye_C_long.png); `make lane CORNER=C CHANNEL=long` runs it at one
 corner. The lane takes a supply for each CMOS block, so it also gives the energy of the clock
 buffers, the serialiser taps, the pre-drivers and the driver legs apart (doc/datasheet.rst). The
-model rows come from the link model on the lane's own bits and codes. At ss the model's eye is
-40.9% above the lane's: the slice's serialiser moves each edge by up to 5 ps with the data, which a
-pulse-response model does not carry (doc/failures.rst, Lane).
+model rows come from the link model on the lane's own bits and codes. The first 4:1 mux moved
+each edge by up to 5 ps with the data, and the eye at ss was 53.4 mV, 40.9% under the model's; the
+static mux took the eye at ss to 79.6 mV on the same bits (doc/failures.rst, Serialiser and
+Lane).
 
 ### Driver, calibration and serialiser
 
@@ -62,17 +64,20 @@ pulse-response model does not carry (doc/failures.rst, Lane).
 | Pull-down impedance, nine mismatch cases | 50.0 to 50.4 ohm | 50.1 to 50.6 ohm | 50.0 to 50.6 ohm | same | schematic |
 | Swing into 100 ohm, FFE off | | 0.411 Vppd | | `make swing CORNER=ss` (runs/swing_ss.txt) | schematic |
 | Driver's own pad capacitance, pull-up on and pull-down on | | 167, 90 fF | | same | schematic |
-| De-emphasis at mid-bit, code 23 | | 10.70 dB | | `make deemph CORNER=ss` (runs/deemph_ss.txt) | schematic |
-| Largest and smallest step between codes | | 0.92, 0.28 dB | | same | schematic |
+| De-emphasis at mid-bit, code 23 | | 10.69 dB | | `make deemph CORNER=ss` (runs/deemph_ss.txt) | schematic |
+| Largest and smallest step between codes | | 0.90, 0.28 dB | | same | schematic |
 | Wake from idle, codes held | | 0.092 ns | | `make wake CORNER=ss` (runs/wake_ss.txt) | schematic |
 | Idle common-mode offset of each pad | | -5.11 mV | | same | schematic |
-| Main to post tap skew at the pads | 0.95 ps | 0.99 ps | 1.64 ps | `make skew CORNER=C` (runs/skew_*.txt) | schematic |
-| Replica against driver, worst over codes 0 to 160 | 0.092% | 0.103% | 0.076% | `make replica CORNER=C` (runs/replica_*.txt) | schematic |
+| Main to post tap skew at the pads | 0.34 ps | 0.19 ps | 0.46 ps | `make skew CORNER=C` (runs/skew_*.txt) | schematic |
+| Replica against driver, worst over codes 0 to 160 | 0.093% | 0.103% | 0.076% | `make replica CORNER=C` (runs/replica_*.txt; ss and ff on the replica before its legs took the driver's rules) | schematic |
 | Comparator offset before the swap, worst case; resolution | 30.5 mV; 0.0625 mV | 33.2 mV; 0.0625 mV | | `make cmp CORNER=C` (runs/cmp_*.txt) | schematic |
 | Serialiser: bits through both taps, errors; window pulse | 40, 0; 101.1% | 40, 0; 100.5% | 40, 0; 101.5% | `make sertiming CORNER=C` (runs/sertiming_*.txt) | schematic |
 | Serialiser: least setup and hold at the 4:1 mux windows | 60.6, 59.7 ps | 53.1, 65.0 ps | 65.9, 56.1 ps | same | schematic |
 | Serial nets: 10-90% rise and fall; duty distortion | 9.5, 10.6 ps; -1.5 ps | 14.8, 15.9 ps; 4.2 ps | 6.4, 7.3 ps; -2.5 ps | same | schematic |
 | Word arrival window after the ck2i rising edge | -117 to +233 ps | -117 to +220 ps | -117 to +233 ps | same | schematic |
+| Serial pairs' crossings: window offset; duty distortion | 0.117; -0.003 ps | 0.019; -0.007 ps | -0.028; 0.011 ps | `make seredge CORNER=C` (runs/seredge_*.txt) | schematic |
+| Serial pairs' crossings: data dependence, peak to peak and rms | 0.089, 0.025 ps | 0.111, 0.037 ps | 0.099, 0.033 ps | same | schematic |
+| Clock buffers' phase error against their inputs | 0.48 ps | 0.32 ps | 0.35 ps | same | schematic |
 | Channel loss at 8 GHz (short, long) | 4.00, 14.00 dB | | | `make test` (test-channel) | channel model |
 
 ### Training and the link model
@@ -145,14 +150,14 @@ runs/lane20_C_long.txt, doc/eye20_C_long.png, schematic, long channel, PRBS-7).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Bits compared, errors | 136, 0 | 136, 0 | 137, 0 |
-| Far-end eye height and width | 37.9 mV, 0.67 UI | 3.4 mV, 0.22 UI | 45.4 mV, 0.71 UI |
-| Energy per bit | 0.183 pJ | 0.178 pJ | 0.200 pJ |
-| Trim codes, post code | 81, 81, 21 | 115, 113, 22 | 50, 51, 20 |
-| Model's eye height on the same bits and codes | 50.2 mV | 44.3 mV | 51.6 mV |
+| Bits compared, errors | 136, 0 | 135, 0 | 137, 0 |
+| Far-end eye height and width | 55.7 mV, 0.82 UI | 50.7 mV, 0.85 UI | 61.1 mV, 0.82 UI |
+| Energy per bit | 0.202 pJ | 0.193 pJ | 0.219 pJ |
+| Trim codes, post code | 81, 81, 21 | 115, 113, 22 | 50, 51, 21 |
+| Model's eye height on the same bits and codes | 49.6 mV | 44.0 mV | 55.9 mV |
 
-At ss the eye is nearly closed. The serialiser's data-dependent jitter, which the model does not
-carry, is a larger share of a 50 ps UI (doc/failures.rst, Lane at 20 Gb/s).
+On the first 4:1 mux the eye at ss was 3.4 mV, nearly closed by the serialiser's data-dependent
+jitter (doc/failures.rst, Lane at 20 Gb/s).
 
 ### Planted faults
 
@@ -161,7 +166,7 @@ check named, must then fail.
 
 | Fault | Patch | Caught by |
 |---|---|---|
-| The 1-unit post segment takes the 2-unit segment's select | tests/faults/drv_post_select.patch | deemphasis_step at ss (largest step 2.51 dB on the patched copy) |
+| The 1-unit post segment takes the 2-unit segment's select | tests/faults/drv_post_select.patch | deemphasis_step at ss (largest step 2.49 dB on the patched copy) |
 | The post-code update of the FFE loop moves against its sign | tests/faults/ffe_post_sign.patch | logic_failures (the training cases) |
 | The replica's PU1 base resistor written a decade low | tests/faults/replica_base_slip.patch | train_cold_long: calibration ends in cal_fail at every corner |
 | The true mux node of the latch-mux left without its wire load | tests/faults/wire_load_missing.patch | the netlist check, `make netcheck` |
@@ -185,6 +190,7 @@ targets, each recording its figures under runs/: `make model CHANNEL=short` (1e6
 after cold training on the model), `make train` (cold and warm training on both channels, with
 doc/train_C.png), `make model-bench`, `make wake`, `make swing`, `make deemph`, `make zout`,
 `make skew`, `make replica`, `make cmp`, `make sertiming` (the serialiser timing bench),
+`make seredge` (the serial pairs' edges against the ideal clock grid),
 `make tables` (gm/ID and FO4 tables), `make bathtub` (the model's error-rate estimate across the
 UI, doc/bathtub_C_long.png) and `make channel-plot`; each takes `CORNER=tt|ss|ff`. `make wireload`
 runs the wire-load study and `make datasheet` writes doc/datasheet.rst from the recorded runs;
