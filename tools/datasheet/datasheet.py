@@ -967,7 +967,8 @@ class Datasheet:
             "espalier-tx is a 16 Gb/s NRZ transmitter slice for the SerDes ports of a switch ASIC, designed at "
             "transistor level on the ASAP7 predictive FinFET models (nmos_lvt and pmos_lvt, l = 20 nm). The logic "
             "delivers 8-bit words at 2 GHz for a main and a post tap. Each tap is serialised by four CMOS "
-            "latch-muxes at 2 GHz and a quarter-rate 4:1 mux with pulsed windows, clocked by four 4 GHz phases. "
+            "latch-muxes at 2 GHz and a static quarter-rate 4:1 mux whose four windows are pulses that the clock "
+            "buffers form once from the four 4 GHz phases for both taps. "
             "The driver is a low-swing push-pull stage whose NMOS pull-up and pull-down legs run in triode from "
             "the 0.45 V rail Vs, which carries a 200 pF on-die bypass.")
         lines += paragraph(
