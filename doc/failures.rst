@@ -689,6 +689,24 @@ Main to post skew at doubled wire loads
    7. NAND data device 1.5 and enable 3 times larger: 3.6% less energy, 0.79 ps at tt with the post
       pull-down gates 0.8 ps early. Not pursued.
 
+Cold training at ss with doubled wire loads (unmet)
+   With every wire load doubled, the model's cold training on the long channel at ss ended on the
+   lock time-out after 2.494 us at post code 0, and the warm run did the same, so the lane of the
+   wire-load study stopped before its transient (``make wireload``, lane at ss, model on the wl = 2
+   tables of the lane bench). With the staged pre-driver at wl = 2 the checker's lock at the reset
+   post code no longer holds, although the noise-free worst-case eye at post code 0 is closed at
+   wl = 1 too (-73.0 mV at wl = 1, -57.2 mV at wl = 2, ``tx_model sweep`` on the same tables). From
+   the top preset (``--start-post-code 23``, as at 20 Gb/s) training ends done, but at post code
+   14: preset selection at the register's level of 50 mV picks preset 0 (post code 2, 1070 samples
+   inside the level against 2067 at post code 23), because de-emphasis lowers the amplitude, and
+   refinement holds at 14 once the window sum (108) falls inside the dead zone (136), where the
+   model's best code is 21 (worst-case eye 22.7 mV at 14 against 57.8 mV at 21). At wl = 1 cold
+   training from post code 0 ends done at code 20 at every corner. The study's lane at ss then ran
+   at the calibrated trim codes and the model's best post code, given as a design run
+   (runs/wireload/lane_ss.txt says so). The lock at the reset code, the preset figure of merit at a
+   fixed level and the dead zone belong to the logic and were not changed here; the item stays in
+   signoff/pending.
+
 Pre-driver energy with the staged select (unmet aim)
    The staged pre-driver takes 0.102 pJ/bit at tt against the 0.10 pJ/bit of its budget (0.079
    before), with 5.4 fF on a serial input at tt against 4.2 fF before, 4.9 fF at ss and 6.3 fF at
