@@ -37,6 +37,8 @@ BENCH_SOURCES = {
     "deemph": ("schematic", "schematic"),
     "wake": ("schematic", "schematic"),
     "skew": ("schematic", "schematic"),
+    "seredge": ("schematic", "schematic"),
+    "replica": ("schematic", "schematic"),
     "model": ("model on schematic tables", "schematic"),
     "logic": ("RTL", "configured"),
     "flow": ("routed logic", "configured"),
@@ -124,6 +126,23 @@ def signed(value):
 
 def temp_text(value):
     return str(int(value)) if float(value).is_integer() else str(value)
+
+
+# signoff writes a setting of a run as wl=2 or wl=2.0; both read as wl=2
+def where_text(where, origin):
+    parts = where.split()
+    if not parts:
+        fail(f"{origin}: empty place")
+    out = [parts[0]]
+    for part in parts[1:]:
+        match = re.fullmatch(r"([a-z]+)=([-+0-9.eE]+)", part)
+        if not match:
+            fail(f"{origin}: unparsed setting {part!r} in {where!r}")
+        try:
+            out.append(f"{match.group(1)}={temp_text(float(match.group(2)))}")
+        except ValueError:
+            fail(f"{origin}: setting {part!r} is not a number")
+    return " ".join(out)
 
 
 def limit_text(minimum, maximum):
@@ -293,6 +312,7 @@ class Row:
     stretch: bool
     about: str
     project: bool
+    wire: object = None
 
     def wheres(self, corners):
         places = []
@@ -302,6 +322,8 @@ class Row:
             else:
                 for temp in self.temps:
                     places.append((corner, temp, f"{corner} temp={temp_text(temp)}"))
+        if self.wire is not None:
+            places = [(corner, temp, f"{where} wl={temp_text(self.wire)}") for corner, temp, where in places]
         return places
 
 
@@ -346,15 +368,21 @@ def make_row(entry, corner_names, project, path):
         if corner not in corner_names:
             fail(f"{path}: row {name}: unknown corner {corner}")
     at = entry.get("at")
-    temps = None
+    temps = wire = None
     if at is not None:
-        if set(at) != {"temp"}:
-            fail(f"{path}: row {name}: only temp is read from at, not {sorted(at)}")
-        temps = at["temp"] if isinstance(at["temp"], list) else [at["temp"]]
+        if not at or not set(at) <= {"temp", "wl"}:
+            fail(f"{path}: row {name}: only temp and wl are read from at, not {sorted(at)}")
+        if "temp" in at:
+            temps = at["temp"] if isinstance(at["temp"], list) else [at["temp"]]
+        if "wl" in at:
+            wires = at["wl"] if isinstance(at["wl"], list) else [at["wl"]]
+            if len(wires) != 1:
+                fail(f"{path}: row {name}: one wire-load factor in at, not {wires}")
+            wire = wires[0]
     if not entry.get("unit"):
         fail(f"{path}: row {name} has no unit")
     return Row(name, bench, figure_name, minimum, maximum, entry["unit"], list(corners), temps,
-               bool(entry.get("stretch", False)), entry.get("about", name), project)
+               bool(entry.get("stretch", False)), entry.get("about", name), project, wire)
 
 
 def read_config(root):
@@ -416,6 +444,7 @@ def read_values(root, config):
             if len(fields) != 5:
                 fail(f"{path}:{line_number}: {len(fields)} fields, 5 expected")
             name, where, text, unit, netlist = fields
+            where = where_text(where, f"{path}:{line_number}")
             if name not in units:
                 fail(f"{path}:{line_number}: unknown row {name}")
             if unit != units[name]:
@@ -572,6 +601,9 @@ def margin_cells(config, records, values, folder):
             continue
         if not simulates_transistors(config, row.bench):
             left_out.append((row, "no transistors" if row.bench in config.benches else "not built"))
+            continue
+        if row.wire is not None:
+            left_out.append((row, f"held at wl = {temp_text(row.wire)} in every run"))
             continue
         for corner, temp, where in row.wheres(config.corners):
             try:
@@ -1173,6 +1205,9 @@ class Datasheet:
         reasons = {"stretch": "the stretch rows, which gate nothing",
                    "no transistors": "the rows whose bench simulates no transistor",
                    "not built": "the rows whose bench is not built yet"}
+        held = sorted({why for _, why in left_out if why.startswith("held at wl")})
+        for why in held:
+            reasons[why] = f"the rows {why}, which have no run at wl = 1"
         groups = []
         for key, text in reasons.items():
             rows = [row.name for row, why in left_out if why == key]

@@ -75,6 +75,40 @@ class MarginTest(unittest.TestCase):
         self.assertEqual(datasheet.limit_text(None, 0.8), "at most 0.8")
 
 
+class RowSettingTest(unittest.TestCase):
+    def entry(self, at):
+        return {"name": "skew_wl", "figure": "skew.main_post_skew_ps", "max": 2, "unit": "ps", "corners": ["ss"],
+                "at": at}
+
+    def test_row_held_at_doubled_wire(self):
+        row = datasheet.make_row(self.entry({"wl": [2]}), ["tt", "ss", "ff"], True, "tx.toml")
+        self.assertEqual(row.wire, 2)
+        self.assertIsNone(row.temps)
+        self.assertEqual(row.wheres({}), [("ss", None, "ss wl=2")])
+
+    def test_temperature_and_wire_together(self):
+        row = datasheet.make_row(self.entry({"temp": [-40], "wl": 2}), ["tt", "ss", "ff"], True, "tx.toml")
+        self.assertEqual(row.wheres({}), [("ss", -40, "ss temp=-40 wl=2")])
+
+    def test_other_settings_fail(self):
+        for at in ({"vdd": [0.7]}, {}, {"wl": [1, 2]}):
+            with self.assertRaises(DatasheetError):
+                datasheet.make_row(self.entry(at), ["tt", "ss", "ff"], True, "tx.toml")
+
+    def test_where_labels_read_alike(self):
+        self.assertEqual(datasheet.where_text("ss wl=2.0", "x"), "ss wl=2")
+        self.assertEqual(datasheet.where_text("ss wl=2", "x"), "ss wl=2")
+        self.assertEqual(datasheet.where_text("ss temp=-40.0", "x"), "ss temp=-40")
+        self.assertEqual(datasheet.where_text("ss temp=-40 wl=2.0", "x"), "ss temp=-40 wl=2")
+        self.assertEqual(datasheet.where_text("tt", "x"), "tt")
+        self.assertNotEqual(datasheet.where_text("ss wl=1", "x"), datasheet.where_text("ss wl=2", "x"))
+
+    def test_garbled_where_fails(self):
+        for where in ("", "ss wl=", "ss wl=two", "ss 2.0", "ss wl=2=3"):
+            with self.assertRaises(DatasheetError):
+                datasheet.where_text(where, "x")
+
+
 class RecordTest(unittest.TestCase):
     def test_good_record(self):
         good = record("good.txt")
