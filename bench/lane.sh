@@ -60,7 +60,15 @@ lane_codes() {
   local status=0
   "$bin/tx_model" train --channel "$channel" --tables "$tables" --rate-gbps "$rate" --start-post-code $start_post \
     > "$SIGNOFF_DIR/train.txt" || status=$?
-  [ $status = 0 ] || { echo "lane: cold or warm training on the model did not end done (train.txt)" >&2; exit 1; }
+  # a design run that gives every code still runs when training fails, and says so
+  if [ $status != 0 ]; then
+    if [ -n "${PU_CODE:-}" ] && [ -n "${PD_CODE:-}" ] && [ -n "${POST_CODE:-}${POST_CODES:-}" ]; then
+      echo "# cold or warm training on the model did not end done (train.txt); every code is given"
+    else
+      echo "lane: cold or warm training on the model did not end done (train.txt)" >&2
+      exit 1
+    fi
+  fi
   local name
   for name in pu_code pd_code post_code_cold_$channel best_post_code_$channel; do
     grep -q "^$name = [0-9]*\$" "$SIGNOFF_DIR/train.txt" || { echo "lane: no $name from training (train.txt)" >&2; exit 1; }

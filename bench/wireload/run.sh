@@ -49,7 +49,11 @@ one() {
     local bench=$1 corner=$2 extra=$3 at=(--at wl=2) out status=0
     [ "$extra" = - ] || at=(--at "$extra" --at wl=2)
     out=$root/build/signoff/wireload_${bench}_$corner
-    local command="signoff sim signoff/tx.toml $bench --corner $corner ${at[*]}"
+    local command="signoff sim signoff/tx.toml $bench --corner $corner ${at[*]}" name
+    # codes given for a design run are part of the command
+    for name in POST_CODE PD_CODE PU_CODE; do
+        [ -z "${!name:-}" ] || command="$name=${!name} $command"
+    done
     echo "wireload: $command"
 
     # one ngspice run at a time inside each bench, two for the serialiser's 22 runs
