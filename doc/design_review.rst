@@ -86,7 +86,8 @@ run is not built yet, the table says so, and the item is listed in signoff/pendi
      - serious
      - Bits 0, 1, 4 and 5 of a word are taken on the ck2i falling edge and bits 2, 3, 6 and 7 on the
        ck2q falling edge. A word may arrive from -117 to +233 ps after the ck2i rising edge at tt
-       and at ff, and from -117 to +220 ps at ss.
+       and at ff, and from -117 to +221 ps at ss (-116.7 to +220.8 ps since the static 4:1 mux,
+       whose clock buffers were resized).
      - The serialiser timing bench sweeps the word launch and prints the window
        (runs/sertiming_tt.txt, runs/sertiming_ss.txt and runs/sertiming_ff.txt). The logic's
        SDC (flow/tx_top.sdc) constrains dm and dp to that window, each bit against its own

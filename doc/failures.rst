@@ -484,9 +484,9 @@ First output inverter of the static mux
    merge node, and the serial nets fell 6.5 ps after they rose at ss (stand-in load). With the
    whole driver as load, 10/10, 8/12 and 6/14 fins (NMOS/PMOS) gave -0.73, +4.01 and +9.65 ps at
    ss, and 10/10 fins -1.40 ps at tt and -1.71 ps at ff. Fix: 10/11 fins; the single-ended duty
-   distortion is -0.54, 0.49 and -1.06 ps at tt, ss and ff (``make sertiming CORNER=C``, schematic,
-   on the pre-driver before its select stages), and the differential figure of the edge bench
-   0.011 ps at most.
+   distortion is -0.54, 0.50 and -1.08 ps at tt, ss and ff (``make sertiming CORNER=C``,
+   runs/sertiming_*.txt, schematic), and the differential figure of the edge bench 0.011 ps at
+   most. Every window keeps at least 51.5 ps of setup and 59.5 ps of hold at ss.
 
 Edge bench run time
    With the whole driver as the serial nets' load, the edge bench took 466, 492 and 590 CPU s at
@@ -706,6 +706,18 @@ Cold training at ss with doubled wire loads (unmet)
    (runs/wireload/lane_ss.txt says so). The lock at the reset code, the preset figure of merit at a
    fixed level and the dead zone belong to the logic and were not changed here; the item stays in
    signoff/pending.
+
+Wake reader at doubled wire loads
+   The wake bench's reader placed the driver's delay by matching each zero crossing of the final
+   period to the pattern's change in its UI or the one before, so it took the delay to be under
+   2 UI and picked the nearer change. With the staged pre-driver at ss and wl = 2 the delay is
+   longer, the crossings matched the wrong changes and the run failed ("bit 0 of the final period
+   reads -0.0588 V", ``make wireload``, wake at ss). Fix: the whole-UI part of the delay is the one
+   shift of the pattern, up to 4 UI, under which every crossing falls on a change of its own
+   direction, and a set of crossings that no shift or more than one shift explains fails (unit
+   tests at 1.76 and 2.88 UI and with a crossing that no shift explains, ``make test``). The wake at
+   ss is 0.112 ns, and 0.104 ns at -40 C (``signoff sim signoff/tx.toml wake --corner ss``,
+   schematic).
 
 Pre-driver energy with the staged select (unmet aim)
    The staged pre-driver takes 0.102 pJ/bit at tt against the 0.10 pJ/bit of its budget (0.079

@@ -34,17 +34,18 @@ set_load 2.5 $tx_data
 set_load 4.0 $tx_controls
 
 # dm and dp window
-# A word may arrive at the latch-muxes from -117 to +220 ps after the ck2i rising edge (0).
+# A word may arrive at the latch-muxes from -116 to +220 ps after the ck2i rising edge (0), the
+# serialiser timing bench's window at ss (-116.7 to +220.8 ps) rounded inward.
 # Against a falling capture edge at E: setup holds arrival <= E - max, so max = E - 220, and
-# hold holds arrival >= (E - 500) - min, so min = E - 500 + 117.
-#   ck2i fall, E = 250 (bits 0, 1, 4, 5): max 30, min -133
-#   ck2q fall, E = 375 (bits 2, 3, 6, 7): max 155, min -8
+# hold holds arrival >= (E - 500) - min, so min = E - 500 + 116.
+#   ck2i fall, E = 250 (bits 0, 1, 4, 5): max 30, min -134
+#   ck2q fall, E = 375 (bits 2, 3, 6, 7): max 155, min -9
 set tx_on_ck2i [get_ports {dm[0] dm[1] dm[4] dm[5] dp[0] dp[1] dp[4] dp[5]}]
 set tx_on_ck2q [get_ports {dm[2] dm[3] dm[6] dm[7] dp[2] dp[3] dp[6] dp[7]}]
 set_output_delay -clock ck2i -clock_fall -max 30 $tx_on_ck2i
-set_output_delay -clock ck2i -clock_fall -min -133 $tx_on_ck2i
+set_output_delay -clock ck2i -clock_fall -min -134 $tx_on_ck2i
 set_output_delay -clock ck2q -clock_fall -max 155 $tx_on_ck2q
-set_output_delay -clock ck2q -clock_fall -min -8 $tx_on_ck2q
+set_output_delay -clock ck2q -clock_fall -min -9 $tx_on_ck2q
 
 # slice controls
 # Static codes and enables for the driver, the replica and the comparator are used a cycle

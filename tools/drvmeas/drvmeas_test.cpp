@@ -430,6 +430,26 @@ TEST_CASE("wake settling against the final period")
           near(91.25e-12 + 41 * ui - 1000e-12, 1e-3));
 }
 
+TEST_CASE("wake reads a driver delay of more than one UI")
+{
+    // the same envelope behind 1.76 and 2.88 UI of delay: the settling bit moves with the delay
+    double tau = 500e-12 / std::log(10.0);
+    for (double delay : {110e-12, 180e-12}) {
+        auto trace = woken(1000e-12, tau, delay);
+        auto wake = wake_settle(trace.time, trace.value, wake_bits, 0, ui, 1000e-12, 0.1, 4e-9);
+        double first = delay + 0.5 * ui + std::ceil((1500e-12 - delay - 0.5 * ui) / ui) * ui;
+        CHECK(wake.settle == near(first - 1000e-12, 1e-3));
+    }
+
+    // a crossing that no shift of the pattern explains
+    auto trace = woken(1000e-12, tau, 110e-12);
+    for (size_t i = 0; i < trace.time.size(); ++i)
+        if (std::fabs(trace.time[i] - 7.02e-9) < 3e-12)
+            trace.value[i] = -trace.value[i];
+    CHECK_THROWS_WITH_AS(wake_settle(trace.time, trace.value, wake_bits, 0, ui, 1000e-12, 0.1, 4e-9),
+                         doctest::Contains("delays under"), Failure);
+}
+
 TEST_CASE("wake fails when the waveform never settles or is inverted")
 {
     auto never = woken(1000e-12, 3e-9, 60e-12);

@@ -22,30 +22,42 @@ Wake wake_settle(const std::vector<double>& time, const std::vector<double>& dif
     const long n = static_cast<long>(pattern.size());
     const double period = n * ui;
 
-    // the last whole period whose mid-bits lie inside the waveform with up to 1.5 UI of driver delay
+    // the last whole period whose mid-bits lie inside the waveform with up to 1.5 UI of driver delay;
+    // a longer delay must fit the waveform's tail, which the sampling below checks
     long last = static_cast<long>(std::floor((time.back() - start - 1.5 * ui) / period)) - 1;
     double final_start = start + last * period;
     if (last < 1 || final_start < edge + std::max(horizon, period))
         throw Failure("waveform ends at " + show(time.back()) + " s, too soon after the idle edge at " + show(edge) +
                       " s for a final period " + show(horizon) + " s after it");
 
-    // output delay from the zero crossings of the final period
+    // Output delay from the zero crossings of the final period: the whole-UI part is the one shift
+    // of the pattern under which every crossing falls on a change of its own direction, so a driver
+    // delay of several UI is read as it is.
+    const auto found = crossings(time, differential, 0.0, final_start, final_start + period);
+    if (found.empty())
+        throw Failure("no zero crossing of the differential in the final period from " + show(final_start) + " s");
+    const long most_shift = 4;
     std::vector<double> delays;
-    for (const auto& c : crossings(time, differential, 0.0, final_start, final_start + period)) {
-        double offset = c.time - final_start;
-        long j = static_cast<long>(std::floor(offset / ui));
-        for (long change = j; change >= j - 1; --change) {
+    long shifts = 0;
+    for (long shift = 0; shift < most_shift; ++shift) {
+        std::vector<double> fit;
+        for (const auto& c : found) {
+            double offset = c.time - final_start;
+            long change = static_cast<long>(std::floor(offset / ui)) - shift;
             long at = ((change % n) + n) % n;
             long prior = (at + n - 1) % n;
-            if (pattern[at] != pattern[prior] && (pattern[at] == '1') == c.rising) {
-                delays.push_back(offset - change * ui);
+            if (pattern[at] == pattern[prior] || (pattern[at] == '1') != c.rising)
                 break;
-            }
+            fit.push_back(offset - change * ui);
+        }
+        if (fit.size() == found.size()) {
+            delays = fit;
+            ++shifts;
         }
     }
-    if (delays.empty())
-        throw Failure("no zero crossing of the differential matches the pattern in the final period from " +
-                      show(final_start) + " s");
+    if (shifts != 1)
+        throw Failure(std::to_string(shifts) + " delays under " + std::to_string(most_shift) +
+                      " UI fit every zero crossing of the final period from " + show(final_start) + " s; one must");
     std::sort(delays.begin(), delays.end());
     double delay = delays[delays.size() / 2];
 

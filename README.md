@@ -71,10 +71,10 @@ Lane).
 | Main to post tap skew at the pads | 0.34 ps | 0.19 ps | 0.46 ps | `make skew CORNER=C` (runs/skew_*.txt) | schematic |
 | Replica against driver, worst over codes 0 to 160 | 0.093% | 0.103% | 0.076% | `make replica CORNER=C` (runs/replica_*.txt) | schematic |
 | Comparator offset before the swap, worst case; resolution | 30.5 mV; 0.0625 mV | 33.2 mV; 0.0625 mV | | `make cmp CORNER=C` (runs/cmp_*.txt) | schematic |
-| Serialiser: bits through both taps, errors; window pulse | 40, 0; 101.1% | 40, 0; 100.5% | 40, 0; 101.5% | `make sertiming CORNER=C` (runs/sertiming_*.txt) | schematic |
-| Serialiser: least setup and hold at the 4:1 mux windows | 60.6, 59.7 ps | 53.1, 65.0 ps | 65.9, 56.1 ps | same | schematic |
-| Serial nets: 10-90% rise and fall; duty distortion | 9.5, 10.6 ps; -1.5 ps | 14.8, 15.9 ps; 4.2 ps | 6.4, 7.3 ps; -2.5 ps | same | schematic |
-| Word arrival window after the ck2i rising edge | -117 to +233 ps | -117 to +220 ps | -117 to +233 ps | same | schematic |
+| Serialiser: bits through both taps, errors; window pulse | 40, 0; 101.8% | 40, 0; 101.3% | 40, 0; 102.2% | `make sertiming CORNER=C` (runs/sertiming_*.txt) | schematic |
+| Serialiser: least setup and hold at the 4:1 mux windows | 60.4, 56.4 ps | 51.5, 59.5 ps | 66.3, 53.6 ps | same | schematic |
+| Serial nets: 10-90% rise and fall; single-ended duty distortion | 9.6, 9.0 ps; -0.54 ps | 14.6, 13.3 ps; 0.50 ps | 6.6, 6.4 ps; -1.08 ps | same | schematic |
+| Word arrival window after the ck2i rising edge | -117 to +233 ps | -117 to +221 ps | -117 to +234 ps | same | schematic |
 | Serial pairs' crossings: window offset; duty distortion | 0.117; -0.003 ps | 0.019; -0.007 ps | -0.028; 0.011 ps | `make seredge CORNER=C` (runs/seredge_*.txt) | schematic |
 | Serial pairs' crossings: data dependence, peak to peak and rms | 0.089, 0.025 ps | 0.111, 0.037 ps | 0.099, 0.033 ps | same | schematic |
 | Clock buffers' phase error against their inputs | 0.48 ps | 0.32 ps | 0.35 ps | same | schematic |
@@ -124,8 +124,9 @@ The logic (tx_top) goes through the PDK's stock OpenROAD flow (OpenROAD-flow-scr
 asap7) by one script, flow/run.sh, with flow/config.mk and the SDC flow/tx_top.sdc beside it. The
 flow bench times the routed database with its extracted parasitics at the slow and the fast
 Liberty corner, one corner at a time, with a 5% derate on cells and nets. The SDC holds the dm and
-dp outputs to the window in which the latch-muxes take a word, -117 to +220 ps after the ck2i
-rising edge, each bit against its own capture edge. `make lane-window` then runs the ss lane with
+dp outputs to the window in which the latch-muxes take a word, -116 to +220 ps after the ck2i
+rising edge (the ss window of the serialiser timing bench rounded inward), each bit against its
+own capture edge. `make lane-window` then runs the ss lane with
 the words arriving at the earliest and at the latest time that the routed logic gives.
 
 | Figure | Value | Run | Source |
