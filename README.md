@@ -16,8 +16,8 @@ Verilated logic and takes its tables from ngspice at the same corner.
 
 ```
  logic (SystemVerilog)                     slice (SPICE, transistors)                          bench
- PRBS 32b @500M -> 2:1 @1G -> 2:1 @2G --dm[7:0]--> 4 latch-mux 2:1 -> 4:1 pulsed mux --+
-                                   \---dp[7:0]--> 4 latch-mux 2:1 -> 4:1 pulsed mux --+--> FFE select, pre-driver -> 64-unit driver
+ PRBS 32b @500M -> 2:1 @1G -> 2:1 @2G --dm[7:0]--> 4 latch-mux 2:1 -> 4:1 static mux --+
+                                   \---dp[7:0]--> 4 latch-mux 2:1 -> 4:1 static mux --+--> FFE select, pre-driver -> 64-unit driver
                                                                                               | txp/txn, pads 200 fF
         ck2i, ck2q (2 GHz), ck4p0/90/180/270 (4 GHz) -> clock buffers                         v
                                                       vs: 1 nH, 0.2 ohm, 200 pF     channel -> pads 200 fF -> 2 x 50 ohm, slicer
@@ -100,23 +100,34 @@ rows, on codes from calibration and training on the model at wl = 2, and records
 runs/wireload/. The margin of every row at wl = 1 and wl = 2 is tabulated in the datasheet,
 [doc/datasheet.rst](doc/datasheet.rst), which `make datasheet` generates from the recorded runs.
 
-The first figure of each pair is from `signoff run signoff/tx.toml --only spec` (runs/signoff/,
-runs/lane_C_long.txt) or, for the serialiser, `make sertiming CORNER=ss` (runs/sertiming_ss.txt);
-the second from `make wireload` (runs/wireload/BENCH_C.txt). All are from the schematic.
+The first figure of each pair is from the lane, skew, serialiser and edge records at wl = 1
+(runs/lane_C_long.txt, runs/skew_C.txt, runs/sertiming_C.txt, runs/seredge_C.txt); the second
+from `make wireload` (runs/wireload/BENCH_C.txt). All are from the schematic.
 
 | Figure at wl = 1 and wl = 2 (schematic) | tt | ss | ff |
 |---|---|---|---|
-| Far-end eye height, long channel | 74.7, 71.2 mV | 53.4, 48.8 mV | 86.9, 85.5 mV |
-| Energy per bit | 0.199, 0.210 pJ | 0.192, 0.206 pJ | 0.218, 0.228 pJ |
-| Main to post tap skew (project budget 2 ps) | 0.95, 2.12 ps (fails at wl = 2) | 0.99, 5.88 ps (fails at wl = 2) | 1.64, 0.36 ps |
-| Least setup and hold at the 4:1 mux windows (budget 20 ps at ss) | | 53.1, 46.8 ps; 65.0, 67.9 ps | |
+| Far-end eye height, long channel, PRBS-7 | 88.0, 87.2 mV | 79.6, 78.8 mV (codes given) | 95.4, 95.2 mV |
+| Energy per bit | 0.218, 0.241 pJ | 0.210, 0.237 pJ (codes given) | 0.236, 0.256 pJ |
+| Main to post tap skew (project budget 2 ps) | 0.34, 0.19 ps | 0.19, 0.96 ps | 0.46, 0.28 ps |
+| Serial pairs' data dependence, peak to peak (project budget 2 ps) | 0.089, 0.071 ps | 0.111, 0.242 ps | 0.099, 0.225 ps |
+| Least setup and hold at the 4:1 mux windows (budget 20 ps at ss) | 60.4, 57.0 ps; 56.4, 57.3 ps | 51.5, 45.5 ps; 59.5, 61.6 ps | 66.3, 64.4 ps; 53.6, 54.1 ps |
 
-Every other row holds at wl = 2: no errors at any corner, pull-up and pull-down impedance move by
-less than 0.2 ohm, swing 0.411 Vppd, de-emphasis 10.65 dB with a largest step of 0.93 dB, wake
-0.10 ns (all at ss). The main to post skew grows because each pre-driver net carries the same
-wire however few units its segment drives, so the small post segments slow down more than the
-main segment (doc/failures.rst, Wire loads). The model's agreement with the lane at ss, pending
-at wl = 1, is 49.8% at wl = 2.
+Every transistor row holds at wl = 2: no errors at any corner, pull-up and pull-down impedance
+from 48.36 to 51.67 ohm over the nine mismatch cases (ss at -40 C included), swing 0.411 Vppd,
+the driver's own pad capacitance 179 and 93 fF, de-emphasis 10.65 dB with a largest step of
+0.83 dB and a smallest of 0.21 dB, replica against driver 0.092% at tt, wake 0.135 ns at ss
+(0.126 ns at -40 C), the serial pairs' window offsets within 0.07 ps and duty distortion
+within 0.02 ps. The pre-driver's segments are built from one unit stage, so each segment's wire
+load grows with its units and the main to post skew stays under 1 ps at wl = 2 (at wl = 2 the
+first pre-driver gave 5.88 ps at ss; doc/failures.rst, Wire loads).
+
+One model row is missed at wl = 2. The model's cold training on the long channel at ss ends on
+the lock time-out at post code 0 (from the top preset, at post code 14 against the model's best
+21), so the ss lane at wl = 2 is a design run on the codes that calibration found and the post
+code of the lane at wl = 1 (`PU_CODE=115 PD_CODE=113 POST_CODE=21`, named in the record's
+command). The finding is on signoff/pending (train_ss_doubled_wire) with its cause in
+doc/failures.rst (Cold training at ss with doubled wire loads). The model against the lane is
+6.3% at tt, 6.1% at ff and 10.5% at ss at wl = 2.
 
 ### The logic's flow and its output window
 
@@ -136,8 +147,8 @@ the words arriving at the earliest and at the latest time that the routed logic 
 | Worst setup and hold slack, fast corner, 5% derate | +107.1 ps, +18.0 ps | same | routed layout, extracted parasitics |
 | Violations after detailed routing | 0 | same | routed layout |
 | dm and dp arrival after the ck2i rising edge, both corners | 73.6 to 194.9 ps | same | routed layout, extracted parasitics |
-| Lane at ss, words arriving at 73.6 ps: bits, errors, eye | 134, 0, 53.5 mV, 0.71 UI | `make lane-window` (runs/lane_window_ss_early.txt) | schematic |
-| Lane at ss, words arriving at 194.9 ps: bits, errors, eye | 136, 0, 53.3 mV, 0.71 UI | same (runs/lane_window_ss_late.txt) | schematic |
+| Lane at ss, words arriving at 73.7 ps: bits, errors, eye | 134, 0, 79.3 mV, 0.85 UI | `make lane-window` (runs/lane_window_ss_early.txt) | schematic |
+| Lane at ss, words arriving at 194.8 ps: bits, errors, eye | 136, 0, 79.6 mV, 0.85 UI | same (runs/lane_window_ss_late.txt) | schematic |
 
 The worst setup path is the serialiser's last stage into dp5 at the slow corner. Its flops are
 reset asynchronously, which in this library leaves only the single-strength DFFASRHQNx1
