@@ -703,7 +703,9 @@ Cold training at ss with doubled wire loads (unmet)
    model's best code is 21 (worst-case eye 22.7 mV at 14 against 57.8 mV at 21). At wl = 1 cold
    training from post code 0 ends done at code 20 at every corner. The study's lane at ss then ran
    at the calibrated trim codes and the model's best post code, given as a design run
-   (runs/wireload/lane_ss.txt says so). The lock at the reset code, the preset figure of merit at a
+   (runs/wireload/lane_ss.txt says so): 132 bits, 0 errors, 78.8 mV, 0.872 UI, model 10.5% under
+   the lane (``PU_CODE=115 PD_CODE=113 POST_CODE=21 signoff sim signoff/tx.toml lane --corner ss
+   --at wl=2``, schematic). The lock at the reset code, the preset figure of merit at a
    fixed level and the dead zone belong to the logic and were not changed here; the item stays in
    signoff/pending.
 
@@ -717,7 +719,8 @@ Wake reader at doubled wire loads
    direction, and a set of crossings that no shift or more than one shift explains fails (unit
    tests at 1.76 and 2.88 UI and with a crossing that no shift explains, ``make test``). The wake at
    ss is 0.112 ns, and 0.104 ns at -40 C (``signoff sim signoff/tx.toml wake --corner ss``,
-   schematic).
+   schematic); at wl = 2, 0.135 ns and 0.126 ns at -40 C (``make wireload``, wake at ss,
+   runs/wireload/wake_ss*.txt, schematic).
 
 Pre-driver energy with the staged select (unmet aim)
    The staged pre-driver takes 0.102 pJ/bit at tt against the 0.10 pJ/bit of its budget (0.079

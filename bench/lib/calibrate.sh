@@ -141,8 +141,41 @@ wrdata cmp.txt ck qn
 .endc
 .end
 DECK
-    "$root/bench/lib/ngspice.sh" "$dir" cmp.sp "$tstop" >&2 || return 1
+    if ! cached_staircase "$dir"; then
+        "$root/bench/lib/ngspice.sh" "$dir" cmp.sp "$tstop" >&2 || return 1
+        store_staircase "$dir"
+    fi
     echo "$levels" > "$dir/levels.txt"
+}
+
+# With CAL_DECK_CACHE set to a folder of one bench run, a staircase whose deck and included files
+# are the same as one already run there takes that run's waveform and log: two mismatch cases with
+# the same comparator offsets and replica tap give the same decks, and ngspice on one thread gives
+# the same result for the same deck. The key is the checksum of the deck and of every file it
+# includes.
+deck_key() {
+    cat "$1/cmp.sp" "$1/kitcells.sp" "$root/bench/lib/rules.sp" "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST" |
+        sha256sum | cut -d' ' -f1
+}
+
+cached_staircase() {
+    local dir=$1 key
+    [ -n "${CAL_DECK_CACHE:-}" ] || return 1
+    key=$(deck_key "$dir")
+    [ -s "$CAL_DECK_CACHE/$key/cmp.txt" ] && [ -s "$CAL_DECK_CACHE/$key/run.log" ] || return 1
+    cp "$CAL_DECK_CACHE/$key/cmp.txt" "$CAL_DECK_CACHE/$key/run.log" "$dir/"
+    echo "$CAL_DECK_CACHE/$key" > "$dir/cached_from.txt"
+}
+
+store_staircase() {
+    local dir=$1 key tmp
+    [ -n "${CAL_DECK_CACHE:-}" ] || return 0
+    key=$(deck_key "$dir")
+    mkdir -p "$CAL_DECK_CACHE"
+    tmp=$(mktemp -d "$CAL_DECK_CACHE/.store.XXXXXX")
+    cp "$dir/cmp.txt" "$dir/run.log" "$tmp/"
+    # the first of two runs of one deck to finish keeps its place
+    mv -T "$tmp" "$CAL_DECK_CACHE/$key" 2>/dev/null || rm -rf "$tmp"
 }
 
 # SWAP LOW HIGH: staircases of 17 levels from LOW to HIGH, each over the last bracket widened by a

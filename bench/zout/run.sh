@@ -111,14 +111,21 @@ DECK
 }
 
 # ZOUT_JOBS cases at a time (default 2), each one ngspice run at a time; the figures in the order
-# of the cases
+# of the cases. rd_plus has the comparator offsets of pn_minus and rd_minus those of pn_plus, so
+# where the replica's tap is the same their comparator staircases are the same decks: the run
+# order puts them after those cases, and calibration takes a deck already run from the bench's
+# own folder (CAL_DECK_CACHE, bench/lib/calibrate.sh).
 jobs=${ZOUT_JOBS:-2}
 case $jobs in ''|*[!0-9]*|0) echo "zout: ZOUT_JOBS '$jobs' is not a count" >&2; exit 1 ;; esac
 cases=(nominal pn_plus pn_minus rd_plus rd_minus seed1 seed2 seed3 seed4)
+order=(nominal pn_plus pn_minus seed1 rd_plus rd_minus seed2 seed3 seed4)
+[ "$(printf '%s\n' "${order[@]}" | sort)" = "$(printf '%s\n' "${cases[@]}" | sort)" ] ||
+  { echo "zout: the run order does not hold every case once" >&2; exit 1; }
+export CAL_DECK_CACHE=$work/staircases
 status=0
-for ((k = 0; k < ${#cases[@]}; k += jobs)); do
+for ((k = 0; k < ${#order[@]}; k += jobs)); do
   pids=()
-  for name in "${cases[@]:k:jobs}"; do
+  for name in "${order[@]:k:jobs}"; do
     mkdir -p "$work/$name"
     ( zout_case "$name" ) > "$work/$name.figures" 2> "$work/$name.log" &
     pids+=($!)
