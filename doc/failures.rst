@@ -813,3 +813,41 @@ Eye at ss (resolved)
    specification and gate nothing. With the static 4:1 mux the eye is 55.7, 50.7 and 61.1 mV and
    0.82, 0.85 and 0.82 UI at tt, ss and ff over 136, 135 and 137 bits without error, against the
    model's 49.6, 44.0 and 55.9 mV (``make lane20 CORNER=C``, runs/lane20_*_long.txt, schematic).
+
+Continuous integration
+----------------------
+
+Flow time-out in a clean-clone run
+   In a clean-clone run of ``.ci/run`` on commit 6faca1b (8 cores, every bench sharing them) the
+   flow bench had not finished after its 45 minutes, so its six rows gave no value and the run
+   failed. The flow starts only when the first eight benches free a core, and its detailed router
+   then ran at about 1.7 threads. The same flow alone took 44.6 minutes and 79 CPU minutes
+   (``make flow``, runs/flow.txt), against 22 minutes and 39.6 CPU minutes on an earlier day,
+   with every figure of the routed layout the same to the digit: the host was slower, not the
+   flow heavier. In the same run the ff lane took 37 minutes and the ff lane at 20 Gb/s 34, under
+   their 45. Fix: time-outs of 90 minutes for the flow and 60 for the two lanes
+   (signoff/tx.toml); no limit moved.
+
+CPU of the whole run against the figure before the static mux
+   The run above took 369 CPU minutes (366.2 user, 2.8 system, ``time bash .ci/run``) in 83.6
+   minutes, against the 273 CPU minutes measured before the static mux, on an earlier day. The
+   host was slower that day by a factor measured on the same work: the tree before the static mux
+   (commit a338f2f) gave its ss lane in 1448 CPU s against 866.5 s in its own record (x 1.67), and
+   the flow took 79 against 39.6 CPU minutes (x 2.0). Run side by side on the same host, the lane
+   at ss after the static mux and the staged pre-driver took 1382 CPU s against 1448 s before
+   (runs/lane_cpu_host_ss.txt, schematic). At x 1.67 the 273 minutes stand for about 456 on that
+   host, but the whole run before the static mux was not repeated there, so the comparison is an
+   estimate from those two benches. The benches added to the run took, in it, 291, 270 and 369
+   CPU s (edge bench at tt, ss and ff, bench_cpu_s), and the replica and the skew at wl = 2 each a
+   single run of their benches. Attempt: calibration in the zout bench takes a comparator
+   staircase already run in the bench's own folder when its deck and every file it includes are
+   the same (the cases rd_plus and rd_minus repeat the comparator offsets of pn_minus and
+   pn_plus), so 12 of a corner's 54 staircases are not simulated again; ``signoff sim
+   signoff/tx.toml zout --corner tt`` (tt and tt at -40 C) then took 33.6 CPU minutes, its
+   figures at tt the same to the digit as in the run above. With it and the longer time-outs, a
+   clean-clone run of ``.ci/run`` on commit 73d81bd took 390 CPU minutes (385.6 user, 4.6 system)
+   in 74.2 minutes on 8 cores: spec 42 of 42 items in 3558 s, faults 4 of 4 in 634 s, SIGNOFF
+   PASS, exit 0. In it the six lanes took 1433, 1333 and 1740 CPU s (16 Gb/s at tt, ss, ff) and
+   1293, 1172 and 1636 CPU s (20 Gb/s), the edge bench 239, 219 and 307 CPU s; alone on that host
+   the skew bench at ss and wl = 2 took 3.7 CPU minutes and the replica bench at tt 1.6. The whole
+   run stays over the 180 CPU minutes that CI allows; the item is on signoff/pending.

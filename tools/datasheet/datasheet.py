@@ -1143,7 +1143,8 @@ class Datasheet:
             "that runs past n units carries n times that. The parameter wl multiplies every one of these loads. "
             "No analog block is drawn on this kit, so the layout step of the slice is a study with every wire "
             "load doubled (wl = 2). ``make wireload`` runs each transistor bench again at the corners of its "
-            "rows, its codes from calibration and training on the model at wl = 2, and records each run under "
+            "rows, its codes from calibration and training on the model at wl = 2 unless the run's command "
+            "gives them (a design run, listed with its command below), and records each run under "
             "runs/wireload/.")
         lines += paragraph(
             "The margin is the figure less the lower limit, or the upper limit less the figure, whichever is "

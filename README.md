@@ -60,14 +60,14 @@ Lane).
 | Figure | tt | ss | ff | Run | Source |
 |---|---|---|---|---|---|
 | Calibrated trim codes (pull-up, pull-down) | 81, 81 | 115, 113 | 50, 51 | `make model-bench CORNER=C` (runs/model_bench_*.txt) | schematic tables, logic's SAR in the model |
-| Pull-up impedance, nine mismatch cases (dV/dI at vs/2) | 49.8 to 50.5 ohm | 48.9 to 49.6 ohm | 50.9 to 51.7 ohm | `make zout CORNER=C` (runs/zout_*.txt) | schematic |
+| Pull-up impedance, nine mismatch cases (dV/dI at vs/2) | 49.8 to 50.5 ohm | 48.9 to 49.6 ohm | 50.9 to 51.7 ohm | `signoff run signoff/tx.toml` in `.ci/run` (runs/signoff/values.csv); `make zout CORNER=C` runs one corner | schematic |
 | Pull-down impedance, nine mismatch cases | 50.0 to 50.4 ohm | 50.1 to 50.6 ohm | 50.0 to 50.6 ohm | same | schematic |
-| Swing into 100 ohm, FFE off | | 0.411 Vppd | | `make swing CORNER=ss` (runs/swing_ss.txt) | schematic |
+| Swing into 100 ohm, FFE off | | 0.411 Vppd | | same; `make swing CORNER=ss` (runs/swing_ss.txt) | schematic |
 | Driver's own pad capacitance, pull-up on and pull-down on | | 167, 90 fF | | same | schematic |
-| De-emphasis at mid-bit, code 23 | | 10.69 dB | | `make deemph CORNER=ss` (runs/deemph_ss.txt) | schematic |
+| De-emphasis at mid-bit, code 23 | | 10.69 dB | | same; `make deemph CORNER=ss` (runs/deemph_ss.txt) | schematic |
 | Largest and smallest step between codes | | 0.90, 0.28 dB | | same | schematic |
-| Wake from idle, codes held | | 0.092 ns | | `make wake CORNER=ss` (runs/wake_ss.txt) | schematic |
-| Idle common-mode offset of each pad | | -5.11 mV | | same | schematic |
+| Wake from idle, codes held; at -40 C | | 0.112 ns; 0.104 ns | | `signoff run signoff/tx.toml` in `.ci/run` (runs/signoff/values.csv); `make wake CORNER=ss` runs it | schematic |
+| Idle common-mode offset of each pad | | -5.10 mV | | same | schematic |
 | Main to post tap skew at the pads | 0.34 ps | 0.19 ps | 0.46 ps | `make skew CORNER=C` (runs/skew_*.txt) | schematic |
 | Replica against driver, worst over codes 0 to 160 | 0.093% | 0.103% | 0.076% | `make replica CORNER=C` (runs/replica_*.txt) | schematic |
 | Comparator offset before the swap, worst case; resolution | 30.5 mV; 0.0625 mV | 33.2 mV; 0.0625 mV | | `make cmp CORNER=C` (runs/cmp_*.txt) | schematic |
@@ -84,11 +84,11 @@ Lane).
 
 | Figure | tt | ss | ff | Run | Source |
 |---|---|---|---|---|---|
-| Cold training, short and long channel | 8.28, 7.77 us | 10.33, 10.59 us | 7.77, 6.75 us | `make model-bench CORNER=C` (runs/model_bench_*.txt) | model on schematic tables |
-| Warm training, short and long channel | 0.43, 0.43 us | 0.43, 0.43 us | 0.69, 0.43 us | same | model on schematic tables |
+| Cold training, short and long channel | 8.28, 7.77 us | 10.84, 8.79 us | 7.77, 6.75 us | `signoff run signoff/tx.toml` in `.ci/run` (runs/signoff/values.csv); `make model-bench CORNER=C` runs one corner | model on schematic tables |
+| Warm training, short and long channel | 0.43, 0.43 us | 0.43, 0.43 us | 1.33, 0.43 us | same | model on schematic tables |
 | Trained post code, short and long channel | 6, 20 | 8, 20 | 5, 20 | same | model on schematic tables |
-| Estimated error rate, long channel, PRBS-31 (log10), 1 mV rms noise and 0.625 ps rms jitter | -168 | -133 | -189 | same | model on schematic tables |
-| Bathtub, long channel, PRBS-31, 1 mV rms noise and 0.625 ps rms jitter: log10 of the estimate at the slicer's phase; width below 1e-12 | -157.5; 0.578 UI | -124.4; 0.545 UI | | `make bathtub CORNER=C CHANNEL=long` (runs/bathtub_C_long.txt, doc/bathtub_C_long.png) | model on schematic tables |
+| Estimated error rate, long channel, PRBS-31 (log10), 1 mV rms noise and 0.625 ps rms jitter | -169 | -108 | -186 | same | model on schematic tables |
+| Bathtub, long channel, PRBS-31, 1 mV rms noise and 0.625 ps rms jitter: log10 of the estimate at the slicer's phase; width below 1e-12 | -157.5; 0.578 UI | -124.4; 0.545 UI | | `make bathtub CORNER=C CHANNEL=long` (runs/bathtub_C_long.txt, doc/bathtub_C_long.png), recorded before the staged pre-driver | model on schematic tables |
 | Model run time, 1e6 bits, short channel | 1.7 s | | | `make model CHANNEL=short` (runs/model_short_tt.txt) | model |
 | Logic bench: cases, failures, unknown outputs after reset | 23, 0, 0 | | | `signoff sim signoff/tx.toml logic` (runs/logic_bench.txt) | Verilated RTL, ideal blocks |
 
@@ -121,11 +121,11 @@ within 0.02 ps. The pre-driver's segments are built from one unit stage, so each
 load grows with its units and the main to post skew stays under 1 ps at wl = 2 (at wl = 2 the
 first pre-driver gave 5.88 ps at ss; doc/failures.rst, Wire loads).
 
-One model row is missed at wl = 2. The model's cold training on the long channel at ss ends on
-the lock time-out at post code 0 (from the top preset, at post code 14 against the model's best
-21), so the ss lane at wl = 2 is a design run on the codes that calibration found and the post
-code of the lane at wl = 1 (`PU_CODE=115 PD_CODE=113 POST_CODE=21`, named in the record's
-command). The finding is on signoff/pending (train_ss_doubled_wire) with its cause in
+Two model rows are missed at wl = 2. The model's cold and warm training on the long channel at
+ss end on the lock time-out at post code 0 (cold training from the top preset ends at post code 14
+against the model's best 21), so the ss lane at wl = 2 is a design run on the codes that
+calibration found and the model's best post code (`PU_CODE=115 PD_CODE=113 POST_CODE=21`, named
+in the record's command). The finding is on signoff/pending (train_ss_doubled_wire) with its cause in
 doc/failures.rst (Cold training at ss with doubled wire loads). The model against the lane is
 6.3% at tt, 6.1% at ff and 10.5% at ss at wl = 2.
 
