@@ -703,7 +703,7 @@ Cold training at ss with doubled wire loads (unmet)
    model's best code is 21 (worst-case eye 22.7 mV at 14 against 57.8 mV at 21). At wl = 1 cold
    training from post code 0 ends done at code 20 at every corner. The study's lane at ss then ran
    at the calibrated trim codes and the model's best post code, given as a design run
-   (runs/wireload/lane_ss.txt says so): 132 bits, 0 errors, 78.8 mV, 0.872 UI, model 10.5% under
+   (runs/wireload/lane_ss.txt says so): 132 PRBS-7 bits, 0 errors, 78.8 mV, 0.872 UI, model 10.5% under
    the lane (``PU_CODE=115 PD_CODE=113 POST_CODE=21 signoff sim signoff/tx.toml lane --corner ss
    --at wl=2``, schematic). The lock at the reset code, the preset figure of merit at a
    fixed level and the dead zone belong to the logic and were not changed here; the item stays in

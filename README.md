@@ -147,8 +147,8 @@ the words arriving at the earliest and at the latest time that the routed logic 
 | Worst setup and hold slack, fast corner, 5% derate | +107.1 ps, +18.0 ps | same | routed layout, extracted parasitics |
 | Violations after detailed routing | 0 | same | routed layout |
 | dm and dp arrival after the ck2i rising edge, both corners | 73.6 to 194.9 ps | same | routed layout, extracted parasitics |
-| Lane at ss, words arriving at 73.7 ps: bits, errors, eye | 134, 0, 79.3 mV, 0.85 UI | `make lane-window` (runs/lane_window_ss_early.txt) | schematic |
-| Lane at ss, words arriving at 194.8 ps: bits, errors, eye | 136, 0, 79.6 mV, 0.85 UI | same (runs/lane_window_ss_late.txt) | schematic |
+| Lane at ss, words arriving at 73.7 ps: PRBS-7 bits, errors, eye | 134, 0, 79.3 mV, 0.85 UI | `make lane-window` (runs/lane_window_ss_early.txt) | schematic |
+| Lane at ss, words arriving at 194.8 ps: PRBS-7 bits, errors, eye | 136, 0, 79.6 mV, 0.85 UI | same (runs/lane_window_ss_late.txt) | schematic |
 
 The worst setup path is the serialiser's last stage into dp5 at the slow corner. Its flops are
 reset asynchronously, which in this library leaves only the single-strength DFFASRHQNx1
