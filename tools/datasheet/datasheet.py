@@ -1332,7 +1332,8 @@ class Datasheet:
                 "Channel loss of the short and long routes, ngspice AC of the project's channel ladders against "
                 "the analytic S21 (``make channel-plot``, no corner, channel model)."),
             "doc/eye_ss_long.png": lambda record: (
-                f"Far-end eye of the transistor lane, long channel, ss, schematic (``{record.command()}``, "
+                f"Far-end eye of the transistor lane on its PRBS-7 bits, long channel, ss, schematic "
+                f"(``{record.command()}``, "
                 f"{record.path})."),
             "doc/deemph_ss.png": lambda record: (
                 f"De-emphasis at mid-bit against post code, ss, schematic (``{record.command()}``, {record.path})."),
@@ -1391,11 +1392,19 @@ class Datasheet:
                    "sign-off run, against the 20% that its row allows.")
         else:
             gap = ""
+        spread = values.get("serial_data_pp", {})
+        if spread:
+            worst = max(value for entries in spread.values() for value, _ in entries)
+            edges = (f" On the static 4:1 mux the serial pairs' crossings move by at most {number(worst)} ps peak to "
+                     "peak with the data in the sign-off run (edge bench), where the first mux moved them by up to "
+                     "about 5 ps at ss (Design failures, Serialiser).")
+        else:
+            edges = ""
         lines += paragraph(
             "The link model builds the lane from pulse responses and driver tables that ngspice makes at the same "
-            "corner. A pulse response does not carry the serialiser's data-dependent jitter, which moves each edge "
-            f"by up to about 5 ps with the data at ss (Design failures, Lane).{gap} Model figures at ss are "
-            "optimistic by that jitter.")
+            "corner. A pulse response carries neither the serialiser's data-dependent jitter nor its duty "
+            f"distortion.{edges}{gap} The lane's eye is measured on its PRBS-7 bits, which never send a run longer "
+            "than 7 and so do not excite the long channel's tail; it is not the eye of the worst-case pattern.")
         lines += paragraph(
             f"The error rate is an estimate from the model's noise-free eye with {number(noise)} mV rms of Gaussian "
             f"noise and {number(jitter)} ps rms of random jitter at the slicer, never a measured rate. The "
