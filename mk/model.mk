@@ -4,7 +4,7 @@ MODEL_VTOP := $(MODEL_OBJ)/vtop
 MODEL_CASES := tests/cases/model
 MODEL_RTL := $(filter-out rtl/tx_src.sv,$(wildcard rtl/*.sv))
 MODEL_ARCHIVES := $(MODEL_VTOP)/Vtx_top__ALL.a $(MODEL_VTOP)/libverilated.a
-MODEL_CORE := $(addprefix $(MODEL_OBJ)/,tables.o ideal.o link.o) $(OBJ)/channel/channel.o
+MODEL_CORE := $(addprefix $(MODEL_OBJ)/,tables.o edges.o ideal.o link.o) $(OBJ)/channel/channel.o
 MODEL_LOGIC := $(addprefix $(MODEL_OBJ)/,logic.o lane.o lane_eye.o runs.o cases.o cli.o)
 MODEL_LIBS := $(MODEL_ARCHIVES) -lfftw3 -pthread -latomic
 MODEL_VERILATOR_INCLUDE = $(shell $(or $(VERILATOR),verilator) --getenv VERILATOR_ROOT)/include
@@ -26,15 +26,18 @@ $(MODEL_OBJ)/%.o: $(MODEL_DIR)/%.cpp | $(MODEL_VTOP)/Vtx_top.mk
 
 $(MODEL_OBJ)/logic.o $(MODEL_OBJ)/lane.o: $(MODEL_VTOP)/Vtx_top.mk
 
+# the table reader forms the far-end pulses from the edges, so every link with tables.o takes edges.o
+$(BIN)/tx_linktable $(OBJ)/linktable/linktable_test: $(MODEL_OBJ)/edges.o
+
 # the eye of a long run sums a million samples at twenty phases, which -O3 vectorises
 $(MODEL_OBJ)/link.o: CXXFLAGS += -O3
 
-$(MODEL_OBJ)/model_test.o $(MODEL_OBJ)/lane_eye_test.o $(MODEL_OBJ)/bathtub_test.o: CXXFLAGS += -DMODEL_CASES='"$(MODEL_CASES)"' -DMODEL_SCRATCH='"$(MODEL_OBJ)/scratch"'
+$(MODEL_OBJ)/model_test.o $(MODEL_OBJ)/lane_eye_test.o $(MODEL_OBJ)/bathtub_test.o $(MODEL_OBJ)/edges_test.o: CXXFLAGS += -DMODEL_CASES='"$(MODEL_CASES)"' -DMODEL_SCRATCH='"$(MODEL_OBJ)/scratch"'
 
 $(BIN)/tx_model: $(MODEL_OBJ)/main.o $(MODEL_LOGIC) $(MODEL_CORE) $(MODEL_ARCHIVES) | $(BIN)
 	$(CXX) $(CXXFLAGS) $(filter %.o,$^) $(MODEL_LIBS) -o $@
 
-$(MODEL_OBJ)/model_test: $(MODEL_OBJ)/model_test.o $(MODEL_OBJ)/lane_eye_test.o $(MODEL_OBJ)/bathtub_test.o $(MODEL_LOGIC) $(MODEL_CORE) $(MODEL_ARCHIVES)
+$(MODEL_OBJ)/model_test: $(MODEL_OBJ)/model_test.o $(MODEL_OBJ)/lane_eye_test.o $(MODEL_OBJ)/bathtub_test.o $(MODEL_OBJ)/edges_test.o $(MODEL_LOGIC) $(MODEL_CORE) $(MODEL_ARCHIVES)
 	$(CXX) $(CXXFLAGS) $(filter %.o,$^) $(MODEL_LIBS) -o $@
 
 .PHONY: test-model model train bathtub model-bench model-tables

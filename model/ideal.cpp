@@ -1,6 +1,7 @@
 #include "ideal.hpp"
 
 #include "channel.hpp"
+#include "edges.hpp"
 
 #include <algorithm>
 #include <cmath>
@@ -45,40 +46,86 @@ LegGroups linear_groups(const std::vector<double>& volts, double lsb, double sca
     return groups;
 }
 
-PulseTable ideal_pulse(const IdealBlocks& blocks, const std::string& route_name, double source_ohm)
+// Differential pad step of the driver's average resistance per line into 100 ohm and the near-end
+// pads: a straight edge through one pole, placed so that its 50% point is at time zero.
+PadSteps ideal_steps(const IdealBlocks& blocks, double source_ohm)
+{
+    const double load_ohm = 50;
+    const double near_cap = blocks.pad_cap * blocks.cscale + blocks.driver_cap;
+    const double gain = load_ohm / (source_ohm + load_ohm);
+    const double tau = near_cap * source_ohm * load_ohm / (source_ohm + load_ohm);
+    const double swing = 2 * (blocks.vs - blocks.pullup_offset) * gain;
+    const double edge = blocks.edge;
+    if (!(edge > 0))
+        throw Failure("ideal blocks: the data edge must be longer than zero");
+
+    auto ramp = [&](double u) {
+        if (u <= 0)
+            return 0.0;
+        return tau > 0 ? u - tau * (1 - std::exp(-u / tau)) : u;
+    };
+    auto level = [&](double t) { return swing * (ramp(t) - ramp(t - edge)) / edge; };
+
+    // 50% point of the edge started at time zero
+    double low = 0, high = edge + 40 * tau;
+    for (int i = 0; i < 100; ++i) {
+        double mid = 0.5 * (low + high);
+        (level(mid) < 0.5 * swing ? low : high) = mid;
+    }
+    const double begin = -0.5 * (low + high);
+
+    PadSteps steps;
+    steps.path = "ideal pad steps";
+    steps.step = blocks.step;
+    const double lead = std::max(30e-12, -begin + 1e-12);
+    steps.start = -blocks.step * std::ceil(lead / blocks.step);
+    const double stop = std::max(4 * blocks.ui_s, edge + 40 * tau) + 10e-12;
+    const long count = long(std::ceil((stop - steps.start) / blocks.step)) + 1;
+    for (long i = 0; i < count; ++i) {
+        double v = level(steps.start + double(i) * blocks.step - begin);
+        steps.rising.push_back(v);
+        steps.falling.push_back(-v);
+    }
+    steps.rising.back() = swing;
+    steps.falling.back() = -swing;
+    return steps;
+}
+
+// one line of the pair: 50 ohm source, channel, far pads, half the termination; per volt of pad
+// step into a matched load, so twice the line's response to the source
+ChannelStep ideal_channel(const IdealBlocks& blocks, const std::string& route_name)
 {
     const channel::Route& route = channel::find_route(route_name);
     const channel::Line line = channel::fit_line(route);
-    const double near_cap = blocks.pad_cap * blocks.cscale + blocks.driver_cap;
     const double far_cap = blocks.pad_cap * blocks.cscale;
     const double load_ohm = 50;
-
-    // one line of the pair: source, near pads, channel, far pads, half the termination
     auto transfer = [&](double f) {
         channel::Complex s(0, 2 * pi * f);
-        channel::Abcd path = channel::series(source_ohm) * channel::shunt(s * near_cap) *
+        channel::Abcd path = channel::series(load_ohm) *
                              channel::ideal_line(channel::reference_ohm, line.tline_delay_s, f) *
                              channel::ladder_abcd(line, f) * channel::shunt(s * far_cap);
         return 1.0 / (path.a + path.b / load_ohm);
     };
 
-    const double drive = blocks.vs - blocks.pullup_offset;
+    // the source is a pulse half the FFT's period long, whose response before its falling edge is
+    // the step response as long as the tail settles within that half period
+    const double fine = 0.5e-12;
+    const int points = 1 << 15;
     channel::Pulse pulse;
-    pulse.start_s = 20e-12;
-    pulse.edge_s = blocks.edge;
-    pulse.width_s = blocks.ui_s;
-    pulse.amplitude_v = 2 * drive;
+    pulse.start_s = 0;
+    pulse.edge_s = 1e-12;
+    pulse.width_s = 0.5 * points * fine;
+    pulse.amplitude_v = 2;
+    const std::vector<double> wave = channel::pulse_response(transfer, pulse, fine, points);
 
-    PulseTable table;
-    table.path = "ideal pulse response, " + route_name + " channel";
-    table.start = 0;
-    table.step = blocks.step;
-    table.ui_s = blocks.ui_s;
-    table.volts = channel::pulse_response(transfer, pulse, blocks.step, blocks.points);
-    const double zeros = -drive * transfer(0).real();
-    for (double& v : table.volts)
-        v += zeros;
-    return table;
+    ChannelStep step;
+    step.path = "ideal " + route_name + " channel";
+    step.start = 0;
+    step.step = 1e-12;
+    const double stop = std::max(route_name == "long" ? 5.2e-9 : 2.7e-9, channel::pulse_stop_s(route));
+    for (size_t i = 0; 2 * i < wave.size() && double(i) * step.step <= stop + 1e-15; ++i)
+        step.volts.push_back(wave[2 * i]);
+    return step;
 }
 
 }  // namespace
@@ -105,6 +152,8 @@ Tables ideal_tables(const IdealBlocks& blocks)
 
     Tables tables;
     tables.source = "ideal blocks";
+    tables.corner = blocks.corner;
+    tables.temp_c = blocks.temp_c;
     tables.ui_s = blocks.ui_s;
     Setup& setup = tables.setup;
     setup.vdd = blocks.vdd;
@@ -127,11 +176,19 @@ Tables ideal_tables(const IdealBlocks& blocks)
     tables.cap.pullup_on = blocks.driver_cap;
     tables.cap.pulldown_on = blocks.driver_cap;
 
-    // far-end pulse responses at the setup codes
+    // pad steps at the setup codes with every edge at its place, and the channels
     const double pu_ohm = 1 / (pu_lsb * side_lsb(setup.pu_code));
     const double pd_ohm = 1 / (pd_lsb * side_lsb(setup.pd_code));
-    tables.pulse_short = ideal_pulse(blocks, "short", 0.5 * (pu_ohm + pd_ohm));
-    tables.pulse_long = ideal_pulse(blocks, "long", 0.5 * (pu_ohm + pd_ohm));
+    tables.steps = ideal_steps(blocks, 0.5 * (pu_ohm + pd_ohm));
+    tables.edges.path = "ideal edges";
+    for (auto& window : tables.edges.count)
+        for (auto& direction : window)
+            direction.fill(1);
+    tables.edges.fit_edges = 16;
+    tables.edges.check_edges = 16;
+    tables.channel_short = ideal_channel(blocks, "short");
+    tables.channel_long = ideal_channel(blocks, "long");
+    form_pulses(tables);
 
     // Vs current: resistive paths of each state plus the charge of the near-end pads
     const double pu_siemens = 1 / pu_ohm, pd_siemens = 1 / pd_ohm, load_siemens = 1 / 100.0;

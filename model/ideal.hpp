@@ -7,6 +7,7 @@ namespace model {
 // block parameters of the ideal-block mode
 struct IdealBlocks {
     std::string corner = "tt";
+    double temp_c = 25;
     double vdd = 0.7;
     double vs = 0.45;
     double cscale = 1;
@@ -16,15 +17,14 @@ struct IdealBlocks {
     double untrimmed_pulldown_ohm = 50;
     double pad_cap = 200e-15;
     double driver_cap = 200e-15;
-    double edge = 15e-12;                // 0 to 100% of each data edge
+    double edge = 15e-12;                // 0 to 100% of each data edge at the source
     double ui_s = default_ui_s;
     double r_ext = 50;
     double comparator_offset = 0;        // referred to the comparator's plus input
     double comparator_resolution = 0.5e-3;
-    int pu_code = -1;                    // codes of the pulse responses, -1: nearest to 50 ohm
+    int pu_code = -1;                    // codes of the pad steps, -1: nearest to 50 ohm
     int pd_code = -1;
-    double step = 0.5e-12;
-    int points = 1 << 14;
+    double step = 0.5e-12;               // of the pad steps
 };
 
 constexpr double lsb_siemens = 1 / 464e3;  // per unit and code LSB at the design point

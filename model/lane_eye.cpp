@@ -1,6 +1,9 @@
 #include "lane_eye.hpp"
 
+#include "edges.hpp"
+
 #include <algorithm>
+#include <array>
 #include <cctype>
 #include <cmath>
 #include <fstream>
@@ -48,6 +51,7 @@ struct LatencyEye {
 // the lane's symbols through the driver and the Vs network, as Link::send forms them
 struct Sent {
     std::vector<double> symbols;
+    std::vector<double> amplitudes;
     double ripple = 0;
 };
 
@@ -67,6 +71,7 @@ Sent send(const Tables& tables, const std::vector<uint8_t>& bits, const LaneEyeS
         int main = bits[n];
         double amplitude = ratio * (1 + supply.deviation() / tables.setup.vs);
         sent.symbols.push_back(amplitude * symbol(main, previous, setup.post_code));
+        sent.amplitudes.push_back(amplitude);
         supply.step(ratio * currents[before * 4 + previous * 2 + main]);
         long index = long(n);
         if (index >= setup.lead_in && index < setup.lead_in + setup.compare) {
@@ -97,6 +102,7 @@ LaneEye lane_eye(const Tables& tables, const std::vector<uint8_t>& bits, const L
         throw Failure("the lead-in and the compared bits need " + std::to_string(setup.lead_in + setup.compare) +
                       " bits, the file holds " + std::to_string(bits.size()));
     const Pulse pulse(tables.pulse(setup.channel));
+    const FarEndSteps far(tables.steps, tables.channel(setup.channel), tables.ui_s);
     const double ui_s = pulse.ui();
     if (!(setup.step > 0) || setup.step > ui_s / 4)
         throw Failure("the latency step must be positive and at most a quarter UI");
@@ -106,7 +112,18 @@ LaneEye lane_eye(const Tables& tables, const std::vector<uint8_t>& bits, const L
     const Sent sent = send(tables, bits, setup, ratio, ui_s);
     const long count = long(sent.symbols.size());
 
-    // far-end samples of the compared bits at one latency
+    // state of the last five bits of each compared bit, the bits before the file taken as zeros
+    std::vector<int> states(size_t(setup.compare));
+    for (long m = 0; m < setup.compare; ++m) {
+        const long k = setup.lead_in + m;
+        uint8_t last_five[5];
+        for (int age = 0; age < 5; ++age)
+            last_five[age] = k >= age ? bits[size_t(k - age)] : 0;
+        states[size_t(m)] = edge_state(last_five);
+    }
+
+    // far-end samples of the compared bits at one latency, each with its own edges' corrections;
+    // the window is the bit's place in its word, and the lane's bits start at a word boundary
     auto samples_at = [&](double latency) {
         long first = long(std::ceil((pulse.start() - latency) / ui_s - 1e-9));
         long last = long(std::floor((pulse.stop() - latency) / ui_s + 1e-9));
@@ -116,6 +133,9 @@ LaneEye lane_eye(const Tables& tables, const std::vector<uint8_t>& bits, const L
             taps.push_back(pulse.at(latency + j * ui_s));
             level += taps.back();
         }
+        std::array<EdgeCursors, 4> edges;
+        for (int window = 0; window < 4; ++window)
+            edges[size_t(window)] = edge_cursors(far, tables.edges, setup.post_code, latency, window);
         std::vector<double> y(size_t(setup.compare), level);
         for (long m = 0; m < setup.compare; ++m) {
             const long k = setup.lead_in + m;
@@ -124,6 +144,7 @@ LaneEye lane_eye(const Tables& tables, const std::vector<uint8_t>& bits, const L
                 if (n >= 0 && n < count)
                     y[m] += taps[j - first] * sent.symbols[n];
             }
+            y[m] += sent.amplitudes[size_t(k)] * edges[size_t(k % 4)].recent[size_t(states[size_t(m)])];
         }
         return y;
     };

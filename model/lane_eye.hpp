@@ -19,8 +19,8 @@ struct LaneEyeSetup {
     double step = 0.5e-12;
 };
 
-// figures as the lane's eye tool prints them, latency counted from the bit's launch at the
-// driver's data input (the time axis of the pulse tables)
+// figures as the lane's eye tool prints them, latency counted from the bit's ideal edge time at
+// the pads (the time axis of the pad steps)
 struct LaneEye {
     long bits = 0;
     long errors = 0;

@@ -255,6 +255,7 @@ double mean_current(const VsCurrent& table, int code)
 
 Link::Link(const Tables& tables_in, const std::string& channel, const Noise& noise_in, int start_code)
     : tables(tables_in),
+      far(tables_in.steps, tables_in.channel(channel), tables_in.ui_s),
       response(tables_in.pulse(channel)),
       noise(noise_in),
       driver(tables_in),
@@ -266,6 +267,11 @@ Link::Link(const Tables& tables_in, const std::string& channel, const Noise& noi
     pre = shape.pre + 1;
     length = int(shape.values.size()) + 2;
     history.assign(2 * length, 0);
+    size_t ring = 8;
+    while (ring < size_t(pre) + 8)
+        ring *= 2;
+    main_bits.assign(ring, 0);
+    amplitudes.assign(ring, 0);
 }
 
 const Taps& Link::taps_for(int code)
@@ -275,6 +281,19 @@ const Taps& Link::taps_for(int code)
         return found->second;
     Taps phase = taps_at(response, best_phase(response, code).cursor_time, pre, length);
     return taps.emplace(code, phase).first->second;
+}
+
+// the edges' corrections at the slicer's phase of the code, for each serialiser window
+const std::array<EdgeCursors, 4>& Link::edges_for(int code)
+{
+    auto found = edges.find(code);
+    if (found != edges.end())
+        return found->second;
+    const double time = taps_for(code).cursor_time;
+    std::array<EdgeCursors, 4> windows;
+    for (int window = 0; window < 4; ++window)
+        windows[size_t(window)] = edge_cursors(far, tables.edges, code, time, window);
+    return edges.emplace(code, windows).first->second;
 }
 
 // one UI leaves the driver, and the far-end sample of the UI sent `pre` UIs earlier is taken
@@ -291,6 +310,9 @@ void Link::send(int main, int post, int code, int pu_code, int pd_code, bool idl
     double a = amplitude * symbol(main, post, code);
     newest = (newest + 1) % length;
     history[newest] = history[newest + length] = a;
+    const size_t mask = main_bits.size() - 1;
+    main_bits[size_t(count) & mask] = uint8_t(main);
+    amplitudes[size_t(count) & mask] = amplitude;
     if (record) {
         sent_symbols.push_back(a);
         sent_bits.push_back(uint8_t(main));
@@ -316,6 +338,14 @@ void Link::send(int main, int post, int code, int pu_code, int pd_code, bool idl
     double y = phase.offset;
     for (int i = 0; i < length; ++i)
         y += (phase.values[i] + jitter * phase.slopes[i]) * window[-i];
+
+    // the sampled bit's window is its place in the logic's words, which start with the first bit
+    const EdgeCursors& edge = edges_for(code)[size_t(index % 4)];
+    uint8_t last_five[5];
+    for (int age = 0; age < 5; ++age)
+        last_five[age] = index >= age ? main_bits[size_t(index - age) & mask] : 0;
+    const int state = edge_state(last_five);
+    y += amplitudes[size_t(index) & mask] * (edge.recent[state] + jitter * edge.recent_slope[state]);
     y += noise.sigma_v * gaussian(generator);
 
     Sample sample;

@@ -1,5 +1,6 @@
 #pragma once
 
+#include "edges.hpp"
 #include "tables.hpp"
 
 #include <array>
@@ -125,6 +126,7 @@ public:
     std::vector<uint8_t> sent_bits;
 
     const Pulse& pulse() const { return response; }
+    const FarEndSteps& steps() const { return far; }
     double cursor_time(int code) { return taps_for(code).cursor_time; }
     double ripple() const { return ripple_high - ripple_low; }
     void restart_ripple() { ripple_from = count + ripple_lead_in; }
@@ -134,18 +136,23 @@ public:
 
 private:
     const Taps& taps_for(int code);
+    const std::array<EdgeCursors, 4>& edges_for(int code);
 
     const Tables& tables;
+    FarEndSteps far;
     Pulse response;
     Noise noise;
     Driver driver;
     Supply supply;
     std::mt19937_64 generator;
     std::map<int, Taps> taps;
+    std::map<int, std::array<EdgeCursors, 4>> edges;
     int pre = 0, length = 0;
     std::vector<double> history;  // each symbol twice, so that the newest `length` lie in one run
     int newest = 0;
     int bits[3] = {0, 0, 0};
+    std::vector<uint8_t> main_bits;  // ring of the newest bits, zeros before the first
+    std::vector<double> amplitudes;  // and the amplitude that each went out at
     long count = 0;
     long ripple_from = ripple_lead_in;
     double ripple_low = 0, ripple_high = 0;

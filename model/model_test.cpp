@@ -263,17 +263,22 @@ TEST_CASE("tables made at 20 Gb/s are read at 20 Gb/s only")
     fs::remove_all(folder);
     IdealBlocks blocks;
     blocks.ui_s = 50e-12;
-    write_tables(ideal_tables(blocks), folder, "corner tt, test, rate 20 Gb/s");
+    write_tables(ideal_tables(blocks), folder, "test");
     Tables read = read_tables(folder, 50e-12);
     CHECK(read.ui_s == doctest::Approx(50e-12));
     CHECK(read.pulse_long.ui_s == doctest::Approx(50e-12));
     CHECK(failure_of([&] { read_tables(folder); }).find("made at 20 Gb/s, read at 16 Gb/s") != std::string::npos);
 
-    // tables that state no rate were made at 16 Gb/s
+    // tables made at 16 Gb/s are not read at 20 Gb/s, and a table that states no rate is refused
     const std::string plain = scratch + "/rate16";
     fs::remove_all(plain);
-    write_tables(ideal_tables(IdealBlocks()), plain, "corner tt, test");
+    write_tables(ideal_tables(IdealBlocks()), plain, "test");
     CHECK(failure_of([&] { read_tables(plain, 50e-12); }).find("made at 16 Gb/s, read at 20 Gb/s") !=
+          std::string::npos);
+    std::ofstream(plain + "/jitter.txt")
+        << "# residual of the edge table, corner tt, temp 25 C, vdd 0.7 V, vs 0.45 V, pu_code 81, pd_code 81, test\n"
+           "residual_rms_s residual_pp_s fit_edges check_edges duty_distortion_s\n0 0 16 16 0\n# end\n";
+    CHECK(failure_of([&] { read_tables(plain); }).find(plain + "/jitter.txt:1: no field 'rate' after 'pd_code 81'") !=
           std::string::npos);
 
     std::ostringstream out, err;
@@ -509,11 +514,17 @@ TEST_CASE("tables written by the ideal mode read back")
     const std::string good = scratch + "/good";
     fs::remove_all(good);
     Tables written = ideal_tables(IdealBlocks());
-    write_tables(written, good, "corner tt, test");
+    write_tables(written, good, "test");
     Tables read = read_tables(good);
     CHECK(read.setup.pu_code == written.setup.pu_code);
     CHECK(read.pulse_long.volts.size() == written.pulse_long.volts.size());
     CHECK(read.pulse_long.step == doctest::Approx(written.pulse_long.step));
+    CHECK(read.pulse_long.volts[2000] == doctest::Approx(written.pulse_long.volts[2000]).epsilon(1e-6));
+    CHECK(read.channel_short.volts.size() == written.channel_short.volts.size());
+    CHECK(read.steps.rising.size() == written.steps.rising.size());
+    CHECK(read.steps.falling.back() == -read.steps.rising.back());
+    CHECK(read.edges.fit_edges == 16);
+    CHECK(read.corner == "tt");
     CHECK(read.replica.tap == doctest::Approx(written.replica.tap));
     CHECK(read.vs_current.amps[22][5] == doctest::Approx(written.vs_current.amps[22][5]));
     CHECK(read.pullup.current(81, false, 0.2) == doctest::Approx(written.pullup.current(81, false, 0.2)));
@@ -523,7 +534,7 @@ TEST_CASE("a missing, truncated or garbled table stops the model at its file and
 {
     const std::string good = scratch + "/good";
     if (!fs::exists(good + "/setup.txt"))
-        write_tables(ideal_tables(IdealBlocks()), good, "corner tt, test");
+        write_tables(ideal_tables(IdealBlocks()), good, "test");
 
     struct Broken {
         const char* input;
@@ -540,10 +551,11 @@ TEST_CASE("a missing, truncated or garbled table stops the model at its file and
         {"vs_current_rows.txt", "vs_current.txt", "vs_current.txt:26: 23 rows, expected 24"},
         {"setup_code.txt", "setup.txt", "setup.txt:3: pu_code 300 is not an integer"},
         {"driver_iv_header.txt", "driver_iv.txt", "driver_iv.txt:2: header"},
-        {"pulse_coarse.txt", "pulse_short.txt", "pulse_short.txt:4: time step must be 1 ps or finer"},
+        {"channel_coarse.txt", "channel_short.txt", "channel_short.txt:4: time step must be 1 ps or finer"},
         {"replica_setup_nan.txt", "replica_setup.txt", "replica_setup.txt:3: 'nan' is not a number"},
-        {"pulse_rate20.txt", "pulse_short.txt", "pulse_short.txt:1: made at 20 Gb/s, read at 16 Gb/s"},
-        {"pulse_rate_garbled.txt", "pulse_short.txt", "pulse_short.txt:1: the rate in"},
+        {"steps_rate20.txt", "steps.txt", "steps.txt:1: made at 20 Gb/s, read at 16 Gb/s"},
+        {"steps_rate_garbled.txt", "steps.txt", "steps.txt:1: the rate in"},
+        {"edges_twice.txt", "edges.txt", "edges.txt:14: window 2, direction 1, earlier 0 given twice"},
     };
     for (const auto& b : broken) {
         CAPTURE(b.input);
@@ -566,21 +578,46 @@ TEST_CASE("a missing, truncated or garbled table stops the model at its file and
         CHECK(message == folder + "/" + file + ": missing table (cannot open)");
     }
 
-    // a pulse cut short but closed with its end line has not settled
+    // a channel step cut short but closed with its end line has not settled
     {
         const std::string folder = scratch + "/unsettled";
         fs::remove_all(folder);
         fs::copy(good, folder);
-        std::ifstream in(good + "/pulse_long.txt");
-        std::ofstream out(folder + "/pulse_long.txt");
+        std::ifstream in(good + "/channel_long.txt");
+        std::ofstream out(folder + "/channel_long.txt");
         std::string line;
-        for (int n = 0; n < 4102 && std::getline(in, line); ++n)
+        for (int n = 0; n < 2202 && std::getline(in, line); ++n)
             out << line << "\n";
         out << "# end\n";
         out.close();
         std::string message = failure_of([&] { read_tables(folder); });
         CAPTURE(message);
-        CHECK(message.find("pulse_long.txt:4102: pulse response has not settled") != std::string::npos);
+        CHECK(message.find("channel_long.txt:2202: channel step has not settled") != std::string::npos);
+    }
+
+    // pad steps that do not end at opposite levels
+    {
+        const std::string folder = scratch + "/uneven";
+        fs::remove_all(folder);
+        fs::copy(good, folder);
+        std::ifstream in(good + "/steps.txt");
+        std::vector<std::string> lines;
+        for (std::string line; std::getline(in, line);)
+            lines.push_back(line);
+        std::istringstream last(lines[lines.size() - 2]);
+        double time = 0, rising = 0, falling = 0;
+        last >> time >> rising >> falling;
+        std::ostringstream changed;
+        changed.precision(10);
+        changed << time << " " << rising << " " << 0.9 * falling;
+        lines[lines.size() - 2] = changed.str();
+        std::ofstream out(folder + "/steps.txt");
+        for (const auto& line : lines)
+            out << line << "\n";
+        out.close();
+        std::string message = failure_of([&] { read_tables(folder); });
+        CAPTURE(message);
+        CHECK(message.find("steps.txt:" + std::to_string(lines.size() - 1) + ": falling_v") != std::string::npos);
     }
 }
 
@@ -602,7 +639,7 @@ TEST_CASE("calibration runs on the replica and comparator tables alone")
 {
     const std::string folder = scratch + "/calibration";
     fs::remove_all(folder);
-    write_tables(ideal_tables(IdealBlocks()), folder, "corner tt, test");
+    write_tables(ideal_tables(IdealBlocks()), folder, "test");
     for (const std::string& file : table_files())
         if (std::find(calibration_files().begin(), calibration_files().end(), file) == calibration_files().end())
             fs::remove(folder + "/" + file);
@@ -643,12 +680,19 @@ TEST_CASE("a replica table at another vs than the setup stops the model")
 {
     const std::string good = scratch + "/good_vs";
     fs::remove_all(good);
-    write_tables(ideal_tables(IdealBlocks()), good, "corner tt, test");
-    std::ofstream(good + "/replica_setup.txt") << "# divider tap, external resistor and vs, corner tt, test\n"
-                                                   "v_tap_v r_ext_ohm vs_v\n0.2178 50 0.4275\n# end\n";
+    write_tables(ideal_tables(IdealBlocks()), good, "test");
+    const std::string about = "# divider tap, external resistor and vs, corner tt, temp 25 C, vdd 0.7 V, ";
+    const std::string rest = ", pu_code any, pd_code any, rate any, test\nv_tap_v r_ext_ohm vs_v\n0.2178 50 0.4275\n# end\n";
+    std::ofstream(good + "/replica_setup.txt") << about << "vs 0.45 V" << rest;
     std::string message = failure_of([&] { read_tables(good); });
     CHECK(message.find(good + "/replica_setup.txt:3: vs_v 0.4275 V differs") != std::string::npos);
     CHECK(failure_of([&] { read_calibration_tables(good); }).empty());
+
+    // the same vs in its first line disagrees with the setup's first line
+    std::ofstream(good + "/replica_setup.txt") << about << "vs 0.4275 V" << rest;
+    CHECK(failure_of([&] { read_tables(good); })
+              .find(good + "/replica_setup.txt:1: vs 0.4275 V differs from vs 0.45 V of " + good + "/setup.txt") !=
+          std::string::npos);
 }
 
 TEST_CASE("a training trace holds both runs with legal post codes")

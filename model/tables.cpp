@@ -1,5 +1,7 @@
 #include "tables.hpp"
 
+#include "edges.hpp"
+
 #include <algorithm>
 #include <cerrno>
 #include <cmath>
@@ -89,7 +91,16 @@ TableShape driver_iv_shape()
 
 TableShape driver_cap_shape() { return {{"c_pullup_on_f", "c_pulldown_on_f"}, 1, 1, false}; }
 
-TableShape pulse_shape() { return {{"time_s", "v_diff_v"}, 64, many, true}; }
+TableShape steps_shape() { return {{"time_s", "rising_v", "falling_v"}, 2, many, true}; }
+
+TableShape edges_shape() { return {{"window", "direction", "earlier", "deviation_s", "count"}, 16, 16, false}; }
+
+TableShape jitter_shape()
+{
+    return {{"residual_rms_s", "residual_pp_s", "fit_edges", "check_edges", "duty_distortion_s"}, 1, 1, false};
+}
+
+TableShape channel_shape() { return {{"time_s", "volts"}, 2, many, true}; }
 
 TableShape vs_current_shape()
 {
@@ -150,9 +161,8 @@ LegGroups leg_groups(const Table& table, const std::string& prefix, bool half)
     return groups;
 }
 
-Setup read_setup(const std::string& path)
+Setup setup_of(const Table& table)
 {
-    Table table = read_table(path, setup_shape());
     const auto& row = table.rows[0];
     Setup setup;
     setup.vdd = row[0];
@@ -166,51 +176,177 @@ Setup read_setup(const std::string& path)
     return setup;
 }
 
-// A table made at one rate and read at another would shift every tap, so a table that states its
-// rate must be read at it; one that states none was made at 16 Gb/s.
-void need_rate(const Table& table, double ui_s)
+// first-line conditions of one table
+struct Stated {
+    std::string path;
+    Conditions conditions;
+};
+
+Stated stated(const Table& table) { return {table.path, stated_conditions(table)}; }
+
+// corner, temperature and supplies must be those of the reference table
+void need_same(const Stated& table, const Stated& reference)
 {
-    double made = stated_rate_gbps(table);
-    if (made == 0)
-        made = default_rate_gbps;
+    const Conditions& a = table.conditions;
+    const Conditions& b = reference.conditions;
+    auto differs = [&](const std::string& field, const std::string& mine, const std::string& theirs) {
+        throw Failure(table.path + ":1: " + field + " " + mine + " differs from " + field + " " + theirs + " of " +
+                      reference.path);
+    };
+    auto close = [](double x, double y) { return std::abs(x - y) <= 1e-9 * std::max(1.0, std::abs(y)); };
+    if (a.corner != b.corner)
+        differs("corner", a.corner, b.corner);
+    if (!close(a.temp_c, b.temp_c))
+        differs("temp", show(a.temp_c) + " C", show(b.temp_c) + " C");
+    if (!close(a.vdd, b.vdd))
+        differs("vdd", show(a.vdd) + " V", show(b.vdd) + " V");
+    if (!close(a.vs, b.vs))
+        differs("vs", show(a.vs) + " V", show(b.vs) + " V");
+}
+
+// a table made at other codes would scale every level, so its codes must be the setup's
+void need_codes(const Stated& table, const Setup& setup, const std::string& setup_path)
+{
+    auto check = [&](const std::string& field, int mine, int theirs) {
+        if (mine >= 0 && mine != theirs)
+            throw Failure(table.path + ":1: " + field + " " + std::to_string(mine) + " differs from " + field + " " +
+                          std::to_string(theirs) + " of " + setup_path);
+    };
+    check("pu_code", table.conditions.pu_code, setup.pu_code);
+    check("pd_code", table.conditions.pd_code, setup.pd_code);
+}
+
+// a table made at one rate and read at another would shift every edge
+void need_rate(const Stated& table, double ui_s)
+{
+    const double made = table.conditions.rate_gbps;
     const double asked = 1e-9 / ui_s;
-    if (!(std::abs(made - asked) < 1e-6 * asked))
+    if (made != 0 && !(std::abs(made - asked) < 1e-6 * asked))
         throw Failure(table.path + ":1: made at " + show(made) + " Gb/s, read at " + show(asked) + " Gb/s");
 }
 
-PulseTable read_pulse(const std::string& path, double ui_s)
+// rows in one uniform time step of at most `finest`
+double uniform_step(const Table& table, double finest, const std::string& what)
 {
-    Table table = read_table(path, pulse_shape());
-    need_rate(table, ui_s);
-    PulseTable pulse;
-    pulse.path = path;
-    pulse.ui_s = ui_s;
-    pulse.start = table.rows.front()[0];
-    pulse.step = (table.rows.back()[0] - pulse.start) / double(table.rows.size() - 1);
-    need(pulse.step > 0 && pulse.step <= 1e-12 + 1e-18, table, 1, "time step must be 1 ps or finer");
+    const double step = (table.rows.back()[0] - table.rows.front()[0]) / double(table.rows.size() - 1);
+    need(step > 0 && step <= finest * (1 + 1e-6), table, 1, "time step must be " + what + " or finer");
     for (size_t row = 1; row < table.rows.size(); ++row)
-        need(std::abs(table.rows[row][0] - table.rows[row - 1][0] - pulse.step) < 1e-3 * pulse.step, table, row,
-             "time step is not uniform (" + show(pulse.step) + " s)");
-    need((table.rows.size() - 1) * pulse.step >= 32 * ui_s, table, table.rows.size() - 1,
-         "pulse response spans less than 32 UI");
-    pulse.volts = table.column("v_diff_v");
-
-    // the response must be back at its starting level at the last row
-    double peak = 0;
-    for (double v : pulse.volts)
-        peak = std::max(peak, std::abs(v - pulse.volts.front()));
-    need(peak > 0, table, 0, "pulse response is flat");
-    need(std::abs(pulse.volts.back() - pulse.volts.front()) < 0.02 * peak, table, table.rows.size() - 1,
-         "pulse response has not settled to its first value (" + show(pulse.volts.front()) + " V) by the last row");
-    return pulse;
+        need(std::abs(table.rows[row][0] - table.rows[row - 1][0] - step) < 1e-3 * step, table, row,
+             "time step is not uniform (" + show(step) + " s)");
+    return step;
 }
+
+PadSteps read_steps(const Table& table, double ui_s)
+{
+    PadSteps steps;
+    steps.path = table.path;
+    steps.step = uniform_step(table, 0.5e-12, "0.5 ps");
+    steps.start = table.rows.front()[0];
+    steps.rising = table.column("rising_v");
+    steps.falling = table.column("falling_v");
+    const size_t last = table.rows.size() - 1;
+    need(steps.start <= -30e-12 * (1 - 1e-6), table, 0, "time_s starts at " + show(steps.start) + ", after -30 ps");
+    need(table.rows.back()[0] >= 4 * ui_s * (1 - 1e-6), table, last,
+         "time_s ends at " + show(table.rows.back()[0]) + ", short of 4 UI (" + show(4 * ui_s) + " s)");
+
+    // rising ends at +D and falling at -D, both from rest
+    const double swing = steps.rising.back();
+    need(swing > 0, table, last, "rising_v must end above zero");
+    need(std::abs(steps.falling.back() + swing) <= 1e-6 * swing, table, last,
+         "falling_v " + show(steps.falling.back()) + " must end at minus rising_v " + show(swing));
+    need(std::abs(steps.rising.front()) < 0.02 * swing && std::abs(steps.falling.front()) < 0.02 * swing, table, 0,
+         "the steps must start within 2% of the swing from zero");
+    return steps;
+}
+
+ChannelStep read_channel(const Table& table, double ui_s)
+{
+    ChannelStep channel;
+    channel.path = table.path;
+    channel.step = uniform_step(table, 1e-12, "1 ps");
+    channel.start = table.rows.front()[0];
+    channel.volts = table.column("volts");
+    const size_t last = table.rows.size() - 1;
+    need(std::abs(channel.start) < 1e-15, table, 0, "time_s must start at 0");
+    need(table.rows.back()[0] >= 32 * ui_s * (1 - 1e-6), table, last, "channel step spans less than 32 UI");
+
+    // settled: its change over the last UI under 2% of the largest change over one UI
+    const size_t per_ui = size_t(std::lround(ui_s / channel.step));
+    double largest = 0;
+    for (size_t i = per_ui; i < channel.volts.size(); ++i)
+        largest = std::max(largest, std::abs(channel.volts[i] - channel.volts[i - per_ui]));
+    need(largest > 0, table, 0, "channel step is flat");
+    const double tail = std::abs(channel.volts[last] - channel.volts[last - per_ui]);
+    need(tail < 0.02 * largest, table, last,
+         "channel step has not settled by the last row (" + show(tail) + " V over its last UI)");
+    return channel;
+}
+
+EdgeTable read_edges(const Table& edges, const Table& jitter, double ui_s)
+{
+    EdgeTable table;
+    table.path = edges.path;
+    std::array<std::array<std::array<bool, 2>, 2>, 4> seen{};
+    for (size_t row = 0; row < edges.rows.size(); ++row) {
+        int window = whole(edges, row, "window", 0, 3);
+        int direction = whole(edges, row, "direction", 0, 1);
+        int earlier = whole(edges, row, "earlier", 0, 1);
+        const int count = whole(edges, row, "count", 1, 1000000000);
+        bool& cell = seen[size_t(window)][size_t(direction)][size_t(earlier)];
+        need(!cell, edges, row, "window " + std::to_string(window) + ", direction " + std::to_string(direction) +
+                                    ", earlier " + std::to_string(earlier) + " given twice");
+        cell = true;
+        const double deviation = edges.rows[row][edges.index("deviation_s")];
+        need(std::abs(deviation) < 0.5 * ui_s, edges, row,
+             "deviation_s " + show(deviation) + " is not within half a UI");
+        table.deviation_s[size_t(window)][size_t(direction)][size_t(earlier)] = deviation;
+        table.count[size_t(window)][size_t(direction)][size_t(earlier)] = count;
+    }
+
+    const auto& row = jitter.rows[0];
+    need(row[0] >= 0 && row[1] >= row[0], jitter, 0, "residual_rms_s must not be negative nor above residual_pp_s");
+    table.fit_edges = whole(jitter, 0, "fit_edges", 16, 1000000000);
+    table.check_edges = whole(jitter, 0, "check_edges", 1, 1000000000);
+    table.residual_pp_s = row[1];
+    need(std::abs(row[4]) < 0.5 * ui_s, jitter, 0, "duty_distortion_s is not within half a UI");
+    table.random_jitter_s = row[0];
+    table.duty_distortion_s = row[4];
+    return table;
+}
+
+// Every table of a set is read through one Agreement, which holds the first table's conditions
+// and refuses a table of another corner, temperature or supply, of other codes than the setup's,
+// or of another rate than the run's.
+struct Agreement {
+    Stated reference;
+    bool started = false;
+    const Setup* setup = nullptr;
+    std::string setup_path;
+    double ui_s = 0;
+
+    Table read(const std::string& path, const TableShape& shape)
+    {
+        Table table = read_table(path, shape);
+        Stated mine = stated(table);
+        if (started)
+            need_same(mine, reference);
+        else
+            reference = mine;
+        started = true;
+        if (setup)
+            need_codes(mine, *setup, setup_path);
+        if (ui_s > 0)
+            need_rate(mine, ui_s);
+        return table;
+    }
+};
 
 // replica and comparator tables; vs comes from replica_setup.txt and must equal the setup's when
 // one is given
-void read_calibration(const std::string& folder, Tables& tables, const double* setup_vs)
+void read_calibration(const std::string& folder, Tables& tables, const double* setup_vs, Agreement& agreement)
 {
     auto path = [&](const std::string& file) { return folder + "/" + file; };
-    Table replica_setup = read_table(path("replica_setup.txt"), replica_setup_shape());
+    Table replica_setup = agreement.read(path("replica_setup.txt"), replica_setup_shape());
     Replica& replica = tables.replica;
     replica.tap = replica_setup.rows[0][0];
     replica.r_ext = replica_setup.rows[0][1];
@@ -223,13 +359,13 @@ void read_calibration(const std::string& folder, Tables& tables, const double* s
     need(replica.tap > 0 && replica.tap < vs, replica_setup, 0, "v_tap_v must lie between 0 and vs");
     need(replica.r_ext > 0, replica_setup, 0, "r_ext_ohm must be positive");
 
-    Table legs = read_table(path("replica_iv.txt"), replica_iv_shape());
+    Table legs = agreement.read(path("replica_iv.txt"), replica_iv_shape());
     need_span(legs, 0, vs, "0 to vs (" + show(vs) + " V)");
     replica.pu1 = leg_groups(legs, "pu1", true);
     replica.pu2 = leg_groups(legs, "pu2", false);
     replica.pd = leg_groups(legs, "pd", true);
 
-    Table comparator = read_table(path("comparator.txt"), comparator_shape());
+    Table comparator = agreement.read(path("comparator.txt"), comparator_shape());
     need_span(comparator, -0.02, 0.02, "-20 to +20 mV");
     for (size_t row = 0; row < comparator.rows.size(); ++row)
         for (size_t column : {size_t(1), size_t(2)}) {
@@ -410,11 +546,21 @@ const PulseTable& Tables::pulse(const std::string& channel) const
     throw Failure("no channel '" + channel + "' (short or long)");
 }
 
+const ChannelStep& Tables::channel(const std::string& name) const
+{
+    if (name == "short")
+        return channel_short;
+    if (name == "long")
+        return channel_long;
+    throw Failure("no channel '" + name + "' (short or long)");
+}
+
 const std::vector<std::string>& table_files()
 {
     static const std::vector<std::string> files = {
-        "setup.txt",      "driver_iv.txt",  "driver_cap.txt",    "pulse_short.txt", "pulse_long.txt",
-        "vs_current.txt", "replica_iv.txt", "replica_setup.txt", "comparator.txt"};
+        "setup.txt",         "driver_iv.txt",    "driver_cap.txt", "steps.txt",      "edges.txt",
+        "jitter.txt",        "channel_short.txt", "channel_long.txt", "vs_current.txt", "replica_iv.txt",
+        "replica_setup.txt", "comparator.txt"};
     return files;
 }
 
@@ -428,10 +574,11 @@ const TableShape& table_shape(const std::string& file)
 {
     static const std::map<std::string, TableShape> shapes = {
         {"setup.txt", setup_shape()},           {"driver_iv.txt", driver_iv_shape()},
-        {"driver_cap.txt", driver_cap_shape()}, {"pulse_short.txt", pulse_shape()},
-        {"pulse_long.txt", pulse_shape()},      {"vs_current.txt", vs_current_shape()},
-        {"replica_iv.txt", replica_iv_shape()}, {"replica_setup.txt", replica_setup_shape()},
-        {"comparator.txt", comparator_shape()}};
+        {"driver_cap.txt", driver_cap_shape()}, {"steps.txt", steps_shape()},
+        {"edges.txt", edges_shape()},           {"jitter.txt", jitter_shape()},
+        {"channel_short.txt", channel_shape()}, {"channel_long.txt", channel_shape()},
+        {"vs_current.txt", vs_current_shape()}, {"replica_iv.txt", replica_iv_shape()},
+        {"replica_setup.txt", replica_setup_shape()}, {"comparator.txt", comparator_shape()}};
     auto found = shapes.find(file);
     if (found == shapes.end())
         throw Failure("no table named " + file);
@@ -442,7 +589,10 @@ Tables read_calibration_tables(const std::string& folder)
 {
     Tables tables;
     tables.source = folder + " (calibration tables)";
-    read_calibration(folder, tables, nullptr);
+    Agreement agreement;
+    read_calibration(folder, tables, nullptr, agreement);
+    tables.corner = agreement.reference.conditions.corner;
+    tables.temp_c = agreement.reference.conditions.temp_c;
     const double none = std::nan("");
     tables.setup.vdd = none;
     tables.setup.vs = tables.replica.vs;
@@ -460,21 +610,88 @@ double ui_of_rate(double gbps)
     return 1e-9 / gbps;
 }
 
-double stated_rate_gbps(const Table& table)
+namespace {
+
+std::vector<std::string> comma_fields(const std::string& text)
 {
-    const std::string key = "rate ";
-    for (size_t at = table.about.find(key); at != std::string::npos; at = table.about.find(key, at + 1)) {
-        if (at > 0 && table.about[at - 1] != ' ' && table.about[at - 1] != ',')
-            continue;
-        const char* begin = table.about.c_str() + at + key.size();
+    std::vector<std::string> fields;
+    size_t from = 0;
+    while (true) {
+        size_t at = text.find(',', from);
+        std::string field = text.substr(from, at == std::string::npos ? std::string::npos : at - from);
+        field.erase(0, std::min(field.size(), field.find_first_not_of(' ')));
+        field.erase(field.find_last_not_of(' ') + 1);
+        fields.push_back(field);
+        if (at == std::string::npos)
+            return fields;
+        from = at + 1;
+    }
+}
+
+}  // namespace
+
+Conditions stated_conditions(const Table& table)
+{
+    const std::vector<std::string> keys = {"corner", "temp", "vdd", "vs", "pu_code", "pd_code", "rate"};
+    const std::vector<std::string> fields = comma_fields(table.about);
+    const std::string where = table.path + ":1: ";
+
+    size_t first = 0;
+    while (first < fields.size() && fields[first].rfind("corner ", 0) != 0)
+        ++first;
+    auto value_of = [&](size_t k) {
+        const size_t at = first + k;
+        if (at >= fields.size() || fields[at].rfind(keys[k] + " ", 0) != 0)
+            throw Failure(where + "no field '" + keys[k] + "' " +
+                          (k ? "after '" + fields[at - 1] + "' " : std::string()) + "in the first line ('" +
+                          table.about + "')");
+        return fields[at].substr(keys[k].size() + 1);
+    };
+    auto number = [&](size_t k, const std::string& unit) {
+        const std::string text = value_of(k);
+        const char* begin = text.c_str();
         char* end = nullptr;
         double value = std::strtod(begin, &end);
-        if (end == begin || std::string(end).rfind(" Gb/s", 0) != 0)
-            throw Failure(table.path + ":1: the rate in '" + table.about + "' is not 'rate N Gb/s'");
+        if (end == begin || std::string(end) != unit || !std::isfinite(value))
+            throw Failure(where + "the " + keys[k] + " in '" + table.about + "' is not '" + keys[k] + " N" + unit + "'");
         return value;
-    }
-    return 0;
+    };
+    auto code = [&](size_t k) {
+        const std::string text = value_of(k);
+        if (text == "any")
+            return -1;
+        char* end = nullptr;
+        long value = std::strtol(text.c_str(), &end, 10);
+        if (text.empty() || *end != '\0' || value < 0 || value > 255)
+            throw Failure(where + "the " + keys[k] + " in '" + table.about + "' is not a code from 0 to 255 or 'any'");
+        return int(value);
+    };
+
+    Conditions conditions;
+    conditions.corner = value_of(0);
+    if (conditions.corner.empty() || conditions.corner.find(' ') != std::string::npos)
+        throw Failure(where + "the corner in '" + table.about + "' is not one word");
+    conditions.temp_c = number(1, " C");
+    conditions.vdd = number(2, " V");
+    conditions.vs = number(3, " V");
+    conditions.pu_code = code(4);
+    conditions.pd_code = code(5);
+    conditions.rate_gbps = value_of(6) == "any" ? 0 : number(6, " Gb/s");
+    if (conditions.rate_gbps < 0)
+        throw Failure(where + "the rate in '" + table.about + "' is negative");
+    return conditions;
 }
+
+std::string conditions_text(const Conditions& conditions)
+{
+    auto code = [](int value) { return value < 0 ? std::string("any") : std::to_string(value); };
+    return "corner " + conditions.corner + ", temp " + show(conditions.temp_c) + " C, vdd " + show(conditions.vdd) +
+           " V, vs " + show(conditions.vs) + " V, pu_code " + code(conditions.pu_code) + ", pd_code " +
+           code(conditions.pd_code) + ", rate " +
+           (conditions.rate_gbps > 0 ? show(conditions.rate_gbps) + " Gb/s" : std::string("any"));
+}
+
+double stated_rate_gbps(const Table& table) { return stated_conditions(table).rate_gbps; }
 
 Tables read_tables(const std::string& folder, double ui_s)
 {
@@ -482,26 +699,42 @@ Tables read_tables(const std::string& folder, double ui_s)
     Tables tables;
     tables.source = folder;
     tables.ui_s = ui_s;
-    tables.setup = read_setup(path("setup.txt"));
+
+    Agreement agreement;
+    agreement.ui_s = ui_s;
+    agreement.setup_path = path("setup.txt");
+    Table setup = read_table(agreement.setup_path, setup_shape());
+    tables.setup = setup_of(setup);
+    agreement.setup = &tables.setup;
+    Stated own = stated(setup);
+    need_codes(own, tables.setup, agreement.setup_path);
+    need_rate(own, ui_s);
+    agreement.reference = own;
+    agreement.started = true;
+    tables.corner = own.conditions.corner;
+    tables.temp_c = own.conditions.temp_c;
     const double vs = tables.setup.vs;
 
-    Table driver = read_table(path("driver_iv.txt"), driver_iv_shape());
+    Table driver = agreement.read(path("driver_iv.txt"), driver_iv_shape());
     need_span(driver, 0, vs, "0 to vs (" + show(vs) + " V)");
     tables.pullup = leg_groups(driver, "pu", false);
     tables.pulldown = leg_groups(driver, "pd", false);
 
-    Table cap = read_table(path("driver_cap.txt"), driver_cap_shape());
+    Table cap = agreement.read(path("driver_cap.txt"), driver_cap_shape());
     tables.cap.pullup_on = cap.rows[0][0];
     tables.cap.pulldown_on = cap.rows[0][1];
     need(tables.cap.pullup_on > 0 && tables.cap.pulldown_on > 0 && tables.cap.pullup_on < 1e-11 &&
              tables.cap.pulldown_on < 1e-11,
          cap, 0, "capacitances must lie between 0 and 10 pF");
 
-    tables.pulse_short = read_pulse(path("pulse_short.txt"), ui_s);
-    tables.pulse_long = read_pulse(path("pulse_long.txt"), ui_s);
+    tables.steps = read_steps(agreement.read(path("steps.txt"), steps_shape()), ui_s);
+    Table edges = agreement.read(path("edges.txt"), edges_shape());
+    Table jitter = agreement.read(path("jitter.txt"), jitter_shape());
+    tables.edges = read_edges(edges, jitter, ui_s);
+    tables.channel_short = read_channel(agreement.read(path("channel_short.txt"), channel_shape()), ui_s);
+    tables.channel_long = read_channel(agreement.read(path("channel_long.txt"), channel_shape()), ui_s);
 
-    Table vs_current = read_table(path("vs_current.txt"), vs_current_shape());
-    need_rate(vs_current, ui_s);
+    Table vs_current = agreement.read(path("vs_current.txt"), vs_current_shape());
     for (size_t row = 0; row < vs_current.rows.size(); ++row) {
         int code = whole(vs_current, row, "post_code", 0, max_post_code);
         need(code == int(row), vs_current, row, "post_code " + std::to_string(code) + " out of order");
@@ -509,7 +742,8 @@ Tables read_tables(const std::string& folder, double ui_s)
             tables.vs_current.amps[row][pattern] = vs_current.rows[row][1 + pattern];
     }
 
-    read_calibration(folder, tables, &vs);
+    read_calibration(folder, tables, &vs, agreement);
+    form_pulses(tables);
     return tables;
 }
 
@@ -517,10 +751,23 @@ void write_tables(const Tables& tables, const std::string& folder, const std::st
 {
     std::filesystem::create_directories(folder);
     auto path = [&](const std::string& file) { return folder + "/" + file; };
-    auto label = [&](const std::string& what) { return what + ", " + about; };
     const Setup& setup = tables.setup;
 
-    write_table(path("setup.txt"), label("supplies, passive scales and the codes of the pulse responses"),
+    // first lines: what the table is, its conditions, and where the set came from
+    enum Depends { codes = 1, rate = 2 };
+    auto label = [&](const std::string& what, int depends) {
+        Conditions conditions;
+        conditions.corner = tables.corner;
+        conditions.temp_c = tables.temp_c;
+        conditions.vdd = setup.vdd;
+        conditions.vs = setup.vs;
+        conditions.pu_code = depends & codes ? setup.pu_code : -1;
+        conditions.pd_code = depends & codes ? setup.pd_code : -1;
+        conditions.rate_gbps = depends & rate ? 1e-9 / tables.ui_s : 0;
+        return what + ", " + conditions_text(conditions) + (about.empty() ? "" : ", " + about);
+    };
+
+    write_table(path("setup.txt"), label("supplies, passive scales and the codes of the link tables", codes),
                 setup_shape().columns,
                 {{setup.vdd, setup.vs, setup.cscale, setup.rscale, double(setup.pu_code), double(setup.pd_code)}});
 
@@ -535,19 +782,42 @@ void write_tables(const Tables& tables, const std::string& folder, const std::st
         }
         return rows;
     };
-    write_table(path("driver_iv.txt"), label("driver leg groups per unit against pad voltage"),
+    write_table(path("driver_iv.txt"), label("driver leg groups per unit against pad voltage", 0),
                 driver_iv_shape().columns, legs({&tables.pullup, &tables.pulldown}));
-    write_table(path("driver_cap.txt"), label("driver's own capacitance on each pad"), driver_cap_shape().columns,
-                {{tables.cap.pullup_on, tables.cap.pulldown_on}});
+    write_table(path("driver_cap.txt"), label("driver's own capacitance on each pad", codes),
+                driver_cap_shape().columns, {{tables.cap.pullup_on, tables.cap.pulldown_on}});
 
-    for (const char* channel : {"short", "long"}) {
-        const PulseTable& pulse = tables.pulse(channel);
+    // pad steps, edge table and residual jitter
+    const PadSteps& steps = tables.steps;
+    std::vector<std::vector<double>> step_rows;
+    for (size_t i = 0; i < steps.rising.size(); ++i)
+        step_rows.push_back({steps.start + double(i) * steps.step, steps.rising[i], steps.falling[i]});
+    write_table(path("steps.txt"), label("differential pad steps of the whole driver into 100 ohm", codes | rate),
+                steps_shape().columns, step_rows);
+
+    const EdgeTable& edges = tables.edges;
+    std::vector<std::vector<double>> edge_rows;
+    for (int window = 0; window < 4; ++window)
+        for (int direction = 0; direction < 2; ++direction)
+            for (int earlier = 0; earlier < 2; ++earlier)
+                edge_rows.push_back({double(window), double(direction), double(earlier),
+                                     edges.deviation_s[window][direction][earlier],
+                                     double(edges.count[window][direction][earlier])});
+    write_table(path("edges.txt"), label("edge deviations from each direction's mean placement", codes | rate),
+                edges_shape().columns, edge_rows);
+    write_table(path("jitter.txt"), label("residual of the edge table on the second period", codes | rate),
+                jitter_shape().columns,
+                {{edges.random_jitter_s, edges.residual_pp_s, double(edges.fit_edges), double(edges.check_edges),
+                  edges.duty_distortion_s}});
+
+    for (const char* name : {"short", "long"}) {
+        const ChannelStep& channel = tables.channel(name);
         std::vector<std::vector<double>> rows;
-        for (size_t i = 0; i < pulse.volts.size(); ++i)
-            rows.push_back({pulse.start + i * pulse.step, pulse.volts[i]});
-        write_table(path(std::string("pulse_") + channel + ".txt"),
-                    label(std::string("far-end pulse response, ") + channel + " channel, FFE off"),
-                    pulse_shape().columns, rows);
+        for (size_t i = 0; i < channel.volts.size(); ++i)
+            rows.push_back({channel.start + double(i) * channel.step, channel.volts[i]});
+        write_table(path(std::string("channel_") + name + ".txt"),
+                    label(std::string("far-end voltage per volt of pad step, ") + name + " channel", 0),
+                    channel_shape().columns, rows);
     }
 
     std::vector<std::vector<double>> currents;
@@ -557,18 +827,18 @@ void write_tables(const Tables& tables, const std::string& folder, const std::st
             row.push_back(amps);
         currents.push_back(row);
     }
-    write_table(path("vs_current.txt"), label("mean Vs current per bit pattern and post code"),
+    write_table(path("vs_current.txt"), label("mean Vs current per bit pattern and post code", codes | rate),
                 vs_current_shape().columns, currents);
 
-    write_table(path("replica_iv.txt"), label("replica leg groups against node voltage"), replica_iv_shape().columns,
-                legs({&tables.replica.pu1, &tables.replica.pu2, &tables.replica.pd}));
-    write_table(path("replica_setup.txt"), label("divider tap, external resistor and vs"),
+    write_table(path("replica_iv.txt"), label("replica leg groups against node voltage", 0),
+                replica_iv_shape().columns, legs({&tables.replica.pu1, &tables.replica.pu2, &tables.replica.pd}));
+    write_table(path("replica_setup.txt"), label("divider tap, external resistor and vs", 0),
                 replica_setup_shape().columns, {{tables.replica.tap, tables.replica.r_ext, tables.setup.vs}});
 
     std::vector<std::vector<double>> decisions;
     for (size_t i = 0; i < tables.comparator.volts.size(); ++i)
         decisions.push_back({tables.comparator.volts[i], tables.comparator.direct[i], tables.comparator.swapped[i]});
-    write_table(path("comparator.txt"), label("comparator decisions against replica node minus tap"),
+    write_table(path("comparator.txt"), label("comparator decisions against replica node minus tap", 0),
                 comparator_shape().columns, decisions);
 }
 

@@ -97,18 +97,58 @@ struct Comparator {
     std::vector<double> swapped;
 };
 
+// differential pad voltage of the whole driver (64 units, post code 0) at one edge into the pads
+// and 100 ohm, from the slice run (steps.txt); time from the edge's ideal grid time, so that each
+// direction's step carries its own mean placement and with it the duty distortion
+struct PadSteps {
+    std::string path;
+    double start = 0;
+    double step = 0;
+    std::vector<double> rising;   // 0 to +swing
+    std::vector<double> falling;  // 0 to -swing
+};
+
+// each edge's deviation from its own direction's mean placement (edges.txt), by serialiser window
+// (position of the bit in its byte, modulo 4), direction (0 falling, 1 rising) and the bit that
+// the same window sent four UI earlier; the residual of the second period (jitter.txt) is the
+// random transmitter jitter
+struct EdgeTable {
+    std::string path;
+    std::array<std::array<std::array<double, 2>, 2>, 4> deviation_s{};
+    double random_jitter_s = 0;
+    double duty_distortion_s = 0;  // mean rising minus mean falling placement, for reports only
+    std::array<std::array<std::array<long, 2>, 2>, 4> count{};  // edges of each cell in the first period
+    double residual_pp_s = 0;
+    long fit_edges = 0, check_edges = 0;
+};
+
+// far-end differential voltage per volt of differential pad step into a matched load
+// (channel_short.txt, channel_long.txt), from an ideal source through 100 ohm in ngspice
+struct ChannelStep {
+    std::string path;
+    double start = 0;
+    double step = 0;
+    std::vector<double> volts;
+};
+
 struct Tables {
     std::string source;
+    std::string corner = "tt";
+    double temp_c = 25;
     double ui_s = default_ui_s;
     Setup setup;
     LegGroups pullup, pulldown;
     DriverCap cap;
-    PulseTable pulse_short, pulse_long;
+    PadSteps steps;
+    EdgeTable edges;
+    ChannelStep channel_short, channel_long;
+    PulseTable pulse_short, pulse_long;  // far-end pulses formed from the steps and channels
     VsCurrent vs_current;
     Replica replica;
     Comparator comparator;
 
     const PulseTable& pulse(const std::string& channel) const;
+    const ChannelStep& channel(const std::string& channel) const;
 };
 
 const std::vector<std::string>& table_files();
@@ -121,7 +161,23 @@ Tables read_tables(const std::string& folder, double ui_s = default_ui_s);
 Tables read_calibration_tables(const std::string& folder);
 void write_tables(const Tables& tables, const std::string& folder, const std::string& about);
 
-// the rate that a table's first line states ("rate 20 Gb/s"), or 0 when it states none
+// corner, temperature, supplies, codes and rate from a table's first line, in the form
+// "corner ss, temp 25 C, vdd 0.63 V, vs 0.4275 V, pu_code 115, pd_code 113, rate 16 Gb/s";
+// a code of -1 or a rate of 0 stands for "any"
+struct Conditions {
+    std::string corner;
+    double temp_c = 0;
+    double vdd = 0;
+    double vs = 0;
+    int pu_code = -1;
+    int pd_code = -1;
+    double rate_gbps = 0;
+};
+
+Conditions stated_conditions(const Table& table);
+std::string conditions_text(const Conditions& conditions);
+
+// the rate that a table's first line states ("rate 20 Gb/s"), or 0 for "rate any"
 double stated_rate_gbps(const Table& table);
 
 double interpolate(const std::vector<double>& x, const std::vector<double>& y, double at);
