@@ -16,9 +16,7 @@ each ck2i edge the 8 bits of dm go out in order, bit 0 first, and each dp bit mu
 bit before it. The post code is decoded from post_seg with the segment weights 1, 2, 4, 8 and 8,
 and a post_seg that is not the decode of a code from 0 to 23 is counted as illegal.
 
-The far-end pulse response h(t) is half the difference between the table's response to a lone
-one bit and its level with every bit at zero (v_zeros, the first row), so that h is the response
-to one unit of the symbol. Each UI n carries the symbol
+Each UI n carries the symbol
 
 .. math::
 
@@ -26,24 +24,79 @@ to one unit of the symbol. Each UI n carries the symbol
 
 with d_n the dm bit, p_n the dp bit and k the post code, which is the post tap by superposition
 with weights (64-k)/64 and -k/64. The scale s_n is the ratio of the driver's differential swing
-at the current pu_code and pd_code to its swing at the codes of the pulse responses (both solved
-from the leg tables into 100 ohm), times 1 + dVs_n/vs. It is 0 while idle is asserted. The far-end
+at the current pu_code and pd_code to its swing at the codes of the pad steps (both solved from
+the leg tables into 100 ohm), times 1 + dVs_n/vs. It is 0 while idle is asserted. The far-end
 sample of UI m at the cursor time tau is
 
 .. math::
 
-   y_m = c + \sum_j \left(h(\tau + jT) + \delta_m h'(\tau + jT)\right) a_{m-j} + n_m
+   y_m = c + \sum_j \left(h(\tau + jT) + \delta_m h'(\tau + jT)\right) a_{m-j}
+         + s_m \left(r_{w,S}(\tau) + \delta_m r'_{w,S}(\tau)\right) + n_m
 
-where c is v_zeros plus the sum of every UI-spaced sample of h (the level with every symbol at
-zero), delta_m is the random jitter and n_m the Gaussian noise. The slicer returns d = (y > 0)
-and e = (y > level d), with d taken as +1 or -1 and the level from fe_level. Its cursor time is
-the best phase of the current post code: within half a UI of the peak of h, the time where the
+where h is the far-end pulse of the mean step (below), c the level with every symbol at zero,
+r the edge correction of the sampled bit's window w and the state S of its last five bits,
+delta_m the random jitter and n_m the Gaussian noise. The slicer returns d = (y > 0) and
+e = (y > level d), with d taken as +1 or -1 and the level from fe_level. Its cursor time is the
+best phase of the current post code: within half a UI of the peak of h, the time where the
 worst-case eye over every pattern, 2 (g_0 - sum of |g_j|, j not 0), is largest, with g the
 symbol-spaced response including the post tap. The same figure over post codes 0 to 23 gives the
-model's best post code.
+model's best post code. Both are found on h alone.
+
+Edges
+~~~~~
+
+The far end is built from the edges of the whole driver at post code 0. The rising and falling
+pad steps R_p(t) and F_p(t) (steps.txt, 0 to +D and 0 to -D) are each convolved with the
+derivative of the channel's step response C(t) (channel_short.txt or channel_long.txt):
+
+.. math::
+
+   R(t) = \sum_i \left(R_p(t_i) - R_p(t_{i-1})\right) C\left(t - t_i + \tfrac{1}{2}\Delta + 0.5\,\mathrm{ps}\right)
+
+and F(t) alike, on the pad steps' grid t_i = t_0 + i Delta with R_p(t_{-1}) = 0. The half step
+places each increment at the middle of its interval, and the 0.5 ps takes out half of the 1 ps
+source ramp of the channel run. Time is counted from the edge's ideal grid time, so that each
+step carries its own direction's mean placement, and the duty distortion lies in the steps
+alone.
+
+The mean step M = (R - F)/2 and the odd step O = (R + F)/2 split each edge into a part that is
+linear in the symbols and a part that is not. The linear part is the pulse
+
+.. math::
+
+   h(t) = \frac{M(t) - M(t - T)}{2}, \qquad c = -\frac{M(\infty)}{2} + \sum_j h(\tau + jT)
+
+so that a transition of the symbol from -1 to +1 places M. The model keeps h as a pulse table
+whose all-zeros level is -M(infinity)/2. The taps, the best phase, the post code sweep and the
+far end's word boundary are found on h alone.
+
+Each transition of the main stream at UI n places its own direction's step, weighted (64-k)/64,
+at nT + e_n, and each transition of the post stream places the opposite direction's step,
+weighted k/64, at nT plus the deviation of the main edge of the same bit. The deviation e_n is
+taken from the edge table (edges.txt) by the bit's window (n mod 4), its direction and the bit
+that the same window sent four UI earlier, d_{n-4}. For the transitions inside the last five bits
+of the sampled bit m (main transitions into bits m to m-3, post transitions in UIs m to m-2) the
+edge correction holds what these steps add beyond the linear part:
+
+.. math::
+
+   r_{w,S}(\tau) = \sum_{\text{main}} \frac{64 - k}{64} \left(X(\tau + iT - e) - \sigma M(\tau + iT)\right)
+                 + \sum_{\text{post}} \frac{k}{64} \left(X(\tau + iT - e) - \sigma M(\tau + iT)\right)
+
+with i the transition's age in UI, X its own step (R or F) and sigma +1 for a rising and -1 for a
+falling step. Only the newest main edge has its earlier bit among the five. Every other edge of
+the sum takes the mean of its table cell's two entries. The odd part and the deviation of every
+older transition, and of the transitions of later bits (the precursors), are left out. r' is the
+slope of r against tau, taken by central differences on the steps' grid. The window of the
+sampled bit is its place in the logic's 8-bit words modulo 4, counted from the lane's first bit,
+which starts a word.
+
+The residual jitter of the edge table (jitter.txt, the rms of the second period's crossings
+against the table fitted on the first) is the transmitter's random jitter. The table's duty
+distortion is reported only, because the steps carry it.
 
 The sliced bits are grouped into 32-bit words on the far end's own word boundary, which lies
-round(t_peak / UI) mod 32 bits after the sent words' (t_peak measured from the launch of the
+round(t_peak / UI) mod 32 bits after the sent words' (t_peak measured from the ideal edge time of the
 bit), and each word reaches fe_d and fe_e 50 ck500 cycles (100 ns) after its last bit was
 sliced, with fe_valid high for one cycle.
 
@@ -75,8 +128,8 @@ cal_fail.
 Error rate
 ~~~~~~~~~~
 
-A long run keeps its symbols and reports, from noise-free samples, the eye height (lowest one
-less highest zero) at the slicer's cursor time and the eye width (the span of cursor times over
+A long run keeps its symbols, bits and amplitudes and reports, from noise-free samples with
+their edge corrections, the eye height (lowest one less highest zero) at the slicer's cursor time and the eye width (the span of cursor times over
 which the height stays positive, found in 4 ps steps and bisected to 0.25 ps). The error rate is
 an estimate, the mean over the bits of Q(m_k / sigma_k), with m_k the sample's margin on the
 right side of zero and sigma_k^2 = sigma_n^2 + (sigma_j y'_k)^2. It is printed as its log10.
@@ -138,13 +191,15 @@ mismatch from DVT_PU1, DVT_PU2, DVT_PD, DVT_CMP_IN and DVT_CMP_LOAD (volts, 0 wh
    * - driver_cap.txt
      - AC at 6 GHz with data 0, each pad held at its level into 100 ohm (a quarter and three
        quarters of vs), as the swing bench measures it
-   * - pulse_short.txt, pulse_long.txt
-     - a transient of the driver at the calibrated codes, post code 0, fed through the serial
-       buffers as in the slice, with a lone one bit after a run of zeros, through the pads, the
-       channel and the far end, 2.6 ns (short) and 5.1 ns (long) with a 5 ps step ceiling. At tt
-       the UI-spaced tail of the short response beyond 2.6 ns sums to 0.2% of its peak, and that
-       of the long one beyond 4.4 ns to 0.8%.
-       Vs is ideal, because the model applies the Vs ripple itself.
+   * - steps.txt, edges.txt, jitter.txt
+     - one transient of the slice (serialiser, pre-driver and driver at the calibrated codes,
+       post code 0, data words through kit buffers) into the pads and 100 ohm, with a pattern
+       that gives every window every edge history, sent twice. The steps and the edge table are
+       fitted on the first period and the residual is taken on the second. Vs is ideal, because
+       the model applies the Vs ripple itself.
+   * - channel_short.txt, channel_long.txt
+     - a transient of an ideal differential source (2 V step with a 1 ps ramp from time 0)
+       through 50 ohm on each side into the channel and the far end, divided by 1 V
    * - vs_current.txt
      - a transient into 100 ohm with the pads, vs ideal and its current read in its source, the
        pattern 00010111 repeated (every 3-bit window once) and the post code stepped through
@@ -161,8 +216,6 @@ Some columns are derived rather than simulated:
 - comparator.txt holds every level of every staircase, and each swap state is decided only at
   its own levels. At a level that a state did not decide, its share of ones is interpolated
   between that state's nearest decided levels, as the model interpolates between rows.
-- pulse_*.txt are resampled linearly in 1 ps steps from the simulator's own time points, from the
-  data input's rising crossing of vdd/2.
 
 Every driver deck starts from the state of one power-up transient at the calibrated codes, whose
 node voltages are given to the deck's operating point as nodesets. The driver's operating point
@@ -174,11 +227,14 @@ Ideal-block mode
 
 ``--ideal`` builds every table from the architecture's equations, with no ngspice. The legs are
 linear: a pull-up unit carries g (vs - Voff - v) and a pull-down unit g v, with g = (64 + c) LSB
-per unit, 1 LSB = (50 / R_u) / 464 kohm, so that the whole driver is R_u at code 81. The pulse
-responses come from the channels' analytic model (the channel tool's T line and RLGC ladder),
-driven per line by a source of the average pull-up and pull-down resistance at the calibrated
-codes, with the pads and the driver's own capacitance at the near end, 200 fF and 50 ohm at
-the far end, and straight data edges. The Vs current is the resistive current of each state
+per unit, 1 LSB = (50 / R_u) / 464 kohm, so that the whole driver is R_u at code 81. The pad
+steps are a straight data edge through one pole: per line, a source of the average pull-up and
+pull-down resistance at the calibrated codes into 50 ohm and the near-end pads with the
+driver's own capacitance, rising and falling alike and placed with their 50% point at time
+zero. The edge table and the random jitter are zero. The channel steps come from the channels'
+analytic model (the channel tool's T line and RLGC ladder) behind a 50 ohm source, with 200 fF
+and 50 ohm at the far end, by an FFT of a source pulse half the transform's 16.4 ns period
+long, whose response before its falling edge is the step response. The Vs current is the resistive current of each state
 plus the charge of the near-end capacitance on a rising pad. The replica is 64 units of the
 same legs with half legs of 0.5 code LSB, the tap is 0.484 vs, and the comparator's decisions
 ramp from 0 to 1 over plus and minus its resolution around its offset, referred to its plus
@@ -211,7 +267,7 @@ input.
    * - driver's own capacitance, each pad
      - 200 fF
      - ``--driver-cap-ff``
-   * - data edge, 0 to 100%
+   * - data edge at the source, 0 to 100%
      - 15 ps
      - ``--edge-ps``
 
@@ -220,9 +276,36 @@ input.
 Table files
 -----------
 
-A corner's tables are the nine files below in one folder (``--tables FOLDER``). Each is plain
-text. The first line is a comment (``#`` and text) saying what the table is and at which corner.
-Further comment lines may follow anywhere. One header line names the columns exactly as listed,
+A corner's tables are the twelve files below in one folder (``--tables FOLDER``). Each is plain
+text. The first line is a comment (``#`` and text) saying what the table is and the conditions
+it was made at, in this form and order, comma-separated:
+
+``corner ss, temp 25 C, vdd 0.63 V, vs 0.4275 V, pu_code 115, pd_code 113, rate 16 Gb/s``
+
+Text may come before the corner field and after the rate field. A table that does not depend on
+the codes or the rate gives ``pu_code any, pd_code any`` or ``rate any``.
+
+.. list-table:: Conditions that each table states
+   :header-rows: 1
+
+   * - Table
+     - Codes
+     - Rate
+   * - setup.txt, driver_cap.txt
+     - its codes
+     - any
+   * - steps.txt, edges.txt, jitter.txt, vs_current.txt
+     - its codes
+     - its rate
+   * - driver_iv.txt, channel_short.txt, channel_long.txt, and the calibration tables
+     - any
+     - any
+
+The model refuses a set in which a table's corner, temp, vdd or vs differs from those of
+setup.txt (or, for the calibration tables read alone, of replica_setup.txt), in which a table's
+codes differ from the codes in the row of setup.txt, or in which a table's rate differs from
+the rate of the run, and it refuses a first line without one of the fields. The message names
+the table, the field and the table it disagrees with. Further comment lines may follow anywhere. One header line names the columns exactly as listed,
 in order, then come the rows, one number per column separated by white space, and the last line
 is ``# end``. A missing file, a blank line inside the table, a wrong header, a field that is not
 a finite number, a row of the wrong length, a first column that does not increase where the
@@ -242,7 +325,8 @@ setup.txt, one row:
    * - cscale, rscale
      - passive scales of the corner
    * - pu_code, pd_code
-     - trim codes (0 to 255) at which the pulse responses and Vs currents were simulated
+     - trim codes (0 to 255) at which the pad steps, the edge table and the Vs currents were
+       simulated
 
 driver_iv.txt, at least 11 rows, v_pad_v increasing from 0 to vs:
 
@@ -262,8 +346,8 @@ driver_iv.txt, at least 11 rows, v_pad_v increasing from 0 to vs:
 driver_cap.txt, one row: c_pullup_on_f and c_pulldown_on_f, the driver's own capacitance on
 one pad with its pull-up or its pull-down on, each between 0 and 10 pF.
 
-pulse_short.txt and pulse_long.txt, at least 64 rows, time_s increasing in one uniform step of
-1 ps or less, spanning at least 32 UI:
+steps.txt, time_s increasing in one uniform step of 0.5 ps or less from -30 ps or earlier to
+4 UI or later:
 
 .. list-table::
    :header-rows: 1
@@ -271,11 +355,63 @@ pulse_short.txt and pulse_long.txt, at least 64 rows, time_s increasing in one u
    * - Column
      - Meaning
    * - time_s
-     - time from the launch of the one bit at the driver's data input
-   * - v_diff_v
-     - far-end differential voltage for a lone one bit (one UI) in a run of zeros, FFE off, at
-       the codes of setup.txt; the first row is the all-zeros level and the last row must be
-       back within 2% of the peak excursion of it
+     - time from the edge's ideal grid time (the launch grid plus the mean delay of every edge
+       of both directions)
+   * - rising_v
+     - differential pad voltage of a rising edge less the low level, from 0 to +D, where D is
+       the high level less the low level
+   * - falling_v
+     - the same for a falling edge less the high level, from 0 to -D
+
+Both start within 2% of D from zero, and the last row holds exactly D and -D.
+
+edges.txt, 16 rows, one for each cell:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Column
+     - Meaning
+   * - window
+     - position of the bit in its 8-bit word (bit 0 sent first) modulo 4
+   * - direction
+     - 1 rising, 0 falling
+   * - earlier
+     - the bit that the same window sent four UI before
+   * - deviation_s
+     - mean, over the cell's edges in the first period, of the differential zero crossing less
+       the ideal grid time and its own direction's mean placement, within half a UI
+   * - count
+     - edges of the cell in the first period, at least 1
+
+jitter.txt, one row:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Column
+     - Meaning
+   * - residual_rms_s, residual_pp_s
+     - rms and peak-to-peak, over the second period, of each crossing less its ideal grid time,
+       its direction's mean placement and its table deviation
+   * - fit_edges, check_edges
+     - edges of the first period (at least 16) and of the second
+   * - duty_distortion_s
+     - mean rising less mean falling placement
+
+channel_short.txt and channel_long.txt, time_s from 0 in one uniform step of 1 ps or less,
+spanning at least 32 UI:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Column
+     - Meaning
+   * - time_s
+     - time from the start of the source's 1 ps ramp
+   * - volts
+     - far-end differential voltage per volt of differential step at the pads into a matched
+       load; the change over the last UI must be under 2% of the largest change over one UI
 
 vs_current.txt, 24 rows, post_code 0 to 23 in order:
 
@@ -373,7 +509,7 @@ figures carry the failure (below).
 
 ``cal`` reads the three calibration tables alone (replica_iv.txt, replica_setup.txt and
 comparator.txt) and runs the logic with only its calibration loop closed, so it needs no link
-table. Every other command that takes --tables reads all nine tables.
+table. Every other command that takes --tables reads all twelve tables.
 
 Agreement with the transistor lane
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -384,7 +520,7 @@ the given trim codes, the post tap by superposition and the Vs network started a
 of the post code. The symbols before the first bit are zero, because the lane starts its channel
 at rest at the pads' common mode. The bits from the lead-in on, as many as the lane's eye tool
 compared, are sampled noise-free, and the eye is measured by the tool's rules: every latency
-within a UI of the pulse peak in 0.5 ps steps, the fewest errors and then the largest height
+within a UI of the peak of h in 0.5 ps steps, the fewest errors and then the largest height
 (lowest one less highest zero) chosen, the middle of the longest run of equal heights taken, and
 the width counted in 0.5 ps steps while the eye stays open without errors. The Vs ripple is the
 peak-to-peak bypass deviation over the compared bits. A missing file, a character other than 0,
@@ -392,12 +528,11 @@ peak-to-peak bypass deviation over the compared bits. A missing file, a characte
 are all ones or all zeros stop the command with a message that names the file (and the line of a
 bad character).
 
-The model's edges are those of the pulse response, driven from clean buffered edges, so it does
-not carry the serialiser's data-dependent jitter. At ss the slice's edges move by up to 5 ps with
-the data, about 80% of it set by the edge's direction and the bit that the same 4:1 mux window
-sent four UI earlier, and the model's eye there is 41% above the lane's (75.2 against 53.5 mV,
-runs/lane_ss_long.txt); at tt and ff the jitter is 1.4 and 0.9 ps rms and the two agree within
-11% and 3%.
+Each compared bit adds its own edge correction (see Edges) for the window of its place in the
+file, whose first bit starts a word, so that the model's eye carries the slice's duty distortion
+and the edge placements of its table. A bit before the file counts as a zero in the state of the
+last five bits. The latency is counted from the bit's ideal edge time at the pads, the time axis
+of the pad steps.
 
 END values are those of the logic's STATUS register, -1 when the run had not ended after
 100 us. A training run that does not end done never trained, so its time is printed as the

@@ -227,9 +227,11 @@ TEST_CASE("an edge table cell moved by 2 ps moves exactly the samples of its edg
 TEST_CASE("a duty distortion in the steps is carried once: far-end crossings 6 ps apart, not 12")
 {
     // rising edge 3 ps late and falling 3 ps early against the ideal grid, an empty edge table
+    // whose residual file states the 6 ps for reports
     const Tables ideal = ideal_tables(IdealBlocks());
     const FarEndSteps far(ramp_steps(20e-12, 3e-12, -3e-12, ideal.steps.rising.back()), ideal.channel_short, ui);
-    const EdgeTable table;
+    EdgeTable table;
+    table.duty_distortion_s = 6e-12;
     std::vector<int> bits;
     for (int period = 0; period < 12; ++period)
         for (int i = 0; i < 16; ++i)
@@ -288,10 +290,23 @@ TEST_CASE("the model's lane adds each sample's own edges, window by window")
                         1e-12 * (0.3 * window - 0.5 * direction + (code ? 0.35 : 0.7 * earlier));
         const Tables tables = edge_tables(ramp_steps(30e-12, 3e-12, -3e-12), unit_channel(), table);
         Link link(tables, "short", Noise{0, 0, 1}, code);
-        const std::vector<int> bits = random_bits(600, 11 + code);
+        link.record = true;
+        const std::vector<int> bits = random_bits(1200, 11 + code);
         for (size_t n = 0; n < bits.size(); ++n)
             link.send(bits[n], n ? bits[n - 1] : 0, code, tables.setup.pu_code, tables.setup.pd_code, false, 0);
         const double time = link.cursor_time(code);
+
+        // a recorded run's samples, as its eye reads them, are the lane's own
+        const RunSpan span = run_span(link.pulse(), link.sent_symbols.size(), 16);
+        const EdgeRun recorded = link.recorded_edges(code);
+        const std::vector<double> replayed = samples_at(taps_at(link.pulse(), time, span.pre, span.length),
+                                                        link.sent_symbols, span.first, span.last, false, &recorded,
+                                                        &link.sent_bits);
+        double replay_error = 0;
+        for (const Sample& s : link.samples)
+            if (s.index >= span.first && s.index <= span.last)
+                replay_error = std::max(replay_error, std::abs(s.y - replayed[size_t(s.index - span.first)]));
+        CHECK(replay_error < 1e-12);
 
         long compared = 0;
         double worst = 0, moved = 0;
@@ -303,7 +318,7 @@ TEST_CASE("the model's lane adds each sample's own edges, window by window")
             moved = std::max(moved, std::abs(s.y - superposed(far, EdgeTable(), code, bits, s.index, time)));
             ++compared;
         }
-        CHECK(compared > 500);
+        CHECK(compared > 1000);
         CHECK(worst < 1e-9);
         CHECK(moved > 1e-3);
     }

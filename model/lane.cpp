@@ -185,6 +185,7 @@ PrbsRun prbs_run(Lane& lane, long bits, int poly)
     lane.link.record = true;
     lane.link.sent_symbols.clear();
     lane.link.sent_bits.clear();
+    lane.link.sent_amplitudes.clear();
     lane.link.restart_ripple();
     run.post_code = decode_post(logic.top().post_seg);
     logic.cycles((bits + 31) / 32);
@@ -196,8 +197,9 @@ PrbsRun prbs_run(Lane& lane, long bits, int poly)
     run.checker_errors = prbs & 0xffff;
     run.locked = (prbs >> 16) & 1;
     run.ripple_v = lane.link.ripple();
+    const EdgeRun edges = lane.link.recorded_edges(run.post_code);
     run.eye = analyse_run(lane.link.pulse(), lane.link.cursor_time(run.post_code), lane.link.sent_symbols,
-                          lane.link.sent_bits, run_lead_in, lane.options.noise);
+                          lane.link.sent_bits, run_lead_in, lane.options.noise, &edges);
     run.bits = run.eye.bits;
     run.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - begin).count();
     return run;

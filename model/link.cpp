@@ -1,6 +1,7 @@
 #include "link.hpp"
 
 #include <algorithm>
+#include <array>
 #include <cmath>
 
 namespace model {
@@ -314,8 +315,11 @@ void Link::send(int main, int post, int code, int pu_code, int pd_code, bool idl
     main_bits[size_t(count) & mask] = uint8_t(main);
     amplitudes[size_t(count) & mask] = amplitude;
     if (record) {
+        if (sent_symbols.empty())
+            record_start = count;
         sent_symbols.push_back(a);
         sent_bits.push_back(uint8_t(main));
+        sent_amplitudes.push_back(amplitude);
     }
 
     int pattern = bits[0] * 4 + bits[1] * 2 + bits[2];
@@ -356,9 +360,22 @@ void Link::send(int main, int post, int code, int pu_code, int pd_code, bool idl
     samples.push_back(sample);
 }
 
+EdgeRun Link::recorded_edges(int code) const
+{
+    if (sent_amplitudes.size() != sent_bits.size())
+        throw Failure("the recorded amplitudes and bits differ in length");
+    EdgeRun run;
+    run.steps = &far;
+    run.table = &tables.edges;
+    run.code = code;
+    run.first_window = int(record_start % 4);
+    run.amplitudes = sent_amplitudes;
+    return run;
+}
+
 // y_m for m from first to last, each from the symbols around it
 std::vector<double> samples_at(const Taps& taps, const std::vector<double>& symbols, long first, long last,
-                               bool slopes)
+                               bool slopes, const EdgeRun* edges, const std::vector<uint8_t>* bits)
 {
     const long length = long(taps.values.size());
     if (first - (length - 1 - taps.pre) < 0 || last + taps.pre >= long(symbols.size()) || last < first)
@@ -370,6 +387,25 @@ std::vector<double> samples_at(const Taps& taps, const std::vector<double>& symb
         const double* a = symbols.data() + first + taps.pre - i;
         for (size_t m = 0; m < y.size(); ++m)
             y[m] += tap * a[m];
+    }
+    if (!edges)
+        return y;
+
+    // each bit's own edges, the bits before the record taken as zeros
+    if (!bits || bits->size() != symbols.size() || edges->amplitudes.size() != symbols.size() || !edges->steps ||
+        !edges->table)
+        throw Failure("edge corrections asked without the recorded bits, amplitudes or tables");
+    std::array<EdgeCursors, 4> windows;
+    for (int window = 0; window < 4; ++window)
+        windows[size_t(window)] = edge_cursors(*edges->steps, *edges->table, edges->code, taps.cursor_time, window);
+    for (size_t m = 0; m < y.size(); ++m) {
+        const long n = first + long(m);
+        uint8_t last_five[5];
+        for (int age = 0; age < 5; ++age)
+            last_five[age] = n >= age ? (*bits)[size_t(n - age)] : 0;
+        const EdgeCursors& own = windows[size_t((n + edges->first_window) % 4)];
+        const int state = edge_state(last_five);
+        y[m] += edges->amplitudes[size_t(n)] * (slopes ? own.recent_slope[state] : own.recent[state]);
     }
     return y;
 }
@@ -424,13 +460,15 @@ double estimate_log10_ber(const std::vector<double>& y, const std::vector<double
 }
 
 RunEye analyse_run(const Pulse& pulse, double cursor_time, const std::vector<double>& symbols,
-                   const std::vector<uint8_t>& bits, long lead_in, const Noise& noise)
+                   const std::vector<uint8_t>& bits, long lead_in, const Noise& noise, const EdgeRun* edges)
 {
     const RunSpan span = run_span(pulse, symbols.size(), lead_in);
     const long first = span.first, last = span.last;
 
     auto height_at = [&](double time) {
-        return eye_height(samples_at(taps_at(pulse, time, span.pre, span.length), symbols, first, last), bits, first);
+        return eye_height(
+            samples_at(taps_at(pulse, time, span.pre, span.length), symbols, first, last, false, edges, &bits), bits,
+            first);
     };
 
     const double ui_s = pulse.ui();
@@ -438,8 +476,8 @@ RunEye analyse_run(const Pulse& pulse, double cursor_time, const std::vector<dou
     eye.bits = last - first + 1;
     eye.cursor_time = cursor_time;
     Taps taps = taps_at(pulse, cursor_time, span.pre, span.length);
-    std::vector<double> y = samples_at(taps, symbols, first, last);
-    std::vector<double> dy = samples_at(taps, symbols, first, last, true);
+    std::vector<double> y = samples_at(taps, symbols, first, last, false, edges, &bits);
+    std::vector<double> dy = samples_at(taps, symbols, first, last, true, edges, &bits);
     eye.height = eye_height(y, bits, first);
 
     // each edge of the eye: out in 4 ps steps while open, then bisection to 0.25 ps
@@ -472,7 +510,7 @@ RunEye analyse_run(const Pulse& pulse, double cursor_time, const std::vector<dou
 }
 
 Bathtub bathtub(const Pulse& pulse, double cursor_time, const std::vector<double>& symbols,
-                const std::vector<uint8_t>& bits, long lead_in, const Noise& noise, int steps)
+                const std::vector<uint8_t>& bits, long lead_in, const Noise& noise, int steps, const EdgeRun* edges)
 {
     if (steps < 2 || steps % 2 != 0)
         throw Failure("a bathtub needs an even number of steps, so that the slicer's phase is one of them");
@@ -481,8 +519,8 @@ Bathtub bathtub(const Pulse& pulse, double cursor_time, const std::vector<double
     for (int k = 0; k <= steps; ++k) {
         const double phase = double(2 * k - steps) / (2 * steps);
         Taps taps = taps_at(pulse, cursor_time + phase * pulse.ui(), span.pre, span.length);
-        std::vector<double> y = samples_at(taps, symbols, span.first, span.last);
-        std::vector<double> dy = samples_at(taps, symbols, span.first, span.last, true);
+        std::vector<double> y = samples_at(taps, symbols, span.first, span.last, false, edges, &bits);
+        std::vector<double> dy = samples_at(taps, symbols, span.first, span.last, true, edges, &bits);
         tub.phase_ui.push_back(phase);
         tub.log10_ber.push_back(estimate_log10_ber(y, dy, bits, span.first, noise));
     }

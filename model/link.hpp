@@ -105,6 +105,16 @@ private:
     std::map<std::pair<int, int>, double> swings;
 };
 
+// what a recorded run needs to add each sample's own edges: the steps, the table, the post code,
+// the amplitude of each recorded bit and the window of the first
+struct EdgeRun {
+    const FarEndSteps* steps = nullptr;
+    const EdgeTable* table = nullptr;
+    int code = 0;
+    int first_window = 0;
+    std::vector<double> amplitudes;
+};
+
 struct Sample {
     long index = 0;
     double y = 0;
@@ -124,6 +134,8 @@ public:
     bool record = false;
     std::vector<double> sent_symbols;
     std::vector<uint8_t> sent_bits;
+    std::vector<double> sent_amplitudes;
+    EdgeRun recorded_edges(int code) const;
 
     const Pulse& pulse() const { return response; }
     const FarEndSteps& steps() const { return far; }
@@ -154,6 +166,7 @@ private:
     std::vector<uint8_t> main_bits;  // ring of the newest bits, zeros before the first
     std::vector<double> amplitudes;  // and the amplitude that each went out at
     long count = 0;
+    long record_start = 0;
     long ripple_from = ripple_lead_in;
     double ripple_low = 0, ripple_high = 0;
 };
@@ -175,14 +188,17 @@ struct RunSpan {
 
 RunSpan run_span(const Pulse& pulse, size_t symbols, long lead_in);
 
+// with edges given, each sample adds its own edge correction at the taps' cursor time
 std::vector<double> samples_at(const Taps& taps, const std::vector<double>& symbols, long first, long last,
-                               bool slopes = false);
+                               bool slopes = false, const EdgeRun* edges = nullptr,
+                               const std::vector<uint8_t>* bits = nullptr);
 double eye_height(const std::vector<double>& y, const std::vector<uint8_t>& bits, long first);
 // mean over the bits of Q(margin / sigma), as its log10; dy is the slope of each sample
 double estimate_log10_ber(const std::vector<double>& y, const std::vector<double>& dy,
                           const std::vector<uint8_t>& bits, long first, const Noise& noise);
 RunEye analyse_run(const Pulse& pulse, double cursor_time, const std::vector<double>& symbols,
-                   const std::vector<uint8_t>& bits, long lead_in, const Noise& noise);
+                   const std::vector<uint8_t>& bits, long lead_in, const Noise& noise,
+                   const EdgeRun* edges = nullptr);
 
 // the estimate at phases from -0.5 to +0.5 UI around the slicer's cursor time, in `steps` equal steps
 struct Bathtub {
@@ -190,7 +206,8 @@ struct Bathtub {
 };
 
 Bathtub bathtub(const Pulse& pulse, double cursor_time, const std::vector<double>& symbols,
-                const std::vector<uint8_t>& bits, long lead_in, const Noise& noise, int steps);
+                const std::vector<uint8_t>& bits, long lead_in, const Noise& noise, int steps,
+                const EdgeRun* edges = nullptr);
 
 // span of phase around the lowest point over which the estimate stays below target, the crossings
 // interpolated linearly between phases
