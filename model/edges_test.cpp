@@ -1,6 +1,7 @@
 #include <doctest/doctest.h>
 
 #include "edges.hpp"
+#include "lane_eye.hpp"
 #include "runs.hpp"
 #include "test_support.hpp"
 
@@ -374,4 +375,51 @@ TEST_CASE("a table set of mixed corners, codes or rates, or with a missing field
     message = failure_of([&] { read_tables(ss); });
     CHECK(message.find(ss + "/driver_iv.txt:1: corner tt differs from corner ss of " + ss + "/setup.txt") !=
           std::string::npos);
+}
+
+TEST_CASE("the model's eye on the lane's bits adds each bit's own edges")
+{
+    // the lane test's steps, table and wire: every compared sample at the chosen latency must be
+    // the superposition of every edge; through the short channel the table must move the eye
+    const ChannelStep short_channel = ideal_tables(IdealBlocks()).channel_short;
+    for (int code : {0, 12}) {
+        CAPTURE(code);
+        EdgeTable table;
+        for (int window = 0; window < 4; ++window)
+            for (int direction = 0; direction < 2; ++direction)
+                for (int earlier = 0; earlier < 2; ++earlier)
+                    table.deviation_s[window][direction][earlier] =
+                        1e-12 * (0.4 * window - 0.6 * direction + (code ? 0.35 : 0.9 * earlier));
+        const Tables tables = edge_tables(ramp_steps(30e-12, 3e-12, -3e-12), unit_channel(), table);
+        const FarEndSteps far(tables.steps, tables.channel_short, ui);
+
+        const std::vector<int> bits = random_bits(220, 5 + code);
+        const std::vector<uint8_t> sent(bits.begin(), bits.end());
+        LaneEyeSetup setup;
+        setup.channel = "short";
+        setup.lead_in = 16;
+        setup.compare = 200;
+        setup.pu_code = tables.setup.pu_code;
+        setup.pd_code = tables.setup.pd_code;
+        setup.post_code = code;
+
+        const LaneEye eye = lane_eye(tables, sent, setup);
+        REQUIRE(eye.samples.size() == 200);
+        double worst = 0;
+        for (long m = 0; m < setup.compare; ++m)
+            worst = std::max(worst, std::abs(eye.samples[size_t(m)] -
+                                             superposed(far, table, code, bits, setup.lead_in + m, eye.latency)));
+        CHECK(worst < 1e-9);
+
+        // a late rising edge in window 1 after a zero lowers the worst one
+        EdgeTable late;
+        for (int direction = 0; direction < 2; ++direction)
+            late.deviation_s[1][direction][0] = direction ? 8e-12 : 0;
+        const PadSteps steps = ramp_steps(30e-12, 3e-12, -3e-12, 0.4);
+        const double open = lane_eye(edge_tables(steps, short_channel, EdgeTable()), sent, setup).height;
+        const double shut = lane_eye(edge_tables(steps, short_channel, late), sent, setup).height;
+        CAPTURE(open);
+        CAPTURE(shut);
+        CHECK(shut < open - 2e-3);
+    }
 }
