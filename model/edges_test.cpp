@@ -423,3 +423,39 @@ TEST_CASE("the model's eye on the lane's bits adds each bit's own edges")
         CHECK(shut < open - 2e-3);
     }
 }
+
+TEST_CASE("ideal blocks: equal steps of the driver's swing centred on the grid, and causal channels")
+{
+    const Tables tables = ideal_tables(IdealBlocks());
+    const PadSteps& steps = tables.steps;
+    Driver driver(tables);
+    const double swing = driver.swing(81, 81);
+    CHECK(swing == doctest::Approx(0.45 - 0.0144).epsilon(1e-4));
+    CHECK(steps.rising.back() == doctest::Approx(swing).epsilon(1e-9));
+    CHECK(steps.falling.back() == -steps.rising.back());
+    CHECK(steps.start <= -30e-12);
+    CHECK(steps.start + grid * double(steps.rising.size() - 1) >= 4 * ui);
+    for (size_t i = 0; i < steps.rising.size(); ++i)
+        REQUIRE(steps.falling[i] == -steps.rising[i]);
+
+    // the 50% point at the grid time, within a hundredth of a picosecond
+    const FarEndSteps pads(steps, unit_channel(), ui);
+    double low = -20e-12, high = 20e-12;
+    for (int i = 0; i < 50; ++i) {
+        double mid = 0.5 * (low + high);
+        (pads.rising(mid) < 0.5 * swing ? low : high) = mid;
+    }
+    CHECK(std::abs(0.5 * (low + high)) < 0.01e-12);
+
+    // a lossy channel reaches the far end after its delay, and below its input
+    for (const char* name : {"short", "long"}) {
+        CAPTURE(name);
+        const ChannelStep& channel = tables.channel(name);
+        CHECK(std::abs(channel.volts.front()) < 1e-4);
+        CHECK(channel.volts[100] < 1e-4);
+        CHECK(channel.volts.back() > 0.5);
+        CHECK(channel.volts.back() < 1);
+    }
+    CHECK(tables.channel_long.volts.size() == 5201);
+    CHECK(tables.channel_short.volts.size() == 2701);
+}
