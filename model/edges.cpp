@@ -81,15 +81,16 @@ PulseTable FarEndSteps::pulse(const std::string& path) const
     PulseTable table;
     table.path = path;
     table.ui_s = ui_s;
-    table.start = first;
     table.step = step;
 
-    // every bit at zero is minus half the settled mean step
+    // Every bit at zero is minus half the settled mean step. The table starts a step before the
+    // steps, where they are exactly zero, because its first row is read as the all-zeros level.
+    table.start = first - step;
     const double zeros = -0.5 * mean(stop());
-    const size_t count = up.size() + size_t(std::ceil(ui_s / step));
+    const size_t count = up.size() + size_t(std::ceil(ui_s / step)) + 1;
     table.volts.reserve(count);
     for (size_t i = 0; i < count; ++i) {
-        double time = first + step * double(i);
+        double time = table.start + step * double(i);
         table.volts.push_back(zeros + mean(time) - mean(time - ui_s));
     }
     return table;

@@ -150,6 +150,17 @@ TEST_CASE("far-end steps through an ideal wire are the pad steps, and the pulse 
         top = std::max(top, v);
     CHECK(top == doctest::Approx(-0.18 + 0.36).epsilon(1e-6));
 
+    // steps that start 1% of the swing off zero still give a pulse that ends at its all-zeros level,
+    // the offset taken as an edge at the first row: (0.3604 - 0.004) / 2 at the top
+    PadSteps lifted = pad;
+    for (size_t i = 0; i < lifted.rising.size(); ++i) {
+        lifted.rising[i] = 0.004 + 0.99 * lifted.rising[i];
+        lifted.falling[i] = -0.004 + 0.99 * lifted.falling[i];
+    }
+    const Pulse lifted_pulse(FarEndSteps(lifted, unit_channel(), ui).pulse("lifted"));
+    CHECK(std::abs(lifted_pulse.at(lifted_pulse.stop())) < 1e-12);
+    CHECK(lifted_pulse.at(lifted_pulse.peak_time()) == doctest::Approx(0.1782).epsilon(1e-6));
+
     // equal steps through a real channel: the pulse is the lone one bit's response, a rising step
     // and a falling step one UI later from the all-zeros level
     PadSteps equal = pad;
