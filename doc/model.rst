@@ -38,9 +38,9 @@ r the edge correction of the sampled bit's window w and the state S of its last 
 delta_m the random jitter and n_m the Gaussian noise. The slicer returns d = (y > 0) and
 e = (y > level d), with d taken as +1 or -1 and the level from fe_level. Its cursor time is the
 best phase of the current post code: within half a UI of the peak of h, the time where the
-worst-case eye over every pattern, 2 (g_0 - sum of |g_j|, j not 0), is largest, with g the
-symbol-spaced response including the post tap. The same figure over post codes 0 to 23 gives the
-model's best post code. Both are found on h alone.
+worst-case eye over every pattern, 2 g_0 less twice the sum of the magnitudes of g_j (j not 0),
+is largest, with g the symbol-spaced response including the post tap. The same figure over post
+codes 0 to 23 gives the model's best post code. Both are found on h alone.
 
 Edges
 ~~~~~
