@@ -91,9 +91,10 @@ slope of r against tau, taken by central differences on the steps' grid. The win
 sampled bit is its place in the logic's 8-bit words modulo 4, counted from the lane's first bit,
 which starts a word.
 
-The residual jitter of the edge table (jitter.txt, the rms of the second period's crossings
-against the table fitted on the first) is the transmitter's random jitter. The table's duty
-distortion is reported only, because the steps carry it.
+The residual of the edge table (jitter.txt, the rms of the second period's crossings against the
+table fitted on the first) is held as the transmitter's random jitter. The model's lane does not
+apply it, because its slicer jitter is the jitter_ps_rms that every report states. The table's
+duty distortion is reported only, because the steps carry it.
 
 The sliced bits are grouped into 32-bit words on the far end's own word boundary, which lies
 round(t_peak / UI) mod 32 bits after the sent words' (t_peak measured from the ideal edge time of the
