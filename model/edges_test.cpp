@@ -470,3 +470,45 @@ TEST_CASE("ideal blocks: equal steps of the driver's swing centred on the grid, 
     CHECK(tables.channel_long.volts.size() == 5201);
     CHECK(tables.channel_short.volts.size() == 2701);
 }
+
+TEST_CASE("first-line conditions: every field in order, 'any' for codes and rate, garbled fields refused")
+{
+    const TableShape shape{{"x"}, 1, 1, false};
+    auto conditions = [&](const std::string& about) {
+        return stated_conditions(parse_table("# " + about + "\nx\n1\n# end\n", "t.txt", shape));
+    };
+    auto refusal = [&](const std::string& about) { return failure_of([&] { conditions(about); }); };
+
+    const Conditions ss = conditions(
+        "slice steps, post code 0, corner ss, temp -40 C, vdd 0.63 V, vs 0.4275 V, pu_code 115, pd_code 113, "
+        "rate 16 Gb/s, schematic");
+    CHECK(ss.corner == "ss");
+    CHECK(ss.temp_c == -40);
+    CHECK(ss.vdd == doctest::Approx(0.63));
+    CHECK(ss.vs == doctest::Approx(0.4275));
+    CHECK(ss.pu_code == 115);
+    CHECK(ss.pd_code == 113);
+    CHECK(ss.rate_gbps == 16);
+    CHECK(conditions(conditions_text(ss)).pd_code == 113);
+    CHECK(conditions_text(ss) == "corner ss, temp -40 C, vdd 0.63 V, vs 0.4275 V, pu_code 115, pd_code 113, rate 16 Gb/s");
+
+    const Conditions any = conditions("corner tt, temp 25 C, vdd 0.7 V, vs 0.45 V, pu_code any, pd_code any, rate any");
+    CHECK(any.pu_code == -1);
+    CHECK(any.pd_code == -1);
+    CHECK(any.rate_gbps == 0);
+
+    CHECK(refusal("corner tt, temp 25, vdd 0.7 V, vs 0.45 V, pu_code 81, pd_code 81, rate any")
+              .find("t.txt:1: the temp in") != std::string::npos);
+    CHECK(refusal("corner tt, temp 25 C, vdd 0.7 V, vs 0.45 V, pu_code 81x, pd_code 81, rate any")
+              .find("pu_code in") != std::string::npos);
+    CHECK(refusal("corner tt, temp 25 C, vdd 0.7 V, vs 0.45 V, pu_code 81, pd_code 300, rate any")
+              .find("pd_code in") != std::string::npos);
+    CHECK(refusal("corner tt, vdd 0.7 V, temp 25 C, vs 0.45 V, pu_code 81, pd_code 81, rate any")
+              .find("no field 'temp' after 'corner tt'") != std::string::npos);
+    CHECK(refusal("temp 25 C, vdd 0.7 V, vs 0.45 V, pu_code 81, pd_code 81, rate any").find("no field 'corner'") !=
+          std::string::npos);
+    CHECK(refusal("corner tt, temp 25 C, vdd 0.7 V, vs 0.45 V, pu_code 81, pd_code 81").find("no field 'rate'") !=
+          std::string::npos);
+    CHECK(refusal("corner tt, temp 25 C, vdd nan V, vs 0.45 V, pu_code 81, pd_code 81, rate any")
+              .find("the vdd in") != std::string::npos);
+}
