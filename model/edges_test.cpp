@@ -52,7 +52,7 @@ PadSteps smooth_steps(double swing)
     return steps;
 }
 
-// an ideal wire: the contract's 1 ps source ramp from time zero, then flat at 1 V
+// an ideal wire: the channel run's 1 ps source ramp from time zero, then flat at 1 V
 ChannelStep unit_channel()
 {
     ChannelStep channel;
