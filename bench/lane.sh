@@ -5,6 +5,9 @@
 # signoff/tx.toml.
 # POST_CODES="10 14 18 22" runs one lane for each post code, SWEEP_JOBS at a time (2), and prints each
 # figure with the code appended (the post-code sweep); otherwise one lane runs at the trained code.
+# SEQUENCE=FILE sends that bit sequence, repeated, in place of PRBS-7 and compares as many bits as it
+# holds. LANE_PART=codes makes only the tables, training and codes; LANE_PART=lane runs the lane on
+# those already in $SIGNOFF_DIR.
 set -euo pipefail
 shopt -s inherit_errexit
 
@@ -37,6 +40,16 @@ launch=${LAUNCH:-200e-12}
 ck4_offset=${CK4_OFFSET:-$rate_ck4_offset}
 lead_in=16
 compare=128
+sequence=${SEQUENCE:-}
+if [ -n "$sequence" ]; then
+  [ -f "$sequence" ] && [ -r "$sequence" ] || { echo "lane: SEQUENCE $sequence cannot be read" >&2; exit 1; }
+  sequence=$(realpath "$sequence")
+  sequence_bits=$(tr -d ' \t\r\n' < "$sequence")
+  [[ $sequence_bits =~ ^[01]+$ ]] || { echo "lane: SEQUENCE $sequence holds something other than bits" >&2; exit 1; }
+  compare=${#sequence_bits}
+fi
+part=${LANE_PART:-all}
+case $part in all|codes|lane) ;; *) echo "lane: LANE_PART must be codes or lane, not '$part'" >&2; exit 1 ;; esac
 # Step ceiling: under Gear the channel ladder needs 2 ps, the far end alone moving by 2.0 mV at
 # 4 ps and 0.5 mV at 2 ps against 0.5 ps (runs/lane_convergence_ss.txt).
 max_step=${MAX_STEP:-2p}
@@ -56,10 +69,18 @@ cycles=$(awk -v t="$tstop" -v l="$launch" -v p="$period" 'BEGIN { c = (t - l) / 
 # stand in for them in design runs. The tables are made in either case, for the model's eye.
 lane_codes() {
   tables=$SIGNOFF_DIR/tables
-  RATE_GBPS=$rate "$root/bench/lib/tables.sh" "$tables" > "$SIGNOFF_DIR/tables.txt"
   local status=0
-  "$bin/tx_model" train --channel "$channel" --tables "$tables" --rate-gbps "$rate" --start-post-code $start_post \
-    > "$SIGNOFF_DIR/train.txt" || status=$?
+  if [ "$part" = lane ]; then
+    [ -d "$tables" ] && [ -s "$SIGNOFF_DIR/tables.txt" ] && [ -s "$SIGNOFF_DIR/train.txt" ] &&
+      [ -s "$SIGNOFF_DIR/train_status.txt" ] ||
+      { echo "lane: LANE_PART=lane needs the tables and training of LANE_PART=codes in $SIGNOFF_DIR" >&2; exit 1; }
+    status=$(cat "$SIGNOFF_DIR/train_status.txt")
+  else
+    RATE_GBPS=$rate "$root/bench/lib/tables.sh" "$tables" > "$SIGNOFF_DIR/tables.txt"
+    "$bin/tx_model" train --channel "$channel" --tables "$tables" --rate-gbps "$rate" --start-post-code $start_post \
+      > "$SIGNOFF_DIR/train.txt" || status=$?
+    [ "$part" = all ] || echo "$status" > "$SIGNOFF_DIR/train_status.txt"
+  fi
   # a design run that gives every code still runs when training fails, and says so
   if [ $status != 0 ]; then
     if [ -n "${PU_CODE:-}" ] && [ -n "${PD_CODE:-}" ] && [ -n "${POST_CODE:-}${POST_CODES:-}" ]; then
@@ -318,12 +339,24 @@ run_lane() {
   lane_start "$dir/start" "$post"
   cd "$dir"
 
-  "$bin/tx_words" --cycles "$cycles" --poly 7 --out words.txt --bits bits.txt > words.log
+  local words_source=(--poly 7) pattern_name="PRBS-7" eye_bits=bits.txt
+  if [ -n "$sequence" ]; then
+    words_source=(--pattern "$sequence")
+    pattern_name="sequence $(basename "$sequence") of $compare bits"
+  fi
+  "$bin/tx_words" --cycles "$cycles" "${words_source[@]}" --out words.txt --bits bits.txt > words.log
+  # the eye tool compares every bit after the lead-in that the run holds, so a sequence's bits stop
+  # after its own length
+  if [ -n "$sequence" ]; then
+    eye_bits=compared_bits.txt
+    awk -v n=$((lead_in + compare)) '{ sent = sent $0 } END { if (length(sent) < n) exit 1; print substr(sent, 1, n) }' \
+      bits.txt > "$eye_bits" || { echo "lane: tx_words wrote fewer than $((lead_in + compare)) bits ($dir)" >&2; exit 1; }
+  fi
   "$bin/tx_pwl" --in words.txt --vdd "$SIGNOFF_VDD" --launch "$launch" --period "$period" --edge 10e-12 --out data.sp
   "$root/bench/lib/kitcell.sh" BUFx4_ASAP7_75t_L > kitcells.sp
 
   {
-    echo "* espalier-tx lane, PRBS-7, $channel channel, corner $SIGNOFF_CORNER, post code $post"
+    echo "* espalier-tx lane, $pattern_name, $channel channel, corner $SIGNOFF_CORNER, post code $post"
     slice_deck "$post" data.sp
     cat <<DECK
 .include $root/bench/channel/$channel.sp
@@ -357,9 +390,9 @@ DECK
   "$root/bench/lib/ngspice.sh" "$dir" lane.sp "$tstop"
 
   # far-end eye; the near-end latency places the compared bits at the slice for the Vs figures
-  "$bin/tx_eye" --wave wave.txt --pos 'v(rxp)' --neg 'v(rxn)' --bits bits.txt --ui "$ui" --t0 "$launch" \
+  "$bin/tx_eye" --wave wave.txt --pos 'v(rxp)' --neg 'v(rxn)' --bits "$eye_bits" --ui "$ui" --t0 "$launch" \
     --lead-in "$lead_in" --max-latency 5e-9 --eye-data eye.txt > eye_far.txt
-  "$bin/tx_eye" --wave wave.txt --pos 'v(txp)' --neg 'v(txn)' --bits bits.txt --ui "$ui" --t0 "$launch" \
+  "$bin/tx_eye" --wave wave.txt --pos 'v(txp)' --neg 'v(txn)' --bits "$eye_bits" --ui "$ui" --t0 "$launch" \
     --lead-in "$lead_in" --max-latency 2e-9 > eye_near.txt
   local near bits from to slice_from slice_to
 
@@ -390,6 +423,7 @@ DECK
     cat arrival_figure.txt
     echo "launch_ps = $(awk -v l="$launch" 'BEGIN { printf "%.1f", l * 1e12 }')"
     echo "post_code = $post"
+    [ -z "$sequence" ] || echo "sequence_bits = $compare"
     model_eye "$post"
   } | sed "s/^\([a-z_0-9]*\) = /\1$suffix = /" > figures.txt
 }
@@ -427,11 +461,20 @@ lane_codes
   grep '^tables_cpu_s = ' "$SIGNOFF_DIR/tables.txt"
 } > "$SIGNOFF_DIR/codes.txt"
 
+if [ "$part" = codes ]; then
+  cat "$SIGNOFF_DIR/codes.txt"
+  echo "post_code = ${post_codes[0]}"
+  exit 0
+fi
+
 # CPU of the whole bench and of the lane after the tables, every process on one thread. times runs
-# in this shell, because in a pipeline it would report a subshell's children.
+# in this shell, because in a pipeline it would report a subshell's children. LANE_PART=lane made no
+# tables.
 cpu_figures() {
+  local tables=0
+  [ "$part" = lane ] || tables=$(sed -n 's/^tables_cpu_s = //p' "$SIGNOFF_DIR/tables.txt")
   times > "$SIGNOFF_DIR/times.txt"
-  awk -v tables="$(sed -n 's/^tables_cpu_s = //p' "$SIGNOFF_DIR/tables.txt")" 'NR == 2 {
+  awk -v tables="$tables" 'NR == 2 {
     split($1, a, /[ms]/); split($2, b, /[ms]/); total = 60 * (a[1] + b[1]) + a[2] + b[2]
     printf "bench_cpu_s = %.1f\n", total
     if (tables != "") printf "lane_cpu_s = %.1f\n", total - tables }' "$SIGNOFF_DIR/times.txt"

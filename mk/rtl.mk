@@ -11,6 +11,7 @@ VERILATOR ?= verilator
 WORDS_DIR := tools/words
 WORDS_MODEL := $(OBJ)/words
 WORDS_OBJ := $(OBJ)/words/harness
+WORDS_CASES := tests/cases/words
 WORDS_ARCHIVES := $(WORDS_MODEL)/V$(RTL_TOP)__ALL.a $(WORDS_MODEL)/libverilated.a
 VERILATOR_INCLUDE = $(shell $(VERILATOR) --getenv VERILATOR_ROOT)/include
 
@@ -33,6 +34,8 @@ $(WORDS_OBJ)/%.o: $(WORDS_DIR)/%.cpp $(WORDS_MODEL)/V$(RTL_TOP).mk
 	@mkdir -p $(@D)
 	$(CXX) $(CXXFLAGS) -I$(WORDS_MODEL) -isystem $(VERILATOR_INCLUDE) \
 		-isystem $(VERILATOR_INCLUDE)/vltstd -MMD -MP -c $< -o $@
+
+$(WORDS_OBJ)/test.o: CXXFLAGS += -DWORDS_CASES='"$(WORDS_CASES)"'
 
 $(BIN)/tx_words: $(WORDS_OBJ)/main.o $(WORDS_OBJ)/source.o $(WORDS_ARCHIVES) | $(BIN)
 	$(CXX) $(CXXFLAGS) $^ -pthread -latomic -o $@

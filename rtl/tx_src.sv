@@ -7,6 +7,9 @@ module tx_src #(
     input  logic                rst_n,
     input  logic                poly31,
     input  logic                inject,
+    input  logic                bench_select,
+    input  logic [31:0]         bench_word,
+    output logic                bench_ready,
     input  logic [31:0]         chk_word,
     input  logic                chk_valid,
     input  logic                chk_clear,
@@ -69,6 +72,24 @@ module tx_src #(
       .chk_ref_valid(chk_ref_valid)
   );
 
+  // bench words
+  // A word is taken on every ck500 edge on which bench_ready was high before it, as the generator
+  // takes its own, so both paths reach the serialiser with the same latency.
+  logic [31:0] taken_word;
+  logic        taken_valid;
+
+  always_ff @(posedge ck500 or negedge rst_n) begin
+    if (!rst_n) begin
+      taken_word  <= '0;
+      taken_valid <= 1'b0;
+    end else begin
+      taken_word  <= sync500[1] ? bench_word : '0;
+      taken_valid <= sync500[1];
+    end
+  end
+
+  assign bench_ready = sync500[1];
+
   tx_ser ser (
       .ck500     (ck500),
       .ck1g      (ck1g),
@@ -76,8 +97,8 @@ module tx_src #(
       .rst500_n  (sync500[1]),
       .rst1g_n   (sync1g[1]),
       .rst2_n    (sync2[1]),
-      .word      (gen_word),
-      .word_valid(gen_valid),
+      .word      (bench_select ? taken_word : gen_word),
+      .word_valid(bench_select ? taken_valid : gen_valid),
       .dm        (dm),
       .dp        (dp),
       .dvalid    (dvalid)

@@ -3,6 +3,7 @@
 #include "Vtx_src.h"
 #include "verilated.h"
 
+#include <cctype>
 #include <cstdio>
 #include <fstream>
 #include <iostream>
@@ -42,6 +43,45 @@ bool valid_poly(int poly)
     return poly == 7 || poly == 31;
 }
 
+std::vector<int> parse_pattern(std::istream& in, const std::string& source)
+{
+    std::vector<int> bits;
+    long line = 1;
+    char symbol;
+    while (in.get(symbol)) {
+        if (symbol == '\n')
+            ++line;
+        if (std::isspace(static_cast<unsigned char>(symbol)))
+            continue;
+        if (symbol != '0' && symbol != '1')
+            throw std::runtime_error(source + ":" + std::to_string(line) + ": '" + std::string(1, symbol) +
+                                     "' is not a bit");
+        bits.push_back(symbol - '0');
+    }
+    if (bits.empty())
+        throw std::runtime_error(source + ": holds no bits");
+    return bits;
+}
+
+std::vector<int> read_pattern(const std::string& path)
+{
+    std::ifstream in(path);
+    if (!in)
+        throw std::runtime_error("cannot read pattern " + path);
+    return parse_pattern(in, path);
+}
+
+uint32_t pattern_word(const std::vector<int>& pattern, long long n)
+{
+    if (pattern.empty())
+        throw std::invalid_argument("empty pattern");
+    uint32_t word = 0;
+    long long length = (long long)pattern.size();
+    for (int i = 0; i < 32; i++)
+        word |= uint32_t(pattern[(32 * n + i) % length] & 1) << i;
+    return word;
+}
+
 SourceSim::SourceSim(int poly)
     : context(std::make_unique<VerilatedContext>())
 {
@@ -53,8 +93,21 @@ SourceSim::SourceSim(int poly)
     model->chk_word = 0;
     model->chk_valid = 0;
     model->chk_clear = 0;
+    model->bench_select = 0;
+    model->bench_word = 0;
     model->rst_n = 1;
     set_clocks();
+    model->eval();
+}
+
+SourceSim::SourceSim(const std::vector<int>& bits)
+    : SourceSim(7)
+{
+    if (bits.empty())
+        throw std::invalid_argument("empty pattern");
+    pattern = bits;
+    model->bench_select = 1;
+    model->bench_word = pattern_word(pattern, 0);
     model->eval();
 }
 
@@ -70,11 +123,18 @@ void SourceSim::set_clocks()
     model->ck500 = time_ps % 2000 < 1000;
 }
 
+// The register takes the bench word on a ck500 edge when bench_ready was high before it, and the
+// next word is then set up for the following edge.
 void SourceSim::step()
 {
     time_ps += tick_ps;
     set_clocks();
+    bool taken = !pattern.empty() && time_ps % 2000 == 0 && model->bench_ready;
     model->eval();
+    if (taken) {
+        model->bench_word = pattern_word(pattern, ++words_taken);
+        model->eval();
+    }
 }
 
 void SourceSim::hold_reset(int ck500_cycles)
@@ -113,9 +173,10 @@ void SourceSim::step_to_ck500_edge()
     while (time_ps % 2000 != 0);
 }
 
-Capture capture_words(int poly, int cycles, int reset_phase, int inject_ck500, int inject_cycles)
+namespace {
+
+Capture record_words(SourceSim& sim, int cycles, int reset_phase, int inject_ck500, int inject_cycles)
 {
-    SourceSim sim(poly);
     sim.hold_reset(4);
     sim.release_reset(reset_phase);
 
@@ -147,6 +208,20 @@ Capture capture_words(int poly, int cycles, int reset_phase, int inject_ck500, i
         }
     }
     return capture;
+}
+
+}
+
+Capture capture_words(int poly, int cycles, int reset_phase, int inject_ck500, int inject_cycles)
+{
+    SourceSim sim(poly);
+    return record_words(sim, cycles, reset_phase, inject_ck500, inject_cycles);
+}
+
+Capture capture_pattern(const std::vector<int>& pattern, int cycles, int reset_phase)
+{
+    SourceSim sim(pattern);
+    return record_words(sim, cycles, reset_phase, -1, 1);
 }
 
 std::vector<int> serial_bits(const std::vector<uint8_t>& words)
@@ -184,13 +259,15 @@ namespace {
 struct WordsOptions {
     long cycles = -1;
     int poly = 7;
+    bool poly_given = false;
     int reset_phase = 0;
+    std::string pattern;
     std::string out;
     std::string bits;
 };
 
 const char* usage =
-    "usage: tx_words --cycles N --poly 7|31 --out FILE [--reset-phase 0..3] [--bits FILE]\n";
+    "usage: tx_words --cycles N (--poly 7|31 | --pattern FILE) --out FILE [--reset-phase 0..3] [--bits FILE]\n";
 
 long parse_integer(const std::string& option, const std::string& text)
 {
@@ -211,7 +288,8 @@ WordsOptions parse_options(const std::vector<std::string>& args)
     WordsOptions options;
     for (size_t i = 0; i < args.size(); i++) {
         const std::string& option = args[i];
-        static const std::set<std::string> known = {"--cycles", "--poly", "--reset-phase", "--out", "--bits"};
+        static const std::set<std::string> known = {"--cycles", "--poly", "--pattern", "--reset-phase", "--out",
+                                                     "--bits"};
         if (!known.count(option))
             throw std::invalid_argument("unknown option " + option);
         if (i + 1 >= args.size())
@@ -219,8 +297,11 @@ WordsOptions parse_options(const std::vector<std::string>& args)
         const std::string& value = args[++i];
         if (option == "--cycles")
             options.cycles = parse_integer(option, value);
-        else if (option == "--poly")
+        else if (option == "--poly") {
             options.poly = int(parse_integer(option, value));
+            options.poly_given = true;
+        } else if (option == "--pattern")
+            options.pattern = value;
         else if (option == "--reset-phase")
             options.reset_phase = int(parse_integer(option, value));
         else if (option == "--out")
@@ -233,6 +314,8 @@ WordsOptions parse_options(const std::vector<std::string>& args)
         throw std::invalid_argument("--cycles must be given, from 1 to 100000000");
     if (!valid_poly(options.poly))
         throw std::invalid_argument("--poly must be 7 or 31");
+    if (options.poly_given && !options.pattern.empty())
+        throw std::invalid_argument("--poly and --pattern exclude each other");
     if (options.reset_phase < 0 || options.reset_phase >= SourceSim::phases)
         throw std::invalid_argument("--reset-phase must be 0 to 3");
     if (options.out.empty())
@@ -253,14 +336,24 @@ int run_words(const std::vector<std::string>& args)
     }
 
     try {
-        Capture capture = capture_words(options.poly, int(options.cycles), options.reset_phase);
+        std::vector<int> pattern;
+        if (!options.pattern.empty())
+            pattern = read_pattern(options.pattern);
+        Capture capture = pattern.empty() ? capture_words(options.poly, int(options.cycles), options.reset_phase)
+                                          : capture_pattern(pattern, int(options.cycles), options.reset_phase);
 
         std::ofstream out(options.out);
         if (!out)
             throw std::runtime_error("cannot write " + options.out);
-        out << "# tx_words --cycles " << options.cycles << " --poly " << options.poly
-            << " --reset-phase " << options.reset_phase << ": " << options.cycles
-            << " words at 2 GHz from the RTL source, columns cycle dm dp in hex, bit 0 sent first\n";
+        out << "# tx_words --cycles " << options.cycles;
+        if (pattern.empty())
+            out << " --poly " << options.poly;
+        else
+            out << " --pattern " << options.pattern;
+        out << " --reset-phase " << options.reset_phase << ": " << options.cycles << " words at 2 GHz from the RTL source";
+        if (!pattern.empty())
+            out << ", the pattern's " << pattern.size() << " bits repeated from the first word";
+        out << ", columns cycle dm dp in hex, bit 0 sent first\n";
         char line[64];
         for (size_t n = 0; n < capture.dm.size(); n++) {
             std::snprintf(line, sizeof line, "%zu %02x %02x\n", n, unsigned(capture.dm[n]),
@@ -283,8 +376,12 @@ int run_words(const std::vector<std::string>& args)
                 throw std::runtime_error("write to " + options.bits + " failed");
         }
 
-        std::cout << "tx_words: " << capture.dm.size() << " words of PRBS-" << options.poly
-                  << " in " << options.out << ", first valid word " << capture.latency_ns
+        std::cout << "tx_words: " << capture.dm.size() << " words of ";
+        if (pattern.empty())
+            std::cout << "PRBS-" << options.poly;
+        else
+            std::cout << "the " << pattern.size() << "-bit pattern " << options.pattern;
+        std::cout << " in " << options.out << ", first valid word " << capture.latency_ns
                   << " ns after reset release\n";
     } catch (const std::exception& problem) {
         std::cerr << "tx_words: " << problem.what() << "\n";

@@ -1,6 +1,7 @@
 #pragma once
 
 #include <cstdint>
+#include <istream>
 #include <memory>
 #include <string>
 #include <vector>
@@ -23,10 +24,17 @@ private:
 
 bool valid_poly(int poly);
 
+std::vector<int> parse_pattern(std::istream& in, const std::string& source);
+std::vector<int> read_pattern(const std::string& path);
+
+// word n of a sequence repeated without a break, bit 0 first
+uint32_t pattern_word(const std::vector<int>& pattern, long long n);
+
 // Verilated tx_src on a 125 ps time step, clocks edge-aligned every 2 ns
 class SourceSim {
 public:
     explicit SourceSim(int poly);
+    explicit SourceSim(const std::vector<int>& pattern);
     ~SourceSim();
     SourceSim(const SourceSim&) = delete;
     SourceSim& operator=(const SourceSim&) = delete;
@@ -50,6 +58,8 @@ private:
 
     std::unique_ptr<VerilatedContext> context;
     std::unique_ptr<Vtx_src> model;
+    std::vector<int> pattern;
+    long long words_taken = 0;
     long long time_ps = 0;
     long long release_ps = -1;
 };
@@ -65,6 +75,9 @@ struct Capture {
 // inject_ck500 >= 0 asserts the error injection for inject_cycles ck500 cycles after that many
 // ck500 edges counted from the first valid word.
 Capture capture_words(int poly, int cycles, int reset_phase, int inject_ck500 = -1, int inject_cycles = 1);
+
+// The same with the bench's words in place of the generator's: the sequence repeated from the first word.
+Capture capture_pattern(const std::vector<int>& pattern, int cycles, int reset_phase);
 
 std::vector<int> serial_bits(const std::vector<uint8_t>& words);
 

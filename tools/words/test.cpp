@@ -9,9 +9,29 @@
 #include <fstream>
 #include <random>
 #include <set>
+#include <sstream>
 #include <unistd.h>
 
+#ifndef WORDS_CASES
+#define WORDS_CASES "tests/cases/words"
+#endif
+
 namespace {
+
+std::string case_file(const std::string& name)
+{
+    return std::string(WORDS_CASES) + "/" + name;
+}
+
+const std::string known40 = "1100101000111101100000100111010110011100";
+
+std::vector<int> repeated(const std::string& pattern, size_t count)
+{
+    std::vector<int> bits(count);
+    for (size_t i = 0; i < count; i++)
+        bits[i] = pattern[i % pattern.size()] - '0';
+    return bits;
+}
 
 std::vector<int> reference_bits(int poly, size_t count)
 {
@@ -233,4 +253,116 @@ TEST_CASE("tx_words rejects bad arguments")
     CHECK(run_words({"--cycles", "8", "--out", "/nonexistent/folder/x.words"}) != 0);
     CHECK(!std::filesystem::exists(out));
     std::filesystem::remove_all(std::filesystem::path(out).parent_path());
+}
+
+TEST_CASE("pattern files are read as bits and whitespace")
+{
+    auto bits = read_pattern(case_file("known40.txt"));
+    CHECK(as_text(bits, bits.size()) == known40);
+
+    std::istringstream spaced(" 1 0\n\t0 1\n");
+    CHECK(parse_pattern(spaced, "spaced") == std::vector<int>{1, 0, 0, 1});
+
+    CHECK_THROWS_WITH(read_pattern(case_file("other_character.txt")),
+                      doctest::Contains("other_character.txt:1: '2' is not a bit"));
+    CHECK_THROWS_WITH(read_pattern(case_file("empty.txt")), doctest::Contains("holds no bits"));
+    CHECK_THROWS_WITH(read_pattern(case_file("blank.txt")), doctest::Contains("holds no bits"));
+    CHECK_THROWS(read_pattern(case_file("missing.txt")));
+}
+
+TEST_CASE("pattern words take the sequence from bit 0 and wrap without a break")
+{
+    std::vector<int> five = {1, 0, 1, 1, 0};
+    CHECK(pattern_word(five, 0) == 0x5ad6b5adu);
+    for (long long n : {0LL, 1LL, 7LL, 1000LL})
+        for (int i = 0; i < 32; i++)
+            CHECK(((pattern_word(five, n) >> i) & 1u) == uint32_t(five[(32 * n + i) % 5]));
+
+    std::vector<int> one = {1};
+    CHECK(pattern_word(one, 3) == 0xffffffffu);
+    CHECK_THROWS(pattern_word({}, 0));
+}
+
+TEST_CASE("a bench pattern leaves the serialiser bit for bit, repeated")
+{
+    auto pattern = read_pattern(case_file("known40.txt"));
+    for (int phase : {0, 3}) {
+        CAPTURE(phase);
+        Capture capture = capture_pattern(pattern, 27, phase);
+        REQUIRE(capture.dm.size() == 27);
+        auto bits = serial_bits(capture.dm);
+        CHECK(bits == repeated(known40, bits.size()));
+
+        // the serialiser's latency is the generator's
+        Capture prbs = capture_words(7, 4, phase);
+        CHECK(capture.latency_ns == doctest::Approx(prbs.latency_ns));
+        CHECK(capture.first_word_ns == doctest::Approx(prbs.first_word_ns));
+
+        int mismatches = 0;
+        for (size_t n = 0; n < capture.dp.size(); n++)
+            for (int i = 0; i < 8; i++) {
+                int expected = n == 0 && i == 0 ? 0 : bits[8 * n + i - 1];
+                mismatches += ((capture.dp[n] >> i) & 1) != expected;
+            }
+        CHECK(mismatches == 0);
+    }
+
+    // a sequence that is not a whole number of bytes
+    std::vector<int> odd = {1, 1, 1, 0, 0, 1, 0};
+    auto bits = serial_bits(capture_pattern(odd, 16, 1).dm);
+    CHECK(bits == repeated("1110010", bits.size()));
+}
+
+TEST_CASE("tx_words --pattern writes the sequence repeated in the words and bits files")
+{
+    auto words_path = scratch("known40.words");
+    auto bits_path = scratch("known40.bits");
+    std::string pattern = case_file("known40.txt");
+    REQUIRE(run_words({"--cycles", "25", "--pattern", pattern, "--out", words_path.string(), "--bits",
+                       bits_path.string()}) == 0);
+
+    auto lines = read_lines(words_path);
+    REQUIRE(lines.size() == 26);
+    CHECK(lines[0].rfind("# tx_words --cycles 25 --pattern " + pattern + " --reset-phase 0: 25 words at 2 GHz", 0) ==
+          0);
+    CHECK(lines[0].find("the pattern's 40 bits repeated") != std::string::npos);
+
+    // dm is byte n of the sequence repeated, dp the same stream one bit later
+    auto expected_bits = repeated(known40, 25 * 8);
+    for (size_t n = 0; n < 25; n++) {
+        unsigned dm = 0, dp = 0;
+        for (int i = 0; i < 8; i++) {
+            size_t k = 8 * n + i;
+            dm |= unsigned(expected_bits[k]) << i;
+            dp |= unsigned(k == 0 ? 0 : expected_bits[k - 1]) << i;
+        }
+        char expected[32];
+        std::snprintf(expected, sizeof expected, "%zu %02x %02x", n, dm, dp);
+        CAPTURE(n);
+        CHECK(lines[n + 1] == expected);
+    }
+
+    auto bits = read_lines(bits_path);
+    REQUIRE(bits.size() == 1);
+    CHECK(bits[0] == known40 + known40 + known40 + known40 + known40);
+
+    std::filesystem::remove_all(words_path.parent_path());
+}
+
+TEST_CASE("tx_words refuses a bad pattern")
+{
+    auto out = scratch("bad_pattern.words");
+    auto bits = scratch("bad_pattern.bits");
+    for (const char* name : {"other_character.txt", "empty.txt", "blank.txt", "missing.txt"}) {
+        CAPTURE(name);
+        CHECK(run_words({"--cycles", "8", "--pattern", case_file(name), "--out", out.string(), "--bits",
+                         bits.string()}) != 0);
+        CHECK(!std::filesystem::exists(out));
+        CHECK(!std::filesystem::exists(bits));
+    }
+    CHECK(run_words({"--cycles", "8", "--poly", "7", "--pattern", case_file("known40.txt"), "--out",
+                     out.string()}) != 0);
+    CHECK(run_words({"--cycles", "8", "--out", out.string(), "--pattern"}) != 0);
+    CHECK(!std::filesystem::exists(out));
+    std::filesystem::remove_all(out.parent_path());
 }
