@@ -4,6 +4,7 @@
 #include "test_support.hpp"
 
 #include <cmath>
+#include <map>
 #include <sstream>
 
 using namespace model;
@@ -220,46 +221,50 @@ TEST_CASE("bathtub steps must be even, so that the slicer's phase is swept")
           std::string::npos);
 }
 
-TEST_CASE("tx_model bathtub prints the estimate with its noise and jitter")
+TEST_CASE("tx_model bathtub prints the statistical eye across one UI with its noise and jitter")
 {
     std::ostringstream out, err;
-    int status = tx_model({"bathtub", "--channel", "short", "--ideal", "--bits", "20000", "--steps", "16"}, out, err);
+    int status = tx_model({"bathtub", "--channel", "short", "--ideal", "--steps", "16"}, out, err);
     CAPTURE(err.str());
     CHECK(status == 0);
     const std::string text = out.str();
     CHECK(text.find("noise_mv = 1\n") != std::string::npos);
     CHECK(text.find("jitter_ps = 0.625\n") != std::string::npos);
+    CHECK(text.find("slicer_jitter_ps = 0.625\n") != std::string::npos);
     CHECK(text.find("bathtub_steps = 16\n") != std::string::npos);
     CHECK(text.find("bathtub_phase_ui_0 = -0.5\n") != std::string::npos);
     CHECK(text.find("bathtub_phase_ui_8 = 0\n") != std::string::npos);
     CHECK(text.find("bathtub_phase_ui_16 = 0.5\n") != std::string::npos);
     CHECK(text.find("bathtub_log10_ber_17 = ") == std::string::npos);
     CHECK(text.find("not a measured rate") != std::string::npos);
+    CHECK(text.find("1/16 UI steps") != std::string::npos);
 
-    // every figure line reads back, and the width lies inside the noise-free eye
+    // every figure line reads back; the short channel's eye is deep, so its rate is floored
     std::istringstream lines(text);
     std::string line;
-    double width = -1, eye_width = -1, centre = 0, lowest = 0;
+    std::map<std::string, double> figures;
+    double lowest = 0;
     while (std::getline(lines, line)) {
         if (line.rfind("# ", 0) == 0)
             continue;
         auto equals = line.find(" = ");
         REQUIRE(equals != std::string::npos);
         const std::string name = line.substr(0, equals);
-        const double value = std::stod(line.substr(equals + 3));
-        if (name == "bathtub_width_1e12_ui")
-            width = value;
-        if (name == "eye_width_ui")
-            eye_width = value;
-        if (name == "log10_ber")
-            centre = value;
-        if (name == "bathtub_lowest_log10_ber")
-            lowest = value;
+        figures[name] = std::stod(line.substr(equals + 3));
+        if (name.rfind("bathtub_log10_ber_", 0) == 0)
+            lowest = std::min(lowest, figures[name]);
     }
-    CHECK(width > 0.2);
-    CHECK(width < eye_width);
-    CHECK(centre < -12);
-    CHECK(lowest <= centre);
+    CHECK(figures.at("log10_ber") == -40);
+    CHECK(lowest == -40);
+    CHECK(text.find("# log10_ber is floored: the estimate is ") != std::string::npos);
+    CHECK(text.find("# every bathtub_log10_ber under -40 is printed as -40") != std::string::npos);
+    CHECK(figures.at("bathtub_width_1e12_ui") == figures.at("eye_width_1e12_ui"));
+    CHECK(figures.at("bathtub_width_1e12_ui") > 0.2);
+    CHECK(figures.at("bathtub_width_1e12_ui") < 1);
+    CHECK(figures.at("bathtub_width_1e15_ui") < figures.at("bathtub_width_1e12_ui"));
+    CHECK(figures.at("eye_height_1e15_mv") < figures.at("eye_height_1e12_mv"));
+    CHECK(figures.at("eye_height_1e12_mv") < figures.at("worst_eye_mv") + 14);
+    CHECK(std::abs(figures.at("bathtub_lowest_phase_ui")) < 0.5);
 }
 
 TEST_CASE("tx_model bathtub fails on a missing or garbled option")
@@ -276,8 +281,8 @@ TEST_CASE("tx_model bathtub fails on a missing or garbled option")
         {{"bathtub", "--ideal", "--channel", "long", "--steps", "l6"}, "--steps: 'l6' is not a number"},
         {{"bathtub", "--ideal", "--channel", "long", "--steps", "16.5"}, "is not an integer"},
         {{"bathtub", "--ideal", "--channel", "long", "--steps"}, "option --steps needs a value"},
-        {{"bathtub", "--ideal", "--channel", "long", "--bits", "100"}, "--bits must lie between"},
-        {{"bathtub", "--ideal", "--channel", "long", "--poly", "9"}, "--poly must be 7 or 31"},
+        {{"bathtub", "--ideal", "--channel", "long", "--bits", "100000"}, "--bits belongs to prbs and bench"},
+        {{"bathtub", "--ideal", "--channel", "long", "--poly", "31"}, "--poly belongs to prbs and bench"},
         {{"bathtub", "--ideal", "--channel", "long", "--phase", "0"}, "unknown option --phase"},
         {{"bathtub", "--channel", "long"}, "give exactly one of --tables FOLDER and --ideal"},
         {{"bathtub", "--channel", "long", "--tables", nowhere}, "/nowhere/setup.txt: missing table"},

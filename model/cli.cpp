@@ -13,10 +13,10 @@ const char* usage =
     "       tx_model train --channel short|long [--trace FILE] [--start-post-code N] (--tables FOLDER | --ideal)\n"
     "                      [options]\n"
     "       tx_model prbs --channel short|long [--bits N] [--poly 7|31] (--tables FOLDER | --ideal) [options]\n"
-    "       tx_model bathtub --channel short|long [--bits N] [--poly 7|31] [--steps N] (--tables FOLDER | --ideal)\n"
-    "                        [options]\n"
+    "       tx_model bathtub --channel short|long [--steps N] (--tables FOLDER | --ideal) [options]\n"
     "       tx_model sweep --channel short|long (--tables FOLDER | --ideal) [options]\n"
     "       tx_model bench [--bits N] (--tables FOLDER | --ideal) [options]\n"
+    "       tx_model worst --channel short|long --post-code N --out FILE (--tables FOLDER | --ideal) [options]\n"
     "       tx_model lane --channel short|long --bits FILE --lead-in N --compare N --pu-code N --pd-code N\n"
     "                     --post-code N [--samples FILE] (--tables FOLDER | --ideal) [options]\n"
     "       tx_model logic\n"
@@ -76,15 +76,22 @@ int tx_model(const std::vector<std::string>& args, std::ostream& out, std::ostre
 
         Arguments arguments(rest, with(source_options(), {"channel", "bits", "poly", "trace", "lead-in", "compare",
                                                           "pu-code", "pd-code", "post-code", "samples", "steps",
-                                                          "start-post-code"}));
+                                                          "start-post-code", "out"}));
         for (const char* name : {"trace", "start-post-code"})
             if (arguments.has(name) && command != "train")
                 throw Failure(std::string("--") + name + " belongs to train");
         if (arguments.has("steps") && command != "bathtub")
             throw Failure("--steps belongs to bathtub");
-        for (const char* name : {"lead-in", "compare", "pu-code", "pd-code", "post-code", "samples"})
+        for (const char* name : {"lead-in", "compare", "pu-code", "pd-code", "samples"})
             if (arguments.has(name) && command != "lane")
                 throw Failure(std::string("--") + name + " belongs to lane");
+        if (arguments.has("post-code") && command != "lane" && command != "worst")
+            throw Failure("--post-code belongs to lane and worst");
+        if (arguments.has("out") && command != "worst")
+            throw Failure("--out belongs to tables and worst");
+        for (const char* name : {"bits", "poly"})
+            if (arguments.has(name) && (command == "bathtub" || command == "worst"))
+                throw Failure(std::string("--") + name + " belongs to prbs and bench, not " + command);
         Source source = load_source(arguments, command == "cal");
         if (command == "cal")
             return run_calibration(source, out);
@@ -115,17 +122,25 @@ int tx_model(const std::vector<std::string>& args, std::ostream& out, std::ostre
             setup.post_code = code("post-code", max_post_code);
             return run_lane_eye(source, arguments.text("bits", ""), setup, out, arguments.text("samples", ""));
         }
+        if (command == "worst") {
+            if (!arguments.has("post-code") || !arguments.has("out"))
+                throw Failure("worst needs --post-code N and --out FILE");
+            long code = arguments.whole("post-code", 0);
+            if (code < 0 || code > max_post_code)
+                throw Failure("--post-code must lie between 0 and 23");
+            return run_worst(source, channel_of(arguments), int(code), arguments.text("out", ""), out);
+        }
+        if (command == "bathtub") {
+            long steps = arguments.whole("steps", stat_phases_per_ui);
+            if (steps < 4 || steps > 1000 || steps % 2 != 0)
+                throw Failure("--steps must be an even number from 4 to 1000");
+            return run_bathtub(source, channel_of(arguments), int(steps), out);
+        }
         long bits = arguments.whole("bits", 1000000);
         if (bits < 10000 || bits > 100000000)
             throw Failure("--bits must lie between 1e4 and 1e8");
         if (command == "prbs")
             return run_prbs(source, channel_of(arguments), bits, poly_of(arguments), out);
-        if (command == "bathtub") {
-            long steps = arguments.whole("steps", 64);
-            if (steps < 4 || steps > 1000 || steps % 2 != 0)
-                throw Failure("--steps must be an even number from 4 to 1000");
-            return run_bathtub(source, channel_of(arguments), bits, poly_of(arguments), int(steps), out);
-        }
         if (command == "bench")
             return run_bench(source, bits, out);
         err << "tx_model: unknown command '" << command << "'\n" << usage;

@@ -6,8 +6,10 @@
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
+#include <fstream>
 #include <functional>
 #include <iostream>
+#include <memory>
 
 namespace model {
 
@@ -412,50 +414,192 @@ int run_prbs(const Source& source, const std::string& channel, long bits, int po
     return cold.done && run.locked ? 0 : 1;
 }
 
-int run_bathtub(const Source& source, const std::string& channel, long bits, int poly, int steps, std::ostream& out)
+namespace {
+
+std::string number(double value)
+{
+    char text[64];
+    std::snprintf(text, sizeof text, "%.4g", value);
+    return text;
+}
+
+void scale_cursors(EdgeCursors& cursors, double ratio)
+{
+    for (double& value : cursors.h)
+        value *= ratio;
+    for (double& value : cursors.dh)
+        value *= ratio;
+    for (double& value : cursors.recent)
+        value *= ratio;
+    for (double& value : cursors.recent_slope)
+        value *= ratio;
+}
+
+int sweep_steps(const StatEye& eye) { return int(eye.tub.phase_ui.size()) - 1; }
+
+}  // namespace
+
+ChannelCursors channel_cursors(const Source& source, const std::string& channel, int post_code, double ratio)
+{
+    if (!(ratio > 0) || !std::isfinite(ratio))
+        throw Failure("the swing ratio must be above zero");
+    auto pulse = std::make_shared<Pulse>(source.tables.pulse(channel));
+    ChannelCursors cursors;
+    cursors.centre_time = best_phase(*pulse, post_code).cursor_time;
+    cursors.transmitter_jitter_s = 0;
+    cursors.jitter_source = "0 ps rms, because the pulse tables carry no edge table; the cursors are the pulse "
+                            "table's, linear";
+    cursors.at = [pulse, post_code, ratio](double time) {
+        SampleCursors sample = linear_cursors(*pulse, post_code, time);
+        for (EdgeCursors& window : sample.windows)
+            scale_cursors(window, ratio);
+        for (double& value : sample.pre)
+            value *= ratio;
+        return sample;
+    };
+    return cursors;
+}
+
+StatNoise stat_noise(const Source& source, const ChannelCursors& cursors)
+{
+    StatNoise noise;
+    noise.sigma_v = source.noise.sigma_v;
+    noise.slicer_jitter_s = source.noise.jitter_s;
+    noise.transmitter_jitter_s = cursors.transmitter_jitter_s;
+    return noise;
+}
+
+void report_stat_eye(std::ostream& out, const StatEye& eye, const StatNoise& noise, const ChannelCursors& cursors,
+                     const std::string& suffix)
+{
+    const int steps = sweep_steps(eye);
+    const std::string basis = "(128 states, cursors 5 to " + std::to_string(eye.cursors - 1) + " and " +
+                              std::to_string(eye.later) + " later bits convolved on a 0.01 mV grid over +-" + number(eye.isi_span_v * 1e3) + " mV, noise " +
+                              number(noise.sigma_v * 1e3) + " mV rms, jitter " +
+                              number(noise.slicer_jitter_s * 1e12) + " and " +
+                              number(noise.transmitter_jitter_s * 1e12) + " ps rms, floor 1e-40)";
+    out << "# statistical eye at post code " << eye.best.windows[0].code << ", at the best phase "
+        << number((eye.best_time - eye.centre_time) / eye.ui_s) << " UI from the slicer's phase, swept in 1/" << steps
+        << " UI steps. The 32 states of the last five bits in each of the 4 serialiser windows are enumerated, "
+        << "each of the 128 equally likely, and cursors 5 to " << eye.cursors - 1 << " and the cursors of the "
+        << eye.later << " later bits are convolved over random data on a 0.01 mV grid. Gaussian noise " << number(noise.sigma_v * 1e3)
+        << " mV rms at the slicer. Gaussian jitter in quadrature: the slicer's " << number(noise.slicer_jitter_s * 1e12)
+        << " ps rms and the transmitter's random jitter " << cursors.jitter_source << "; "
+        << number(noise.jitter_s() * 1e12) << " ps rms in all\n";
+    out << "# the jitter acts through the slope of each state's sample, an approximation that leaves out the earlier "
+           "cursors' slopes; the Vs ripple is left out\n";
+
+    out << "# log10_ber" << suffix << ": the mean over states and earlier cursors of Q(margin / sigma) at the "
+        << "threshold 0, floored at -40 " << basis << "\n";
+    if (eye.log10_ber < stat_floor_log10)
+        out << "# log10_ber" << suffix << " is floored: the estimate is " << number(eye.log10_ber) << "\n";
+    figure(out, "log10_ber" + suffix, floored_log10(eye.log10_ber));
+
+    for (int exponent : {12, 15}) {
+        const std::string tag = "1e-" + std::to_string(exponent);
+        out << "# eye_height_1e" << exponent << suffix << "_mv: the one rail's lower contour less the zero rail's upper "
+            << "contour, each where its own rail's share beyond it is " << tag << " " << basis << "\n";
+        figure(out, "eye_height_1e" + std::to_string(exponent) + suffix + "_mv", (exponent == 12 ? eye.height_1e12 : eye.height_1e15) * 1e3);
+        out << "# eye_width_1e" << exponent << suffix << "_ui: the span of phase around the best over which the estimate "
+            << "stays below " << tag << ", interpolated in log10 between phases 1/" << steps << " UI apart " << basis
+            << "\n";
+        if (eye.tub.log10_ber.front() < -exponent || eye.tub.log10_ber.back() < -exponent)
+            out << "# the estimate is still below " << tag << " at an end of the sweep, so the width ends there\n";
+        figure(out, "eye_width_1e" + std::to_string(exponent) + suffix + "_ui", exponent == 12 ? eye.width_1e12_ui : eye.width_1e15_ui);
+    }
+
+    out << "# worst_eye" << suffix << "_mv: noise-free at the best phase, every cursor from 5 on and every later "
+        << "bit's at its worst sign, "
+        << "and each rail in its worst state and window; lowest one " << number(eye.worst_one * 1e3)
+        << " mV, highest zero " << number(eye.worst_zero * 1e3) << " mV\n";
+    figure(out, "worst_eye" + suffix + "_mv", eye.worst_eye * 1e3);
+}
+
+int run_bathtub(const Source& source, const std::string& channel, int steps, std::ostream& out)
 {
     describe_source(out, source);
-    out << "# noise_mv and jitter_ps are rms at the slicer\n";
-    figure(out, "noise_mv", source.noise.sigma_v * 1e3);
-    figure(out, "jitter_ps", source.noise.jitter_s * 1e12);
-
     Lane lane(source.tables, lane_options(source, channel));
     lane.start();
     TrainResult cold = cold_training(lane);
     report_run(out, "cold_" + channel, cold);
     figure(out, "pu_code", cold.pu_code);
     figure(out, "pd_code", cold.pd_code);
-    PrbsRun run = prbs_run(lane, bits, poly);
-    Bathtub tub = bathtub(lane.link.pulse(), lane.link.cursor_time(run.post_code), lane.link.sent_symbols,
-                          lane.link.sent_bits, run_lead_in, source.noise, steps);
+    figure(out, "post_code", cold.post_code);
 
-    out << "# PRBS-" << poly << ", " << channel << " channel, at the trained codes; eye from noise-free samples at "
-        << "the slicer's phase\n";
-    figure(out, "bits", run.bits);
-    figure(out, "post_code", run.post_code);
-    figure(out, "eye_height_mv", run.eye.height * 1e3);
-    figure(out, "eye_width_ui", run.eye.width_ui);
-    figure(out, "vs_ripple_mv", run.ripple_v * 1e3);
-    figure(out, "checker_errors", run.checker_errors);
-    figure(out, "checker_locked", run.locked);
+    Driver driver(source.tables);
+    ChannelCursors cursors =
+        channel_cursors(source, channel, cold.post_code, driver.swing_ratio(cold.pu_code, cold.pd_code));
+    const StatNoise noise = stat_noise(source, cursors);
+    StatEye eye = statistical_eye(cursors.at, cursors.centre_time, source.tables.ui_s, noise, steps);
 
-    out << "# bathtub: phase in UI from the slicer's phase, and the log10 of the error rate that the model "
-           "estimates there from the noise-free samples at the stated noise and jitter; not a measured rate\n";
+    out << "# noise_mv is rms at the slicer; jitter_ps is the slicer's and the transmitter's random jitter in "
+           "quadrature\n";
+    figure(out, "noise_mv", noise.sigma_v * 1e3);
+    figure(out, "jitter_ps", noise.jitter_s() * 1e12);
+    figure(out, "slicer_jitter_ps", noise.slicer_jitter_s * 1e12);
+    figure(out, "transmitter_jitter_ps", noise.transmitter_jitter_s * 1e12);
+
+    out << "# bathtub on the " << channel << " channel at the trained codes: phase in UI from the slicer's phase, and "
+        << "the log10 of the error rate that the statistical eye estimates there, floored at -40; not a measured "
+           "rate\n";
     figure(out, "bathtub_steps", steps);
-    size_t lowest = 0;
-    for (size_t k = 0; k < tub.phase_ui.size(); ++k) {
-        figure(out, "bathtub_phase_ui_" + std::to_string(k), tub.phase_ui[k]);
-        figure(out, "bathtub_log10_ber_" + std::to_string(k), tub.log10_ber[k]);
-        if (tub.log10_ber[k] < tub.log10_ber[lowest])
-            lowest = k;
+    bool floored = false;
+    for (size_t k = 0; k < eye.tub.phase_ui.size(); ++k) {
+        figure(out, "bathtub_phase_ui_" + std::to_string(k), eye.tub.phase_ui[k]);
+        figure(out, "bathtub_log10_ber_" + std::to_string(k), floored_log10(eye.tub.log10_ber[k]));
+        floored = floored || eye.tub.log10_ber[k] < stat_floor_log10;
     }
-    figure(out, "log10_ber", tub.log10_ber[steps / 2]);
-    figure(out, "bathtub_lowest_log10_ber", tub.log10_ber[lowest]);
-    figure(out, "bathtub_lowest_phase_ui", tub.phase_ui[lowest]);
-    if (tub.log10_ber.front() < -12 || tub.log10_ber.back() < -12)
-        out << "# the estimate is still below 1e-12 at an end of the sweep, so the width ends there\n";
-    figure(out, "bathtub_width_1e12_ui", bathtub_width_ui(tub, -12));
-    return cold.done && run.locked ? 0 : 1;
+    if (floored)
+        out << "# every bathtub_log10_ber under -40 is printed as -40\n";
+    figure(out, "bathtub_lowest_phase_ui", (eye.best_time - eye.centre_time) / eye.ui_s);
+    figure(out, "bathtub_width_1e12_ui", eye.width_1e12_ui);
+    figure(out, "bathtub_width_1e15_ui", eye.width_1e15_ui);
+    report_stat_eye(out, eye, noise, cursors, "");
+    return cold.done ? 0 : 1;
+}
+
+int run_worst(const Source& source, const std::string& channel, int post_code, const std::string& path,
+              std::ostream& out)
+{
+    state_assumptions(out, source);
+    ChannelCursors cursors = channel_cursors(source, channel, post_code);
+    const StatNoise noise = stat_noise(source, cursors);
+    StatEye eye = statistical_eye(cursors.at, cursors.centre_time, source.tables.ui_s, noise);
+    WorstSequence worst = worst_sequence(eye.best.windows, eye.best.pre);
+
+    std::ofstream file(path);
+    for (uint8_t bit : worst.bits)
+        file << char('0' + bit);
+    file << "\n";
+    file.close();
+    if (!file)
+        throw Failure(path + ": cannot write the worst-case sequence");
+
+    const std::string phase = number((eye.best_time - eye.centre_time) / eye.ui_s);
+    out << "# worst-case sequence, " << channel << " channel, post code " << post_code << ", at the tables' codes, "
+        << "written to " << path << ": the one's history, the one, the zero's history and the zero, each history "
+        << "oldest first, the bits before n-5 at minus the sign of their cursor for the one and at its sign for "
+           "the zero\n";
+    out << "# the one is bit " << worst.one_index << " (window " << worst.one_window << ", state " << worst.one_state
+        << ") and the zero bit " << worst.zero_index << " (window " << worst.zero_window << ", state "
+        << worst.zero_state << "); the windows are the worst, counted from a word boundary at the first bit, and "
+        << worst.one_pad << " and " << worst.zero_pad << " older bits of the same histories pad the start of each "
+        << "half to put its target there\n";
+    out << "# worst_bits: the sequence's length\n";
+    figure(out, "worst_bits", double(worst.bits.size()));
+    out << "# worst_cursors: J, the smallest index beyond which the sum of |h_j| is under 2 mV\n";
+    figure(out, "worst_cursors", worst.cursors);
+    const std::string basis = "noise-free, at the best phase of the statistical eye (" + phase +
+                              " UI from the slicer's phase), from the threshold 0, the bits before and after the "
+                              "sequence taken as zeros";
+    out << "# worst_one_mv: the one's sample on the sequence, " << basis << "\n";
+    figure(out, "worst_one_mv", worst.one * 1e3);
+    out << "# worst_zero_mv: the zero's sample on the sequence, " << basis << "\n";
+    figure(out, "worst_zero_mv", worst.zero * 1e3);
+    out << "# worst_eye_mv: worst_one_mv less worst_zero_mv, the model's worst-case eye on the sequence; every cursor "
+        << "at its worst sign gives " << number(eye.worst_eye * 1e3) << " mV there\n";
+    figure(out, "worst_eye_mv", (worst.one - worst.zero) * 1e3);
+    return 0;
 }
 
 int run_sweep(const Source& source, const std::string& channel, std::ostream& out)
@@ -488,14 +632,20 @@ int run_bench(const Source& source, long bits, std::ostream& out)
         pd = cold.pd_code;
         if (channel == "long") {
             PrbsRun run = prbs_run(lane, bits, 31);
-            out << "# PRBS-31 on the long channel at the trained codes: eye from noise-free samples, the rate an "
-                   "estimate at the stated noise and jitter\n";
+            out << "# PRBS-31 on the long channel at the trained codes: eye from noise-free samples of "
+                << run.bits << " bits of PRBS-31 at the slicer's phase\n";
             figure(out, "bits_long", run.bits);
             figure(out, "eye_height_long_mv", run.eye.height * 1e3);
             figure(out, "eye_width_long_ui", run.eye.width_ui);
-            figure(out, "log10_ber_long", run.eye.log10_ber);
             figure(out, "vs_ripple_long_mv", run.ripple_v * 1e3);
             pass = pass && run.locked;
+
+            Driver driver(source.tables);
+            ChannelCursors cursors = channel_cursors(source, channel, run.post_code,
+                                                     driver.swing_ratio(warm.pu_code, warm.pd_code));
+            const StatNoise noise = stat_noise(source, cursors);
+            report_stat_eye(out, statistical_eye(cursors.at, cursors.centre_time, source.tables.ui_s, noise), noise,
+                            cursors, "_long");
         }
     }
     figure(out, "pu_code", pu);

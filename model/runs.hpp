@@ -2,6 +2,7 @@
 
 #include "ideal.hpp"
 #include "lane.hpp"
+#include "stateye.hpp"
 
 #include <iosfwd>
 #include <map>
@@ -48,8 +49,28 @@ int run_calibration(const Source& source, std::ostream& out);
 int run_training(const Source& source, const std::string& channel, std::ostream& out,
                  const std::string& trace_path = "", int start_post_code = 0);
 int run_prbs(const Source& source, const std::string& channel, long bits, int poly, std::ostream& out);
-// cold training, a PRBS run at the trained codes, and the estimate across one UI of sampling phase
-int run_bathtub(const Source& source, const std::string& channel, long bits, int poly, int steps, std::ostream& out);
+
+// the cursors of a channel at a post code, the far-end swing scaled by `ratio`, around the phase
+// that the lane's slicer takes
+struct ChannelCursors {
+    CursorsAt at;
+    double centre_time = 0;
+    double transmitter_jitter_s = 0;
+    std::string jitter_source;
+};
+
+ChannelCursors channel_cursors(const Source& source, const std::string& channel, int post_code, double ratio = 1);
+StatNoise stat_noise(const Source& source, const ChannelCursors& cursors);
+// the statistical eye's figures, each after a comment that states its assumptions; suffix ends
+// every name (for example "_long")
+void report_stat_eye(std::ostream& out, const StatEye& eye, const StatNoise& noise, const ChannelCursors& cursors,
+                     const std::string& suffix);
+
+// cold training, and the statistical eye at the trained codes across one UI of sampling phase
+int run_bathtub(const Source& source, const std::string& channel, int steps, std::ostream& out);
+// the worst-case sequence of a channel at a post code, written to path as the lane's bits
+int run_worst(const Source& source, const std::string& channel, int post_code, const std::string& path,
+              std::ostream& out);
 int run_sweep(const Source& source, const std::string& channel, std::ostream& out);
 int run_bench(const Source& source, long bits, std::ostream& out);
 
