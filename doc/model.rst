@@ -97,12 +97,167 @@ right side of zero and sigma_k^2 = sigma_n^2 + (sigma_j y'_k)^2. It is printed a
      - 1
      - ``--seed``
 
-The bathtub repeats the estimate with the slicer's phase moved across one UI, on the same symbols
-and bits. Its width at 1e-12 is the span of phase around the lowest estimate over which the
-estimate stays below -12, each crossing interpolated linearly in log10 between the swept phases.
-A width that reaches an end of the sweep is cut there, and the output says so. The phase is counted
-from the slicer's phase, which is chosen by the worst-case eye and need not be the middle of the
-bathtub.
+The model bench and the bathtub take their rate from the statistical eye below, and ``prbs``
+keeps the estimate over its own bits.
+
+Statistical eye
+~~~~~~~~~~~~~~~
+
+The sample of bit n, taken at time t after its launch, is written from the cursors of its
+serialiser window w (the position of the bit in its byte, modulo 4) as
+
+.. math::
+
+   y = c_w + \sum_{j \ge 0} h_{w,j} d_{n-j} + r_w(s) + \sum_{m \ge 1} p_m d_{n+m}
+
+with every d either +1 or -1, s the state of the last five bits (bit i of s is set when
+d_{n-i} = +1), r_w(s) what the transitions inside those bits add beyond the linear cursors, and
+p_m the later bits' cursors. The state's own part is
+
+.. math::
+
+   \mu_{w,s} = c_w + \sum_{i=0}^{4} h_{w,i} d_{n-i} + r_w(s)
+
+and the rest, X_w, is the sum of h_{w,j} d_{n-j} over j >= 5 and of every p_m d_{n+m}, with every
+bit equally likely to be either. Its distribution P_w is built by convolution on a grid of
+0.01 mV: starting from a unit mass at zero, each cursor a moves half the mass by +a and half by -a.
+A shift that falls between grid points is split between the two points around it in proportion,
+which keeps the mean exact and widens the distribution by at most one grid step a cursor.
+
+Noise and jitter are Gaussian. The slicer's jitter sigma_s and the transmitter's random jitter
+sigma_t add in quadrature and act through the slope of the state's own part:
+
+.. math::
+
+   \sigma_{w,s}^2 = \sigma_n^2 + (\sigma_s^2 + \sigma_t^2) \left(\frac{d\mu_{w,s}}{dt}\right)^2
+
+This is an approximation, because the slopes of the cursors in X_w are left out. The 32 states of
+each of the 4 windows are taken as equally likely, and the estimate is the mean over those 128
+and over the distribution:
+
+.. math::
+
+   \mathrm{BER}(t) = \frac{1}{128} \sum_{w,s} \sum_k P_w(x_k)\, Q\!\left(\frac{\pm(\mu_{w,s} + x_k)}{\sigma_{w,s}}\right)
+
+with the plus sign for a one (d_n = +1) and the minus sign for a zero, so that the argument is
+the margin from the slicer's threshold at zero. The sums are taken in logs, so that a deep eye
+does not underflow, and the printed log10 is floored at -40 because smaller figures mean nothing.
+The output says when a figure is floored and gives the estimate before the floor.
+
+The rate is swept from half a UI before to half a UI after the slicer's phase (the phase that the
+lane's slicer takes for the post code) in steps of 1/64 UI. The best phase is the phase of the
+lowest rate, and every other figure is taken there. The eye width at 1e-12 or 1e-15 is the span of
+phase around the best phase over which log10 BER stays below the target, each crossing
+interpolated linearly in log10 between swept phases. A width that reaches an end of the sweep is
+cut there, and the output says so. The eye height at a probability P is v_1 - v_0, where the one
+rail's lower contour v_1 and the zero rail's upper contour v_0 solve
+
+.. math::
+
+   \frac{1}{64} \sum_{w,\,s\ \mathrm{one}} \sum_k P_w(x_k)\, Q\!\left(\frac{\mu_{w,s} + x_k - v_1}{\sigma_{w,s}}\right) = P,
+   \qquad
+   \frac{1}{64} \sum_{w,\,s\ \mathrm{zero}} \sum_k P_w(x_k)\, Q\!\left(\frac{v_0 - \mu_{w,s} - x_k}{\sigma_{w,s}}\right) = P
+
+each found by bisection. The worst-case eye is noise-free: the lowest one, the minimum over the
+one states and windows of mu_{w,s} - T_w, less the highest zero, the maximum over the zero states
+and windows of mu_{w,s} + T_w, where T_w is the sum of every |h_{w,j}| for j >= 5 and every |p_m|.
+
+The cursors are those of the far-end pulse response at the post code k, scaled by the driver's
+swing ratio at the trim codes in use: h_j = g(t + jT) and p_m = g(t - mT), with
+g(t) = ((64 - k) h(t) - k h(t - T)) / 64, c the level with every symbol at zero, and r = 0. The
+pulse tables carry no edge table, so these cursors are the same in every window and the
+transmitter's random jitter is 0. The Vs ripple is left out.
+
+.. list-table:: Assumptions of the statistical eye
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+     - Option
+   * - noise at the slicer
+     - 1 mV rms
+     - ``--noise-mv``
+   * - slicer's random jitter
+     - 0.625 ps rms (0.01 UI at 16 Gb/s)
+     - ``--jitter-ps``
+   * - transmitter's random jitter
+     - 0 with pulse tables
+     -
+   * - states
+     - 32 in each of 4 windows, equally likely
+     -
+   * - grid of the convolution
+     - 0.01 mV
+     -
+   * - phase step
+     - 1/64 UI
+     - ``--steps`` (bathtub only)
+   * - floor of log10 BER
+     - -40
+     -
+
+Every figure is printed after a comment line that states these assumptions, with the number of
+cursors convolved and their span.
+
+.. list-table:: Figures of the model bench (long channel, trained codes)
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - log10_ber_long
+     - log10 BER at the best phase, floored at -40
+   * - eye_height_1e12_long_mv, eye_height_1e15_long_mv
+     - v_1 - v_0 at 1e-12 and 1e-15, mV
+   * - eye_width_1e12_long_ui, eye_width_1e15_long_ui
+     - span of phase below 1e-12 and 1e-15, UI
+   * - worst_eye_long_mv
+     - worst-case eye at the best phase, mV
+
+The bench's eye_height_long_mv and eye_width_long_ui stay the noise-free eye of its PRBS-31 run.
+``tx_model bathtub`` trains cold and prints log10 BER at every swept phase (``bathtub_phase_ui_K``
+and ``bathtub_log10_ber_K``, floored at -40), the best phase (``bathtub_lowest_phase_ui``) and both
+widths, then the figures above without the suffix.
+
+Worst-case sequence
+~~~~~~~~~~~~~~~~~~~
+
+``tx_model worst --channel CH --post-code K --out FILE`` writes the worst history for a one and
+for a zero at the tables' codes, at the best phase of the statistical eye. The one's state and
+window are those of the lowest one in the worst-case eye, and the zero's those of the highest zero.
+The history reaches back to J, the smallest index for which the sum of |h_j| over j > J is under
+2 mV. Bit n-i for i < 5 comes from the state, and bit n-j for j from 5 to J is the one whose d is
+minus the sign of h_j for the one, and the sign of h_j for the zero (a zero when h_j is zero).
+
+The file holds one line of the characters 0 and 1, as ``tx_model lane --bits`` reads it: the one's
+history oldest first, the one, the zero's history oldest first, the zero. The lane's bits start on
+a word boundary, so a target's window is its index modulo 4. Each half is therefore padded at its
+start with the older bits of its own history (j = J + 1 and on, by the same rule) until its target
+falls in its window, and the output gives both pads. The later bits' cursors are not part of a
+history: each target's sample takes the sequence's own next bits, and the output states how much
+those bits favour each target against their worst signs. The one is followed by the zero's
+history, so on a channel whose tail is positive the next bits are ones and lift the one. On the
+ideal blocks' long channel at post code 21 the first later cursor is about 6 mV, and the
+sequence's eye (101 mV) lies 28 mV above its value with every later bit at its worst sign
+(``tx_model worst --ideal --channel long --post-code 21``, model, ideal blocks).
+
+.. list-table:: Figures of ``tx_model worst``
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - worst_bits
+     - length of the sequence
+   * - worst_cursors
+     - J
+   * - worst_one_mv, worst_zero_mv
+     - noise-free samples of the two targets on the sequence, from the threshold, with the bits
+       before and after the sequence taken as zeros
+   * - worst_eye_mv
+     - worst_one_mv - worst_zero_mv, the model's worst-case eye on the sequence
+
+The tail beyond J and the later bits make worst_eye_mv differ from the worst-case eye of the
+statistical eye by up to twice their sum. The model's eye on the sequence as the lane sends it is
+``tx_model lane --bits FILE``.
 
 Tables from ngspice
 -------------------

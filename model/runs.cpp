@@ -596,6 +596,12 @@ int run_worst(const Source& source, const std::string& channel, int post_code, c
     figure(out, "worst_one_mv", worst.one * 1e3);
     out << "# worst_zero_mv: the zero's sample on the sequence, " << basis << "\n";
     figure(out, "worst_zero_mv", worst.zero * 1e3);
+    double later = 0;
+    for (double value : eye.best.pre)
+        later += std::abs(value);
+    out << "# the " << eye.best.pre.size() << " later bits' cursors act on each target through the sequence's own "
+        << "next bits; at their worst signs they would lower the one by " << number((worst.one_later + later) * 1e3)
+        << " mV and raise the zero by " << number((later - worst.zero_later) * 1e3) << " mV\n";
     out << "# worst_eye_mv: worst_one_mv less worst_zero_mv, the model's worst-case eye on the sequence; every cursor "
         << "at its worst sign gives " << number(eye.worst_eye * 1e3) << " mV there\n";
     figure(out, "worst_eye_mv", (worst.one - worst.zero) * 1e3);

@@ -375,16 +375,24 @@ double sample_on(const EdgeCursors& cursors, const std::vector<uint8_t>& bits, l
     if (index < 0 || index >= long(bits.size()))
         throw Failure("sample of bit " + std::to_string(index) + " outside the sequence");
     auto symbol_at = [&](long n) { return n >= 0 && n < long(bits.size()) && bits[n] ? 1 : -1; };
-    double y = cursors.offset;
+    double y = cursors.offset + later_part(bits, index, pre);
     for (size_t j = 0; j < cursors.h.size(); ++j)
         y += cursors.h[j] * symbol_at(index - long(j));
-    for (size_t m = 0; m < pre.size(); ++m)
-        y += pre[m] * symbol_at(index + 1 + long(m));
     int state = 0;
     for (int i = 0; i < 5; ++i)
         if (symbol_at(index - i) > 0)
             state |= 1 << i;
     return y + cursors.recent[state];
+}
+
+double later_part(const std::vector<uint8_t>& bits, long index, const std::vector<double>& pre)
+{
+    double y = 0;
+    for (size_t m = 0; m < pre.size(); ++m) {
+        const long n = index + 1 + long(m);
+        y += pre[m] * (n < long(bits.size()) && bits[n] ? 1 : -1);
+    }
+    return y;
 }
 
 WorstSequence worst_sequence(const WindowCursors& windows, const std::vector<double>& pre, double tail_v)
@@ -437,6 +445,8 @@ WorstSequence worst_sequence(const WindowCursors& windows, const std::vector<dou
 
     sequence.one = sample_on(one, sequence.bits, sequence.one_index, pre);
     sequence.zero = sample_on(zero, sequence.bits, sequence.zero_index, pre);
+    sequence.one_later = later_part(sequence.bits, sequence.one_index, pre);
+    sequence.zero_later = later_part(sequence.bits, sequence.zero_index, pre);
     return sequence;
 }
 

@@ -100,6 +100,7 @@ struct WorstSequence {
     int one_state = 0, zero_state = 0;
     int one_pad = 0, zero_pad = 0;
     double one = 0, zero = 0;  // the targets' samples on the sequence, from the threshold
+    double one_later = 0, zero_later = 0;  // what the later bits add to each
 };
 
 constexpr double worst_tail_v = 2e-3;
@@ -111,6 +112,7 @@ WorstSequence worst_sequence(const WindowCursors& windows, const std::vector<dou
 // sequence are zeros
 double sample_on(const EdgeCursors& cursors, const std::vector<uint8_t>& bits, long index,
                  const std::vector<double>& pre = {});
+double later_part(const std::vector<uint8_t>& bits, long index, const std::vector<double>& pre);
 
 // the later bits' cursors of a far-end pulse response at a post code, from the sample time back to
 // the pulse's start

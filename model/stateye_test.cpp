@@ -216,6 +216,8 @@ TEST_CASE("the later bits' cursors join the earlier ones in the convolution and 
     CHECK(text_of(worst.bits) == "000" "0100010" "1" "1" "1011101" "0");
     CHECK(worst.one == doctest::Approx(0.0366));
     CHECK(worst.zero == doctest::Approx(-0.0376));
+    CHECK(worst.one_later == doctest::Approx(0.002));
+    CHECK(worst.zero_later == doctest::Approx(-0.002));
     CHECK(!failure_of([] { worst_sequence(worked(0, 0), {std::nan("")}); }).empty());
     CHECK(!failure_of([&] { stat_log10_ber(windows, noise, {0.001, INFINITY}); }).empty());
 }
