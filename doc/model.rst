@@ -506,17 +506,23 @@ figures carry the failure (below).
    * - ``prbs --channel C [--bits N] [--poly 7|31]``
      - cold training, then N bits (default 1e6) of PRBS at the trained codes: bits,
        eye_height_mv, eye_width_ui, log10_ber, vs_ripple_mv, checker_errors, run_seconds
-   * - ``bathtub --channel C [--bits N] [--poly 7|31] [--steps N]``
-     - cold training and N bits of PRBS as ``prbs`` runs them, then the error-rate estimate at
-       steps + 1 phases from -0.5 to +0.5 UI around the slicer's phase (default 64 steps, even):
-       noise_mv, jitter_ps, bathtub_phase_ui_K and bathtub_log10_ber_K, log10_ber at the slicer's
-       phase, bathtub_lowest_log10_ber and bathtub_lowest_phase_ui, bathtub_width_1e12_ui
+   * - ``bathtub --channel C [--steps N]``
+     - cold training, then the statistical eye at the trained codes at steps + 1 phases from -0.5
+       to +0.5 UI around the slicer's phase (default 64 steps, even): noise_mv, jitter_ps (both
+       jitters in quadrature), slicer_jitter_ps, transmitter_jitter_ps, bathtub_phase_ui_K and
+       bathtub_log10_ber_K, bathtub_lowest_phase_ui, bathtub_width_1e12_ui,
+       bathtub_width_1e15_ui, and the statistical eye's figures at the best phase
    * - ``sweep --channel C``
      - eye_mv_0 to eye_mv_23 and best_post_code
    * - ``bench [--bits N]``
      - both channels: train_{cold,warm}_{short,long}_us and their end reasons and post codes,
-       PRBS-31 on the long channel with log10_ber_long, eye_height_long_mv, eye_width_long_ui,
-       vs_ripple_long_mv, and the trim codes
+       PRBS-31 on the long channel with eye_height_long_mv, eye_width_long_ui and
+       vs_ripple_long_mv, the statistical eye at the trained codes on the long channel
+       (log10_ber_long, eye_height_1e12_long_mv, eye_width_1e12_long_ui, eye_height_1e15_long_mv,
+       eye_width_1e15_long_ui, worst_eye_long_mv), and the trim codes
+   * - ``worst --channel C --post-code N --out FILE``
+     - the worst-case sequence at the tables' codes, written to FILE: worst_bits, worst_cursors,
+       worst_one_mv, worst_zero_mv, worst_eye_mv
    * - ``logic``
      - the logic bench below, ideal blocks
    * - ``tables --out FOLDER``
@@ -584,7 +590,7 @@ Make targets
        doc/train_K.png with the post code, the presets' counts and the refinement's post sums
        against time
    * - ``make bathtub CORNER=K CHANNEL=C``
-     - the tables as for ``make model``, then ``bathtub`` with 1e6 bits and 64 steps;
+     - the tables as for ``make model``, then ``bathtub`` with 64 steps;
        runs/bathtub_K_C.txt holds the output with model_cpu_seconds and tables_cpu_s, and
        doc/bathtub_K_C.png the plot
    * - ``make model-bench CORNER=K``
