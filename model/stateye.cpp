@@ -48,7 +48,7 @@ struct LogSum {
     double value() const { return sum > 0 ? largest + std::log(sum) : -std::numeric_limits<double>::infinity(); }
 };
 
-// the earlier cursors' distribution as logs, over its occupied bins only
+// the other bits' distribution as logs, over its occupied bins only
 struct LogIsi {
     double grid = 0;
     long origin = 0, low = 0, high = -1;
