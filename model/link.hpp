@@ -1,5 +1,6 @@
 #pragma once
 
+#include "edges.hpp"
 #include "tables.hpp"
 
 #include <array>
@@ -104,6 +105,16 @@ private:
     std::map<std::pair<int, int>, double> swings;
 };
 
+// what a recorded run needs to add each sample's own edges: the steps, the table, the post code,
+// the amplitude of each recorded bit and the window of the first
+struct EdgeRun {
+    const FarEndSteps* steps = nullptr;
+    const EdgeTable* table = nullptr;
+    int code = 0;
+    int first_window = 0;
+    std::vector<double> amplitudes;
+};
+
 struct Sample {
     long index = 0;
     double y = 0;
@@ -123,8 +134,11 @@ public:
     bool record = false;
     std::vector<double> sent_symbols;
     std::vector<uint8_t> sent_bits;
+    std::vector<double> sent_amplitudes;
+    EdgeRun recorded_edges(int code) const;
 
     const Pulse& pulse() const { return response; }
+    const FarEndSteps& steps() const { return far; }
     double cursor_time(int code) { return taps_for(code).cursor_time; }
     double ripple() const { return ripple_high - ripple_low; }
     void restart_ripple() { ripple_from = count + ripple_lead_in; }
@@ -134,19 +148,25 @@ public:
 
 private:
     const Taps& taps_for(int code);
+    const std::array<EdgeCursors, 4>& edges_for(int code);
 
     const Tables& tables;
+    FarEndSteps far;
     Pulse response;
     Noise noise;
     Driver driver;
     Supply supply;
     std::mt19937_64 generator;
     std::map<int, Taps> taps;
+    std::map<int, std::array<EdgeCursors, 4>> edges;
     int pre = 0, length = 0;
     std::vector<double> history;  // each symbol twice, so that the newest `length` lie in one run
     int newest = 0;
     int bits[3] = {0, 0, 0};
+    std::vector<uint8_t> main_bits;  // ring of the newest bits, zeros before the first
+    std::vector<double> amplitudes;  // and the amplitude that each went out at
     long count = 0;
+    long record_start = 0;
     long ripple_from = ripple_lead_in;
     double ripple_low = 0, ripple_high = 0;
 };
@@ -168,14 +188,17 @@ struct RunSpan {
 
 RunSpan run_span(const Pulse& pulse, size_t symbols, long lead_in);
 
+// with edges given, each sample adds its own edge correction at the taps' cursor time
 std::vector<double> samples_at(const Taps& taps, const std::vector<double>& symbols, long first, long last,
-                               bool slopes = false);
+                               bool slopes = false, const EdgeRun* edges = nullptr,
+                               const std::vector<uint8_t>* bits = nullptr);
 double eye_height(const std::vector<double>& y, const std::vector<uint8_t>& bits, long first);
 // mean over the bits of Q(margin / sigma), as its log10; dy is the slope of each sample
 double estimate_log10_ber(const std::vector<double>& y, const std::vector<double>& dy,
                           const std::vector<uint8_t>& bits, long first, const Noise& noise);
 RunEye analyse_run(const Pulse& pulse, double cursor_time, const std::vector<double>& symbols,
-                   const std::vector<uint8_t>& bits, long lead_in, const Noise& noise);
+                   const std::vector<uint8_t>& bits, long lead_in, const Noise& noise,
+                   const EdgeRun* edges = nullptr);
 
 // the estimate at phases from -0.5 to +0.5 UI around the slicer's cursor time, in `steps` equal steps
 struct Bathtub {
@@ -183,7 +206,8 @@ struct Bathtub {
 };
 
 Bathtub bathtub(const Pulse& pulse, double cursor_time, const std::vector<double>& symbols,
-                const std::vector<uint8_t>& bits, long lead_in, const Noise& noise, int steps);
+                const std::vector<uint8_t>& bits, long lead_in, const Noise& noise, int steps,
+                const EdgeRun* edges = nullptr);
 
 // span of phase around the lowest point over which the estimate stays below target, the crossings
 // interpolated linearly between phases

@@ -433,6 +433,10 @@ void scale_cursors(EdgeCursors& cursors, double ratio)
         value *= ratio;
     for (double& value : cursors.recent_slope)
         value *= ratio;
+    for (double& value : cursors.ahead)
+        value *= ratio;
+    for (double& value : cursors.dahead)
+        value *= ratio;
 }
 
 int sweep_steps(const StatEye& eye) { return int(eye.tub.phase_ui.size()) - 1; }
@@ -443,19 +447,20 @@ ChannelCursors channel_cursors(const Source& source, const std::string& channel,
 {
     if (!(ratio > 0) || !std::isfinite(ratio))
         throw Failure("the swing ratio must be above zero");
-    auto pulse = std::make_shared<Pulse>(source.tables.pulse(channel));
+    const Tables& tables = source.tables;
+    auto steps = std::make_shared<FarEndSteps>(tables.steps, tables.channel(channel), tables.ui_s);
+    auto edges = std::make_shared<EdgeTable>(tables.edges);
     ChannelCursors cursors;
-    cursors.centre_time = best_phase(*pulse, post_code).cursor_time;
-    cursors.transmitter_jitter_s = 0;
-    cursors.jitter_source = "0 ps rms, because the pulse tables carry no edge table; the cursors are the pulse "
-                            "table's, linear";
-    cursors.at = [pulse, post_code, ratio](double time) {
-        SampleCursors sample = linear_cursors(*pulse, post_code, time);
-        for (EdgeCursors& window : sample.windows)
-            scale_cursors(window, ratio);
-        for (double& value : sample.pre)
-            value *= ratio;
-        return sample;
+    cursors.centre_time = best_phase(Pulse(tables.pulse(channel)), post_code).cursor_time;
+    cursors.transmitter_jitter_s = tables.edges.random_jitter_s;
+    cursors.jitter_source = "the edge table's residual (" + tables.edges.path + ")";
+    cursors.at = [steps, edges, post_code, ratio](double time) {
+        WindowCursors windows;
+        for (int w = 0; w < 4; ++w) {
+            windows[w] = edge_cursors(*steps, *edges, post_code, time, w);
+            scale_cursors(windows[w], ratio);
+        }
+        return windows;
     };
     return cursors;
 }
@@ -474,44 +479,45 @@ void report_stat_eye(std::ostream& out, const StatEye& eye, const StatNoise& noi
 {
     const int steps = sweep_steps(eye);
     const std::string basis = "(128 states, cursors 5 to " + std::to_string(eye.cursors - 1) + " and " +
-                              std::to_string(eye.later) + " later bits convolved on a 0.01 mV grid over +-" + number(eye.isi_span_v * 1e3) + " mV, noise " +
-                              number(noise.sigma_v * 1e3) + " mV rms, jitter " +
-                              number(noise.slicer_jitter_s * 1e12) + " and " +
+                              std::to_string(eye.later) + " later bits convolved on a 0.01 mV grid over +-" +
+                              number(eye.isi_span_v * 1e3) + " mV, noise " + number(noise.sigma_v * 1e3) +
+                              " mV rms, jitter " + number(noise.slicer_jitter_s * 1e12) + " and " +
                               number(noise.transmitter_jitter_s * 1e12) + " ps rms, floor 1e-40)";
-    out << "# statistical eye at post code " << eye.best.windows[0].code << ", at the best phase "
+    out << "# statistical eye at post code " << eye.best[0].code << ", at the best phase "
         << number((eye.best_time - eye.centre_time) / eye.ui_s) << " UI from the slicer's phase, swept in 1/" << steps
         << " UI steps. The 32 states of the last five bits in each of the 4 serialiser windows are enumerated, "
         << "each of the 128 equally likely, and cursors 5 to " << eye.cursors - 1 << " and the cursors of the "
-        << eye.later << " later bits are convolved over random data on a 0.01 mV grid. Gaussian noise " << number(noise.sigma_v * 1e3)
-        << " mV rms at the slicer. Gaussian jitter in quadrature: the slicer's " << number(noise.slicer_jitter_s * 1e12)
-        << " ps rms and the transmitter's random jitter " << cursors.jitter_source << "; "
+        << eye.later << " later bits are convolved over random data on a 0.01 mV grid. Gaussian noise "
+        << number(noise.sigma_v * 1e3) << " mV rms at the slicer. Gaussian jitter in quadrature: the slicer's "
+        << number(noise.slicer_jitter_s * 1e12) << " ps rms and the transmitter's random jitter "
+        << number(noise.transmitter_jitter_s * 1e12) << " ps rms, " << cursors.jitter_source << ", "
         << number(noise.jitter_s() * 1e12) << " ps rms in all\n";
-    out << "# the jitter acts through the slope of each state's sample, an approximation that leaves out the earlier "
-           "cursors' slopes; the Vs ripple is left out\n";
+    out << "# the jitter acts through the slope of each state's sample, an approximation that leaves out the slopes "
+           "of the cursors convolved; the Vs ripple is left out\n";
 
-    out << "# log10_ber" << suffix << ": the mean over states and earlier cursors of Q(margin / sigma) at the "
-        << "threshold 0, floored at -40 " << basis << "\n";
+    out << "# log10_ber" << suffix << ": the mean over the states and the convolved cursors of Q(margin / sigma) at "
+        << "the threshold 0, floored at -40 " << basis << "\n";
     if (eye.log10_ber < stat_floor_log10)
         out << "# log10_ber" << suffix << " is floored: the estimate is " << number(eye.log10_ber) << "\n";
     figure(out, "log10_ber" + suffix, floored_log10(eye.log10_ber));
 
     for (int exponent : {12, 15}) {
         const std::string tag = "1e-" + std::to_string(exponent);
-        out << "# eye_height_1e" << exponent << suffix << "_mv: the one rail's lower contour less the zero rail's upper "
-            << "contour, each where its own rail's share beyond it is " << tag << " " << basis << "\n";
-        figure(out, "eye_height_1e" + std::to_string(exponent) + suffix + "_mv", (exponent == 12 ? eye.height_1e12 : eye.height_1e15) * 1e3);
-        out << "# eye_width_1e" << exponent << suffix << "_ui: the span of phase around the best over which the estimate "
-            << "stays below " << tag << ", interpolated in log10 between phases 1/" << steps << " UI apart " << basis
-            << "\n";
+        const std::string height = "eye_height_1e" + std::to_string(exponent) + suffix + "_mv";
+        const std::string width = "eye_width_1e" + std::to_string(exponent) + suffix + "_ui";
+        out << "# " << height << ": the one rail's lower contour less the zero rail's upper contour, each where its "
+            << "own rail's share beyond it is " << tag << " " << basis << "\n";
+        figure(out, height, (exponent == 12 ? eye.height_1e12 : eye.height_1e15) * 1e3);
+        out << "# " << width << ": the span of phase around the best over which the estimate stays below " << tag
+            << ", interpolated in log10 between phases 1/" << steps << " UI apart " << basis << "\n";
         if (eye.tub.log10_ber.front() < -exponent || eye.tub.log10_ber.back() < -exponent)
             out << "# the estimate is still below " << tag << " at an end of the sweep, so the width ends there\n";
-        figure(out, "eye_width_1e" + std::to_string(exponent) + suffix + "_ui", exponent == 12 ? eye.width_1e12_ui : eye.width_1e15_ui);
+        figure(out, width, exponent == 12 ? eye.width_1e12_ui : eye.width_1e15_ui);
     }
 
     out << "# worst_eye" << suffix << "_mv: noise-free at the best phase, every cursor from 5 on and every later "
-        << "bit's at its worst sign, "
-        << "and each rail in its worst state and window; lowest one " << number(eye.worst_one * 1e3)
-        << " mV, highest zero " << number(eye.worst_zero * 1e3) << " mV\n";
+        << "bit's at its worst sign, and each rail in its worst state and window; lowest one "
+        << number(eye.worst_one * 1e3) << " mV, highest zero " << number(eye.worst_zero * 1e3) << " mV\n";
     figure(out, "worst_eye" + suffix + "_mv", eye.worst_eye * 1e3);
 }
 
@@ -565,7 +571,7 @@ int run_worst(const Source& source, const std::string& channel, int post_code, c
     ChannelCursors cursors = channel_cursors(source, channel, post_code);
     const StatNoise noise = stat_noise(source, cursors);
     StatEye eye = statistical_eye(cursors.at, cursors.centre_time, source.tables.ui_s, noise);
-    WorstSequence worst = worst_sequence(eye.best.windows, eye.best.pre);
+    WorstSequence worst = worst_sequence(eye.best);
 
     std::ofstream file(path);
     for (uint8_t bit : worst.bits)
@@ -596,12 +602,16 @@ int run_worst(const Source& source, const std::string& channel, int post_code, c
     figure(out, "worst_one_mv", worst.one * 1e3);
     out << "# worst_zero_mv: the zero's sample on the sequence, " << basis << "\n";
     figure(out, "worst_zero_mv", worst.zero * 1e3);
-    double later = 0;
-    for (double value : eye.best.pre)
-        later += std::abs(value);
-    out << "# the " << eye.best.pre.size() << " later bits' cursors act on each target through the sequence's own "
-        << "next bits; at their worst signs they would lower the one by " << number((worst.one_later + later) * 1e3)
-        << " mV and raise the zero by " << number((later - worst.zero_later) * 1e3) << " mV\n";
+    auto later_sum = [&](int window) {
+        double sum = 0;
+        for (double value : eye.best[window].ahead)
+            sum += std::abs(value);
+        return sum;
+    };
+    out << "# the " << eye.later << " later bits' cursors act on each target through the sequence's own next bits; "
+        << "at their worst signs they would lower the one by "
+        << number((worst.one_later + later_sum(worst.one_window)) * 1e3) << " mV and raise the zero by "
+        << number((later_sum(worst.zero_window) - worst.zero_later) * 1e3) << " mV\n";
     out << "# worst_eye_mv: worst_one_mv less worst_zero_mv, the model's worst-case eye on the sequence; every cursor "
         << "at its worst sign gives " << number(eye.worst_eye * 1e3) << " mV there\n";
     figure(out, "worst_eye_mv", (worst.one - worst.zero) * 1e3);

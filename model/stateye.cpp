@@ -100,11 +100,9 @@ struct Rails {
     std::vector<LogIsi> distributions;
     std::array<std::array<double, 32>, 4> level{}, sigma{};
 
-    Rails(const WindowCursors& windows, const StatNoise& noise, const std::vector<double>& pre)
+    Rails(const WindowCursors& windows, const StatNoise& noise)
     {
         check_cursors(windows);
-        if (!finite_all(pre))
-            throw Failure("a later bit's cursor is not a finite number");
         if (!(noise.sigma_v > 0) || !std::isfinite(noise.sigma_v) || !std::isfinite(noise.jitter_s()) ||
             noise.slicer_jitter_s < 0 || noise.transmitter_jitter_s < 0)
             throw Failure("the statistical eye needs noise above zero and jitter not below zero");
@@ -114,13 +112,14 @@ struct Rails {
             source[w] = int(distributions.size());
             for (int earlier = 0; earlier < w; ++earlier)
                 if (std::equal(windows[w].h.begin() + 5, windows[w].h.end(), windows[earlier].h.begin() + 5,
-                               windows[earlier].h.end())) {
+                               windows[earlier].h.end()) &&
+                    windows[w].ahead == windows[earlier].ahead) {
                     source[w] = source[earlier];
                     break;
                 }
             if (source[w] == int(distributions.size())) {
                 std::vector<double> earlier(windows[w].h.begin() + 5, windows[w].h.end());
-                earlier.insert(earlier.end(), pre.begin(), pre.end());
+                earlier.insert(earlier.end(), windows[w].ahead.begin(), windows[w].ahead.end());
                 distributions.emplace_back(isi_distribution(earlier, 0));
             }
         }
@@ -153,14 +152,13 @@ struct WorstRails {
     int one_window = 0, zero_window = 0, one_state = 0, zero_state = 0;
 };
 
-WorstRails worst_rails(const WindowCursors& windows, const std::vector<double>& pre)
+// later: whether the later bits count at their worst signs too
+WorstRails worst_rails(const WindowCursors& windows, bool later)
 {
-    if (!finite_all(pre))
-        throw Failure("a later bit's cursor is not a finite number");
     WorstRails worst;
     bool first_one = true, first_zero = true;
     for (int w = 0; w < 4; ++w) {
-        const double tail = tail_sum(windows[w].h, 5) + tail_sum(pre, 0);
+        const double tail = tail_sum(windows[w].h, 5) + (later ? tail_sum(windows[w].ahead, 0) : 0);
         for (int s = 0; s < 32; ++s) {
             const double level = state_level(windows[w], s);
             if (s & 1) {
@@ -238,8 +236,11 @@ void check_cursors(const EdgeCursors& cursors)
         throw Failure(where + ": fewer than five cursors");
     if (cursors.dh.size() != cursors.h.size())
         throw Failure(where + ": the slopes and the cursors differ in length");
+    if (cursors.dahead.size() != cursors.ahead.size())
+        throw Failure(where + ": the later bits' slopes and cursors differ in length");
     if (!std::isfinite(cursors.time) || !std::isfinite(cursors.offset) || !finite_all(cursors.h) ||
-        !finite_all(cursors.dh) || !finite_all(cursors.recent) || !finite_all(cursors.recent_slope))
+        !finite_all(cursors.dh) || !finite_all(cursors.ahead) || !finite_all(cursors.dahead) ||
+        !finite_all(cursors.recent) || !finite_all(cursors.recent_slope))
         throw Failure(where + ": a value is not a finite number");
     if (cursors.window < 0 || cursors.window > 3)
         throw Failure(where + ": the window must lie between 0 and 3");
@@ -271,26 +272,25 @@ double state_slope(const EdgeCursors& cursors, int state)
     return slope;
 }
 
-double stat_log10_ber(const WindowCursors& windows, const StatNoise& noise, const std::vector<double>& pre)
+double stat_log10_ber(const WindowCursors& windows, const StatNoise& noise)
 {
-    Rails rails(windows, noise, pre);
+    Rails rails(windows, noise);
     LogSum total;
     total.add(rails.log_rail(0, true));
     total.add(rails.log_rail(0, false));
     return (total.value() - std::log(2.0)) / ln10;
 }
 
-double rail_contour(const WindowCursors& windows, const StatNoise& noise, bool one, double log10_probability,
-                    const std::vector<double>& pre)
+double rail_contour(const WindowCursors& windows, const StatNoise& noise, bool one, double log10_probability)
 {
     if (!(log10_probability < 0))
         throw Failure("a contour needs a probability below 1");
-    Rails rails(windows, noise, pre);
+    Rails rails(windows, noise);
     const double target = log10_probability * ln10;
 
     double reach = 0, lowest = 0, highest = 0, widest = 0;
     for (int w = 0; w < 4; ++w) {
-        reach = std::max(reach, tail_sum(windows[w].h, 5) + tail_sum(pre, 0));
+        reach = std::max(reach, tail_sum(windows[w].h, 5) + tail_sum(windows[w].ahead, 0));
         for (int s = 0; s < 32; ++s) {
             lowest = std::min(lowest, rails.level[w][s]);
             highest = std::max(highest, rails.level[w][s]);
@@ -312,10 +312,10 @@ double rail_contour(const WindowCursors& windows, const StatNoise& noise, bool o
     return 0.5 * (low + high);
 }
 
-double worst_case_eye(const WindowCursors& windows, const std::vector<double>& pre)
+double worst_case_eye(const WindowCursors& windows)
 {
     check_cursors(windows);
-    WorstRails worst = worst_rails(windows, pre);
+    WorstRails worst = worst_rails(windows, true);
     return worst.one - worst.zero;
 }
 
@@ -333,11 +333,11 @@ StatEye statistical_eye(const CursorsAt& cursors_at, double centre_time, double 
     eye.centre_time = centre_time;
     eye.ui_s = ui_s;
     size_t lowest = 0;
-    std::vector<SampleCursors> sweep;
+    std::vector<WindowCursors> sweep;
     for (int k = 0; k <= steps; ++k) {
         const double phase = double(k) / steps - 0.5;
         sweep.push_back(cursors_at(centre_time + phase * ui_s));
-        const double value = stat_log10_ber(sweep.back().windows, noise, sweep.back().pre);
+        const double value = stat_log10_ber(sweep.back(), noise);
         if (std::isnan(value))
             throw Failure("the statistical eye's rate is not a number at phase " + std::to_string(phase));
         eye.tub.phase_ui.push_back(phase);
@@ -351,31 +351,28 @@ StatEye statistical_eye(const CursorsAt& cursors_at, double centre_time, double 
     eye.log10_ber = eye.tub.log10_ber[lowest];
     eye.width_1e12_ui = bathtub_width_ui(eye.tub, -12);
     eye.width_1e15_ui = bathtub_width_ui(eye.tub, -15);
-    const WindowCursors& best = eye.best.windows;
-    const std::vector<double>& pre = eye.best.pre;
-    eye.height_1e12 = rail_contour(best, noise, true, -12, pre) - rail_contour(best, noise, false, -12, pre);
-    eye.height_1e15 = rail_contour(best, noise, true, -15, pre) - rail_contour(best, noise, false, -15, pre);
-    WorstRails worst = worst_rails(best, pre);
+    const WindowCursors& best = eye.best;
+    eye.height_1e12 = rail_contour(best, noise, true, -12) - rail_contour(best, noise, false, -12);
+    eye.height_1e15 = rail_contour(best, noise, true, -15) - rail_contour(best, noise, false, -15);
+    WorstRails worst = worst_rails(best, true);
     eye.worst_one = worst.one;
     eye.worst_zero = worst.zero;
     eye.worst_eye = worst.one - worst.zero;
     eye.cursors = best[0].h.size();
-    eye.later = pre.size();
-    for (const EdgeCursors& cursors : best)
-        eye.isi_span_v = std::max(eye.isi_span_v, tail_sum(cursors.h, 5) + tail_sum(pre, 0));
+    for (const EdgeCursors& cursors : best) {
+        eye.later = std::max(eye.later, cursors.ahead.size());
+        eye.isi_span_v = std::max(eye.isi_span_v, tail_sum(cursors.h, 5) + tail_sum(cursors.ahead, 0));
+    }
     return eye;
 }
 
-double sample_on(const EdgeCursors& cursors, const std::vector<uint8_t>& bits, long index,
-                 const std::vector<double>& pre)
+double sample_on(const EdgeCursors& cursors, const std::vector<uint8_t>& bits, long index)
 {
     check_cursors(cursors);
-    if (!finite_all(pre))
-        throw Failure("a later bit's cursor is not a finite number");
     if (index < 0 || index >= long(bits.size()))
         throw Failure("sample of bit " + std::to_string(index) + " outside the sequence");
     auto symbol_at = [&](long n) { return n >= 0 && n < long(bits.size()) && bits[n] ? 1 : -1; };
-    double y = cursors.offset + later_part(bits, index, pre);
+    double y = cursors.offset + later_part(cursors, bits, index);
     for (size_t j = 0; j < cursors.h.size(); ++j)
         y += cursors.h[j] * symbol_at(index - long(j));
     int state = 0;
@@ -385,24 +382,24 @@ double sample_on(const EdgeCursors& cursors, const std::vector<uint8_t>& bits, l
     return y + cursors.recent[state];
 }
 
-double later_part(const std::vector<uint8_t>& bits, long index, const std::vector<double>& pre)
+double later_part(const EdgeCursors& cursors, const std::vector<uint8_t>& bits, long index)
 {
     double y = 0;
-    for (size_t m = 0; m < pre.size(); ++m) {
-        const long n = index + 1 + long(m);
-        y += pre[m] * (n < long(bits.size()) && bits[n] ? 1 : -1);
+    for (size_t i = 0; i < cursors.ahead.size(); ++i) {
+        const long n = index + 1 + long(i);
+        y += cursors.ahead[i] * (n >= 0 && n < long(bits.size()) && bits[n] ? 1 : -1);
     }
     return y;
 }
 
-WorstSequence worst_sequence(const WindowCursors& windows, const std::vector<double>& pre, double tail_v)
+WorstSequence worst_sequence(const WindowCursors& windows, double tail_v)
 {
     check_cursors(windows);
     if (!(tail_v > 0))
         throw Failure("the worst-case sequence needs a tail limit above zero");
 
     // the later bits are the sequence's own, so they choose neither state nor window
-    WorstRails worst = worst_rails(windows, {});
+    WorstRails worst = worst_rails(windows, false);
 
     // J: the smallest index whose remaining tail is under the limit
     auto cursors_of = [&](const std::vector<double>& h) {
@@ -443,37 +440,11 @@ WorstSequence worst_sequence(const WindowCursors& windows, const std::vector<dou
     sequence.zero_pad = int(((worst.zero_window - (sequence.one_index + 1 + history)) % 4 + 4) % 4);
     sequence.zero_index = place(zero, worst.zero_state, false, sequence.zero_pad);
 
-    sequence.one = sample_on(one, sequence.bits, sequence.one_index, pre);
-    sequence.zero = sample_on(zero, sequence.bits, sequence.zero_index, pre);
-    sequence.one_later = later_part(sequence.bits, sequence.one_index, pre);
-    sequence.zero_later = later_part(sequence.bits, sequence.zero_index, pre);
+    sequence.one = sample_on(one, sequence.bits, sequence.one_index);
+    sequence.zero = sample_on(zero, sequence.bits, sequence.zero_index);
+    sequence.one_later = later_part(one, sequence.bits, sequence.one_index);
+    sequence.zero_later = later_part(zero, sequence.bits, sequence.zero_index);
     return sequence;
-}
-
-std::vector<double> later_cursors(const Pulse& pulse, int code, double time)
-{
-    const int later = std::max(0, int(std::floor((time - pulse.start()) / pulse.ui())));
-    Taps taps = with_post(taps_at(pulse, time, later, later + 1), code);
-    return std::vector<double>(taps.values.rend() - later, taps.values.rend());
-}
-
-SampleCursors linear_cursors(const Pulse& pulse, int code, double time)
-{
-    const double ui_s = pulse.ui();
-    const int length = std::max(5, int(std::floor((pulse.stop() - time) / ui_s)) + 1);
-    Taps taps = with_post(taps_at(pulse, time, 0, length), code);
-    SampleCursors cursors;
-    cursors.pre = later_cursors(pulse, code, time);
-    for (int w = 0; w < 4; ++w) {
-        EdgeCursors& window = cursors.windows[w];
-        window.time = time;
-        window.code = code;
-        window.window = w;
-        window.offset = taps.offset;
-        window.h = taps.values;
-        window.dh = taps.slopes;
-    }
-    return cursors;
 }
 
 }  // namespace model

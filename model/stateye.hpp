@@ -10,14 +10,7 @@ namespace model {
 
 // the cursors of each serialiser window at one sample time
 using WindowCursors = std::array<EdgeCursors, 4>;
-
-// and the linear cursors of the later bits (pre[m] for bit n+1+m), which EdgeCursors leaves out
-struct SampleCursors {
-    WindowCursors windows;
-    std::vector<double> pre;
-};
-
-using CursorsAt = std::function<SampleCursors(double time)>;
+using CursorsAt = std::function<WindowCursors(double time)>;
 
 // Gaussian noise at the slicer, and the slicer's and the transmitter's random jitter, which add in
 // quadrature
@@ -33,8 +26,8 @@ constexpr double stat_grid_v = 1e-5;
 constexpr double stat_floor_log10 = -40;
 constexpr int stat_phases_per_ui = 64;
 
-// probabilities of the sum over j >= first of h_j d(n-j), with every d +1 or -1 equally likely,
-// on a grid of stat_grid_v; bin k lies at (k - origin) grid
+// probabilities of the sum over j >= first of h_j d, with every d +1 or -1 equally likely, on a
+// grid of stat_grid_v; bin k lies at (k - origin) grid
 struct IsiDistribution {
     double grid = stat_grid_v;
     long origin = 0;
@@ -57,16 +50,15 @@ double state_slope(const EdgeCursors& cursors, int state);
 
 // log10 of the mean over the 128 window states and the earlier cursors of Q(margin / sigma) at
 // the threshold 0, not floored
-double stat_log10_ber(const WindowCursors& windows, const StatNoise& noise, const std::vector<double>& pre = {});
+double stat_log10_ber(const WindowCursors& windows, const StatNoise& noise);
 
 // the one rail's lowest (or the zero rail's highest) voltage at which the rail's own share beyond
 // it is the given probability
-double rail_contour(const WindowCursors& windows, const StatNoise& noise, bool one, double log10_probability,
-                    const std::vector<double>& pre = {});
+double rail_contour(const WindowCursors& windows, const StatNoise& noise, bool one, double log10_probability);
 
 // noise-free: every earlier and later cursor at its worst sign, the worst state and window, the
 // one's lowest sample less the zero's highest
-double worst_case_eye(const WindowCursors& windows, const std::vector<double>& pre = {});
+double worst_case_eye(const WindowCursors& windows);
 
 struct StatEye {
     double centre_time = 0;
@@ -80,7 +72,7 @@ struct StatEye {
     double worst_one = 0, worst_zero = 0;
     size_t cursors = 0, later = 0;
     double isi_span_v = 0;  // sum of |h_j| over j >= 5 and of the later cursors
-    SampleCursors best;
+    WindowCursors best;
 };
 
 // the estimate at phases from -0.5 to +0.5 UI around centre_time, steps a UI, and the figures at
@@ -105,20 +97,11 @@ struct WorstSequence {
 
 constexpr double worst_tail_v = 2e-3;
 
-WorstSequence worst_sequence(const WindowCursors& windows, const std::vector<double>& pre = {},
-                             double tail_v = worst_tail_v);
+WorstSequence worst_sequence(const WindowCursors& windows, double tail_v = worst_tail_v);
 
 // noise-free sample of bits[index] with the cursors of its window; bits before and after the
 // sequence are zeros
-double sample_on(const EdgeCursors& cursors, const std::vector<uint8_t>& bits, long index,
-                 const std::vector<double>& pre = {});
-double later_part(const std::vector<uint8_t>& bits, long index, const std::vector<double>& pre);
-
-// the later bits' cursors of a far-end pulse response at a post code, from the sample time back to
-// the pulse's start
-std::vector<double> later_cursors(const Pulse& pulse, int code, double time);
-
-// the cursors of a far-end pulse response, linear: no edge table, recent all zero
-SampleCursors linear_cursors(const Pulse& pulse, int code, double time);
+double sample_on(const EdgeCursors& cursors, const std::vector<uint8_t>& bits, long index);
+double later_part(const EdgeCursors& cursors, const std::vector<uint8_t>& bits, long index);
 
 }  // namespace model

@@ -64,22 +64,20 @@ WindowCursors short_response(double t)
     return windows;
 }
 
-SampleCursors sampled(double t) { return {short_response(t), {}}; }
-
 // every window and every history of all eight bits, each sample with its state's slope
 struct Enumerated {
     std::vector<double> level, sigma;
     std::vector<int> one;
 
-    Enumerated(const WindowCursors& windows, double sigma_v, double jitter_s, const std::vector<double>& pre = {})
+    Enumerated(const WindowCursors& windows, double sigma_v, double jitter_s)
     {
         for (const EdgeCursors& c : windows)
-            for (int history = 0; history < (256 << pre.size()); ++history) {
+            for (int history = 0; history < (256 << c.ahead.size()); ++history) {
                 double y = c.offset + c.recent[history & 31];
                 for (int j = 0; j < 8; ++j)
                     y += c.h[j] * ((history >> j) & 1 ? 1 : -1);
-                for (size_t m = 0; m < pre.size(); ++m)
-                    y += pre[m] * ((history >> (8 + m)) & 1 ? 1 : -1);
+                for (size_t i = 0; i < c.ahead.size(); ++i)
+                    y += c.ahead[i] * ((history >> (8 + i)) & 1 ? 1 : -1);
                 double slope = state_slope(c, history & 31);
                 level.push_back(y);
                 sigma.push_back(std::sqrt(sigma_v * sigma_v + jitter_s * jitter_s * slope * slope));
@@ -196,30 +194,42 @@ TEST_CASE("statistical eye of eight cursors with unequal edges against every his
     CHECK(stat_log10_ber(short_response(0.3 * ui), noise) > stat_log10_ber(short_response(0), noise) + 3);
 }
 
+WindowCursors with_ahead(WindowCursors windows, const std::vector<double>& ahead)
+{
+    for (EdgeCursors& window : windows) {
+        window.ahead = ahead;
+        window.dahead.assign(ahead.size(), 0);
+    }
+    return windows;
+}
+
 TEST_CASE("the later bits' cursors join the earlier ones in the convolution and the worst case")
 {
     const StatNoise noise{2e-3, 0.625e-12, 1e-12};
-    const std::vector<double> pre = {0.004, -0.0015};
-    WindowCursors windows = short_response(0.1 * ui);
-    Enumerated every(windows, noise.sigma_v, noise.jitter_s(), pre);
-    const double rate = stat_log10_ber(windows, noise, pre);
+    WindowCursors plain = short_response(0.1 * ui);
+    WindowCursors windows = with_ahead(plain, {0.004, -0.0015});
+    Enumerated every(windows, noise.sigma_v, noise.jitter_s());
+    const double rate = stat_log10_ber(windows, noise);
     CHECK(std::abs(rate - every.log10_ber()) < 0.02);
-    CHECK(rate > stat_log10_ber(windows, noise) + 1);
+    CHECK(rate > stat_log10_ber(plain, noise) + 1);
     for (bool rail : {true, false}) {
         CAPTURE(rail);
-        CHECK(std::abs(rail_contour(windows, noise, rail, -12, pre) - every.contour(rail, -12)) < 1e-5);
+        CHECK(std::abs(rail_contour(windows, noise, rail, -12) - every.contour(rail, -12)) < 1e-5);
     }
-    CHECK(worst_case_eye(windows, pre) == doctest::Approx(worst_case_eye(windows) - 2 * 0.0055));
+    CHECK(worst_case_eye(windows) == doctest::Approx(worst_case_eye(plain) - 2 * 0.0055));
 
     // on the worked sequence the one is followed by a one and the zero by the zeros after the end
-    WorstSequence worst = worst_sequence(worked(-0.005, 0.004), {0.002});
+    WorstSequence worst = worst_sequence(with_ahead(worked(-0.005, 0.004), {0.002}));
     CHECK(text_of(worst.bits) == "000" "0100010" "1" "1" "1011101" "0");
     CHECK(worst.one == doctest::Approx(0.0366));
     CHECK(worst.zero == doctest::Approx(-0.0376));
     CHECK(worst.one_later == doctest::Approx(0.002));
     CHECK(worst.zero_later == doctest::Approx(-0.002));
-    CHECK(!failure_of([] { worst_sequence(worked(0, 0), {std::nan("")}); }).empty());
-    CHECK(!failure_of([&] { stat_log10_ber(windows, noise, {0.001, INFINITY}); }).empty());
+    CHECK(!failure_of([] { worst_sequence(with_ahead(worked(0, 0), {std::nan("")})); }).empty());
+    CHECK(!failure_of([&] { stat_log10_ber(with_ahead(plain, {0.001, INFINITY}), noise); }).empty());
+    WindowCursors uneven = windows;
+    uneven[2].dahead.pop_back();
+    CHECK(failure_of([&] { stat_log10_ber(uneven, noise); }).find("differ in length") != std::string::npos);
 }
 
 TEST_CASE("a doubled noise or a dropped jitter term shows in the rate")
@@ -247,7 +257,7 @@ TEST_CASE("a doubled noise or a dropped jitter term shows in the rate")
 TEST_CASE("statistical eye sweep: best phase, widths, heights and the worst case")
 {
     const StatNoise noise{1e-3, 0.625e-12, 1e-12};
-    StatEye eye = statistical_eye(sampled, 0, ui, noise, 64);
+    StatEye eye = statistical_eye(short_response, 0, ui, noise, 64);
     REQUIRE(eye.tub.phase_ui.size() == 65);
     CHECK(eye.tub.phase_ui[1] - eye.tub.phase_ui[0] == doctest::Approx(1.0 / 64));
     CHECK(eye.tub.log10_ber.front() > -3);
@@ -267,7 +277,7 @@ TEST_CASE("statistical eye sweep: best phase, widths, heights and the worst case
     CHECK(eye.width_1e12_ui > 0.2);
     CHECK(eye.width_1e12_ui < 1);
     CHECK(eye.height_1e15 < eye.height_1e12);
-    Enumerated every(eye.best.windows, noise.sigma_v, noise.jitter_s());
+    Enumerated every(eye.best, noise.sigma_v, noise.jitter_s());
     CHECK(std::abs(eye.height_1e12 - (every.contour(true, -12) - every.contour(false, -12))) < 2e-5);
     double lowest_one = 1, highest_zero = -1;
     for (size_t k = 0; k < every.level.size(); ++k)
@@ -358,8 +368,8 @@ TEST_CASE("statistical eye and worst-case sequence fail on a missing or garbled 
     garbled.transmitter_jitter_s = std::nan("");
     CHECK(!failure_of([&] { stat_log10_ber(good, garbled); }).empty());
 
-    CHECK(!failure_of([&] { statistical_eye(sampled, 0, ui, noise, 7); }).empty());
-    CHECK(!failure_of([&] { statistical_eye([&](double) { return SampleCursors{nan, {}}; }, 0, ui, noise, 8); }).empty());
+    CHECK(!failure_of([&] { statistical_eye(short_response, 0, ui, noise, 7); }).empty());
+    CHECK(!failure_of([&] { statistical_eye([&](double) { return nan; }, 0, ui, noise, 8); }).empty());
     CHECK(!failure_of([] { isi_distribution({1, 1, 1, 1, 1, std::nan("")}, 5); }).empty());
 }
 
@@ -406,7 +416,8 @@ TEST_CASE("tx_model worst fails on a missing or garbled option")
         {{"worst", "--ideal", "--channel", "long", "--out", path}, "worst needs --post-code N and --out FILE"},
         {{"worst", "--ideal", "--channel", "long", "--post-code", "24", "--out", path}, "--post-code must lie between"},
         {{"worst", "--ideal", "--channel", "long", "--post-code", "x", "--out", path}, "is not a number"},
-        {{"worst", "--ideal", "--channel", "wide", "--post-code", "3", "--out", path}, "--channel must be short or long"},
+        {{"worst", "--ideal", "--channel", "wide", "--post-code", "3", "--out", path},
+         "--channel must be short or long"},
         {{"worst", "--ideal", "--channel", "long", "--post-code", "3", "--out", path, "--bits", "100000"},
          "--bits belongs to prbs and bench"},
         {{"worst", "--ideal", "--channel", "long", "--post-code", "3", "--out", "/nonexistent/folder/bits.txt"},
