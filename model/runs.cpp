@@ -495,10 +495,10 @@ void report_stat_eye(std::ostream& out, const StatEye& eye, const StatNoise& noi
     out << "# the jitter acts through the slope of each state's sample, an approximation that leaves out the slopes "
            "of the cursors convolved; the Vs ripple is left out\n";
 
-    out << "# log10_ber" << suffix << ": the mean over the states and the convolved cursors of Q(margin / sigma) at "
-        << "the threshold 0, floored at -40 " << basis << "\n";
     if (eye.log10_ber < stat_floor_log10)
         out << "# log10_ber" << suffix << " is floored: the estimate is " << number(eye.log10_ber) << "\n";
+    out << "# log10_ber" << suffix << ": the mean over the states and the convolved cursors of Q(margin / sigma) at "
+        << "the threshold 0, floored at -40 " << basis << "\n";
     figure(out, "log10_ber" + suffix, floored_log10(eye.log10_ber));
 
     for (int exponent : {12, 15}) {

@@ -1,5 +1,6 @@
 #include <doctest/doctest.h>
 
+#include "edges.hpp"
 #include "lane_eye.hpp"
 #include "stateye.hpp"
 #include "test_support.hpp"
@@ -432,4 +433,68 @@ TEST_CASE("tx_model worst fails on a missing or garbled option")
         CHECK(err.str().find(c.message) != std::string::npos);
         CHECK(out.str().find("worst_eye_mv") == std::string::npos);
     }
+}
+
+TEST_CASE("a channel's cursors are the edge model's in each window, with the edge table's residual as jitter")
+{
+    Source source;
+    source.tables = ideal_tables(IdealBlocks{});
+    source.tables.edges.random_jitter_s = 2e-12;
+    source.tables.edges.deviation_s[1][1][0] = 3e-12;
+    ChannelCursors cursors = channel_cursors(source, "long", 16);
+    CHECK(cursors.transmitter_jitter_s == 2e-12);
+    StatNoise noise = stat_noise(source, cursors);
+    CHECK(noise.jitter_s() == doctest::Approx(std::sqrt(0.625 * 0.625 + 4) * 1e-12));
+
+    const double time = cursors.centre_time + 0.1 * source.tables.ui_s;
+    FarEndSteps steps(source.tables.steps, source.tables.channel("long"), source.tables.ui_s);
+    WindowCursors windows = cursors.at(time);
+    WindowCursors half = channel_cursors(source, "long", 16, 0.5).at(time);
+    for (int w = 0; w < 4; ++w) {
+        CAPTURE(w);
+        EdgeCursors direct = edge_cursors(steps, source.tables.edges, 16, time, w);
+        CHECK(windows[w].window == w);
+        CHECK(windows[w].h == direct.h);
+        CHECK(windows[w].ahead == direct.ahead);
+        CHECK(windows[w].recent == direct.recent);
+        CHECK(half[w].h[0] == doctest::Approx(0.5 * direct.h[0]));
+        CHECK(half[w].ahead[0] == doctest::Approx(0.5 * direct.ahead[0]));
+        CHECK(half[w].recent[5] == doctest::Approx(0.5 * direct.recent[5]));
+    }
+    CHECK(windows[1].recent != windows[0].recent);
+
+    // the residual raises the rate on the eye's wall
+    StatNoise slicer_only = noise;
+    slicer_only.transmitter_jitter_s = 0;
+    for (double phase : {-0.2, 0.2}) {
+        CAPTURE(phase);
+        WindowCursors wall = cursors.at(cursors.centre_time + phase * source.tables.ui_s);
+        CHECK(stat_log10_ber(wall, noise) > stat_log10_ber(wall, slicer_only) + 2);
+    }
+    CHECK(!failure_of([&] { channel_cursors(source, "long", 16, 0); }).empty());
+}
+
+TEST_CASE("tx_model bench prints the statistical eye's figures, each after its assumptions")
+{
+    std::ostringstream out, err;
+    REQUIRE(tx_model({"bench", "--ideal", "--bits", "20000"}, out, err) == 0);
+    const std::string text = out.str();
+    for (const char* name : {"log10_ber_long", "eye_height_1e12_long_mv", "eye_width_1e12_long_ui",
+                             "eye_height_1e15_long_mv", "eye_width_1e15_long_ui", "worst_eye_long_mv"}) {
+        CAPTURE(name);
+        const auto at = text.find(std::string("\n") + name + " = ");
+        REQUIRE(at != std::string::npos);
+        const auto comment = text.rfind("\n# ", at - 1);
+        const std::string line = text.substr(comment + 1, text.find('\n', comment + 1) - comment - 1);
+        if (std::string(name) != "worst_eye_long_mv") {
+            CHECK(line.find("128 states") != std::string::npos);
+            CHECK(line.find("noise 1 mV rms, jitter 0.625 and 0 ps rms") != std::string::npos);
+            CHECK(line.find("0.01 mV grid") != std::string::npos);
+            CHECK(line.find("floor 1e-40") != std::string::npos);
+        }
+    }
+    CHECK(text.find("\nlog10_ber_long = -40\n") != std::string::npos);
+    CHECK(text.find("# log10_ber_long is floored: the estimate is ") != std::string::npos);
+    CHECK(text.find("\neye_height_long_mv = ") != std::string::npos);
+    CHECK(text.find("bits of PRBS-31") != std::string::npos);
 }
