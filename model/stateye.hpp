@@ -44,11 +44,11 @@ void check_cursors(const WindowCursors& windows);
 // d(n-i) of state bit i, +1 or -1
 inline int state_symbol(int state, int i) { return (state >> i) & 1 ? 1 : -1; }
 
-// noise-free sample and its slope for a state of the last five bits, with no earlier cursor
+// noise-free sample and its slope for a state of the last five bits, with no other bit
 double state_level(const EdgeCursors& cursors, int state);
 double state_slope(const EdgeCursors& cursors, int state);
 
-// log10 of the mean over the 128 window states and the earlier cursors of Q(margin / sigma) at
+// log10 of the mean over the 128 window states and the other bits of Q(margin / sigma) at the
 // the threshold 0, not floored
 double stat_log10_ber(const WindowCursors& windows, const StatNoise& noise);
 
