@@ -49,7 +49,7 @@ double state_level(const EdgeCursors& cursors, int state);
 double state_slope(const EdgeCursors& cursors, int state);
 
 // log10 of the mean over the 128 window states and the other bits of Q(margin / sigma) at the
-// the threshold 0, not floored
+// threshold 0, not floored
 double stat_log10_ber(const WindowCursors& windows, const StatNoise& noise);
 
 // the one rail's lowest (or the zero rail's highest) voltage at which the rail's own share beyond
