@@ -453,7 +453,7 @@ ChannelCursors channel_cursors(const Source& source, const std::string& channel,
     ChannelCursors cursors;
     cursors.centre_time = best_phase(Pulse(tables.pulse(channel)), post_code).cursor_time;
     cursors.transmitter_jitter_s = tables.edges.random_jitter_s;
-    cursors.jitter_source = "the edge table's residual (" + tables.edges.path + ")";
+    cursors.jitter_source = "the residual of the edge table, " + tables.edges.path;
     cursors.at = [steps, edges, post_code, ratio](double time) {
         WindowCursors windows;
         for (int w = 0; w < 4; ++w) {
