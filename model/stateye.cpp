@@ -48,25 +48,18 @@ struct LogSum {
     double value() const { return sum > 0 ? largest + std::log(sum) : -std::numeric_limits<double>::infinity(); }
 };
 
-// the other bits' distribution as logs, over its occupied bins only
+// the other bits' distribution as logs, over its occupied bins only, in rising voltage
 struct LogIsi {
-    double grid = 0;
-    long origin = 0, low = 0, high = -1;
-    std::vector<double> log_probability;
+    std::vector<double> volts, log_probability;
 
-    explicit LogIsi(const IsiDistribution& isi) : grid(isi.grid), origin(isi.origin)
+    explicit LogIsi(const IsiDistribution& isi)
     {
-        const long size = long(isi.probability.size());
-        for (low = 0; low < size && !(isi.probability[low] > 0); ++low) {
-        }
-        for (high = size - 1; high >= 0 && !(isi.probability[high] > 0); --high) {
-        }
-        log_probability.resize(isi.probability.size(), -std::numeric_limits<double>::infinity());
-        for (long k = low; k <= high; ++k)
-            if (isi.probability[k] > 0)
-                log_probability[k] = std::log(isi.probability[k]);
+        for (size_t k = 0; k < isi.probability.size(); ++k)
+            if (isi.probability[k] > 0) {
+                volts.push_back(isi.voltage(long(k)));
+                log_probability.push_back(std::log(isi.probability[k]));
+            }
     }
-    double voltage(long bin) const { return double(bin - origin) * grid; }
 };
 
 // ln of the share of one state's samples beyond v: below it for a one, above it for a zero. The
@@ -75,21 +68,15 @@ struct LogIsi {
 double log_beyond(const LogIsi& isi, double level, double sigma, double v, bool one)
 {
     const double cutoff = 80;
+    const long size = long(isi.volts.size());
     LogSum total;
-    if (one) {
-        for (long k = isi.low; k <= isi.high; ++k) {
-            double q = log_q((level + isi.voltage(k) - v) / sigma);
-            if (q < total.largest - cutoff)
-                break;
-            total.add(isi.log_probability[k] + q);
-        }
-    } else {
-        for (long k = isi.high; k >= isi.low; --k) {
-            double q = log_q((v - level - isi.voltage(k)) / sigma);
-            if (q < total.largest - cutoff)
-                break;
-            total.add(isi.log_probability[k] + q);
-        }
+    for (long step = 0; step < size; ++step) {
+        const long k = one ? step : size - 1 - step;
+        const double margin = one ? level + isi.volts[k] - v : v - level - isi.volts[k];
+        const double q = log_q(margin / sigma);
+        if (q < total.largest - cutoff)
+            break;
+        total.add(isi.log_probability[k] + q);
     }
     return total.value();
 }
