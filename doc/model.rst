@@ -282,18 +282,17 @@ The history reaches back to J, the smallest index for which the magnitudes of h_
 under 2 mV. Bit n-i for i < 5 comes from the state, and bit n-j for j from 5 to J is the one whose d is
 minus the sign of h_j for the one, and the sign of h_j for the zero (a zero when h_j is zero).
 
+Each target is followed by its later bits up to P, the smallest count for which the magnitudes of
+the later bits' cursors beyond it sum to under 2 mV, each at minus the sign of its cursor for the
+one and at its sign for the zero. Without them the one would be followed by the zero's history,
+which on a channel with a positive tail is ones and lifts the one (22.7 mV of eye on the ideal
+blocks' long channel at post code 21).
+
 The file holds one line of the characters 0 and 1, as ``tx_model lane --bits`` reads it: the one's
-history oldest first, the one, the zero's history oldest first, the zero. The lane's bits start on
-a word boundary, so a target's window is its index modulo 4. Each half is therefore padded at its
-start with the older bits of its own history (j = J + 1 and on, by the same rule) until its target
-falls in its window, and the output gives both pads. The later bits' cursors are not part of a
-history: each target's sample takes the sequence's own next bits, and the output states how much
-those bits favour each target against their worst signs. The one is followed by the zero's
-history, so on a channel whose tail is positive the next bits are ones and lift the one. On the
-ideal blocks' long channel at post code 21 the later bits lift the one by 11.4 mV and lower the
-zero by 11.4 mV against their worst signs, so the sequence's eye (94.2 mV) lies 22.7 mV above its
-value with every later bit at its worst sign (``tx_model worst --ideal --channel long
---post-code 21``, model, ideal blocks).
+history oldest first, the one and its later bits, then the zero's history, the zero and its later
+bits. The lane's bits start on a word boundary, so a target's window is its index modulo 4. Each
+half is therefore padded at its start with the older bits of its own history (j = J + 1 and on, by
+the same rule) until its target falls in its window, and the output gives both pads.
 
 .. list-table:: Figures of ``tx_model worst``
    :header-rows: 1
@@ -304,14 +303,16 @@ value with every later bit at its worst sign (``tx_model worst --ideal --channel
      - length of the sequence
    * - worst_cursors
      - J
+   * - worst_later_bits
+     - P
    * - worst_one_mv, worst_zero_mv
      - noise-free samples of the two targets on the sequence, from the threshold, with the bits
        before and after the sequence taken as zeros
    * - worst_eye_mv
      - worst_one_mv - worst_zero_mv, the model's worst-case eye on the sequence
 
-The tail beyond J and the later bits make worst_eye_mv differ from the worst-case eye of the
-statistical eye by up to twice their sum. The model's eye on the sequence as the lane sends it is
+The tails beyond J and P make worst_eye_mv differ from the worst-case eye of the statistical eye
+by up to twice their sum. The model's eye on the sequence as the lane sends it is
 ``tx_model lane --bits FILE``.
 
 Tables from ngspice

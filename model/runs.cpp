@@ -583,9 +583,9 @@ int run_worst(const Source& source, const std::string& channel, int post_code, c
 
     const std::string phase = number((eye.best_time - eye.centre_time) / eye.ui_s);
     out << "# worst-case sequence, " << channel << " channel, post code " << post_code << ", at the tables' codes, "
-        << "written to " << path << ": the one's history, the one, the zero's history and the zero, each history "
-        << "oldest first, the bits before n-5 at minus the sign of their cursor for the one and at its sign for "
-           "the zero\n";
+        << "written to " << path << ": the one's history, the one and its later bits, then the zero's history, the "
+        << "zero and its later bits, each history oldest first, every bit from n-5 back and every later bit at "
+           "minus the sign of its cursor for the one and at its sign for the zero\n";
     out << "# the one is bit " << worst.one_index << " (window " << worst.one_window << ", state " << worst.one_state
         << ") and the zero bit " << worst.zero_index << " (window " << worst.zero_window << ", state "
         << worst.zero_state << "); the windows are the worst, counted from a word boundary at the first bit, and "
@@ -595,6 +595,9 @@ int run_worst(const Source& source, const std::string& channel, int post_code, c
     figure(out, "worst_bits", double(worst.bits.size()));
     out << "# worst_cursors: J, the smallest index beyond which the sum of |h_j| is under 2 mV\n";
     figure(out, "worst_cursors", worst.cursors);
+    out << "# worst_later_bits: P, the later bits after each target, beyond which the sum of their cursors is under "
+           "2 mV\n";
+    figure(out, "worst_later_bits", worst.later);
     const std::string basis = "noise-free, at the best phase of the statistical eye (" + phase +
                               " UI from the slicer's phase), from the threshold 0, the bits before and after the "
                               "sequence taken as zeros";
@@ -611,7 +614,7 @@ int run_worst(const Source& source, const std::string& channel, int post_code, c
     out << "# the " << eye.later << " later bits' cursors act on each target through the sequence's own next bits; "
         << "at their worst signs they would lower the one by "
         << number((worst.one_later + later_sum(worst.one_window)) * 1e3) << " mV and raise the zero by "
-        << number((later_sum(worst.zero_window) - worst.zero_later) * 1e3) << " mV\n";
+        << number((later_sum(worst.zero_window) - worst.zero_later) * 1e3) << " mV more than they do\n";
     out << "# worst_eye_mv: worst_one_mv less worst_zero_mv, the model's worst-case eye on the sequence; every cursor "
         << "at its worst sign gives " << number(eye.worst_eye * 1e3) << " mV there\n";
     figure(out, "worst_eye_mv", (worst.one - worst.zero) * 1e3);

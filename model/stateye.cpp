@@ -385,8 +385,8 @@ WorstSequence worst_sequence(const WindowCursors& windows, double tail_v)
     if (!(tail_v > 0))
         throw Failure("the worst-case sequence needs a tail limit above zero");
 
-    // the later bits are the sequence's own, so they choose neither state nor window
-    WorstRails worst = worst_rails(windows, false);
+    // the later bits are placed too, so they join the choice of state and window
+    WorstRails worst = worst_rails(windows, true);
 
     // J: the smallest index whose remaining tail is under the limit
     auto cursors_of = [&](const std::vector<double>& h) {
@@ -398,6 +398,15 @@ WorstSequence worst_sequence(const WindowCursors& windows, double tail_v)
     };
     const EdgeCursors& one = windows[worst.one_window];
     const EdgeCursors& zero = windows[worst.zero_window];
+
+    // P: the later bits whose remaining tail is not under the limit
+    auto later_of = [&](const std::vector<double>& ahead) {
+        int last = int(ahead.size()) - 1;
+        double tail = 0;
+        while (last >= 0 && tail + std::abs(ahead[last]) < tail_v)
+            tail += std::abs(ahead[last--]);
+        return last + 1;
+    };
 
     WorstSequence sequence;
     sequence.cursors = std::max(cursors_of(one.h), cursors_of(zero.h));
@@ -414,17 +423,25 @@ WorstSequence worst_sequence(const WindowCursors& windows, double tail_v)
         const double h = j < cursors.h.size() ? cursors.h[j] : 0;
         return uint8_t(target ? h < 0 : h > 0);
     };
+    // the target's history, the target, and its later bits at the sign that hurts it
+    sequence.later = std::max(later_of(one.ahead), later_of(zero.ahead));
     auto place = [&](const EdgeCursors& cursors, int state, bool target, int pad) {
         for (int j = history + pad; j >= 1; --j)
             sequence.bits.push_back(bit_of(cursors, state, target, size_t(j)));
         sequence.bits.push_back(uint8_t(target));
-        return long(sequence.bits.size()) - 1;
+        const long index = long(sequence.bits.size()) - 1;
+        for (int m = 0; m < sequence.later; ++m) {
+            const double a = size_t(m) < cursors.ahead.size() ? cursors.ahead[size_t(m)] : 0;
+            sequence.bits.push_back(uint8_t(target ? a < 0 : a > 0));
+        }
+        return index;
     };
 
     // each target's index modulo 4 is its window, because the lane's bits start on a word boundary
     sequence.one_pad = ((worst.one_window - history) % 4 + 4) % 4;
     sequence.one_index = place(one, worst.one_state, true, sequence.one_pad);
-    sequence.zero_pad = int(((worst.zero_window - (sequence.one_index + 1 + history)) % 4 + 4) % 4);
+    sequence.zero_pad =
+        int(((worst.zero_window - (sequence.one_index + 1 + sequence.later + history)) % 4 + 4) % 4);
     sequence.zero_index = place(zero, worst.zero_state, false, sequence.zero_pad);
 
     sequence.one = sample_on(one, sequence.bits, sequence.one_index);

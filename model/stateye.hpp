@@ -82,11 +82,13 @@ StatEye statistical_eye(const CursorsAt& cursors_at, double centre_time, double 
 
 double floored_log10(double value);
 
-// the worst history for a one and for a zero, as one bit sequence: pad, the one's history, the one,
-// pad, the zero's history, the zero; each pad puts its target in its worst window
+// the worst history and later bits for a one and for a zero, as one bit sequence: pad, the one's
+// history, the one, its later bits, pad, the zero's history, the zero, its later bits; each pad puts
+// its target in its worst window
 struct WorstSequence {
     std::vector<uint8_t> bits;
     int cursors = 0;  // J: the tail of |h_j| beyond it is under the limit
+    int later = 0;    // P: the later bits placed after each target, by the same limit
     long one_index = 0, zero_index = 0;
     int one_window = 0, zero_window = 0;
     int one_state = 0, zero_state = 0;

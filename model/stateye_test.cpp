@@ -219,13 +219,22 @@ TEST_CASE("the later bits' cursors join the earlier ones in the convolution and 
     }
     CHECK(worst_case_eye(windows) == doctest::Approx(worst_case_eye(plain) - 2 * 0.0055));
 
-    // on the worked sequence the one is followed by a one and the zero by the zeros after the end
-    WorstSequence worst = worst_sequence(with_ahead(worked(-0.005, 0.004), {0.002}));
-    CHECK(text_of(worst.bits) == "000" "0100010" "1" "1" "1011101" "0");
-    CHECK(worst.one == doctest::Approx(0.0366));
-    CHECK(worst.zero == doctest::Approx(-0.0376));
-    CHECK(worst.one_later == doctest::Approx(0.002));
-    CHECK(worst.zero_later == doctest::Approx(-0.002));
+    // on the worked sequence each target is followed by the later bit that hurts it, so the
+    // sequence reaches the worst case
+    const WindowCursors ahead = with_ahead(worked(-0.005, 0.004), {0.002});
+    WorstSequence worst = worst_sequence(ahead);
+    CHECK(worst.later == 1);
+    CHECK(text_of(worst.bits) == "000" "0100010" "1" "0" "1011101" "0" "1");
+    CHECK(worst.one_index == 10);
+    CHECK(worst.zero_index == 19);
+    CHECK(worst.one == doctest::Approx(0.0326));
+    CHECK(worst.zero == doctest::Approx(-0.0356));
+    CHECK(worst.one_later == doctest::Approx(-0.002));
+    CHECK(worst.zero_later == doctest::Approx(0.002));
+
+    // the one's later bit stands at j = 8 of the zero's history, in the tail beyond J, where the
+    // worst case has the 1 mV cursor at its worst sign
+    CHECK(worst.one - worst.zero == doctest::Approx(worst_case_eye(ahead) + 0.002));
     CHECK(!failure_of([] { worst_sequence(with_ahead(worked(0, 0), {std::nan("")})); }).empty());
     CHECK(!failure_of([&] { stat_log10_ber(with_ahead(plain, {0.001, INFINITY}), noise); }).empty());
     WindowCursors uneven = windows;
@@ -399,8 +408,9 @@ TEST_CASE("tx_model worst writes the sequence as the lane's bits and prints its 
     std::vector<uint8_t> bits = read_lane_bits(path);
     CHECK(double(bits.size()) == figures.at("worst_bits"));
     CHECK(figures.at("worst_cursors") > 5);
-    CHECK(bits.size() >= 2 * figures.at("worst_cursors") + 2);
-    CHECK(bits.back() == 0);
+    CHECK(figures.at("worst_later_bits") >= 1);
+    CHECK(bits.size() >= 2 * (figures.at("worst_cursors") + figures.at("worst_later_bits")) + 2);
+    CHECK(bits[bits.size() - 1 - size_t(figures.at("worst_later_bits"))] == 0);
     CHECK(figures.at("worst_one_mv") > 0);
     CHECK(figures.at("worst_zero_mv") < 0);
     CHECK(figures.at("worst_eye_mv") == doctest::Approx(figures.at("worst_one_mv") - figures.at("worst_zero_mv")));
