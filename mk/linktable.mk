@@ -1,6 +1,6 @@
 LINKTABLE_DIR := tools/linktable
 LINKTABLE_OBJ := $(OBJ)/linktable
-LINKTABLE_LIB := $(LINKTABLE_OBJ)/linktable.o $(OBJ)/model/tables.o $(OBJ)/cal/calmeas.o $(OBJ)/drvcheck/drvcheck.o \
+LINKTABLE_LIB := $(LINKTABLE_OBJ)/linktable.o $(LINKTABLE_OBJ)/slice.o $(OBJ)/model/tables.o $(OBJ)/cal/calmeas.o $(OBJ)/drvcheck/drvcheck.o \
 	$(addprefix $(OBJ)/measure/,wave.o cli.o energy.o)
 
 $(LINKTABLE_OBJ):

@@ -13,6 +13,7 @@ shopt -s inherit_errexit
 : "${SIGNOFF_VDD:?SIGNOFF_VDD is not set}"
 : "${SIGNOFF_VS:?SIGNOFF_VS is not set}"
 : "${SIGNOFF_CORNER:?SIGNOFF_CORNER is not set}"
+: "${SIGNOFF_TEMP:?SIGNOFF_TEMP is not set}"
 out=${1:?usage: calibrate.sh DIR [--keep-on-fail]}
 keep_on_fail=0
 case ${2:-} in
@@ -35,14 +36,16 @@ for name in DVT_PU1 DVT_PU2 DVT_PD DVT_CMP_IN DVT_CMP_LOAD; do
         { echo "calibrate: $name '$value' is not an offset in volts" >&2; exit 1; }
     printf -v "$name" '%s' "$value"
 done
-about="corner $SIGNOFF_CORNER (vdd $SIGNOFF_VDD V, vs $SIGNOFF_VS V, ${SIGNOFF_TEMP:-?} C), schematic"
-about+=", offsets pu1 $DVT_PU1 pu2 $DVT_PU2 pd $DVT_PD cmp_in $DVT_CMP_IN cmp_load $DVT_CMP_LOAD V"
+# calibration tables hold for every code and rate; the mismatch case goes on their second line
+about="corner $SIGNOFF_CORNER, temp $SIGNOFF_TEMP C, vdd $SIGNOFF_VDD V, vs $SIGNOFF_VS V, pu_code any, pd_code any"
+about+=", rate any, schematic"
+note="offsets pu1 $DVT_PU1 pu2 $DVT_PU2 pd $DVT_PD cmp_in $DVT_CMP_IN cmp_load $DVT_CMP_LOAD V"
 
 # replica legs, each current read in its own resistor with the node forced from 0 to vs, one deck
 # for each calibration mode
 leg_tables " dvt_pu1=$DVT_PU1 dvt_pu2=$DVT_PU2 dvt_pd=$DVT_PD"
 "$linktable" replica --zq "$work/legs/legs_zq.txt" --ri "$work/legs/legs_ri.txt" --r-ext 50 --about "$about" \
-    --out "$out" > "$work/replica.txt"
+    --note "$note" --out "$out" > "$work/replica.txt"
 tap=$(figure tap_v "$work/replica.txt")
 
 # comparator: the plus input at the tap plus the level, the minus input at the tap, as the replica
@@ -225,7 +228,7 @@ for swap in 0 1; do
     while read -r dir; do runs+=(--run "$swap,$dir/levels.txt,$dir/cmp.txt"); done < "$work/runs_$swap.txt"
 done
 "$linktable" comparator "${runs[@]}" --vdd "$SIGNOFF_VDD" --from $first_read --delay 0.5e-9 --about "$about" \
-    --out "$out" > "$work/comparator.txt"
+    --note "$note" --out "$out" > "$work/comparator.txt"
 
 # The logic's SAR on the tables. A cal_fail or a run that did not end ends the script, unless
 # --keep-on-fail asks for the codes that the logic kept (the model's tables, whose own calibration

@@ -1,10 +1,10 @@
 #!/usr/bin/env bash
 # Every table of the link model at the corner of $SIGNOFF_HEADER, into DIR: calibration first
-# (bench/lib/calibrate.sh), then the driver at the calibrated codes. Prints the codes and a few
-# figures of the tables, and tables_cpu_s, the CPU time of the whole run.
+# (bench/lib/calibrate.sh), then the driver and the slice at the calibrated codes, and the channels.
+# Prints the codes and a few figures of the tables, and tables_cpu_s, the CPU time of the whole run.
 # usage: [RATE_GBPS=16|20] tables.sh DIR
-# The pulse responses and the Vs current are made at the rate's UI and say so ("rate 20 Gb/s"), so
-# that the model refuses them at another rate. Calibration does not depend on the rate.
+# The slice's edges and the Vs current are made at the rate's UI and say so ("rate 20 Gb/s"), so
+# that the model refuses them at another rate. Calibration and the channels do not depend on it.
 set -euo pipefail
 shopt -s inherit_errexit
 
@@ -13,6 +13,7 @@ shopt -s inherit_errexit
 : "${SIGNOFF_VDD:?SIGNOFF_VDD is not set}"
 : "${SIGNOFF_VS:?SIGNOFF_VS is not set}"
 : "${SIGNOFF_CORNER:?SIGNOFF_CORNER is not set}"
+: "${SIGNOFF_TEMP:?SIGNOFF_TEMP is not set}"
 out=${1:?usage: tables.sh DIR}
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)
 mkdir -p "$out"
@@ -20,15 +21,12 @@ out=$(cd "$out" && pwd)
 work=$out/link
 mkdir -p "$work"
 linktable=$root/build/bin/tx_linktable
-make -s --no-print-directory -C "$root" build/bin/tx_linktable build/bin/tx_model >&2
+make -s --no-print-directory -C "$root" build/bin/tx_linktable build/bin/tx_model build/bin/tx_pwl >&2
 source "$root/bench/lib/drvfeed.sh"
+source "$root/bench/lib/slice.sh"
 
 rate=${RATE_GBPS:-16}
-case $rate in
-  16) ui=62.5e-12 ;;
-  20) ui=50e-12 ;;
-  *) echo "tables: RATE_GBPS must be 16 or 20, not '$rate'" >&2; exit 1 ;;
-esac
+slice_timing "$rate"
 
 value_of() {
     local value
@@ -51,10 +49,13 @@ rscale=$(header_param rscale)
 "$root/bench/lib/calibrate.sh" "$out" --keep-on-fail > "$out/codes.txt"
 pu_code=$(value_of pu_code "$out/codes.txt")
 pd_code=$(value_of pd_code "$out/codes.txt")
-about="corner $SIGNOFF_CORNER (vdd $SIGNOFF_VDD V, vs $SIGNOFF_VS V, ${SIGNOFF_TEMP:-?} C), schematic"
-about+=", pu_code $pu_code, pd_code $pd_code, rate $rate Gb/s"
+
+# PU PD RATE: every table's first line, "any" where a table holds for every code or rate
+heading() {
+    echo "corner $SIGNOFF_CORNER, temp $SIGNOFF_TEMP C, vdd $SIGNOFF_VDD V, vs $SIGNOFF_VS V, pu_code $1, pd_code $2, rate $3, schematic"
+}
 "$linktable" setup --vdd "$SIGNOFF_VDD" --vs "$SIGNOFF_VS" --cscale "$cscale" --rscale "$rscale" --pu "$pu_code" \
-    --pd "$pd_code" --about "$about" --out "$out"
+    --pd "$pd_code" --about "$(heading "$pu_code" "$pd_code" any)" --out "$out"
 
 # Every driver deck starts from the state of one power-up transient (data 0, post code 0, pads
 # held at a quarter and three quarters of vs), given to its operating point as nodesets. Found
@@ -178,7 +179,7 @@ wrdata cap.txt pullup_im pulldown_im
 DECK
     "$root/bench/lib/ngspice.sh" "$dir" cap.sp >&2
     "$linktable" driver-cap --ac "$dir/cap.txt" --frequency 6e9 --pullup pullup_im --pulldown pulldown_im \
-        --about "$about" --out "$out" > "$dir/figures.txt"
+        --about "$(heading "$pu_code" "$pd_code" any)" --out "$out" > "$dir/figures.txt"
 }
 
 # each leg group's current against the pad voltage, every trim leg on: the N pull-up and the P
@@ -233,57 +234,90 @@ wrdata iv.txt$names
 .end
 DECK
     "$root/bench/lib/ngspice.sh" "$dir" iv.sp >&2
-    "$linktable" driver-iv --sweep "$dir/iv.txt" --units 64 --about "$about" --out "$out"
+    "$linktable" driver-iv --sweep "$dir/iv.txt" --units 64 --about "$(heading any any any)" --out "$out"
 }
 
-# CHANNEL: a lone one bit from the serial inputs through the pads, the channel and the far end,
-# FFE off; vs is ideal here because the model adds the Vs ripple itself
-pulse() {
-    local channel=$1 dir=$work/pulse_$1 launch=100e-12 tstop bits
-    case $channel in short) tstop=2.6e-9 ;; long) tstop=5.1e-9 ;; esac
-    bits=010
+# The slice's steps and edges: the slice at post code 0 into the pads and 100 ohm from an ideal vs,
+# from power-up (uic) two lead words and then the pattern twice, one period of 32 UI holding every
+# five-bit history once and an edge in every cell of the edge table. The edges are placed on the
+# grid of the words' launch, and the steps are fitted on the first period.
+slice_lead=16
+slice_step=${TABLES_SLICE_STEP:-2p}
+slice_trtol=28
+[[ $slice_step =~ ^[0-9]+(\.[0-9]+)?p$ ]] || { echo "tables: TABLES_SLICE_STEP '$slice_step' is not a time in ps" >&2; exit 1; }
+slice_run() {
+    local dir=$work/slice pattern grid delay_max tstop words
     mkdir -p "$dir"
-    kit_cells "$dir"
-    local start
-    start=$(calc "$launch - $ui")
-    cat > "$dir/pulse.sp" <<DECK
-tables: far-end pulse response, $channel channel, pu $pu_code, pd $pd_code, corner $SIGNOFF_CORNER
-$(fill_common)
+    "$root/bench/lib/kitcell.sh" BUFx4_ASAP7_75t_L > "$dir/kitcells.sp"
+    pattern=$("$linktable" pattern)
+    grid=$(slice_grid)
+    delay_max=$(calc "3 * $ui")
+    tstop=$(calc "$grid + ($slice_lead + 64) * $ui + $delay_max")
+    words=$(( (slice_lead + 64) / 8 + 1 ))
+    "$linktable" slice-words --pattern "$pattern" --lead $slice_lead --words $words --out "$dir/words.txt"
+    "$root/build/bin/tx_pwl" --in "$dir/words.txt" --vdd "$SIGNOFF_VDD" --launch $slice_start --period "$period" \
+        --edge 10e-12 --out "$dir/data.sp"
+    {
+        echo "tables: slice into the pads and 100 ohm, post code 0, pu $pu_code, pd $pd_code, corner $SIGNOFF_CORNER"
+        slice_deck 0 "$pu_code" "$pd_code" data.sp $slice_trtol
+        cat <<DECK
+
+vsb vsx 0 {vs}
+rload txp txn 100
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+tran 0.5p $tstop 0 $slice_step uic
+let tend = time[length(time)-1]
+echo "tran_end = \$&tend"
+wrdata slice.txt v(txp) v(txn)
+.endc
+.end
+DECK
+    } > "$dir/slice.sp"
+    "$root/bench/lib/ngspice.sh" "$dir" slice.sp "$tstop" >&2
+    "$linktable" slice-edges --wave "$dir/slice.txt" --pos 'v(txp)' --neg 'v(txn)' --pattern "$pattern" \
+        --lead $slice_lead --grid "$grid" --ui $ui --delay-max "$delay_max" \
+        --about "$(heading "$pu_code" "$pd_code" "$rate Gb/s")" --out "$out" > "$dir/figures.txt"
+}
+
+# CHANNEL: the far end's response to a 1 V differential step at the pads into a matched load, an
+# ideal source of 2 V through 50 ohm a side; the model convolves the slice's pad steps with it
+channel_run() {
+    local channel=$1 dir=$work/channel_$1 tstop
+    case $channel in short) tstop=2.7e-9 ;; long) tstop=5.2e-9 ;; esac
+    mkdir -p "$dir"
+    cat > "$dir/channel.sp" <<DECK
+tables: far-end step response, $channel channel, ideal source, corner $SIGNOFF_CORNER
+.include $root/bench/lib/rules.sp
+.include $SIGNOFF_HEADER
 .include $root/bench/channel/$channel.sp
 .include $root/bench/farend.sp
-.include $work/nodeset_codes.sp
 
 .options method=gear
-vdd vdd 0 {vdd}
-vddb vddb 0 {vdd}
-vvs vs 0 {vs}
-vsrc_sm src_sm 0 pwl($(pattern_pwl $bits "$start" 1 0 0))
-vsrc_smb src_smb 0 pwl($(pattern_pwl $bits "$start" 1 0 1))
-vsrc_sp src_sp 0 pwl($(pattern_pwl $bits "$start" 1 "$ui" 0))
-vsrc_spb src_spb 0 pwl($(pattern_pwl $bits "$start" 1 "$ui" 1))
-$(post_zero)
-$(static_codes "$pu_code" "$pd_code")
-$(driver_block)
-xpadp txp 0 tx_pad
-xpadn txn 0 tx_pad
+vsrcp srcp 0 pwl(0 0 1p 1)
+vsrcn srcn 0 pwl(0 0 1p -1)
+rsrcp srcp txp 50
+rsrcn srcn txn 50
 xch txp txn rxp rxn 0 chan_$channel
 xfe rxp rxn 0 farend
 
 .control
-tran 1p $tstop 0 5p
+tran 1p $tstop 0 1p
 let tend = time[length(time)-1]
 echo "tran_end = \$&tend"
 let vdiff = v(rxp) - v(rxn)
-let sm = v(sm)
 set wr_singlescale
 set wr_vecnames
-wrdata pulse.txt sm vdiff
+wrdata channel.txt vdiff
 .endc
 .end
 DECK
-    "$root/bench/lib/ngspice.sh" "$dir" pulse.sp "$tstop" >&2
-    "$linktable" pulse --wave "$dir/pulse.txt" --input sm --output vdiff --vdd "$SIGNOFF_VDD" --step 1e-12 \
-        --channel "$channel" --about "$about" --out "$out" > "$dir/figures.txt"
+    "$root/bench/lib/ngspice.sh" "$dir" channel.sp "$tstop" >&2
+    "$linktable" channel --wave "$dir/channel.txt" --output vdiff --pad-step 1 --step 1e-12 --stop "$tstop" \
+        --channel "$channel" --about "$(heading any any any)" --out "$out" > "$dir/figures.txt"
 }
 
 # The Vs current: a pattern holding every 3-bit window once, repeated without a break into 100 ohm
@@ -352,13 +386,22 @@ wrdata vs.txt sm vdiff ivs
 DECK
     "$root/bench/lib/ngspice.sh" "$dir" vs.sp "$tstop" >&2
     "$linktable" vs-current --wave "$dir/vs.txt" --input sm --pads vdiff --current ivs --pattern $vs_pattern \
-        --codes "${vs_codes// /,}" --lead $vs_lead --ui $ui --vdd "$SIGNOFF_VDD" --about "$about" \
+        --codes "${vs_codes// /,}" --lead $vs_lead --ui $ui --vdd "$SIGNOFF_VDD" \
+        --about "$(heading "$pu_code" "$pd_code" "$rate Gb/s")" \
         --out "$out" > "$dir/figures.txt"
 }
 
-static_tables() {
+# the runs that need the power-up state, one after another
+driver_tables() {
+    powerup
+    vs_current
     capacitance
     leg_tables
+}
+
+channel_tables() {
+    channel_run short
+    channel_run long
 }
 
 # NAME ARGS... in the background, its output in its own log
@@ -381,15 +424,13 @@ finish_jobs() {
     [ $failed = 0 ] || exit 1
 }
 
-# two ngspice runs at a time once the power-up state exists
+# two ngspice runs at a time: the slice beside the driver's runs and the channels
 job_pids=() job_names=()
-powerup
-start_job pulse_long pulse long
-start_job vs_current vs_current
+start_job slice slice_run
+start_job driver driver_tables
 finish_jobs
-start_job pulse_short pulse short
-start_job static static_tables
-finish_jobs
+channel_tables
+times > "$work/times_tables.txt"
 
 # every table read back by the model, which stops at a missing, short or garbled one
 for channel in short long; do
@@ -398,8 +439,8 @@ done
 
 echo "pu_code = $pu_code"
 echo "pd_code = $pd_code"
-grep -h ' = ' "$work/cap/figures.txt" "$work/pulse_short/figures.txt" "$work/pulse_long/figures.txt" \
-    "$work/vs/figures.txt"
+grep -h ' = ' "$work/cap/figures.txt" "$work/slice/figures.txt" "$work/channel_short/figures.txt" \
+    "$work/channel_long/figures.txt" "$work/vs/figures.txt"
 for channel in short long; do
     echo "best_post_code_$channel = $(value_of best_post_code "$work/sweep_$channel.txt")"
 done

@@ -206,24 +206,6 @@ double crossing(const std::vector<double>& time, const std::vector<double>& valu
                   " after " + show(from) + " s");
 }
 
-Rows pulse_rows(const measure::Wave& wave, const std::string& input, const std::string& output, double vdd,
-                double step)
-{
-    if (!(step > 0))
-        throw Failure("output step must be positive");
-    const auto& time = wave.time();
-    double launch = crossing(time, wave.column(input), 0.5 * vdd, time.front(), true);
-    const auto& v = wave.column(output);
-    Rows rows;
-    for (long k = 0;; ++k) {
-        double at = launch + double(k) * step;
-        if (at > time.back())
-            break;
-        rows.push_back({double(k) * step, measure::interpolate(time, v, at)});
-    }
-    return rows;
-}
-
 double mean_over(const std::vector<double>& time, const std::vector<double>& value, double from, double to)
 {
     if (!(to > from))
@@ -338,23 +320,122 @@ std::string nodesets(const measure::Wave& wave, double at)
     return out.str();
 }
 
-void write_checked(const std::string& folder, const std::string& file, const std::string& about, const Rows& rows)
+std::string checked_heading(const std::string& line, bool codes, bool rate)
 {
-    const model::TableShape& shape = model::table_shape(file);
+    if (line.find('\n') != std::string::npos)
+        throw Failure("the heading must be one line");
+    if (line.empty() || line.back() == ',')
+        throw Failure("heading '" + line + "': eight fields, the last the netlist's source (schematic)");
+    auto fields = split(line, ',');
+    auto value_of = [&](size_t index, const std::string& key, const std::string& unit) {
+        std::string field = index < fields.size() ? fields[index] : "";
+        if (index > 0) {
+            if (field.empty() || field[0] != ' ')
+                throw Failure("heading '" + line + "': fields must be separated by a comma and a space");
+            field.erase(0, 1);
+        }
+        if (field.rfind(key + " ", 0) != 0)
+            throw Failure("heading '" + line + "': field " + std::to_string(index + 1) + " must be '" + key + " ...'");
+        std::string value = field.substr(key.size() + 1);
+        if (!unit.empty() && value != "any") {
+            if (value.size() <= unit.size() + 1 || value.compare(value.size() - unit.size() - 1, std::string::npos,
+                                                                  " " + unit) != 0)
+                throw Failure("heading '" + line + "': " + key + " needs its unit " + unit);
+            value.erase(value.size() - unit.size() - 1);
+        }
+        if (value.empty() || value.find(' ') != std::string::npos)
+            throw Failure("heading '" + line + "': " + key + " has no single value");
+        return value;
+    };
+    auto number = [&](const std::string& key, const std::string& value) {
+        measure::parse_number(value, "heading field " + key);
+    };
+    value_of(0, "corner", "");
+    for (auto [index, key, unit] : {std::tuple<size_t, const char*, const char*>{1, "temp", "C"}, {2, "vdd", "V"},
+                                    {3, "vs", "V"}})
+        number(key, value_of(index, key, unit));
+    for (auto [index, key] : {std::pair<size_t, const char*>{4, "pu_code"}, {5, "pd_code"}}) {
+        std::string value = value_of(index, key, "");
+        if (!codes && value != "any")
+            throw Failure("heading '" + line + "': this table holds for every code, so " + key + " must be any");
+        if (codes && (value.find_first_not_of("0123456789") != std::string::npos || std::stol(value) > 255))
+            throw Failure("heading '" + line + "': " + key + " must be a code from 0 to 255");
+    }
+    std::string speed = value_of(6, "rate", "Gb/s");
+    if (!rate && speed != "any")
+        throw Failure("heading '" + line + "': this table holds at every rate, so the rate must be any");
+    if (rate) {
+        if (speed == "any")
+            throw Failure("heading '" + line + "': this table depends on the rate, which must be given in Gb/s");
+        number("rate", speed);
+    }
+    if (fields.size() != 8 || fields[7].size() < 2 || fields[7][0] != ' ' ||
+        fields[7].find_first_not_of("abcdefghijklmnopqrstuvwxyz", 1) != std::string::npos)
+        throw Failure("heading '" + line + "': eight fields, the last the netlist's source (schematic)");
+    return line;
+}
+
+const model::TableShape& slice_shape(const std::string& file)
+{
+    const size_t many = 1000000;
+    static const std::map<std::string, model::TableShape> shapes = {
+        {"steps.txt", {{"time_s", "rising_v", "falling_v"}, 3, many, true}},
+        {"edges.txt", {{"window", "direction", "earlier", "deviation_s", "count"}, cells, cells, false}},
+        {"jitter.txt", {{"residual_rms_s", "residual_pp_s", "fit_edges", "check_edges", "duty_distortion_s"}, 1, 1, false}},
+        {"channel_short.txt", {{"time_s", "volts"}, 2, many, true}},
+        {"channel_long.txt", {{"time_s", "volts"}, 2, many, true}},
+    };
+    auto found = shapes.find(file);
+    if (found == shapes.end())
+        throw Failure("no table shape for " + file);
+    return found->second;
+}
+
+void write_checked(const std::string& folder, const std::string& file, const std::string& heading,
+                   const std::string& description, const model::TableShape& shape, const Rows& rows)
+{
+    if (description.empty() || description.find('\n') != std::string::npos)
+        throw Failure(file + ": the description must be one line");
     const std::string path = folder + "/" + file;
-    model::write_table(path, about, shape.columns, rows);
+    std::ofstream out(path);
+    if (!out)
+        throw Failure(path + ": cannot write");
+    out << "# " << heading << "\n# " << description << "\n";
+    for (size_t i = 0; i < shape.columns.size(); ++i)
+        out << (i ? " " : "") << shape.columns[i];
+    out << "\n";
+    char text[32];
+    for (const auto& row : rows) {
+        if (row.size() != shape.columns.size())
+            throw Failure(path + ": a row of " + std::to_string(row.size()) + " values");
+        for (size_t i = 0; i < row.size(); ++i) {
+            std::snprintf(text, sizeof text, "%.10g", row[i]);
+            out << (i ? " " : "") << text;
+        }
+        out << "\n";
+    }
+    out << "# end\n";
+    out.close();
+    if (!out)
+        throw Failure(path + ": write failed");
     model::read_table(path, shape);
 }
 
 namespace {
 
-// the first comment line: what the table is, then the corner and the source
-std::string about(const measure::Options& options, const std::string& what)
+// the heading from --about, which must say whether the table depends on the codes and the rate
+std::string heading(const measure::Options& options, bool codes, bool rate)
 {
-    std::string corner = options.get("about");
-    if (corner.empty() || corner.find('\n') != std::string::npos)
-        throw Failure("--about needs the corner on one line");
-    return what + ", " + corner;
+    return checked_heading(options.get("about"), codes, rate);
+}
+
+// a description with the bench's --note, such as the mismatch of a calibration case, after it
+std::string described(const measure::Options& options, const std::string& what)
+{
+    std::string note = options.get("note", "");
+    if (note.find('\n') != std::string::npos)
+        throw Failure("--note must be one line");
+    return note.empty() ? what : what + ", " + note;
 }
 
 std::vector<int> code_list(const std::string& text)
@@ -382,18 +463,20 @@ std::vector<double> level_list(const std::string& path)
 
 int replica(const std::vector<std::string>& args, std::ostream& out)
 {
-    measure::Options options(args, {"zq", "ri", "r-ext", "about", "out"});
+    measure::Options options(args, {"zq", "ri", "r-ext", "about", "note", "out"});
     auto zq = calmeas::read_sweep(options.get("zq"));
     auto ri = calmeas::read_sweep(options.get("ri"));
     double vs = steady(zq, "vs", 1e-6);
     double tap = divider_tap(zq);
     double r_ext = options.number("r-ext");
-    write_checked(options.get("out"), "replica_iv.txt",
-                  about(options, "replica leg groups against node voltage (PU1 at zq, PU2 and PD at ri), "
-                                 "ngspice DC sweep"),
-                  replica_rows(zq, ri));
-    write_checked(options.get("out"), "replica_setup.txt",
-                  about(options, "divider tap, external resistor (a bench part) and vs"), {{tap, r_ext, vs}});
+    const std::string line = heading(options, false, false);
+    write_checked(options.get("out"), "replica_iv.txt", line,
+                  described(options, "replica leg groups against node voltage (PU1 at zq, PU2 and PD at ri), "
+                                     "ngspice DC sweep"),
+                  model::table_shape("replica_iv.txt"), replica_rows(zq, ri));
+    write_checked(options.get("out"), "replica_setup.txt", line,
+                  described(options, "divider tap, external resistor (a bench part) and vs"),
+                  model::table_shape("replica_setup.txt"), {{tap, r_ext, vs}});
     measure::print_figure(out, "tap_v", tap);
     measure::print_figure(out, "tap_ratio", tap / vs);
     return 0;
@@ -401,7 +484,8 @@ int replica(const std::vector<std::string>& args, std::ostream& out)
 
 int comparator(const std::vector<std::string>& args, std::ostream& out)
 {
-    measure::Options options(args, {"run", "vdd", "from", "delay", "about", "out"}, {"run"});
+    measure::Options options(args, {"run", "vdd", "from", "delay", "about", "note", "out"}, {"run"});
+    const std::string line = heading(options, false, false);
     std::vector<Staircase> runs;
     for (const auto& spec : options.all("run")) {
         auto parts = split(spec, ',');
@@ -419,10 +503,10 @@ int comparator(const std::vector<std::string>& args, std::ostream& out)
     if (runs.empty())
         throw Failure("no --run given");
     Rows rows = comparator_rows(runs);
-    write_checked(options.get("out"), "comparator.txt",
-                  about(options, "comparator decisions (cmp_out) against replica node minus tap, ngspice transient "
-                                 "staircases"),
-                  rows);
+    write_checked(options.get("out"), "comparator.txt", line,
+                  described(options, "comparator decisions (cmp_out) against replica node minus tap, ngspice "
+                                     "transient staircases"),
+                  model::table_shape("comparator.txt"), rows);
     measure::print_figure(out, "comparator_levels", long(rows.size()));
     return 0;
 }
@@ -431,10 +515,10 @@ int driver_iv(const std::vector<std::string>& args, std::ostream&)
 {
     measure::Options options(args, {"sweep", "units", "about", "out"});
     auto sweep = calmeas::read_sweep(options.get("sweep"));
-    write_checked(options.get("out"), "driver_iv.txt",
-                  about(options, "driver leg groups per unit against pad voltage, every segment summed over "
-                                 "64 units, ngspice DC sweep"),
-                  driver_iv_rows(sweep, int(options.count("units"))));
+    write_checked(options.get("out"), "driver_iv.txt", heading(options, false, false),
+                  "driver leg groups per unit against pad voltage, every trim leg on, every segment summed over "
+                  "64 units, ngspice DC sweep",
+                  model::table_shape("driver_iv.txt"), driver_iv_rows(sweep, int(options.count("units"))));
     return 0;
 }
 
@@ -448,34 +532,11 @@ int driver_cap(const std::vector<std::string>& args, std::ostream& out)
     double frequency = options.number("frequency");
     double up = drvcheck::capacitance(table, options.get("pullup"), frequency, 1.0);
     double down = drvcheck::capacitance(table, options.get("pulldown"), frequency, 1.0);
-    write_checked(options.get("out"), "driver_cap.txt",
-                  about(options, "driver's own capacitance on one pad at " + show(frequency * 1e-9) +
-                                     " GHz, ngspice AC"),
-                  {{up, down}});
+    write_checked(options.get("out"), "driver_cap.txt", heading(options, true, false),
+                  "driver's own capacitance on one pad at " + show(frequency * 1e-9) + " GHz, ngspice AC",
+                  model::table_shape("driver_cap.txt"), {{up, down}});
     measure::print_figure(out, "cpad_pu_ff", up * 1e15);
     measure::print_figure(out, "cpad_pd_ff", down * 1e15);
-    return 0;
-}
-
-int pulse(const std::vector<std::string>& args, std::ostream& out)
-{
-    measure::Options options(args, {"wave", "input", "output", "vdd", "step", "channel", "about", "out"});
-    std::string channel = options.get("channel");
-    if (channel != "short" && channel != "long")
-        throw Failure("--channel must be short or long");
-    auto wave = measure::read_wave(options.get("wave"));
-    Rows rows = pulse_rows(wave, options.get("input"), options.get("output"), options.number("vdd"),
-                           options.number("step"));
-    write_checked(options.get("out"), "pulse_" + channel + ".txt",
-                  about(options, "far-end pulse response, " + channel +
-                                     " channel, lone one bit, FFE off, ngspice transient resampled"),
-                  rows);
-    size_t peak = 0;
-    for (size_t i = 0; i < rows.size(); ++i)
-        if (rows[i][1] - rows[0][1] > rows[peak][1] - rows[0][1])
-            peak = i;
-    measure::print_figure(out, "pulse_" + channel + "_peak_mv", (rows[peak][1] - rows[0][1]) * 1e3);
-    measure::print_figure(out, "pulse_" + channel + "_peak_ps", rows[peak][0] * 1e12);
     return 0;
 }
 
@@ -491,11 +552,10 @@ int vs_current(const std::vector<std::string>& args, std::ostream& out)
     run.vdd = options.number("vdd");
     auto wave = measure::read_wave(options.get("wave"));
     VsCurrent result = vs_current_rows(wave, options.get("input"), options.get("pads"), options.get("current"), run);
-    write_checked(options.get("out"), "vs_current.txt",
-                  about(options, "mean Vs current per bit pattern d(n-2) d(n-1) d(n) and post code, ngspice "
-                                 "transient at post codes " +
-                                     options.get("codes") + ", the others quadratic between them"),
-                  result.rows);
+    write_checked(options.get("out"), "vs_current.txt", heading(options, true, true),
+                  "mean Vs current per bit pattern d(n-2) d(n-1) d(n) and post code, ngspice transient at post "
+                  "codes " + options.get("codes") + ", the others quadratic between them",
+                  model::table_shape("vs_current.txt"), result.rows);
     measure::print_figure(out, "vs_window_delay_ps", result.delay * 1e12);
     measure::print_figure(out, "vs_current_k0_ma", 1e3 * (result.rows[0][1] + result.rows[0][8]) / 2);
     return 0;
@@ -538,10 +598,133 @@ int setup(const std::vector<std::string>& args, std::ostream&)
             throw Failure(std::string("--") + code + " " + options.get(code) + " lies outside 0 to 255");
     if (!(options.number("vs") > 0 && options.number("vs") < options.number("vdd")))
         throw Failure("supplies must satisfy 0 < vs < vdd");
-    write_checked(options.get("out"), "setup.txt",
-                  about(options, "supplies, passive scales and the codes of the pulse responses"),
+    const std::string line = heading(options, true, false);
+    for (const char* code : {"pu", "pd"})
+        if (line.find(std::string(", ") + code + "_code " + std::to_string(options.count(code)) + ",") ==
+            std::string::npos)
+            throw Failure("--" + std::string(code) + " " + options.get(code) + " is not the heading's " + code +
+                          "_code");
+    write_checked(options.get("out"), "setup.txt", line, "supplies, passive scales and the trim codes",
+                  model::table_shape("setup.txt"),
                   {{options.number("vdd"), options.number("vs"), options.number("cscale"), options.number("rscale"),
                     double(options.count("pu")), double(options.count("pd"))}});
+    return 0;
+}
+
+int pattern(const std::vector<std::string>& args, std::ostream& out)
+{
+    measure::Options options(args, {});
+    out << slice_pattern() << "\n";
+    return 0;
+}
+
+// a words file for tx_pwl, whose format needs the tx_words title line
+int slice_words_file(const std::vector<std::string>& args, std::ostream&)
+{
+    measure::Options options(args, {"pattern", "lead", "words", "out"});
+    auto words = slice_words(options.get("pattern"), options.count("lead"), options.count("words"));
+    std::ofstream file(options.get("out"));
+    file << "# tx_words slice pattern " << options.get("pattern") << " from bit " << options.get("lead") << ": "
+         << words.size() << " words at 2 GHz, columns cycle dm dp in hex, bit 0 sent first\n";
+    char text[32];
+    for (size_t w = 0; w < words.size(); ++w) {
+        std::snprintf(text, sizeof text, "%zu %02x %02x\n", w, words[w].dm, words[w].dp);
+        file << text;
+    }
+    file.close();
+    if (!file)
+        throw Failure("cannot write " + options.get("out"));
+    return 0;
+}
+
+int slice_edges(const std::vector<std::string>& args, std::ostream& out)
+{
+    measure::Options options(args, {"wave", "pos", "neg", "pattern", "lead", "grid", "ui", "delay-max", "about", "out"});
+    const std::string line = heading(options, true, true);
+    SliceRun run;
+    run.pattern = options.get("pattern");
+    run.lead = options.count("lead");
+    run.grid = options.number("grid");
+    run.ui = options.number("ui");
+    run.delay_max = options.number("delay-max");
+    auto wave = measure::read_wave(options.get("wave"));
+    const auto& pos = wave.column(options.get("pos"));
+    const auto& neg = wave.column(options.get("neg"));
+    std::vector<double> diff(pos.size());
+    for (size_t i = 0; i < diff.size(); ++i)
+        diff[i] = pos[i] - neg[i];
+    SliceTables tables = slice_tables(wave.time(), diff, run);
+
+    const std::string source = "slice run into the pads and 100 ohm at post code 0, pattern " + run.pattern +
+                               " twice, ngspice transient";
+    write_checked(options.get("out"), "steps.txt", line,
+                  "rising and falling differential pad steps of the whole driver from the ideal grid time, least "
+                  "squares over the first period, " + source,
+                  slice_shape("steps.txt"), tables.steps);
+    write_checked(options.get("out"), "edges.txt", line,
+                  "mean deviation of each edge cell from its direction's mean placement over the first period, " +
+                      source,
+                  slice_shape("edges.txt"), tables.edges);
+    write_checked(options.get("out"), "jitter.txt", line,
+                  "residual of the second period's edges against the edge table, and the duty distortion, " + source,
+                  slice_shape("jitter.txt"), tables.jitter);
+
+    double low = INFINITY, high = -INFINITY;
+    for (const auto& row : tables.edges) {
+        low = std::min(low, row[3]);
+        high = std::max(high, row[3]);
+    }
+    measure::print_figure(out, "slice_delay_ps", tables.delay * 1e12);
+    measure::print_figure(out, "slice_swing_mv", tables.swing * 1e3);
+    measure::print_figure(out, "slice_low_mv", tables.low * 1e3);
+    measure::print_figure(out, "slice_duty_distortion_ps", tables.duty_distortion * 1e12);
+    measure::print_figure(out, "slice_edge_spread_ps", (high - low) * 1e12);
+    measure::print_figure(out, "slice_residual_rms_ps", tables.residual_rms * 1e12);
+    measure::print_figure(out, "slice_residual_pp_ps", tables.residual_pp * 1e12);
+    measure::print_figure(out, "slice_step_fit_rms_mv", tables.fit_rms * 1e3);
+    return 0;
+}
+
+SliceTableSet slice_set(const std::string& folder)
+{
+    SliceTableSet set;
+    set.steps = model::read_table(folder + "/steps.txt", slice_shape("steps.txt")).rows;
+    set.edges = model::read_table(folder + "/edges.txt", slice_shape("edges.txt")).rows;
+    set.jitter = model::read_table(folder + "/jitter.txt", slice_shape("jitter.txt")).rows;
+    return set;
+}
+
+int compare_slice(const std::vector<std::string>& args, std::ostream& out)
+{
+    measure::Options options(args, {"reference", "trial"});
+    SliceDifference difference = slice_difference(slice_set(options.get("reference")), slice_set(options.get("trial")));
+    measure::print_figure(out, "steps_max_difference_mv", difference.steps * 1e3);
+    measure::print_figure(out, "deviation_max_difference_ps", difference.deviation * 1e12);
+    measure::print_figure(out, "swing_difference_mv", difference.swing * 1e3);
+    measure::print_figure(out, "duty_distortion_difference_ps", difference.duty * 1e12);
+    measure::print_figure(out, "residual_rms_difference_ps", difference.residual * 1e12);
+    return 0;
+}
+
+int channel(const std::vector<std::string>& args, std::ostream& out)
+{
+    measure::Options options(args, {"wave", "output", "pad-step", "step", "stop", "channel", "about", "out"});
+    std::string name = options.get("channel");
+    if (name != "short" && name != "long")
+        throw Failure("--channel must be short or long");
+    auto wave = measure::read_wave(options.get("wave"));
+    Rows rows = channel_rows(wave, options.get("output"), options.number("pad-step"), options.number("step"),
+                             options.number("stop"));
+    write_checked(options.get("out"), "channel_" + name + ".txt", heading(options, false, false),
+                  "far-end differential voltage per volt of differential pad step into a matched load, " + name +
+                      " channel, ideal source through 50 ohm a side, ngspice transient",
+                  slice_shape("channel_" + name + ".txt"), rows);
+    const double final = rows.back()[1];
+    size_t half = 0;
+    while (half < rows.size() && rows[half][1] < final / 2)
+        ++half;
+    measure::print_figure(out, "channel_" + name + "_final", final);
+    measure::print_figure(out, "channel_" + name + "_half_ps", rows[std::min(half, rows.size() - 1)][0] * 1e12);
     return 0;
 }
 
@@ -551,7 +734,8 @@ int run(const std::vector<std::string>& args, std::ostream& out, std::ostream& e
 {
     try {
         if (args.empty())
-            throw Failure("usage: tx_linktable replica|comparator|driver-iv|driver-cap|pulse|vs-current|setup|nodeset ...");
+            throw Failure("usage: tx_linktable replica|comparator|driver-iv|driver-cap|vs-current|setup|nodeset|"
+                          "pattern|slice-words|slice-edges|channel|compare-slice ...");
         std::vector<std::string> rest(args.begin() + 1, args.end());
         const std::string& command = args[0];
         if (command == "replica")
@@ -562,8 +746,16 @@ int run(const std::vector<std::string>& args, std::ostream& out, std::ostream& e
             return driver_iv(rest, out);
         if (command == "driver-cap")
             return driver_cap(rest, out);
-        if (command == "pulse")
-            return pulse(rest, out);
+        if (command == "pattern")
+            return pattern(rest, out);
+        if (command == "slice-words")
+            return slice_words_file(rest, out);
+        if (command == "slice-edges")
+            return slice_edges(rest, out);
+        if (command == "channel")
+            return channel(rest, out);
+        if (command == "compare-slice")
+            return compare_slice(rest, out);
         if (command == "vs-current")
             return vs_current(rest, out);
         if (command == "setup")

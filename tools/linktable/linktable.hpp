@@ -1,6 +1,8 @@
 #pragma once
 
 #include "calmeas.hpp"
+#include "slice.hpp"
+#include "tables.hpp"
 #include "wave.hpp"
 
 #include <ostream>
@@ -10,7 +12,6 @@
 namespace linktable {
 
 using measure::Failure;
-using Rows = std::vector<std::vector<double>>;
 
 // replica_iv.txt from the two leg sweeps of the replica: PU1 against zq, PU2 and PD against ri,
 // over the same node voltages
@@ -37,11 +38,6 @@ Rows driver_iv_rows(const calmeas::Sweep& sweep, int units);
 // time of the first crossing of level after from, rising or falling
 double crossing(const std::vector<double>& time, const std::vector<double>& value, double level, double from,
                 bool rising);
-
-// pulse_*.txt: the output from the first rising crossing of the input at vdd/2, resampled in
-// uniform steps to the end of the wave
-Rows pulse_rows(const measure::Wave& wave, const std::string& input, const std::string& output, double vdd,
-                double step);
 
 // mean of value over [from, to], trapezoids on the wave's points
 double mean_over(const std::vector<double>& time, const std::vector<double>& value, double from, double to);
@@ -72,8 +68,20 @@ VsCurrent vs_current_rows(const measure::Wave& wave, const std::string& input, c
 // currents (names with '#') are left out
 std::string nodesets(const measure::Wave& wave, double at);
 
-// writes a table in the link model's format and reads it back with the model's own reader
-void write_checked(const std::string& folder, const std::string& file, const std::string& about, const Rows& rows);
+// The first line of every table, for example
+//   corner ss, temp 25 C, vdd 0.63 V, vs 0.4275 V, pu_code 115, pd_code 113, rate 16 Gb/s, schematic
+// with "pu_code any, pd_code any" in a table that holds for every code and "rate any" in one that
+// holds at every rate. Returns the line, or throws when a field is missing, out of order, malformed,
+// or says any where the table depends on the codes or the rate (or a value where it does not).
+std::string checked_heading(const std::string& line, bool codes, bool rate);
+
+// shapes of the tables that the model's reader in this tree does not know
+const model::TableShape& slice_shape(const std::string& file);
+
+// writes a table in the link model's format, the heading first and what the table holds on the
+// second line, and reads it back with the model's own parser
+void write_checked(const std::string& folder, const std::string& file, const std::string& heading,
+                   const std::string& description, const model::TableShape& shape, const Rows& rows);
 
 int run(const std::vector<std::string>& args, std::ostream& out, std::ostream& err);
 
