@@ -240,8 +240,12 @@ DECK
 # The slice's steps and edges: the slice at post code 0 into the pads and 100 ohm from an ideal vs,
 # from power-up (uic) two lead words and then the pattern twice, one period of 32 UI holding every
 # five-bit history once and an edge in every cell of the edge table. The edges are placed on the
-# grid of the words' launch, and the steps are fitted on the first period.
+# grid of the words' launch, and the steps are fitted on the first period. The pads cross about
+# 155 ps after the window opens at ss; the search for that delay goes up to 250 ps at either rate.
 slice_lead=16
+
+# Step ceiling: against 0.5 ps at ss the edge table moved by up to 0.11 ps at 2 ps and by 0.31 ps at
+# 3 ps (runs/tables_convergence_ss.txt).
 slice_step=${TABLES_SLICE_STEP:-2p}
 slice_trtol=28
 [[ $slice_step =~ ^[0-9]+(\.[0-9]+)?p$ ]] || { echo "tables: TABLES_SLICE_STEP '$slice_step' is not a time in ps" >&2; exit 1; }
@@ -251,7 +255,7 @@ slice_run() {
     "$root/bench/lib/kitcell.sh" BUFx4_ASAP7_75t_L > "$dir/kitcells.sp"
     pattern=$("$linktable" pattern)
     grid=$(slice_grid)
-    delay_max=$(calc "3 * $ui")
+    delay_max=250e-12
     tstop=$(calc "$grid + ($slice_lead + 64) * $ui + $delay_max")
     words=$(( (slice_lead + 64) / 8 + 1 ))
     "$linktable" slice-words --pattern "$pattern" --lead $slice_lead --words $words --out "$dir/words.txt"
@@ -278,9 +282,12 @@ wrdata slice.txt v(txp) v(txn)
 DECK
     } > "$dir/slice.sp"
     "$root/bench/lib/ngspice.sh" "$dir" slice.sp "$tstop" >&2
-    "$linktable" slice-edges --wave "$dir/slice.txt" --pos 'v(txp)' --neg 'v(txn)' --pattern "$pattern" \
-        --lead $slice_lead --grid "$grid" --ui $ui --delay-max "$delay_max" \
-        --about "$(heading "$pu_code" "$pd_code" "$rate Gb/s")" --out "$out" > "$dir/figures.txt"
+
+    # the options are kept beside the deck for a rerun at another step ceiling (make tables-convergence)
+    local options=(--pos 'v(txp)' --neg 'v(txn)' --pattern "$pattern" --lead $slice_lead --grid "$grid" --ui $ui
+        --delay-max "$delay_max" --about "$(heading "$pu_code" "$pd_code" "$rate Gb/s")")
+    printf '%s\n' "${options[@]}" > "$dir/edges_options.txt"
+    "$linktable" slice-edges --wave "$dir/slice.txt" "${options[@]}" --out "$out" > "$dir/figures.txt"
 }
 
 # CHANNEL: the far end's response to a 1 V differential step at the pads into a matched load, an

@@ -75,7 +75,7 @@ std::string nodesets(const measure::Wave& wave, double at);
 // or says any where the table depends on the codes or the rate (or a value where it does not).
 std::string checked_heading(const std::string& line, bool codes, bool rate);
 
-// shapes of the tables that the model's reader in this tree does not know
+// shapes of steps.txt, edges.txt, jitter.txt and the two channel tables
 const model::TableShape& slice_shape(const std::string& file);
 
 // writes a table in the link model's format, the heading first and what the table holds on the
