@@ -1,6 +1,7 @@
 #include "lane_eye.hpp"
 #include "runs.hpp"
 
+#include <fstream>
 #include <iostream>
 
 namespace model {
@@ -92,7 +93,13 @@ int tx_model(const std::vector<std::string>& args, std::ostream& out, std::ostre
         for (const char* name : {"bits", "poly"})
             if (arguments.has(name) && (command == "bathtub" || command == "worst"))
                 throw Failure(std::string("--") + name + " belongs to prbs and bench, not " + command);
-        Source source = load_source(arguments, command == "cal");
+        // a bench folder without the slice's steps holds calibration alone (bench/lib/tables.sh)
+        const bool calibration_only =
+            command == "cal" ||
+            (command == "bench" && arguments.has("tables") &&
+             !std::ifstream(arguments.text("tables", "") + "/steps.txt") &&
+             std::ifstream(arguments.text("tables", "") + "/calibration_only.txt"));
+        Source source = load_source(arguments, calibration_only);
         if (command == "cal")
             return run_calibration(source, out);
         if (command == "train") {
@@ -142,7 +149,7 @@ int tx_model(const std::vector<std::string>& args, std::ostream& out, std::ostre
         if (command == "prbs")
             return run_prbs(source, channel_of(arguments), bits, poly_of(arguments), out);
         if (command == "bench")
-            return run_bench(source, bits, out);
+            return source.calibration_only ? run_bench_failed_calibration(source, out) : run_bench(source, bits, out);
         err << "tx_model: unknown command '" << command << "'\n" << usage;
         return 2;
     } catch (const std::exception& problem) {

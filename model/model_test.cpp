@@ -635,6 +635,45 @@ TEST_CASE("the command line fails on a missing table and names it")
     CHECK(tx_model({"cal", "--ideal", "--r-ext-ohm", "5O"}, out2, err2) == 1);
 }
 
+TEST_CASE("the model bench on tables that stop after a failed calibration")
+{
+    // a 20 ohm reference lies outside the calibration range, so the SAR ends in cal_fail
+    IdealBlocks low;
+    low.r_ext = 20;
+    for (bool failing : {true, false}) {
+        CAPTURE(failing);
+        const std::string folder = scratch + (failing ? "/cal_fail_only" : "/cal_done_only");
+        fs::remove_all(folder);
+        write_tables(ideal_tables(failing ? low : IdealBlocks()), folder, "test");
+        for (const std::string& file : table_files())
+            if (std::find(calibration_files().begin(), calibration_files().end(), file) == calibration_files().end())
+                fs::remove(folder + "/" + file);
+        std::ofstream(folder + "/calibration_only.txt") << "# calibration did not end done\n";
+
+        std::ostringstream out, err;
+        const int status = tx_model({"bench", "--tables", folder}, out, err);
+        if (failing) {
+            CHECK(status == 0);
+            for (const char* name : {"cold_short", "warm_short", "cold_long", "warm_long"}) {
+                CAPTURE(name);
+                CHECK(out.str().find(std::string("train_") + name + "_us = 100\n") != std::string::npos);
+                CHECK(out.str().find(std::string("end_") + name + " = 2\n") != std::string::npos);
+            }
+            CHECK(out.str().find("runs_not_done = 1\n") != std::string::npos);
+        } else {
+            CHECK(status == 1);
+            CHECK(err.str().find("calibration ends done, but the driver and link tables are missing") !=
+                  std::string::npos);
+        }
+
+        // without the marker a folder without link tables is a missing table
+        fs::remove(folder + "/calibration_only.txt");
+        std::ostringstream out2, err2;
+        CHECK(tx_model({"bench", "--tables", folder}, out2, err2) == 1);
+        CHECK(err2.str().find("missing table") != std::string::npos);
+    }
+}
+
 TEST_CASE("calibration runs on the replica and comparator tables alone")
 {
     const std::string folder = scratch + "/calibration";

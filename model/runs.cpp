@@ -101,6 +101,7 @@ Source load_source(const Arguments& a, bool calibration_only)
         const double ui_s = ui_of_rate(a.number("rate-gbps", default_rate_gbps));
         source.tables = calibration_only ? read_calibration_tables(folder) : read_tables(folder, ui_s);
         source.tables.ui_s = ui_s;
+        source.calibration_only = calibration_only;
         source.about = "tables from " + source.tables.source;
     } else {
         IdealBlocks blocks = ideal_blocks(a);
@@ -630,6 +631,30 @@ int run_sweep(const Source& source, const std::string& channel, std::ostream& ou
     for (int code = 0; code <= max_post_code; ++code)
         figure(out, "eye_mv_" + std::to_string(code), sweep.eye[code] * 1e3);
     figure(out, "best_post_code", sweep.best_code);
+    return 0;
+}
+
+// bench/lib/tables.sh stops after calibration when the logic's SAR on the replica and comparator
+// tables ends in cal_fail, because no driver, slice or link table can follow from it. Neither
+// channel then trains, and each training's figures are the model's limit, as for any run that does
+// not end done. A calibration that ends done here means that the link tables are missing.
+int run_bench_failed_calibration(const Source& source, std::ostream& out)
+{
+    state_assumptions(out, source);
+    CalibrationRig rig(source.tables, source.noise.seed);
+    TrainResult result = calibrate(rig.logic);
+    if (result.ended && result.end_reason == 1)
+        throw Failure(source.tables.source + ": calibration ends done, but the driver and link tables are missing");
+    out << "# calibration ended by " << (result.ended ? end_name(result.end_reason) : "the model's limit")
+        << ", so the tables stop there and no channel trains\n";
+    figure(out, "cal_fail", result.cal_fail);
+    for (const std::string channel : {"short", "long"}) {
+        report_run(out, "cold_" + channel, result);
+        report_run(out, "warm_" + channel, result);
+    }
+    figure(out, "pu_code", result.pu_code);
+    figure(out, "pd_code", result.pd_code);
+    figure(out, "runs_not_done", 1);
     return 0;
 }
 

@@ -28,6 +28,7 @@ struct Source {
     Tables tables;
     std::string about;
     Noise noise;
+    bool calibration_only = false;
 };
 
 const std::set<std::string>& source_options();
@@ -73,6 +74,8 @@ int run_worst(const Source& source, const std::string& channel, int post_code, c
               std::ostream& out);
 int run_sweep(const Source& source, const std::string& channel, std::ostream& out);
 int run_bench(const Source& source, long bits, std::ostream& out);
+// the model bench on a corner whose tables stop after calibration, which must end in cal_fail
+int run_bench_failed_calibration(const Source& source, std::ostream& out);
 
 int logic_bench(std::ostream& out);
 

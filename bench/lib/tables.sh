@@ -50,6 +50,24 @@ rscale=$(header_param rscale)
 pu_code=$(value_of pu_code "$out/codes.txt")
 pd_code=$(value_of pd_code "$out/codes.txt")
 
+# TABLES_ON_CAL_FAIL=stop (the model bench) ends here when the logic's calibration on these tables
+# does not end done, because no driver or link table follows from codes that failed; the marker
+# tells the model that the folder holds calibration alone. Otherwise the codes that the logic kept
+# are used.
+case ${TABLES_ON_CAL_FAIL:-keep} in keep|stop) ;; *) echo "tables: TABLES_ON_CAL_FAIL must be keep or stop" >&2; exit 1 ;; esac
+rm -f "$out/calibration_only.txt"
+if [ "${TABLES_ON_CAL_FAIL:-keep}" = stop ] && ! "$root/build/bin/tx_model" cal --tables "$out" > "$work/cal_check.txt"; then
+    echo "# calibration on the replica and comparator tables did not end done ($work/cal_check.txt)" \
+        > "$out/calibration_only.txt"
+    echo "pu_code = $pu_code"
+    echo "pd_code = $pd_code"
+    echo "link_tables = 0"
+    times > "$work/times.txt"
+    awk 'NR == 2 { split($1, a, /[ms]/); split($2, b, /[ms]/); printf "tables_cpu_s = %.1f\n", 60 * (a[1] + b[1]) + a[2] + b[2] }' \
+        "$work/times.txt"
+    exit 0
+fi
+
 # PU PD RATE: every table's first line, "any" where a table holds for every code or rate
 heading() {
     echo "corner $SIGNOFF_CORNER, temp $SIGNOFF_TEMP C, vdd $SIGNOFF_VDD V, vs $SIGNOFF_VS V, pu_code $1, pd_code $2, rate $3, schematic"

@@ -8,10 +8,10 @@ shopt -s inherit_errexit
 root=$PWD
 make -s --no-print-directory build/bin/tx_model >&2
 
-"$root/bench/lib/tables.sh" "$SIGNOFF_DIR/tables" > "$SIGNOFF_DIR/tables.txt"
+TABLES_ON_CAL_FAIL=stop "$root/bench/lib/tables.sh" "$SIGNOFF_DIR/tables" > "$SIGNOFF_DIR/tables.txt"
 
 # the codes are the model's own, from its cold training on the same tables
-grep -vE '^(pu_code|pd_code) = ' "$SIGNOFF_DIR/tables.txt"
+grep -vE '^(pu_code|pd_code|link_tables) = ' "$SIGNOFF_DIR/tables.txt"
 status=0
 "$root/build/bin/tx_model" bench --tables "$SIGNOFF_DIR/tables" > "$SIGNOFF_DIR/model.txt" || status=$?
 cat "$SIGNOFF_DIR/model.txt"
