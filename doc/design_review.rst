@@ -311,3 +311,94 @@ that round, so its S1 is not the S1 above.
        at every corner, and the edge bench's phase_error_ps: 0.48, 0.32 and 0.35 ps at tt, ss and
        ff (runs/seredge_*.txt, schematic). The measurement's tests: ``make test``
        (test-sertiming).
+   * - M1
+     - The error-rate estimate carried no transmitter jitter: 1 mV rms of noise and 0.625 ps
+       rms of slicer jitter only, log10 -133 at ss.
+     - serious
+     - The model places every edge of the last five bits with the edge placement table from
+       the slice's own run, and a statistical eye holds those placements as bounded terms and
+       the table's residual as random transmitter jitter.
+     - The model bench's statistical eye at every corner (log10_ber_long, eye at 1e-12 and
+       1e-15, each printed after its assumptions, the edge table and its residual named among
+       them); ``make test`` (test-model): a known edge shift moves exactly the samples of its
+       cell, and the statistical eye with a window-dependent shift agrees with exhaustive
+       enumeration.
+   * - M2
+     - The specification's eye was measured on 133 bits of PRBS-7, which never excite the
+       long channel's tail.
+     - serious
+     - The model writes a worst-case sequence for the channel, corner and trained post code
+       (``tx_model worst``): each target's history to the cursor whose remaining tail is under
+       2 mV and its later bits by the same rule, each at the sign that hurts it. The transistor
+       lane at ss sends it through the serialiser RTL in place of PRBS-7 and compares every bit.
+     - Project rows worst_case_eye (at least 40 mV), worst_case_errors, worst_case_bits_all and
+       worst_case_model_agreement (within 20%) at ss, bench lane_worst; ``make test``
+       (test-model): the worst-case sequence of a worked response, and (test-words) a known
+       sequence out of the serialiser RTL bit for bit.
+   * - M3
+     - The estimate averaged 1e6 sampled bits over an ISI span of 80 to 130 UI.
+     - moderate
+     - Statistical eye: the last five bits enumerated in each of the four serialiser windows,
+       every other cursor convolved over random data on a 0.01 mV grid, log10 floored at -40.
+     - ``make test`` (test-model): the statistical eye of an 8-cursor response with unequal
+       rising and falling parts against all 256 histories, within 0.02 decade at five phases;
+       a doubled noise and a dropped jitter term each show.
+   * - M4
+     - The pulse table could carry neither duty distortion nor data-dependent edges: it drove
+       the driver from kit buffers and applied one pulse to both edge directions.
+     - serious
+     - One run of the slice itself (serialiser, pre-driver and driver at the calibrated codes,
+       post code 0) into the pads and 100 ohm gives the rising and the falling step and the
+       edge placement table; each channel enters linearly from its own ngspice step response
+       with an ideal source.
+     - The lane's model_agreement at every corner; ``make test`` (test-linktable): steps, duty
+       distortion and cell shifts of a synthetic waveform given back, and (test-model) far-end
+       steps through an ideal wire equal to the pad steps.
+   * - M5
+     - Tables of another corner or code were accepted without a word.
+     - moderate
+     - Every table's first line names corner, temperature, supplies, codes and rate, and the
+       model refuses a set that disagrees or lacks a field.
+     - ``make test`` (test-model): a set with one table of another corner, one of other codes,
+       a missing field and a rate mismatch each fail, naming both files and the field.
+   * - Q1
+     - The CI budget did not add up, and steps through the long channel's tail from
+       transistor runs in every table set would have cost 115 to 210 CPU minutes.
+     - serious
+     - The slice's steps and edges from one run into the pads and 100 ohm, the channels added
+       linearly from their own ngspice step responses (about 4 CPU s for both). The slice run
+       still costs more than the two kit-buffer pulse decks it replaced (Design failures,
+       Continuous integration).
+     - The CPU of every bench in the closing clean-clone run (doc/failures.rst, Continuous
+       integration); tables_cpu_s and slice_cpu_s in every table set.
+   * - Q2
+     - A worst-case sequence for one rail did not fit the lane.
+     - serious
+     - The sequence holds both halves over the cursors whose remaining tail is under 2 mV, and
+       the lane compares as many bits as it holds.
+     - worst_case_bits_all at ss; the model's eye on the same sequence is the comparison
+       (worst_case_model_agreement).
+   * - Q4
+     - The model would have counted duty distortion twice.
+     - serious
+     - The edge table holds each edge's deviation from its own direction's mean placement, and
+       the steps, placed on the ideal grid, carry the duty distortion.
+     - ``make test`` (test-model): rising steps 3 ps late and falling 3 ps early give far-end
+       crossings 6 ps apart, not 12; (test-linktable) the synthetic waveform's duty distortion
+       appears in the steps and not in the table.
+   * - Q5
+     - The statistical eye could not be a per-cursor convolution with separate rising and
+       falling steps.
+     - moderate
+     - The last five bits enumerated (32 states in each window) and the earlier cursors
+       convolved.
+     - The enumeration test of M3.
+   * - Q6
+     - The model bench had no source for its random jitter.
+     - moderate
+     - The slice run holds its pattern twice: the table is fitted on the first period and the
+       residual on the second is the random transmitter jitter. The run is noiseless and its
+       second period repeats the first, so the residual (about 0.0002 ps rms) measures only the
+       repetition of the simulation; device and supply noise are not simulated, which the
+       model's reports state.
+     - jitter.txt in every table set, named in the model bench's statistical eye.

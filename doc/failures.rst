@@ -360,6 +360,24 @@ Vs current deck at ff
    The deck that tables the Vs current per post code and pattern stopped at ff (-40 C) on a
    collapsed time step after a post-code step under a 5 ps ceiling. Fix: a 2 ps ceiling.
 
+Worst-case sequence with favourable later bits
+   The first worst-case sequence held each target's history alone, so the one was followed by
+   the zero's history, which on a channel with a positive tail is ones and lifts the one through
+   the precursors, and the zero by the bits after the sequence. Its eye lay 22.7 mV above the
+   worst case on the ideal blocks' long channel at post code 21 (``tx_model worst --ideal
+   --channel long --post-code 21``, model, ideal blocks). Fix: each target is followed by its
+   later bits up to the count whose remaining precursor tail is under 2 mV, each at the sign that
+   hurts it; on the same blocks the sequence's eye is then 71.8 mV against 94.2 mV before.
+
+Random transmitter jitter of the edge table
+   The slice run that gives the steps and the edge table is noiseless, and its second period
+   repeats the first, so the residual of the second period's edges against the table fitted on
+   the first is about 0.0002 ps rms at tt and ss (jitter.txt, ``signoff sim signoff/tx.toml
+   tables --corner ss``, schematic). It measures the repetition of the simulation, not a random
+   jitter of the slice. Not changed: device and supply noise are not simulated, the model's
+   reports give the residual as it is, and the slicer's 0.625 ps rms remains the jitter of the
+   statistical eye.
+
 Logic
 -----
 
@@ -851,3 +869,17 @@ CPU of the whole run against the figure before the static mux
    1293, 1172 and 1636 CPU s (20 Gb/s), the edge bench 239, 219 and 307 CPU s; alone on that host
    the skew bench at ss and wl = 2 took 3.7 CPU minutes and the replica bench at tt 1.6. The whole
    run stays over the 180 CPU minutes that CI allows; the item is on signoff/pending.
+
+Tables from the slice run
+   The slice run that replaced the two kit-buffer pulse decks costs more than they did: the
+   tables bench at ss took 669 CPU s, 437 of them in the slice run (64 UI of pattern after a lead
+   of 16 UI, 2 ps step ceiling), against 296 CPU s before on the same host
+   (runs/tables_cpu_before_ss.txt, runs/tables_cpu_after_ss.txt, ``signoff sim signoff/tx.toml tables
+   --corner ss``, schematic). A table set is made in each of the six lanes, the worst-case lane,
+   the three model benches and the replica fault's three reruns. Attempts: a 3 ps step ceiling
+   saves 13% of the slice run but moves the edge table by up to 0.31 ps against 0.5 ps, against
+   0.11 ps at 2 ps (runs/tables_convergence_ss.txt), so 2 ps is kept; a shorter lead is not
+   possible, because the step fit needs every edge of its first period to have a full step of
+   history behind it (16 UI at the step's 4.5 UI span); the model bench's tables stop after a
+   calibration that does not end done (TABLES_ON_CAL_FAIL=stop), so the replica fault's three
+   reruns no longer make driver, slice or link tables.
