@@ -281,13 +281,15 @@ wrdata slice.txt v(txp) v(txn)
 .end
 DECK
     } > "$dir/slice.sp"
-    "$root/bench/lib/ngspice.sh" "$dir" slice.sp "$tstop" >&2
+    local TIMEFORMAT='%U %S'
+    { time "$root/bench/lib/ngspice.sh" "$dir" slice.sp "$tstop" >&3 2>&3; } 3>&2 2> "$dir/cpu.txt"
 
     # the options are kept beside the deck for a rerun at another step ceiling (make tables-convergence)
     local options=(--pos 'v(txp)' --neg 'v(txn)' --pattern "$pattern" --lead $slice_lead --grid "$grid" --ui $ui
         --delay-max "$delay_max" --about "$(heading "$pu_code" "$pd_code" "$rate Gb/s")")
     printf '%s\n' "${options[@]}" > "$dir/edges_options.txt"
     "$linktable" slice-edges --wave "$dir/slice.txt" "${options[@]}" --out "$out" > "$dir/figures.txt"
+    awk '{ printf "slice_cpu_s = %.1f\n", $1 + $2 }' "$dir/cpu.txt" >> "$dir/figures.txt"
 }
 
 # CHANNEL: the far end's response to a 1 V differential step at the pads into a matched load, an
