@@ -26,3 +26,21 @@ lane: tools
 .PHONY: lane-window
 lane-window: tools
 	bench/window/run.sh
+
+# the transistor lane on the link model's worst-case sequence (bench lane_worst), its figures to
+# runs/lane_worst_$(CORNER).txt and its far-end eye to doc/eye_worst_$(CORNER).png
+.PHONY: lane-worst
+LANE_WORST_OUT = $(BUILD)/signoff/lane_worst_$(CORNER)
+LANE_WORST_RUN = $(LANE_WORST_OUT)/spec/lane_worst/$(CORNER)
+lane-worst: tools
+	@mkdir -p runs $(BUILD)
+	@status=0; \
+	signoff sim signoff/tx.toml lane_worst --corner $(CORNER) --out $(LANE_WORST_OUT) > $(BUILD)/lane_worst_$(CORNER).log 2>&1 \
+	  || status=$$?; \
+	cat $(BUILD)/lane_worst_$(CORNER).log; \
+	test -s $(LANE_WORST_RUN)/figures.txt || { echo "lane-worst: no figures, see $(LANE_WORST_RUN)/command.log" >&2; exit 1; }; \
+	{ echo "# command: make lane-worst CORNER=$(CORNER) (signoff sim signoff/tx.toml lane_worst --corner $(CORNER)), signoff exit status $$status"; \
+	  cat $(LANE_WORST_RUN)/figures.txt; } > runs/lane_worst_$(CORNER).txt; \
+	gnuplot -e "data='$(LANE_WORST_RUN)/eye.txt'; out='doc/eye_worst_$(CORNER).png'; heading='lane on the worst-case sequence, $(CORNER), long channel, schematic'" \
+	  tools/measure/eye.gp; \
+	echo "record: runs/lane_worst_$(CORNER).txt, eye plot: doc/eye_worst_$(CORNER).png"

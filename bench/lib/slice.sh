@@ -4,8 +4,7 @@
 # levels above the leaf cells, included by path
 slice_levels="tx_predrv tx_drvseg tx_drv tx_sertap tx_slice"
 
-# The serialiser's leaf cells are included from cells/ when $SIGNOFF_NETLIST lacks them, because
-# the benches that make the model's tables list the driver's and calibration's cells alone.
+# every bench that runs the slice lists these leaf cells, so that they come from $SIGNOFF_NETLIST
 slice_leaves="tx_ckbuf tx_lmux2 tx_mux4 tx_ffesel tx_leggate tx_drvleg tx_pad"
 
 # RATE: ui, period (ck2i) and the ck4 offset, as the transistor lane has them
@@ -49,7 +48,8 @@ slice_deck() {
     echo ".include $SIGNOFF_HEADER"
     echo ".include $SIGNOFF_NETLIST"
     for cell in $slice_leaves; do
-        grep -qi "^\.subckt $cell " "$SIGNOFF_NETLIST" || echo ".include $root/cells/$cell.sp"
+        grep -qi "^\.subckt $cell " "$SIGNOFF_NETLIST" ||
+            { echo "slice: $SIGNOFF_NETLIST holds no $cell; list it in the bench's cells" >&2; return 1; }
     done
     for cell in $slice_levels; do echo ".include $root/cells/$cell.sp"; done
     cat <<DECK
