@@ -369,6 +369,17 @@ Worst-case sequence with favourable later bits
    later bits up to the count whose remaining precursor tail is under 2 mV, each at the sign that
    hurts it; on the same blocks the sequence's eye is then 71.8 mV against 94.2 mV before.
 
+Worst-case lane at the sequence's own phase
+   The lane's eye tool takes the sampling phase that opens the compared bits widest. On the
+   49-bit worst-case sequence at ss that phase lies at 0.544 UI against 0.624 UI on the lane's
+   PRBS-7 bits, and the eye there is 80.1 mV (0 errors, the model 80.1 mV on the same bits),
+   while the model places the same two targets 67.1 mV apart at the best phase of its statistical
+   eye (runs/lane_worst_ss.txt, ``signoff sim signoff/tx.toml lane_worst --corner ss``, schematic
+   and model). The sequence is worst at the model's phase, and its late-sampling patterns (a one
+   after a long run of zeros, a zero after a long run of ones) favour a later phase, which no
+   other pattern in it holds back. Not changed: both figures are printed, worst_eye_mv beside the
+   lane's eye, and the datasheet gives both.
+
 Random transmitter jitter of the edge table
    The slice run that gives the steps and the edge table is noiseless, and its second period
    repeats the first, so the residual of the second period's edges against the table fitted on
@@ -880,6 +891,8 @@ Tables from the slice run
    saves 13% of the slice run but moves the edge table by up to 0.31 ps against 0.5 ps, against
    0.11 ps at 2 ps (runs/tables_convergence_ss.txt), so 2 ps is kept; a shorter lead is not
    possible, because the step fit needs every edge of its first period to have a full step of
-   history behind it (16 UI at the step's 4.5 UI span); the model bench's tables stop after a
+   history behind it (16 UI at the step's 4.5 UI span); the post tap's words held static, since at
+   post code 0 no segment takes them, left the slice run's CPU as it was (446 against 437 CPU s at
+   ss on the same deck, the device evaluations dominating); the model bench's tables stop after a
    calibration that does not end done (TABLES_ON_CAL_FAIL=stop), so the replica fault's three
    reruns no longer make driver, slice or link tables.

@@ -65,7 +65,7 @@ int tx_model(const std::vector<std::string>& args, std::ostream& out, std::ostre
                 throw Failure("tables writes the ideal blocks' tables and needs --out FOLDER");
             IdealBlocks blocks = ideal_blocks(arguments);
             write_tables(ideal_tables(blocks), arguments.text("out", ""),
-                         "corner " + blocks.corner + ", written by tx_model tables from the " + describe(blocks));
+                         "written by tx_model tables from the " + describe(blocks));
             out << "tables written to " << arguments.text("out", "") << "\n";
             return 0;
         }
