@@ -33,6 +33,7 @@ WORST_CORNER = "ss"
 BENCH_SOURCES = {
     "lane": ("schematic", "schematic"),
     "lane20": ("schematic", "schematic"),
+    "lane_worst": ("schematic", "schematic"),
     "swing": ("schematic", "schematic"),
     "zout": ("schematic", "schematic"),
     "deemph": ("schematic", "schematic"),
@@ -1351,7 +1352,10 @@ class Datasheet:
             f"{number(worst.value('worst_later_bits'))} later bits, each at the sign that hurts it) through the "
             f"serialiser RTL and compares every bit: {number(worst.value('errors'))} errors and an eye of "
             f"{number(worst.value('eye_height_mv'))} mV against the model's {number(worst.value('model_eye_height_mv'))} "
-            f"mV on the same bits (``{worst.command()}``, {relative}, schematic), {worst_text}{agreement_text}.")
+            f"mV on the same bits (``{worst.command()}``, {relative}, schematic), {worst_text}{agreement_text}. "
+            "The lane's eye tool takes the phase that opens the compared bits widest, which for this sequence "
+            "lies later than for PRBS-7; at the best phase of the model's statistical eye the two targets lie "
+            f"{number(worst.value('worst_eye_mv'))} mV apart (model).")
         lines += paragraph(
             "The transmitter's edges enter the model from the slice run: the rising and falling steps carry the duty "
             "distortion, the edge placement table the spread of the edges about their direction's mean, and the "
