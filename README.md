@@ -87,8 +87,11 @@ Lane).
 | Cold training, short and long channel | 8.28, 7.77 us | 10.84, 8.79 us | 7.77, 6.75 us | `signoff run signoff/tx.toml` in `.ci/run` (runs/signoff/values.csv); `make model-bench CORNER=C` runs one corner | model on schematic tables |
 | Warm training, short and long channel | 0.43, 0.43 us | 0.43, 0.43 us | 1.33, 0.43 us | same | model on schematic tables |
 | Trained post code, short and long channel | 6, 20 | 8, 20 | 5, 20 | same | model on schematic tables |
-| Estimated error rate, long channel, PRBS-31 (log10), 1 mV rms noise and 0.625 ps rms jitter | -169 | -108 | -186 | same | model on schematic tables |
-| Bathtub, long channel, PRBS-31, 1 mV rms noise and 0.625 ps rms jitter: log10 of the estimate at the slicer's phase; width below 1e-12 | -157.5; 0.578 UI | -124.4; 0.545 UI | | `make bathtub CORNER=C CHANNEL=long` (runs/bathtub_C_long.txt, doc/bathtub_C_long.png), recorded before the staged pre-driver | model on schematic tables |
+| Statistical eye, long channel, at 1e-12: height; width (1 mV rms noise, 0.625 ps rms slicer jitter, the slice's edges) | 64.7 mV; 0.659 UI | 57.8 mV; 0.649 UI | 70.5 mV; 0.657 UI | `make model-bench CORNER=C` (runs/model_bench_C.txt) | model on schematic tables |
+| Statistical eye, long channel, at 1e-15: height; width | 62.0 mV; 0.634 UI | 55.1 mV; 0.622 UI | 67.6 mV; 0.632 UI | same | model on schematic tables |
+| Noise-free eye, long channel: PRBS-31, 1e6 bits; worst case, every cursor at its worst sign | 76.9; 71.4 mV | 69.4; 64.7 mV | 81.0; 76.7 mV | same | model on schematic tables |
+| Estimated error rate, long channel (log10, floored at -40; the estimate before the floor) | -40 (-266.9) | -40 (-223.1) | -40 (-296.4) | same; the bathtub from the same statistical eye in `make bathtub CORNER=C CHANNEL=long` (runs/bathtub_C_long.txt, doc/bathtub_C_long.png) | model on schematic tables |
+| Worst-case sequence on the transistor lane: bits, errors; eye; model on the same bits; model's worst-case eye at its own phase | | 49, 0; 80.1 mV; 80.1 mV; 67.1 mV | | `signoff sim signoff/tx.toml lane_worst --corner ss` (runs/lane_worst_ss.txt, doc/eye_worst_ss.png) | schematic, model |
 | Model run time, 1e6 bits, short channel | 1.7 s | | | `make model CHANNEL=short` (runs/model_short_tt.txt) | model |
 | Logic bench: cases, failures, unknown outputs after reset | 23, 0, 0 | | | `signoff sim signoff/tx.toml logic` (runs/logic_bench.txt) | Verilated RTL, ideal blocks |
 
@@ -183,8 +186,11 @@ check named, must then fail.
 | The replica's PU1 base resistor written a decade low | tests/faults/replica_base_slip.patch | train_cold_long: calibration ends in cal_fail at every corner |
 | The true mux node of the latch-mux left without its wire load | tests/faults/wire_load_missing.patch | the netlist check, `make netcheck` |
 
-The error rate is an estimate from the model's noise-free eye with the Gaussian noise and jitter
-stated; it is not a measured rate. The specification's rows that are not met yet, and the parts
+The error rate is an estimate from the model's statistical eye with the Gaussian noise and jitter
+stated, the slice's own edges and the Vs ripple left out; it is not a measured rate. The lane's eye
+on the worst-case sequence is taken at the phase that suits that sequence best (0.544 UI against
+0.624 UI on PRBS-7 at ss), which is why it lies above the model's worst-case eye at the phase of its
+statistical eye (doc/failures.rst, Worst-case lane at the sequence's own phase). The specification's rows that are not met yet, and the parts
 not built yet, are listed in signoff/pending. The figures at the crossed corners (ss at -40 C, ff
 at 105 C and low supply, and both with the passives spread the other way) are recorded in
 runs/crossed_*.txt; the cases that first failed there and were mended (zout and wake at ss and
@@ -203,8 +209,9 @@ after cold training on the model), `make train` (cold and warm training on both 
 doc/train_C.png), `make model-bench`, `make wake`, `make swing`, `make deemph`, `make zout`,
 `make skew`, `make replica`, `make cmp`, `make sertiming` (the serialiser timing bench),
 `make seredge` (the serial pairs' edges against the ideal clock grid),
-`make tables` (gm/ID and FO4 tables), `make bathtub` (the model's error-rate estimate across the
-UI, doc/bathtub_C_long.png) and `make channel-plot`; each takes `CORNER=tt|ss|ff`. `make wireload`
+`make tables` (gm/ID and FO4 tables), `make bathtub` (the model's statistical eye across the
+UI, doc/bathtub_C_long.png), `make lane-worst` (the transistor lane on the model's worst-case
+sequence, doc/eye_worst_C.png) and `make channel-plot`; each takes `CORNER=tt|ss|ff`. `make wireload`
 runs the wire-load study and `make datasheet` writes doc/datasheet.rst from the recorded runs;
 `make netcheck` (part of `make test`) checks that every local net of the cells carries its wire
 load. `make flow` runs the logic's OpenROAD flow and records its figures and picture,
