@@ -313,7 +313,11 @@ the same rule) until its target falls in its window, and the output gives both p
 
 The tails beyond J and P make worst_eye_mv differ from the worst-case eye of the statistical eye
 by up to twice their sum. The model's eye on the sequence as the lane sends it is
-``tx_model lane --bits FILE``.
+``tx_model lane --bits FILE``, which, like the lane's eye tool, takes the phase that opens the
+compared bits widest. On the sequence that phase lies later than the statistical eye's, because a
+one after a long run of zeros and a zero after a long run of ones both favour late sampling, so
+that eye exceeds worst_eye_mv (80.1 against 67.1 mV at ss, runs/lane_worst_ss.txt, schematic and
+model).
 
 Tables from ngspice
 -------------------
@@ -351,10 +355,12 @@ mismatch from DVT_PU1, DVT_PU2, DVT_PD, DVT_CMP_IN and DVT_CMP_LOAD (volts, 0 wh
        quarters of vs), as the swing bench measures it
    * - steps.txt, edges.txt, jitter.txt
      - one transient of the slice (serialiser, pre-driver and driver at the calibrated codes,
-       post code 0, data words through kit buffers) into the pads and 100 ohm, with a pattern
-       that gives every window every edge history, sent twice. The steps and the edge table are
-       fitted on the first period and the residual is taken on the second. Vs is ideal, because
-       the model applies the Vs ripple itself.
+       post code 0, data words through kit buffers) into the pads and 100 ohm, with a 32-bit
+       pattern that holds every five-bit history once and one edge in every cell of the edge
+       table, sent twice after a lead of 16 bits, under a 2 ps step ceiling. The steps and the
+       edge table are fitted on the first period and the residual is taken on the second; the run
+       is noiseless and repeats itself, so the residual is about 0.0002 ps rms. Vs is ideal,
+       because the model applies the Vs ripple itself.
    * - channel_short.txt, channel_long.txt
      - a transient of an ideal differential source (2 V step with a 1 ps ramp from time 0)
        through 50 ohm on each side into the channel and the far end, divided by 1 V
