@@ -896,3 +896,17 @@ Tables from the slice run
    ss on the same deck, the device evaluations dominating); the model bench's tables stop after a
    calibration that does not end done (TABLES_ON_CAL_FAIL=stop), so the replica fault's three
    reruns no longer make driver, slice or link tables.
+
+CPU of the whole run with the slice run's tables
+   A clean-clone run of ``.ci/run`` on commit aa44a80 (8 cores, empty HOME, ../shared beside it)
+   took 503.7 CPU minutes (498.4 user, 5.3 system) in 92.6 minutes: spec 46 of 46 items in 4385 s,
+   faults 4 of 4 in 802 s, SIGNOFF PASS, exit 0. Against the 390 CPU minutes of the run on 73d81bd
+   the same day, the ten table sets of the lanes, the worst-case lane and the model benches took
+   7338 CPU s (tables_cpu_s 653.7 to 900.6 a set), 4850 of them in the slice run (slice_cpu_s 412
+   to 610), where the pulse decks had cost about 78 CPU s a set; the worst-case lane took 1366.6
+   CPU s (692.5 of tables, 672.2 of lane, 49 compared bits); the six lanes took 1898.9, 1798.0 and
+   2257.7 CPU s (16 Gb/s at tt, ss and ff) and 1767.8, 1601.4 and 2326.6 CPU s (20 Gb/s). The
+   replica fault's reruns stopped after calibration at every corner, as intended. The run is
+   therefore larger than before by about 114 CPU minutes, most of it the slice run (Tables from
+   the slice run, above); the item stays on signoff/pending.
+

@@ -21,6 +21,7 @@ sertiming ff -
 lane ss -
 lane tt -
 lane ff -
+lane_worst ss -
 zout ss -
 zout tt temp=25
 zout ff temp=-40

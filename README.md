@@ -36,24 +36,26 @@ comparator tables, and cold training on the model's lane. Runs are recorded unde
 | Figure | tt | ss | ff | Source |
 |---|---|---|---|---|
 | Bits compared, errors | 134, 0 | 133, 0 | 134, 0 | schematic |
-| Far-end eye height (specification: 40 mV at ss) | 88.0 mV | 79.6 mV | 95.4 mV | schematic |
+| Far-end eye height (specification: 40 mV at ss) | 88.4 mV | 81.5 mV | 95.4 mV | schematic |
 | Far-end eye width (specification: 0.40 UI at ss) | 0.84 UI | 0.85 UI | 0.84 UI | schematic |
-| Energy, 2:1 stage to pads, clocks and Vs | 0.218 pJ/bit | 0.210 pJ/bit | 0.236 pJ/bit | schematic |
-| Vs ripple over the compared bits | 5.0 mV | 4.2 mV | 7.7 mV | schematic |
-| Trim codes, post code | 81, 81, 20 | 115, 113, 20 | 50, 51, 20 | calibration and training on the model |
-| Model's eye height on the same bits and codes | 82.7 mV | 74.0 mV | 89.5 mV | model on schematic tables |
-| Model against lane (specification: within 20%) | 6.1% | 7.0% | 6.2% | |
-| Model's Vs ripple | 4.7 mV | 3.8 mV | 7.3 mV | model on schematic tables |
-| CPU of the lane after its tables | 14.8 min | 13.2 min | 16.9 min | |
+| Energy, 2:1 stage to pads, clocks and Vs | 0.219 pJ/bit | 0.210 pJ/bit | 0.236 pJ/bit | schematic |
+| Vs ripple over the compared bits | 5.1 mV | 4.3 mV | 7.7 mV | schematic |
+| Trim codes, post code | 81, 81, 21 | 115, 113, 21 | 50, 51, 20 | calibration and training on the model |
+| Model's eye height on the same bits and codes | 88.5 mV | 81.0 mV | 96.3 mV | model on the slice's own edges (schematic tables) |
+| Model against lane (specification: within 20%) | 0.14% | 0.65% | 1.0% | |
+| Model's Vs ripple | 4.9 mV | 3.9 mV | 7.3 mV | model on schematic tables |
+| CPU of the lane after its tables; of its tables | 20.1; 11.5 min | 18.7; 11.3 min | 24.3; 13.3 min | |
 
-The figures are those of the lane bench in `signoff run signoff/tx.toml --only spec`
-(runs/lane_C_long.txt, doc/eye_C_long.png); `make lane CORNER=C CHANNEL=long` runs it at one
-corner. The lane takes a supply for each CMOS block, so it also gives the energy of the clock
-buffers, the serialiser taps, the pre-drivers and the driver legs apart (doc/datasheet.rst). The
-model rows come from the link model on the lane's own bits and codes. The first 4:1 mux moved
-each edge by up to 5 ps with the data, and the eye at ss was 53.4 mV, 40.9% under the model's; the
-static mux took the eye at ss to 79.6 mV on the same bits (doc/failures.rst, Serialiser and
-Lane).
+The figures are those of the lane bench in the clean-clone run of `.ci/run` on commit aa44a80
+(runs/lane_C_long.txt, doc/eye_C_long.png, the rows in runs/signoff/values.csv); `make lane
+CORNER=C CHANNEL=long` runs it at one corner. The lane takes a supply for each CMOS block, so it
+also gives the energy of the clock buffers, the serialiser taps, the pre-drivers and the driver
+legs apart (doc/datasheet.rst). The model rows come from the link model on the lane's own bits and
+codes, built from the slice's own rising and falling steps and edge placement table at the same
+corner. The first 4:1 mux moved each edge by up to 5 ps with the data, and the eye at ss was
+53.4 mV, 40.9% under the model's; the static mux took the eye at ss to 79.6 mV on the same bits
+(doc/failures.rst, Serialiser and Lane), and the model from the slice's edges agrees with the
+lane within 1% at every corner.
 
 ### Driver, calibration and serialiser
 
@@ -84,9 +86,9 @@ Lane).
 
 | Figure | tt | ss | ff | Run | Source |
 |---|---|---|---|---|---|
-| Cold training, short and long channel | 8.28, 7.77 us | 10.84, 8.79 us | 7.77, 6.75 us | `signoff run signoff/tx.toml` in `.ci/run` (runs/signoff/values.csv); `make model-bench CORNER=C` runs one corner | model on schematic tables |
-| Warm training, short and long channel | 0.43, 0.43 us | 0.43, 0.43 us | 1.33, 0.43 us | same | model on schematic tables |
-| Trained post code, short and long channel | 6, 20 | 8, 20 | 5, 20 | same | model on schematic tables |
+| Cold training, short and long channel | 9.56, 7.80 us | 9.18, 7.58 us | 9.18, 7.29 us | `signoff run signoff/tx.toml` in `.ci/run` (runs/signoff/values.csv); `make model-bench CORNER=C` runs one corner | model on schematic tables |
+| Warm training, short and long channel | 0.43, 0.43 us | 0.43, 0.43 us | 0.43, 0.43 us | same | model on schematic tables |
+| Trained post code, short and long channel | 7, 21 | 8, 21 | 7, 20 | same | model on schematic tables |
 | Statistical eye, long channel, at 1e-12: height; width (1 mV rms noise, 0.625 ps rms slicer jitter, the slice's edges) | 64.7 mV; 0.659 UI | 57.8 mV; 0.649 UI | 70.5 mV; 0.657 UI | `make model-bench CORNER=C` (runs/model_bench_C.txt) | model on schematic tables |
 | Statistical eye, long channel, at 1e-15: height; width | 62.0 mV; 0.634 UI | 55.1 mV; 0.622 UI | 67.6 mV; 0.632 UI | same | model on schematic tables |
 | Noise-free eye, long channel: PRBS-31, 1e6 bits; worst case, every cursor at its worst sign | 76.9; 71.4 mV | 69.4; 64.7 mV | 81.0; 76.7 mV | same | model on schematic tables |
@@ -160,16 +162,17 @@ reset asynchronously, which in this library leaves only the single-strength DFFA
 ### 20 Gb/s (stretch)
 
 The same circuits run at 20 Gb/s with the clocks at 2.5 and 5 GHz, on trim codes from calibration
-and a post code from cold training on the model at 20 Gb/s (`make lane20 CORNER=C`,
-runs/lane20_C_long.txt, doc/eye20_C_long.png, schematic, long channel, PRBS-7).
+and a post code from cold training on the model at 20 Gb/s (the lane20 bench in the clean-clone
+run of `.ci/run` on commit aa44a80; `make lane20 CORNER=C` runs one corner; runs/lane20_C_long.txt,
+doc/eye20_C_long.png, schematic, long channel, PRBS-7).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | Bits compared, errors | 136, 0 | 135, 0 | 137, 0 |
-| Far-end eye height and width | 55.7 mV, 0.82 UI | 50.7 mV, 0.85 UI | 61.1 mV, 0.82 UI |
-| Energy per bit | 0.202 pJ | 0.193 pJ | 0.219 pJ |
-| Trim codes, post code | 81, 81, 21 | 115, 113, 22 | 50, 51, 21 |
-| Model's eye height on the same bits and codes | 49.6 mV | 44.0 mV | 55.9 mV |
+| Far-end eye height and width | 58.0 mV, 0.81 UI | 51.4 mV, 0.84 UI | 64.0 mV, 0.82 UI |
+| Energy per bit | 0.202 pJ | 0.193 pJ | 0.220 pJ |
+| Trim codes, post code | 81, 81, 23 | 115, 113, 23 | 50, 51, 23 |
+| Model's eye height on the same bits and codes | 58.8 mV | 50.3 mV | 65.0 mV |
 
 On the first 4:1 mux the eye at ss was 3.4 mV, nearly closed by the serialiser's data-dependent
 jitter (doc/failures.rst, Lane at 20 Gb/s).
