@@ -126,13 +126,14 @@ within 0.02 ps. The pre-driver's segments are built from one unit stage, so each
 load grows with its units and the main to post skew stays under 1 ps at wl = 2 (at wl = 2 the
 first pre-driver gave 5.88 ps at ss; doc/failures.rst, Wire loads).
 
-Two model rows are missed at wl = 2. The model's cold and warm training on the long channel at
-ss end on the lock time-out at post code 0 (cold training from the top preset ends at post code 14
-against the model's best 21), so the ss lane at wl = 2 is a design run on the codes that
-calibration found and the model's best post code (`PU_CODE=115 PD_CODE=113 POST_CODE=21`, named
-in the record's command). The finding is on signoff/pending (train_ss_doubled_wire) with its cause in
-doc/failures.rst (Cold training at ss with doubled wire loads). The model against the lane is
-6.3% at tt, 6.1% at ff and 10.5% at ss at wl = 2.
+On the model from the slice's edges, cold and warm training at ss with wl = 2 end done on both
+channels (runs/wireload/model_ss.txt); on the model before it they ended on the lock time-out on
+the long channel (doc/failures.rst, Cold training at ss with doubled wire loads). The ss lanes of
+the study are design runs on the codes that calibration found and the model's best post code
+(`PU_CODE=115 PD_CODE=113 POST_CODE=21`, named in each record's command). The worst-case lane at
+ss and wl = 2 gave 47 bits, 0 errors and 68.2 mV, the model 64.7 mV on the same bits
+(runs/wireload/lane_worst_ss.txt). The model against the lane on PRBS-7 was 6.3% at tt, 6.1% at
+ff and 10.5% at ss at wl = 2, on the model before the slice's edges (runs/wireload/lane_*.txt).
 
 ### The logic's flow and its output window
 
