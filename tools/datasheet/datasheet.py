@@ -1341,18 +1341,18 @@ class Datasheet:
         lines += list_table(["Corner", "Lane, PRBS-7 (mV)", "Model, PRBS-31 (mV)", "Statistical, 1e-12 (mV)",
                              "Width at 1e-12 (UI)", "Statistical, 1e-15 (mV)", "Worst case (mV)",
                              "log10 error rate (floored at -40)", "Record"], rows, [6, 9, 9, 9, 9, 9, 9, 10, 24])
-        worst_text = (f"in the sign-off run {value_at(signed_off)} mV" if signed_off
-                      else "not in the sign-off run")
-        agreement_text = (f" and {value_at(agreement)}% from the model's eye on the same bits in the sign-off run"
-                          if agreement else "")
+        worst_text = (f"the sign-off run's row gives {value_at(signed_off)} mV" if signed_off
+                      else "the sign-off run holds no such row")
+        agreement_text = (f" and {value_at(agreement)}% from the model's eye" if agreement else "")
         lines += paragraph(
             f"The transistor lane at {WORST_CORNER} also sends the model's worst-case sequence of "
             f"{number(worst.value('sequence_bits'))} bits for its trained post code (each target's history to the "
-            f"cursor J = {number(worst.value('worst_cursors'))} whose remaining tail is under 2 mV, and "
-            f"{number(worst.value('worst_later_bits'))} later bits, each at the sign that hurts it) through the "
+            f"cursor J = {number(worst.value('worst_cursors'))} whose remaining tail is under 2 mV, and its later "
+            f"bits to P = {number(worst.value('worst_later_bits'))} by the same rule, each at the sign that hurts "
+            "it) through the "
             f"serialiser RTL and compares every bit: {number(worst.value('errors'))} errors and an eye of "
             f"{number(worst.value('eye_height_mv'))} mV against the model's {number(worst.value('model_eye_height_mv'))} "
-            f"mV on the same bits (``{worst.command()}``, {relative}, schematic), {worst_text}{agreement_text}. "
+            f"mV on the same bits (``{worst.command()}``, {relative}, schematic); {worst_text}{agreement_text}. "
             "The lane's eye tool takes the phase that opens the compared bits widest, which for this sequence "
             "lies later than for PRBS-7; at the best phase of the model's statistical eye the two targets lie "
             f"{number(worst.value('worst_eye_mv'))} mV apart (model).")
