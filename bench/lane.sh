@@ -20,6 +20,7 @@ case $channel in short|long) ;; *) echo "lane: unknown channel $channel" >&2; ex
 for tool in tx_words tx_pwl tx_eye tx_energy tx_supply tx_vsstart tx_model sercheck; do
   [ -x "$bin/$tool" ] || { echo "lane: $bin/$tool is missing (run make tools)" >&2; exit 1; }
 done
+source "$root/bench/lib/cpu.sh"
 
 # levels above the leaf cells of $SIGNOFF_NETLIST, included by path
 levels="tx_predrv tx_drvseg tx_drv tx_sertap tx_slice"
@@ -467,17 +468,13 @@ if [ "$part" = codes ]; then
   exit 0
 fi
 
-# CPU of the whole bench and of the lane after the tables, every process on one thread. times runs
-# in this shell, because in a pipeline it would report a subshell's children. LANE_PART=lane made no
-# tables.
+# CPU of the whole bench and of the lane after the tables, every process on one thread.
+# LANE_PART=lane made no tables.
 cpu_figures() {
   local tables=0
   [ "$part" = lane ] || tables=$(sed -n 's/^tables_cpu_s = //p' "$SIGNOFF_DIR/tables.txt")
-  times > "$SIGNOFF_DIR/times.txt"
-  awk -v tables="$tables" 'NR == 2 {
-    split($1, a, /[ms]/); split($2, b, /[ms]/); total = 60 * (a[1] + b[1]) + a[2] + b[2]
-    printf "bench_cpu_s = %.1f\n", total
-    if (tables != "") printf "lane_cpu_s = %.1f\n", total - tables }' "$SIGNOFF_DIR/times.txt"
+  bench_cpu
+  [ -z "$tables" ] || awk -v total="$bench_cpu_s" -v tables="$tables" 'BEGIN { printf "lane_cpu_s = %.1f\n", total - tables }'
 }
 
 if [ -z "${POST_CODES:-}" ]; then

@@ -6,6 +6,7 @@ root=$PWD
 work=$SIGNOFF_DIR
 bench=$root/bench/cal
 source "$bench/lib.sh"
+source "$root/bench/lib/cpu.sh"
 make -s --no-print-directory build/bin/tx_calmeas >&2
 kitcells > "$work/kitcells.sp"
 
@@ -133,3 +134,4 @@ for name in "${names[@]}"; do input_names+=("input_${name}_mv"); done
     --names "$(list "${input_names[@]:0:5}")" --scale 1000
 "$calmeas" difference --wave "$wave" --plus ri --minus tap --times "$(list "${evaluate[@]:5}")" \
     --names "$(list "${input_names[@]:5}")" --scale 1000
+bench_cpu

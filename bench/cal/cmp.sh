@@ -6,6 +6,7 @@ root=$PWD
 work=$SIGNOFF_DIR
 bench=$root/bench/cal
 source "$bench/lib.sh"
+source "$root/bench/lib/cpu.sh"
 make -s --no-print-directory build/bin/tx_calmeas >&2
 kitcells > "$work/kitcells.sp"
 
@@ -102,3 +103,4 @@ for name in nominal pp pn np nn; do cases+=(--case "$name,${offset[$name,0]},${o
 echo "cmp_energy_fj = $(calc "$(figure energy_per_decision "$work/resolution_s0/cycle.txt") * 1e15")"
 "$calmeas" worst --name cmp_decision_ps --scale 1e12 --value "$(figure slowest_decision "$work/resolution_s0/cycle.txt")" \
     --value "$(figure slowest_decision "$work/resolution_s1/cycle.txt")"
+bench_cpu

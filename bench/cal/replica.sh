@@ -6,6 +6,7 @@ root=$PWD
 work=$SIGNOFF_DIR
 bench=$root/bench/cal
 source "$bench/lib.sh"
+source "$root/bench/lib/cpu.sh"
 make -s --no-print-directory build/bin/tx_calmeas build/bin/tx_modeltable >&2
 table=$root/build/bin/tx_modeltable
 
@@ -120,3 +121,4 @@ report pd_found_vi_ohm "$work/pd_found.txt" ratio_ohm
 report rext_min_ohm "$work/range.txt" rext_min_ohm
 report rext_max_ohm "$work/range.txt" rext_max_ohm
 grep -E '^(driver|replica|track)_' "$work/track.txt"
+bench_cpu

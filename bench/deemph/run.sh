@@ -10,6 +10,7 @@ work=$SIGNOFF_DIR
 meas=$root/build/bin/tx_drvmeas
 make -s --no-print-directory build/bin/tx_drvmeas >&2
 source "$root/bench/lib/drvfeed.sh"
+source "$root/bench/lib/cpu.sh"
 
 drive_codes
 echo "# codes from $codes_source"
@@ -103,3 +104,4 @@ DECK
 "$root/bench/lib/ngspice.sh" "$work" deemph.sp "$tstop" >&2
 "$meas" deemph --wave "$work/deemph.txt" --column vdiff --pattern $window --start "$start" --ui $ui \
   --codes $first_code-$last_code
+bench_cpu

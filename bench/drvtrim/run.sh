@@ -14,6 +14,7 @@ work=$SIGNOFF_DIR
 meas=$root/build/bin/tx_drvmeas
 energy=$root/build/bin/tx_energy
 make -s --no-print-directory build/bin/tx_drvmeas build/bin/tx_energy >&2
+source "$root/bench/lib/cpu.sh"
 
 target=50
 ui=62.5e-12
@@ -134,3 +135,4 @@ k23=$work/tran_k23/figures.txt
 for name in bits_wrong deemphasis_db; do
     report ${name}_k23 "$k23" $name
 done
+bench_cpu

@@ -11,6 +11,7 @@ report=$root/build/bin/tx_flowreport
 for tool in openroad make; do
   command -v "$tool" > /dev/null || { echo "flow: $tool is not on PATH" >&2; exit 1; }
 done
+source "$root/bench/lib/cpu.sh"
 python=${PYTHON_EXE:-python3}
 
 cd "$SIGNOFF_DIR"
@@ -45,3 +46,4 @@ done
 "$python" "$root/flow/layout.py" "$results/6_final.gds" "$FLOW_HOME/platforms/asap7/KLayout/asap7.lyp" \
   flow_layout.png > layout.log 2>&1 \
   || { echo "flow: the layout picture failed, see $SIGNOFF_DIR/layout.log" >&2; exit 1; }
+bench_cpu

@@ -12,7 +12,7 @@ bin=$root/build/bin
 [ -x "$bin/tx_model" ] || { echo "lane_worst: $bin/tx_model is missing (run make tools)" >&2; exit 1; }
 [ -z "${POST_CODES:-}" ] || { echo "lane_worst: POST_CODES has no place here, give POST_CODE" >&2; exit 1; }
 [ -z "${SEQUENCE:-}" ] || { echo "lane_worst: the sequence is the model's own, so SEQUENCE has no place here" >&2; exit 1; }
-mkdir -p "$SIGNOFF_DIR"
+source "$root/bench/lib/cpu.sh"
 out=$SIGNOFF_DIR
 
 figure() {
@@ -43,7 +43,6 @@ lane_post=$(figure post_code "$out/lane_part.txt")
 bits=$(figure bits "$out/lane_part.txt")
 length=$(figure sequence_bits "$out/lane_part.txt")
 
-times > "$out/times.txt"
 {
   echo "# corner $SIGNOFF_CORNER, long channel, 16 Gb/s, the link model's worst-case sequence of $length bits, schematic (transistors)"
   echo "# model_* figures come from the link model on the same bits and codes, worst_* from the model's sequence writer"
@@ -59,8 +58,6 @@ times > "$out/times.txt"
   echo "tables_cpu_s = $value"
   value=$(figure lane_cpu_s "$out/lane_part.txt")
   echo "lane_cpu_s = $value"
-  awk 'NR == 2 {
-    split($1, a, /[ms]/); split($2, b, /[ms]/)
-    printf "bench_cpu_s = %.1f\n", 60 * (a[1] + b[1]) + a[2] + b[2] }' "$out/times.txt"
+  bench_cpu
 } > "$out/figures.txt"
 cat "$out/figures.txt"

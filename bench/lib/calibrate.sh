@@ -1,7 +1,8 @@
 #!/usr/bin/env bash
 # Calibration at the corner of $SIGNOFF_HEADER: the replica's leg tables and the comparator's
 # decisions from ngspice, then the logic's SAR on them in the link model. Writes replica_iv.txt,
-# replica_setup.txt and comparator.txt into DIR and prints "pu_code = N" and "pd_code = N".
+# replica_setup.txt and comparator.txt into DIR and prints "pu_code = N", "pd_code = N" and its own
+# CPU as "cal_cpu_s = N", which it also adds to the bench's calibration log (bench/lib/cpu.sh).
 # Mismatch in volts from DVT_PU1, DVT_PU2, DVT_PD (replica groups) and DVT_CMP_IN, DVT_CMP_LOAD
 # (comparator pairs), each 0 when unset.
 # usage: calibrate.sh DIR
@@ -27,6 +28,7 @@ out=$(cd "$out" && pwd)
 work=$out/cal
 export SIGNOFF_DIR=${SIGNOFF_DIR:-$out}
 source "$root/bench/cal/lib.sh"
+source "$root/bench/lib/cpu.sh"
 make -s --no-print-directory -C "$root" build/bin/tx_calmeas build/bin/tx_linktable build/bin/tx_model >&2
 linktable=$root/build/bin/tx_linktable
 
@@ -246,3 +248,4 @@ echo "calibrate: $SIGNOFF_CORNER, pu $pu_code, pd $pd_code, comparator offset" \
     "$(figure comparator_offset_mv "$work/model_cal.txt") mV" >&2
 echo "pu_code = $pu_code"
 echo "pd_code = $pd_code"
+cal_cpu "$work/times.txt"

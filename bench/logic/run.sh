@@ -9,6 +9,7 @@ bin=$root/build/bin
 : "${SIGNOFF_DIR:?}"
 [ -x "$bin/tx_model" ] || { echo "logic: $bin/tx_model is missing (run make tools)" >&2; exit 1; }
 [ -x "$root/bench/reset/run.sh" ] || { echo "logic: bench/reset/run.sh is missing" >&2; exit 1; }
+source "$root/bench/lib/cpu.sh"
 
 cd "$SIGNOFF_DIR"
 "$bin/tx_model" logic > logic.txt
@@ -19,3 +20,4 @@ grep -q '^failures = [0-9]*$' logic.txt && grep -q '^cases = [0-9]*$' logic.txt
 mkdir -p reset
 cd "$root"
 SIGNOFF_DIR=$SIGNOFF_DIR/reset bench/reset/run.sh
+bench_cpu

@@ -7,6 +7,7 @@ shopt -s inherit_errexit
 : "${SIGNOFF_DIR:?}" "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_VDD:?}" "${SIGNOFF_VS:?}" "${SIGNOFF_CORNER:?}"
 root=$PWD
 make -s --no-print-directory build/bin/tx_model >&2
+source "$root/bench/lib/cpu.sh"
 
 TABLES_ON_CAL_FAIL=stop "$root/bench/lib/tables.sh" "$SIGNOFF_DIR/tables" > "$SIGNOFF_DIR/tables.txt"
 
@@ -16,4 +17,5 @@ status=0
 "$root/build/bin/tx_model" bench --tables "$SIGNOFF_DIR/tables" > "$SIGNOFF_DIR/model.txt" || status=$?
 cat "$SIGNOFF_DIR/model.txt"
 [ $status = 0 ] || echo "model: a training or PRBS run did not end as it should (status $status)" >&2
+bench_cpu
 exit $status

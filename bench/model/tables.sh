@@ -3,4 +3,7 @@
 # corner into $SIGNOFF_DIR/tables, for make model and make train.
 set -euo pipefail
 : "${SIGNOFF_DIR:?}"
-exec "$PWD/bench/lib/tables.sh" "$SIGNOFF_DIR/tables"
+root=$PWD
+source "$root/bench/lib/cpu.sh"
+"$root/bench/lib/tables.sh" "$SIGNOFF_DIR/tables"
+bench_cpu

@@ -13,6 +13,7 @@ work=$SIGNOFF_DIR
 vdd=$SIGNOFF_VDD
 check=$root/build/bin/sercheck
 make -s --no-print-directory build/bin/sercheck >&2
+source "$root/bench/lib/cpu.sh"
 bench/lib/kitcell.sh BUFx4_ASAP7_75t_L > "$work/kitcells.sp"
 
 # times in ps at the sources: ck2i first rises at start, ck4p0 offset later, and the data change
@@ -118,11 +119,7 @@ e4=$(pick phase_error_ps "$work/skew_ck4.txt")
 e2=$(pick phase_error_ps "$work/skew_ck2.txt")
 echo "phase_error_ps = $(calc "$e4 > $e2 ? $e4 : $e2")"
 
-# CPU of the bench, the simulation included. times runs in this shell, because in a subshell it
-# would report only that subshell's children.
-times > "$work/times.txt"
-awk 'NR == 2 { split($1, a, /[ms]/); split($2, b, /[ms]/); printf "bench_cpu_s = %.1f\n", 60 * (a[1] + b[1]) + a[2] + b[2] }' \
-    "$work/times.txt"
+bench_cpu
 echo "time_points = $(($(wc -l < "$wave") - 1))"
 echo "max_step_ps = $max_step"
 echo "trtol = $trtol"

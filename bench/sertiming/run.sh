@@ -14,6 +14,7 @@ work=$SIGNOFF_DIR
 vdd=$SIGNOFF_VDD
 check=$root/build/bin/sercheck
 make -s --no-print-directory build/bin/sercheck >&2
+source "$root/bench/lib/cpu.sh"
 bench/lib/kitcell.sh BUFx4_ASAP7_75t_L > "$work/kitcells.sp"
 
 # every run of the bench includes the same copy of the driver and the levels under it, taken once here
@@ -285,6 +286,7 @@ done
 
 if [ "$sweeps" = no ]; then
     echo "# nominal run alone: ck4 offset $nominal_offset ps and data launch $nominal_launch ps at the sources, load tx_drv, no sweeps"
+    bench_cpu
     exit 0
 fi
 
@@ -312,3 +314,4 @@ figure dm_arrival_max_ps "$(pick arrival_ps "$work/arrival_high.txt")"
 echo "# bits 0, 1, 4 and 5 of a word are taken on the ck2i falling edge, bits 2, 3, 6 and 7 on the ck2q falling edge"
 echo "# sweeps: ck4 offset $nominal_offset +- $phase_reach ps and data launch $nominal_launch +- $launch_reach ps at the sources, each side halved $halvings times"
 echo "# sweep load: $(basename "$sweep_load"), nominal run on tx_drv, serial nets 64 x 0.15 fF of wire each"
+bench_cpu

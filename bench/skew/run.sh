@@ -12,6 +12,7 @@ work=$SIGNOFF_DIR
 check=$root/build/bin/tx_drvcheck
 make -s --no-print-directory build/bin/tx_drvcheck >&2
 source "$root/bench/drvtrim/zout.sh"
+source "$root/bench/lib/cpu.sh"
 
 # codes: the logic's calibration on this corner's replica and comparator, or PU_CODE and PD_CODE
 # for a design run
@@ -90,3 +91,4 @@ for segment in post0 post1 post2 post3 post4; do
 done
 echo "pu_code = $pu_code"
 echo "pd_code = $pd_code"
+bench_cpu

@@ -11,6 +11,7 @@ work=$SIGNOFF_DIR
 check=$root/build/bin/tx_drvcheck
 make -s --no-print-directory build/bin/tx_drvcheck >&2
 source "$root/bench/drvtrim/zout.sh"
+source "$root/bench/lib/cpu.sh"
 
 # codes: the logic's calibration on this corner's replica and comparator, or PU_CODE and PD_CODE
 # for a design run
@@ -40,3 +41,4 @@ wait_both $first $!
 "$check" cpad --ac "$work/ac/ac.txt" --frequency 6e9 --pad cpad_pu_ff=pullup_im --pad cpad_pd_ff=pulldown_im
 echo "pu_code = $pu_code"
 echo "pd_code = $pd_code"
+bench_cpu

@@ -10,12 +10,7 @@ work=$SIGNOFF_DIR
 meas=$root/build/bin/tx_drvmeas
 make -s --no-print-directory build/bin/tx_drvmeas >&2
 source "$root/bench/lib/drvfeed.sh"
-
-# FILE: the children's CPU in seconds from the output of times. times itself runs in this shell,
-# because in a subshell it would report only that subshell's children.
-cpu_seconds() {
-  awk 'NR == 2 { split($1, a, /[ms]/); split($2, b, /[ms]/); printf "%.1f\n", 60 * (a[1] + b[1]) + a[2] + b[2] }' "$1"
-}
+source "$root/bench/lib/cpu.sh"
 
 drive_codes
 times > "$work/times_codes.txt"
@@ -151,6 +146,6 @@ DECK
 "$root/bench/lib/ngspice.sh" "$work" wake.sp "$tstop" >&2
 "$meas" wake --wave "$work/wake.txt" --pattern $pattern --start $data_start --ui $ui --vdd "$SIGNOFF_VDD" \
   --tolerance 0.1 --horizon $horizon
-times > "$work/times.txt"
-echo "codes_cpu_s = $(cpu_seconds "$work/times_codes.txt")"
-echo "bench_cpu_s = $(cpu_seconds "$work/times.txt")"
+codes_cpu_s=$(cpu_seconds "$work/times_codes.txt")
+echo "codes_cpu_s = $codes_cpu_s"
+bench_cpu

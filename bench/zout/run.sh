@@ -10,6 +10,7 @@ work=$SIGNOFF_DIR
 meas=$root/build/bin/tx_drvmeas
 make -s --no-print-directory build/bin/tx_drvmeas >&2
 source "$root/bench/lib/drvfeed.sh"
+source "$root/bench/lib/cpu.sh"
 
 # the switch offsets of a case reach the driver through these parameters of tx_drv
 sed -n '/^\.subckt tx_drv /,/^[^+]/p' "$root/cells/tx_drv.sp" | grep -q 'dvt_pup=' ||
@@ -140,4 +141,5 @@ for name in "${cases[@]}"; do
     status=1
   fi
 done
+bench_cpu
 exit $status
