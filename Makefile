@@ -29,7 +29,14 @@ all: tools
 
 include $(sort $(wildcard mk/*.mk))
 
+# Without a -j of its own, make hands the tools to a second make on every core. Only the tools
+# build runs in parallel, so the bench targets that need them still run one at a time.
+ifeq ($(filter -j%,$(MAKEFLAGS)),)
+tools:
+	@$(MAKE) --no-print-directory -j$(shell nproc) tools
+else
 tools: $(BINS)
+endif
 test: $(TESTS)
 
 $(BIN) $(OBJ):

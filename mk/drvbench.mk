@@ -4,7 +4,7 @@ DRVBENCH_CODES = $(if $(PU_CODE),PU_CODE=$(PU_CODE) PD_CODE=$(PD_CODE) )
 drvbench_corner = $(if $(and $(filter deemph wake,$(1)),$(filter file,$(origin CORNER))),ss,$(CORNER))
 
 .PHONY: deemph wake zout
-deemph wake zout: $(BIN)/tx_drvmeas
+deemph wake zout: tools
 	@mkdir -p runs
 	$(eval DRVBENCH_AT := $(call drvbench_corner,$@))
 	$(DRVBENCH_CODES)signoff sim signoff/tx.toml $@ --corner $(DRVBENCH_AT) --out $(BUILD)/signoff/$@_$(DRVBENCH_AT) \

@@ -74,7 +74,7 @@ TABLES_OUT = $(BUILD)/signoff/tables_$(TABLES_NAME)
 TABLES_LOG = $(BUILD)/tables_$(TABLES_NAME).log
 
 .PHONY: tables-cpu
-tables-cpu: $(BIN)/tx_linktable
+tables-cpu: tools
 	@mkdir -p runs
 	status=0; \
 	{ time RATE_GBPS=$(TABLES_RATE) signoff sim signoff/tx.toml tables --corner $(CORNER) --out $(TABLES_OUT); } \

@@ -53,7 +53,7 @@ MODEL_TABLES_RUN := $(BUILD)/signoff/tx.sim.tables/spec/tables/$(CORNER)
 MODEL_TABLES = $(if $(TABLES),$(TABLES),$(MODEL_TABLES_RUN)/tables)
 MODEL_TABLES_ABOUT = $(if $(TABLES),tables from $(TABLES) as given,tables from ngspice at $(CORNER) (signoff sim signoff/tx.toml tables --corner $(CORNER)))
 
-model-tables: $(BIN)/tx_model $(BIN)/tx_linktable
+model-tables: tools
 ifneq ($(TABLES),)
 	@test -d $(TABLES) || { echo "model: TABLES=$(TABLES) is not a folder" >&2; exit 1; }
 else
@@ -131,7 +131,7 @@ bathtub: model-tables
 	exit $$status
 
 # one run of the model bench at CORNER, recorded with the figures of its own log, failures too
-model-bench: $(BIN)/tx_model $(BIN)/tx_linktable
+model-bench: tools
 	@mkdir -p runs $(BUILD)
 	@status=0; signoff sim signoff/tx.toml model --corner $(CORNER) > $(BUILD)/model_bench_$(CORNER).log 2>&1 || status=$$?; \
 	log=$(BUILD)/signoff/tx.sim.model/spec/model/$(CORNER)/command.log; \
