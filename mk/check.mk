@@ -2,7 +2,11 @@
 
 .PHONY: check signoff
 
-check: tools test signoff
+# The unit tests and the sign-off run are timed apart into build/cpu/ for the CPU table
+# (mk/cpustep.sh); .ci/run times the build.
+check: tools
+	mk/cpustep.sh test $(MAKE) --no-print-directory test
+	mk/cpustep.sh signoff $(MAKE) --no-print-directory signoff
 
 signoff: tools
 	@command -v signoff >/dev/null || { echo "signoff is not on PATH" >&2; exit 1; }

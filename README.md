@@ -207,7 +207,9 @@ runs/crossed_*.txt; the cases that first failed there and were mended (zout and 
     make check                          # the landing check: tools, tests, signoff run, pending list
 
 `make check` is the test command of the project, and `.ci/run` runs it after installing the
-packages it needs; `make` itself installs the missing Debian packages of the build. Other
+packages it needs; `make` itself installs the missing Debian packages of the build. The tools
+are compiled on every core (a second make with `-j` and the core count) unless make is given a
+`-j` of its own, and the bench targets still run one at a time. Other
 targets, each recording its figures under runs/: `make model CHANNEL=short` (1e6 bits of PRBS-31
 after cold training on the model), `make train` (cold and warm training on both channels, with
 doc/train_C.png), `make model-bench`, `make wake`, `make swing`, `make deemph`, `make zout`,
@@ -222,6 +224,16 @@ load. `make flow` runs the logic's OpenROAD flow and records its figures and pic
 `make lane-window` runs the ss lane at both ends of the logic's output window, `make lane20
 CORNER=C` runs the lane at 20 Gb/s, and `make release-check` runs `signoff run signoff/tx.toml
 --release` and prints what stays open.
+
+### CPU of CI
+
+CI must stay under 180 CPU minutes. The CPU table, [doc/cpu.rst](doc/cpu.rst), gives the times that
+a clean-clone run of `.ci/run` measured itself: every bench at each corner (`bench_cpu_s`, which
+each command bench prints), the calibrations within them, each fault's reruns, the build, the unit
+tests, their sum and the whole run as bash's `times` reports it. `mk/cpustep.sh` times each step
+into build/cpu/, and at its end `.ci/run` times itself and runs `make cpu-record`, which copies the
+step records and the benches' CPU figures into runs/ci/ and writes the table from that copy.
+`make cputable` writes the table again from runs/ci/ (`RUN=build` reads a run left in build/).
 
 ## Tools
 
@@ -242,9 +254,9 @@ and, from Debian, libfftw3-dev, doctest-dev, gnuplot-nox, python3 (the datasheet
 | rtl/ | SystemVerilog: registers, calibration SAR, FFE training, sequencer, PRBS, serialiser, top |
 | flow/ | the logic's OpenROAD flow script, its configuration and SDC, the timing script and the layout picture |
 | model/ | C++ link model around the Verilated logic, its tests and the logic bench |
-| tools/ | C++ measurements: tables, channel check, words and PWL sources, eye, energy, supply, driver, calibration, serialiser timing, the flow's report reader and the wire-load netlist check; the datasheet's generator (Python) |
+| tools/ | C++ measurements: tables, channel check, words and PWL sources, eye, energy, supply, driver, calibration, serialiser timing, the flow's report reader, the wire-load netlist check and the CPU table's generator; the datasheet's generator (Python) |
 | tests/ | test inputs (cases/) and the planted faults (faults/) |
 | tables/ | generated gm/ID and FO4 tables (`make tables`) |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | datasheet (generated), design review, design failures, logic and model manuals, plots |
-| runs/ | recorded runs |
+| doc/ | datasheet and CPU table (generated), design review, design failures, logic and model manuals, plots |
+| runs/ | recorded runs; runs/ci/ holds the CPU records of the last clean-clone run of CI |
