@@ -23,8 +23,9 @@ test-cputable: $(CPUTABLE_OBJ)/cputable_test
 
 # doc/cpu.rst from a recorded run, whose folder RUN holds cpu/ and signoff/tx/ as build/ does
 RUN ?= runs/ci
+OUT ?= doc/cpu.rst
 cputable: $(BIN)/tx_cputable
-	$< --cpu $(RUN)/cpu --signoff $(RUN)/signoff/tx --out doc/cpu.rst
+	$< --cpu $(RUN)/cpu --signoff $(RUN)/signoff/tx --out $(OUT)
 
 # At the end of .ci/run: the step records and the benches' CPU figures from build/ into runs/ci/,
 # and doc/cpu.rst from them. The copy is checked before it replaces the one in runs/ci/.

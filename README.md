@@ -235,6 +235,11 @@ into build/cpu/, and at its end `.ci/run` times itself and runs `make cpu-record
 step records and the benches' CPU figures into runs/ci/ and writes the table from that copy.
 `make cputable` writes the table again from runs/ci/ (`RUN=build` reads a run left in build/).
 
+The same table of the tree before the lean driver and the smooth sources, a clean-clone run on
+commit 6ae9728 that took 281.3 CPU minutes, is [runs/cpu_table_before.rst](runs/cpu_table_before.rst)
+(`make cputable RUN=runs/ci_before OUT=runs/cpu_table_before.rst`). Two other workers shared the
+8 cores during that run, so its CPU figures are higher than an idle host gives.
+
 ## Tools
 
 The project needs `signoff`, the sign-off command of this machine. `make check` runs
