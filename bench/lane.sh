@@ -17,7 +17,7 @@ bin=$root/build/bin
 : "${SIGNOFF_CORNER:?}"
 channel=${CHANNEL:-long}
 case $channel in short|long) ;; *) echo "lane: unknown channel $channel" >&2; exit 1 ;; esac
-for tool in tx_words tx_pwl tx_eye tx_energy tx_supply tx_vsstart tx_model sercheck; do
+for tool in tx_words tx_pwl tx_eye tx_energy tx_supply tx_vsstart tx_model sercheck tx_solver; do
   [ -x "$bin/$tool" ] || { echo "lane: $bin/$tool is missing (run make tools)" >&2; exit 1; }
 done
 
@@ -50,12 +50,8 @@ if [ -n "$sequence" ]; then
 fi
 part=${LANE_PART:-all}
 case $part in all|codes|lane) ;; *) echo "lane: LANE_PART must be codes or lane, not '$part'" >&2; exit 1 ;; esac
-# Step ceiling: under Gear the channel ladder needs 2 ps, the far end alone moving by 2.0 mV at
-# 4 ps and 0.5 mV at 2 ps against 0.5 ps (runs/lane_convergence_ss.txt).
-max_step=${MAX_STEP:-2p}
-trtol=${TRTOL:-28}
-[[ $max_step =~ ^[0-9]+(\.[0-9]+)?p$ ]] || { echo "lane: MAX_STEP '$max_step' is not a time in ps (2p)" >&2; exit 1; }
-[[ $trtol =~ ^[0-9]+(\.[0-9]+)?$ ]] || { echo "lane: TRTOL '$trtol' is not a number" >&2; exit 1; }
+source "$root/bench/lib/solver.sh"
+solver_settings
 # the run ends once the last compared bit has crossed the slice and the channel (2.2 ns at ss, long)
 latency_allowance=2.5e-9
 tstop=$(awk -v l="$launch" -v n=$((lead_in + compare)) -v u="$ui" -v a="$latency_allowance" \
@@ -172,11 +168,8 @@ vddpre vdd 0 {vdd}
 vddb vddb 0 {vdd}
 vssb vssb 0 0
 
-* Gear integration, and a charge tolerance at the scale of these nodes (0.15 fF at 0.7 V): with the
-* default of 1e-14 C the truncation-error check passed every step, so steps as long as the ceiling
-* crossed whole clock edges, and at ff and -40 C one of them never converged. The truncation
-* factor is four times the default, which saves a fifth of the run and moved the eye at ss by 0.3 mV.
-.options method=gear chgtol=1e-16 trtol=$trtol
+* solver: $solver_about
+$solver_options
 
 * bench wires to the slice inputs
 $(for net in dm0 dm1 dm2 dm3 dm4 dm5 dm6 dm7 dp0 dp1 dp2 dp3 dp4 dp5 dp6 dp7 ck2i ck2q ck4p0 ck4p90 ck4p180 ck4p270; do echo "cw_$net $net 0 {0.15f*cscale*wl}"; done)
@@ -231,11 +224,11 @@ lane_start() {
       for tap in m p; do
         if [ $tap = m ]; then bit=$(( (byte >> k) & 1 )); else bit=$(( ((byte << 1) >> k) & 1 )); fi
         if [ $bit -eq 1 ]; then
-          echo "v_d$tap$k d$tap${k}_pwl vssb pwl(0 0 $launch 0 $(awk -v l="$launch" 'BEGIN { printf "%.4e", l + 10e-12 }') {vdd})"
+          echo "b_d$tap$k d$tap${k}_src vssb v={vdd}*benchedge($launch,10p)"
         else
-          echo "v_d$tap$k d$tap${k}_pwl vssb 0"
+          echo "v_d$tap$k d$tap${k}_src vssb 0"
         fi
-        echo "x_d$tap$k vssb vddb d$tap${k}_pwl d$tap$k BUFx4_ASAP7_75t_L"
+        echo "x_d$tap$k vssb vddb d$tap${k}_src d$tap$k BUFx4_ASAP7_75t_L"
       done
     done
   } > data.sp
@@ -253,7 +246,7 @@ rload txp txn 100
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-tran 0.5p $end 0 $max_step uic
+tran 0.5p $end 0 $solver_step uic
 let tend = time[length(time)-1]
 echo "tran_end = \$&tend"
 wrdata slice.txt v(txp) v(txn) i(vsb)
@@ -377,7 +370,8 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 $(cat start/start_alter.txt)
-tran 0.5p $tstop 0 $max_step uic
+tran 0.5p $tstop 0 $solver_step uic
+rusage all
 let tend = time[length(time)-1]
 echo "tran_end = \$&tend"
 wrdata wave.txt v(rxp) v(rxn) v(txp) v(txn) i(vddck) i(vddser) i(vddpre) i(vsb) v(vsx)
@@ -388,6 +382,7 @@ DECK
   } > lane.sp
 
   "$root/bench/lib/ngspice.sh" "$dir" lane.sp "$tstop"
+  "$bin/tx_solver" rusage --log run.log --span "$tstop" --ui "$ui" > effort.txt
 
   # far-end eye; the near-end latency places the compared bits at the slice for the Vs figures
   "$bin/tx_eye" --wave wave.txt --pos 'v(rxp)' --neg 'v(rxn)' --bits "$eye_bits" --ui "$ui" --t0 "$launch" \
@@ -421,6 +416,7 @@ DECK
       sed 's/^/vs_/'
     cat start/start.txt
     cat arrival_figure.txt
+    cat effort.txt
     echo "launch_ps = $(awk -v l="$launch" 'BEGIN { printf "%.1f", l * 1e12 }')"
     echo "post_code = $post"
     [ -z "$sequence" ] || echo "sequence_bits = $compare"
@@ -480,10 +476,20 @@ cpu_figures() {
     if (tables != "") printf "lane_cpu_s = %.1f\n", total - tables }' "$SIGNOFF_DIR/times.txt"
 }
 
+# CPU a simulated UI (the run's stop time over the UI) and a compared bit
+lane_cost() {
+  local cpu bits
+  cpu=$(sed -n 's/^lane_cpu_s = //p' "$SIGNOFF_DIR/figures.txt")
+  bits=$(sed -n 's/^bits = //p' "$SIGNOFF_DIR/figures.txt")
+  "$bin/tx_solver" cost --cpu "$cpu" --span "$tstop" --ui "$ui" --bits "$bits"
+}
+
 if [ -z "${POST_CODES:-}" ]; then
   run_lane "$SIGNOFF_DIR" "${post_codes[0]}" ""
   cat "$SIGNOFF_DIR/codes.txt" >> "$SIGNOFF_DIR/figures.txt"
   cpu_figures >> "$SIGNOFF_DIR/figures.txt"
+  lane_cost >> "$SIGNOFF_DIR/figures.txt"
+  echo "# solver: $solver_about" >> "$SIGNOFF_DIR/figures.txt"
   cat "$SIGNOFF_DIR/figures.txt"
   exit 0
 fi

@@ -40,10 +40,11 @@ slice_controls() {
     echo "0 $(slice_bits "$low" 3) $(slice_rail $b3) $(slice_rail $b4) $(slice_bits "$2" 8) $(slice_bits "$3" 8)"
 }
 
-# POST PU PD DATA TRTOL: the deck's body; the caller adds vs, the load and the analysis, and puts
-# kitcells.sp (BUFx4_ASAP7_75t_L) beside the deck
+# POST PU PD DATA: the deck's body with the options of bench/lib/solver.sh (solver_settings first);
+# the caller adds vs, the load and the analysis at solver_step, and puts kitcells.sp
+# (BUFx4_ASAP7_75t_L) beside the deck
 slice_deck() {
-    local post=$1 pu=$2 pd=$3 data=$4 trtol=$5 cell net
+    local post=$1 pu=$2 pd=$3 data=$4 cell net
     echo ".include $root/bench/lib/rules.sp"
     echo ".include $SIGNOFF_HEADER"
     echo ".include $SIGNOFF_NETLIST"
@@ -64,8 +65,8 @@ vddpre vdd 0 {vdd}
 vddb vddb 0 {vdd}
 vssb vssb 0 0
 
-* Gear and a charge tolerance at the scale of these nodes, as in the transistor lane
-.options method=gear chgtol=1e-16 trtol=$trtol
+* solver: $solver_about
+$solver_options
 
 * bench wires to the slice inputs
 $(for net in dm0 dm1 dm2 dm3 dm4 dm5 dm6 dm7 dp0 dp1 dp2 dp3 dp4 dp5 dp6 dp7 ck2i ck2q ck4p0 ck4p90 ck4p180 ck4p270; do

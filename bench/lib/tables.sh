@@ -21,9 +21,11 @@ out=$(cd "$out" && pwd)
 work=$out/link
 mkdir -p "$work"
 linktable=$root/build/bin/tx_linktable
-make -s --no-print-directory -C "$root" build/bin/tx_linktable build/bin/tx_model build/bin/tx_pwl >&2
+make -s --no-print-directory -C "$root" build/bin/tx_linktable build/bin/tx_model build/bin/tx_pwl build/bin/tx_solver >&2
 source "$root/bench/lib/drvfeed.sh"
 source "$root/bench/lib/slice.sh"
+source "$root/bench/lib/solver.sh"
+solver_settings
 
 rate=${RATE_GBPS:-16}
 slice_timing "$rate"
@@ -46,9 +48,21 @@ header_param() {
 cscale=$(header_param cscale)
 rscale=$(header_param rscale)
 
-"$root/bench/lib/calibrate.sh" "$out" --keep-on-fail > "$out/codes.txt"
-pu_code=$(value_of pu_code "$out/codes.txt")
-pd_code=$(value_of pd_code "$out/codes.txt")
+# TABLES_PART=slice runs the slice run alone on PU_CODE and PD_CODE, for trials of its solver
+# settings (make convergence), and writes only its tables and figures
+part=${TABLES_PART:-all}
+case $part in all|slice) ;; *) echo "tables: TABLES_PART must be all or slice, not '$part'" >&2; exit 1 ;; esac
+if [ "$part" = slice ]; then
+    pu_code=${PU_CODE:-} pd_code=${PD_CODE:-}
+    for code in "$pu_code" "$pd_code"; do
+        [[ $code =~ ^[0-9]+$ ]] && [ "$code" -le 255 ] ||
+            { echo "tables: TABLES_PART=slice needs PU_CODE and PD_CODE from 0 to 255" >&2; exit 1; }
+    done
+else
+    "$root/bench/lib/calibrate.sh" "$out" --keep-on-fail > "$out/codes.txt"
+    pu_code=$(value_of pu_code "$out/codes.txt")
+    pd_code=$(value_of pd_code "$out/codes.txt")
+fi
 
 # TABLES_ON_CAL_FAIL=stop (the model bench) ends here when the logic's calibration on these tables
 # does not end done, because no driver or link table follows from codes that failed; the marker
@@ -56,7 +70,7 @@ pd_code=$(value_of pd_code "$out/codes.txt")
 # are used.
 case ${TABLES_ON_CAL_FAIL:-keep} in keep|stop) ;; *) echo "tables: TABLES_ON_CAL_FAIL must be keep or stop" >&2; exit 1 ;; esac
 rm -f "$out/calibration_only.txt"
-if [ "${TABLES_ON_CAL_FAIL:-keep}" = stop ] && ! "$root/build/bin/tx_model" cal --tables "$out" > "$work/cal_check.txt"; then
+if [ "$part" = all ] && [ "${TABLES_ON_CAL_FAIL:-keep}" = stop ] && ! "$root/build/bin/tx_model" cal --tables "$out" > "$work/cal_check.txt"; then
     echo "# calibration on the replica and comparator tables did not end done ($work/cal_check.txt)" \
         > "$out/calibration_only.txt"
     echo "pu_code = $pu_code"
@@ -262,11 +276,6 @@ DECK
 # 155 ps after the window opens at ss; the search for that delay goes up to 250 ps at either rate.
 slice_lead=16
 
-# Step ceiling: against 0.5 ps at ss the edge table moved by up to 0.11 ps at 2 ps and by 0.31 ps at
-# 3 ps (runs/tables_convergence_ss.txt).
-slice_step=${TABLES_SLICE_STEP:-2p}
-slice_trtol=28
-[[ $slice_step =~ ^[0-9]+(\.[0-9]+)?p$ ]] || { echo "tables: TABLES_SLICE_STEP '$slice_step' is not a time in ps" >&2; exit 1; }
 slice_run() {
     local dir=$work/slice pattern grid delay_max tstop words
     mkdir -p "$dir"
@@ -281,7 +290,7 @@ slice_run() {
         --edge 10e-12 --out "$dir/data.sp"
     {
         echo "tables: slice into the pads and 100 ohm, post code 0, pu $pu_code, pd $pd_code, corner $SIGNOFF_CORNER"
-        slice_deck 0 "$pu_code" "$pd_code" data.sp $slice_trtol
+        slice_deck 0 "$pu_code" "$pd_code" data.sp
         cat <<DECK
 
 vsb vsx 0 {vs}
@@ -291,7 +300,8 @@ rload txp txn 100
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-tran 0.5p $tstop 0 $slice_step uic
+tran 0.5p $tstop 0 $solver_step uic
+rusage all
 let tend = time[length(time)-1]
 echo "tran_end = \$&tend"
 wrdata slice.txt v(txp) v(txn)
@@ -308,6 +318,7 @@ DECK
     printf '%s\n' "${options[@]}" > "$dir/edges_options.txt"
     "$linktable" slice-edges --wave "$dir/slice.txt" "${options[@]}" --out "$out" > "$dir/figures.txt"
     awk '{ printf "slice_cpu_s = %.1f\n", $1 + $2 }' "$dir/cpu.txt" >> "$dir/figures.txt"
+    "$root/build/bin/tx_solver" rusage --log "$dir/run.log" --span "$tstop" --ui "$ui" | sed 's/^/slice_/' >> "$dir/figures.txt"
 }
 
 # CHANNEL: the far end's response to a 1 V differential step at the pads into a matched load, an
@@ -450,6 +461,12 @@ finish_jobs() {
     job_pids=() job_names=()
     [ $failed = 0 ] || exit 1
 }
+
+if [ "$part" = slice ]; then
+    slice_run
+    cat "$work/slice/figures.txt"
+    exit 0
+fi
 
 # two ngspice runs at a time: the slice beside the driver's runs and the channels
 job_pids=() job_names=()

@@ -12,7 +12,7 @@ here=$root/bench/seredge
 work=$SIGNOFF_DIR
 vdd=$SIGNOFF_VDD
 check=$root/build/bin/sercheck
-make -s --no-print-directory build/bin/sercheck >&2
+make -s --no-print-directory build/bin/sercheck build/bin/tx_solver >&2
 bench/lib/kitcell.sh BUFx4_ASAP7_75t_L > "$work/kitcells.sp"
 
 # times in ps at the sources: ck2i first rises at start, ck4p0 offset later, and the data change
@@ -23,12 +23,8 @@ launch=60
 ui=62.5
 period=500
 
-# Step ceiling and truncation factor: at ss, halving the ceiling moved no edge by more than 0.1 ps,
-# and 4 ps moved edges by up to 0.4 ps (runs/seredge_convergence_ss.txt).
-max_step=${SEREDGE_MAX_STEP:-2}
-trtol=${SEREDGE_TRTOL:-28}
-[[ $max_step =~ ^[0-9]+(\.[0-9]+)?$ ]] || { echo "seredge: SEREDGE_MAX_STEP must be a time in ps" >&2; exit 1; }
-[[ $trtol =~ ^[0-9]+(\.[0-9]+)?$ ]] || { echo "seredge: SEREDGE_TRTOL must be a number" >&2; exit 1; }
+source "$root/bench/lib/solver.sh"
+solver_settings
 
 # Every stream carries a de Bruijn sequence of order 5, whose 32 bits hold each history of five bits
 # once. Stream k takes word bits k and k+4, which makes serial bit n bit n/4 of stream n mod 4. The
@@ -61,7 +57,8 @@ serial=$(awk -v s="$sequence" -v r="$rotations" -v n=$((words * 8)) '
 main_bits=$serial
 post_bits=${serial:127:1}${serial:0:${#serial}-1}
 
-# data sources and kit buffers of one tap: tap name, serial bits; word w is bits 8w to 8w+7, bit 0 first
+# data sources and kit buffers of one tap: tap name, serial bits; word w is bits 8w to 8w+7, bit 0 first;
+# each change is a 10 ps benchedge step (bench/lib/rules.sp) centred on the launch
 data_sources() {
     awk -v tap="$1" -v bits="$2" -v start="$start" -v launch="$launch" -v period="$period" -v vdd="$vdd" '
     BEGIN {
@@ -69,12 +66,12 @@ data_sources() {
         for (b = 0; b < 8; b++) {
             net = tap b
             before = substr(bits, b + 1, 1)
-            line = "v" net " src" net " 0 pwl(0 " before * vdd
+            line = "b" net " src" net " 0 v=" vdd "*(" before
             for (w = 1; w < n; w++) {
                 after = substr(bits, 8 * w + b + 1, 1)
                 if (before == after) continue
                 t = start + w * period + launch
-                line = line sprintf(" %.6ge-12 %g %.6ge-12 %g", t - 5, before * vdd, t + 5, after * vdd)
+                line = line sprintf("\n+ %sbenchedge(%.6ge-12,10p)", after > before ? "+" : "-", t - 5)
                 before = after
             }
             print line ")"
@@ -93,7 +90,7 @@ mkdir -p "$dir"
 ln -sf ../kitcells.sp "$dir/kitcells.sp"
 sed -e "s|@ROOT@|$root|g" -e "s|@HEADER@|$SIGNOFF_HEADER|" -e "s|@NETLIST@|$SIGNOFF_NETLIST|" \
     -e "s|@OFFSET@|$(ps "$offset")|g" -e "s|@LAUNCH@|$(ps "$launch")|" -e "s|@START@|$(ps "$start")|" \
-    -e "s|@TSTOP@|$(ps "$tstop")|" -e "s|@STEP@|$(ps "$max_step")|" -e "s|@TRTOL@|$trtol|" "$here/seredge.sp" |
+    -e "s|@TSTOP@|$(ps "$tstop")|" -e "s|@STEP@|$solver_step|" -e "s|@OPTIONS@|$solver_options|" "$here/seredge.sp" |
     awk -v data="$(data_sources dm "$main_bits"; data_sources dp "$post_bits")" \
         '$0 == "@DATA@" { print data; next } { print }' > "$dir/deck.sp"
 bench/lib/ngspice.sh "$dir" deck.sp "$(ps "$tstop")" >&2 || { echo "seredge: the simulation failed" >&2; exit 1; }
@@ -123,9 +120,8 @@ echo "phase_error_ps = $(calc "$e4 > $e2 ? $e4 : $e2")"
 times > "$work/times.txt"
 awk 'NR == 2 { split($1, a, /[ms]/); split($2, b, /[ms]/); printf "bench_cpu_s = %.1f\n", 60 * (a[1] + b[1]) + a[2] + b[2] }' \
     "$work/times.txt"
-echo "time_points = $(($(wc -l < "$wave") - 1))"
-echo "max_step_ps = $max_step"
-echo "trtol = $trtol"
+"$root/build/bin/tx_solver" rusage --log "$dir/run.log" --span "$(ps "$tstop")" --ui "$(ps "$ui")"
+echo "# solver: $solver_about"
 
 echo "# serial bits from 0: the main tap $main_bits"
 echo "# every stream a de Bruijn sequence of order 5 ($sequence) rotated by $rotations, the post tap one UI later"

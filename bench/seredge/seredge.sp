@@ -58,16 +58,16 @@ xsel_post2 vddd 0 dm dmb dp dpb seredge_select units=4
 xsel_post3 vddd 0 dm dmb dp dpb seredge_select units=8
 xsel_post4 vddd 0 dm dmb dp dpb seredge_select units=8
 
-* The kit cells' parasitic resistors need abstol 10 pA (see the serialiser timing bench). Gear and a
-* charge tolerance at the scale of a 0.15 fF net keep the truncation check active at the ceiling.
-* The run starts from zero bias with uic because the latch loops stall the operating point.
-.options abstol=1e-11 method=gear chgtol=1e-16 trtol=@TRTOL@
+* solver settings of bench/lib/solver.sh; the run starts from zero bias with uic because the latch
+* loops stall the operating point
+@OPTIONS@
 
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-tran @STEP@ @TSTOP@ uic
+tran 0.5p @TSTOP@ 0 @STEP@ uic
+rusage all
 let tend = time[length(time)-1]
 echo "tran_end = $&tend"
 * ideal window k, phase k and phase k+3 both high at the clock buffer's inputs

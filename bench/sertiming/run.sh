@@ -14,6 +14,8 @@ work=$SIGNOFF_DIR
 vdd=$SIGNOFF_VDD
 check=$root/build/bin/sercheck
 make -s --no-print-directory build/bin/sercheck >&2
+source "$root/bench/lib/solver.sh"
+solver_settings
 bench/lib/kitcell.sh BUFx4_ASAP7_75t_L > "$work/kitcells.sp"
 
 # every run of the bench includes the same copy of the driver and the levels under it, taken once here
@@ -45,21 +47,22 @@ jobs=${SERTIMING_JOBS:-2}
 calc() { awk "BEGIN { printf \"%.6g\", ($1) }"; }
 ps() { echo "$(calc "$1")e-12"; }
 
-# data sources and kit buffers for one tap: tap name, launch, words
+# data sources and kit buffers for one tap: tap name, launch, words; each change is a 10 ps
+# benchedge step (bench/lib/rules.sp) centred on the launch
 data_sources() {
     awk -v tap="$1" -v launch="$2" -v words="$3" -v start="$start" -v vdd="$vdd" '
     BEGIN {
         n = split(words, w, " ")
         for (b = 0; b < 8; b++) {
             net = tap b
-            line = "v" net " src" net " 0 pwl(0 " substr(w[1], b + 1, 1) * vdd
+            line = "b" net " src" net " 0 v=" vdd "*(" substr(w[1], b + 1, 1)
             for (i = 2; i <= n; i++) {
                 before = substr(w[i - 1], b + 1, 1); after = substr(w[i], b + 1, 1)
                 if (before == after) continue
                 t = start + (i - 1) * 500 + launch
-                line = line sprintf(" %.6ge-12 %g %.6ge-12 %g", t - 5, before * vdd, t + 5, after * vdd)
+                line = line sprintf("\n+ %sbenchedge(%.6ge-12,10p)", after > before ? "+" : "-", t - 5)
             }
-            print line sprintf(" %.6ge-12 %g)", start + n * 500 + 1000, substr(w[n], b + 1, 1) * vdd)
+            print line ")"
             print "xb" net " 0 vddb src" net " " net " BUFx4_ASAP7_75t_L"
             print "cw" net " " net " 0 {0.15f*cscale*wl}"
         }
@@ -93,7 +96,7 @@ simulate() {
         sed -e "s|@ROOT@|$root|g" -e "s|@HEADER@|$SIGNOFF_HEADER|" -e "s|@NETLIST@|$SIGNOFF_NETLIST|" \
             -e "s|@OFFSET@|$(ps "$offset")|g" -e "s|@LAUNCH@|$(ps "$launch")|" -e "s|@START@|$(ps "$start")|" \
             -e "s|@TSTOP@|$(ps "$tstop")|" -e "s|@EFROM@|$(ps "$efrom")|" -e "s|@ETO@|$(ps "$eto")|" \
-            "$here/sertiming.sp"
+            -e "s|@STEP@|$solver_step|" -e "s|@OPTIONS@|$solver_options|" "$here/sertiming.sp"
     } | awk -v data="$(data_sources dm "$launch" "$main"; data_sources dp "$launch" "$post")" \
             -v load="$(sed -e "s|@ROOT@|$root|g" -e "s|@WORK@|$work|g" "$load")" \
             '$0 == "@DATA@" { print data; next } $0 == "@LOAD@" { print load; next } { print }' > "$dir/deck.sp"

@@ -43,16 +43,15 @@ cwdp dp 0 {0.15f*cscale*wl} m=64
 cwdpb dpb 0 {0.15f*cscale*wl} m=64
 @LOAD@
 
-* The kit cells' milliohm parasitic resistors keep Newton from meeting the default 1 pA current
-* tolerance, and runs take five times longer, so abstol is 10 pA. The run starts from zero bias with uic
-* because the latch loops stall the operating point.
-.options abstol=1e-11
+* solver settings of bench/lib/solver.sh; the run starts from zero bias with uic because the latch
+* loops stall the operating point
+@OPTIONS@
 
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-tran 1p @TSTOP@ uic
+tran 0.5p @TSTOP@ 0 @STEP@ uic
 let tend = time[length(time)-1]
 echo "tran_end = $&tend"
 meas tran q_ckbuf integ i(vckbuf) from=@EFROM@ to=@ETO@

@@ -3,6 +3,7 @@
 
 #include "pwl.hpp"
 
+#include <cmath>
 #include <cstdio>
 #include <filesystem>
 #include <fstream>
@@ -45,14 +46,28 @@ PwlOptions known_options()
     return options;
 }
 
-void check_points(const std::vector<Breakpoint>& points, const std::vector<Breakpoint>& expected)
+void check_edges(const std::vector<Edge>& edges, const std::vector<Edge>& expected)
 {
-    REQUIRE(points.size() == expected.size());
-    for (size_t i = 0; i < points.size(); i++) {
+    REQUIRE(edges.size() == expected.size());
+    for (size_t i = 0; i < edges.size(); i++) {
         CAPTURE(i);
-        CHECK(points[i].time_ps == doctest::Approx(expected[i].time_ps));
-        CHECK(points[i].level == doctest::Approx(expected[i].level));
+        CHECK(edges[i].start_ps == doctest::Approx(expected[i].start_ps));
+        CHECK(edges[i].rising == expected[i].rising);
     }
+}
+
+// time at which the source crosses level, by bisection between two times that bracket it
+double crossing(const std::vector<Edge>& edges, const PwlOptions& options, double level, double from, double to)
+{
+    bool rising = source_level(edges, options, from) < level;
+    for (int i = 0; i < 60; i++) {
+        double middle = (from + to) / 2;
+        if ((source_level(edges, options, middle) < level) == rising)
+            from = middle;
+        else
+            to = middle;
+    }
+    return (from + to) / 2;
 }
 
 }
@@ -66,32 +81,55 @@ TEST_CASE("known words file")
     CHECK(words[3].dp == 0x09);
 }
 
-TEST_CASE("breakpoints of the known words")
+TEST_CASE("edges of the known words")
 {
     auto words = read_words(case_path("known.words"));
     auto options = known_options();
 
-    check_points(bit_waveform(words, false, 0, options),
-                 {{0, 0}, {1000, 0}, {1010, 0.7}, {1500, 0.7}, {1510, 0},
-                  {2000, 0}, {2010, 0.7}, {2500, 0.7}, {2510, 0}});
-    check_points(bit_waveform(words, false, 7, options), {{0, 0}, {1500, 0}, {1510, 0.7}, {2500, 0.7}, {2510, 0}});
-    check_points(bit_waveform(words, false, 2, options), {{0, 0}, {2500, 0}, {2510, 0.7}});
-    check_points(bit_waveform(words, false, 3, options), {{0, 0}});
-    check_points(bit_waveform(words, true, 0, options), {{0, 0}, {2000, 0}, {2010, 0.7}});
-    check_points(bit_waveform(words, true, 3, options), {{0, 0}, {2500, 0}, {2510, 0.7}});
-    check_points(bit_waveform(words, true, 7, options), {{0, 0}});
+    check_edges(bit_edges(words, false, 0, options), {{1000, true}, {1500, false}, {2000, true}, {2500, false}});
+    check_edges(bit_edges(words, false, 7, options), {{1500, true}, {2500, false}});
+    check_edges(bit_edges(words, false, 2, options), {{2500, true}});
+    check_edges(bit_edges(words, false, 3, options), {});
+    check_edges(bit_edges(words, true, 0, options), {{2000, true}});
+    check_edges(bit_edges(words, true, 3, options), {{2500, true}});
+    check_edges(bit_edges(words, true, 7, options), {});
 }
 
-TEST_CASE("launch at zero, other period, edge and level")
+TEST_CASE("launch at zero, other period")
 {
     auto words = read_words(case_path("known.words"));
     PwlOptions options;
-    options.vdd = 0.665;
-    options.edge_ps = 20;
     options.period_ps = 250;
     options.launch_ps = 0;
-    check_points(bit_waveform(words, false, 0, options),
-                 {{0, 0}, {20, 0.665}, {250, 0.665}, {270, 0}, {500, 0}, {520, 0.665}, {750, 0.665}, {770, 0}});
+    check_edges(bit_edges(words, false, 0, options), {{0, true}, {250, false}, {500, true}, {750, false}});
+}
+
+TEST_CASE("edge times and levels of a rising and a falling edge")
+{
+    auto words = read_words(case_path("known.words"));
+    auto options = known_options();
+    auto edges = bit_edges(words, false, 7, options);
+
+    // rising at 1500 ps, falling at 2500 ps, each the 10 ps ramp's 10, 50 and 90% times
+    CHECK(source_level(edges, options, 1400) == doctest::Approx(0).epsilon(1e-9));
+    CHECK(crossing(edges, options, 0.07, 1490, 1520) == doctest::Approx(1501).epsilon(1e-5));
+    CHECK(crossing(edges, options, 0.35, 1490, 1520) == doctest::Approx(1505).epsilon(1e-6));
+    CHECK(crossing(edges, options, 0.63, 1490, 1520) == doctest::Approx(1509).epsilon(1e-5));
+    CHECK(source_level(edges, options, 2000) == doctest::Approx(0.7).epsilon(1e-9));
+    CHECK(crossing(edges, options, 0.63, 2490, 2520) == doctest::Approx(2501).epsilon(1e-5));
+    CHECK(crossing(edges, options, 0.35, 2490, 2520) == doctest::Approx(2505).epsilon(1e-6));
+    CHECK(crossing(edges, options, 0.07, 2490, 2520) == doctest::Approx(2509).epsilon(1e-5));
+    CHECK(std::abs(source_level(edges, options, 2600)) < 1e-9);
+
+    // twice the edge time gives twice the 10-90% time about the same middle
+    options.edge_ps = 20;
+    CHECK(crossing(edges, options, 0.35, 1490, 1530) == doctest::Approx(1510).epsilon(1e-6));
+    double rise = crossing(edges, options, 0.63, 1490, 1530) - crossing(edges, options, 0.07, 1490, 1530);
+    CHECK(rise == doctest::Approx(16).epsilon(1e-4));
+
+    // another level
+    options.vdd = 0.665;
+    CHECK(source_level(edges, options, 2000) == doctest::Approx(0.665).epsilon(1e-9));
 }
 
 TEST_CASE("written include")
@@ -102,22 +140,36 @@ TEST_CASE("written include")
     std::string text = out.str();
 
     CHECK(text.rfind("* generated by tx_pwl --in known.words\n", 0) == 0);
-    CHECK(contains(text, "\nv_dm7 dm7_pwl vssb pwl(0 0 1500p 0 1510p 0.7 2500p 0.7 2510p 0)\n"
-                         "x_dm7 vssb vddb dm7_pwl dm7 BUFx4_ASAP7_75t_L\n"));
-    CHECK(contains(text, "\nv_dm0 dm0_pwl vssb pwl(0 0 1000p 0 1010p 0.7 1500p 0.7 1510p 0 2000p 0\n"
-                         "+ 2010p 0.7 2500p 0.7 2510p 0)\n"));
-    CHECK(contains(text, "\nv_dp0 dp0_pwl vssb pwl(0 0 2000p 0 2010p 0.7)\n"
-                         "x_dp0 vssb vddb dp0_pwl dp0 BUFx4_ASAP7_75t_L\n"));
+    CHECK(contains(text, "\nb_dm7 dm7_src vssb v=0.7*(benchedge(1500p,10p)-benchedge(2500p,10p))\n"
+                         "x_dm7 vssb vddb dm7_src dm7 BUFx4_ASAP7_75t_L\n"));
+    CHECK(contains(text, "\nb_dm0 dm0_src vssb v=0.7*(benchedge(1000p,10p)-benchedge(1500p,10p)"
+                         "+benchedge(2000p,10p)-benchedge(2500p,10p))\n"));
+    CHECK(contains(text, "\nb_dm3 dm3_src vssb v=0\nx_dm3 vssb vddb dm3_src dm3 BUFx4_ASAP7_75t_L\n"));
+    CHECK(contains(text, "\nb_dp0 dp0_src vssb v=0.7*(benchedge(2000p,10p))\n"
+                         "x_dp0 vssb vddb dp0_src dp0 BUFx4_ASAP7_75t_L\n"));
 
     int sources = 0;
     int buffers = 0;
     std::istringstream lines(text);
     for (std::string line; std::getline(lines, line);) {
-        sources += line.rfind("v_d", 0) == 0;
+        sources += line.rfind("b_d", 0) == 0;
         buffers += line.rfind("x_d", 0) == 0;
+        CHECK(line.find("pwl(") == std::string::npos);
     }
     CHECK(sources == 16);
     CHECK(buffers == 16);
+}
+
+TEST_CASE("long sources are continued every four edges")
+{
+    std::vector<WordPair> words;
+    for (unsigned n = 0; n < 12; n++)
+        words.push_back({n % 2, (n % 2) << 1});
+    std::ostringstream out;
+    write_sources(out, words, known_options(), "tx_pwl");
+    CHECK(contains(out.str(), "\nb_dm0 dm0_src vssb v=0.7*(benchedge(1500p,10p)-benchedge(2000p,10p)"
+                              "+benchedge(2500p,10p)-benchedge(3000p,10p)\n"
+                              "+ +benchedge(3500p,10p)-benchedge(4000p,10p)"));
 }
 
 TEST_CASE("times with units")
