@@ -916,3 +916,36 @@ CPU of the whole run with the slice run's tables
    therefore larger than before by about 114 CPU minutes, most of it the slice run (Tables from
    the slice run, above); the item stays on signoff/pending.
 
+
+CPU table of the tree before the lean lane
+   The CPU table (``make cputable``) of a clean-clone run of ``.ci/run`` on commit 6ae9728, which
+   holds the circuits and benches of 4956958 and the benches' own CPU figures, gives 281.3 CPU
+   minutes (277.9 user, 3.4 system) in 70.8 minutes on 8 cores, SIGNOFF PASS. Two other runs of
+   design work shared the host, so its figures lie above those of an idle host. The six lanes and
+   their tables took 116.8 CPU minutes, the worst-case lane 11.4, the model benches 24.3, zout 38.0
+   (calibration 22.6 of it, 36 runs), the flow 40.0 and the fault reruns 9.3. The lane's own
+   transient cost 4.02, 3.75 and 4.88 CPU s a simulated UI at tt, ss and ff (lane_cpu_s 751.7,
+   701.2 and 914.0 over 187.2 UI). The table is runs/cpu_table_before.rst.
+
+Solver settings of the lane and the slice run
+   The bench clocks and data became behavioural sources whose edges are smooth functions of
+   time, so that no source corner cuts the step, and the solver settings of every transient that
+   runs the slice deck moved to one place (bench/lib/solver.sh). Each variant of ``make
+   convergence CORNER=ss`` (schematic, long channel, trim codes 115 and 113, post code 21 from the
+   run's own calibration and training) was compared with the same run at a 1 ps ceiling and the
+   default tolerances, of its own integration method (runs/convergence_ss.txt). The rule is the
+   eye height within 0.5 mV, the width within 0.01 UI and the slice run's edge table within 0.1 ps.
+
+   - The smooth sources alone, Gear at 2 ps with trtol 28 as before: 32.6 points a UI against 42
+     with breakpoints, but the eye 1.19 mV from the Gear reference. Gear at 2 ps had moved the
+     eye as much before, which the old reference at 0.5 ps with the same tolerances did not show.
+   - Gear at 2 ps and 2.5 ps with reltol 5e-3: 1.41 and 2.28 mV. Gear is rejected.
+   - Trapezoidal at 1 ps and default tolerances lies 0.16 mV and 0.025 ps from the Gear reference,
+     and is the reference of the trapezoidal variants.
+   - Trapezoidal at 2.5 ps (reltol 5e-3 or 2e-3): 0.52 and 0.51 mV, over the rule. At 3 ps the edge
+     table moved by 0.18 ps, at 4 ps by 0.28 ps and 1.66 mV.
+   - Trapezoidal at 2 ps with reltol 5e-3: 0.32 mV, 0 UI, 0.051 ps, 3.41 iterations a point.
+   - Trapezoidal at 2 ps with reltol 1e-2, vntol 100 uV and abstol 100 pA: 0.36 mV, 0 UI,
+     0.040 ps, 31.3 points a UI and 3.24 iterations a point, the cheapest variant within the rule
+     (1.91 CPU s a simulated UI on the shared host, against 5.25 for the reference and 3.21 for
+     the sources alone). These are the settings of every such bench.
