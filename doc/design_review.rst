@@ -402,3 +402,49 @@ that round, so its S1 is not the S1 above.
        repetition of the simulation; device and supply noise are not simulated, which the
        model's reports state.
      - jitter.txt in every table set, named in the model bench's statistical eye.
+
+Fourth round
+------------
+
+After every row was met, the cost of CI, the driver's structure and the model's stated terms were
+worked through by arithmetic against the clean-clone runs. The findings below are those that
+the lane's cost and the driver's trim concern, and they keep that round's labels.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 25 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - E2
+     - CI could not land on the standard 2-core machine. A clean-clone run on 6ae9728 (the
+       circuits of 4956958 with every bench printing its CPU) took 281.3 CPU minutes on a shared
+       8-core host against 180, the lane's transient 3.75 to 4.88 CPU s a simulated UI.
+     - serious
+     - The CPU table, generated from a clean-clone run's own times. Bench sources without
+       breakpoints and the solver settings of a recorded convergence run: 31.3 points a UI and
+       3.24 iterations a point at ss, against 42 and 3.8. The leaner driver is not landed yet, so
+       the item stays on signoff/pending (ci_cpu, lane_cpu).
+     - doc/cpu.rst (``make cputable``, a clean-clone run of ``.ci/run``), runs/cpu_table_before.rst,
+       ``make convergence CORNER=ss`` (runs/convergence_ss.txt).
+   * - V1
+     - The lane's aim of 1.5 CPU s a compared bit was out of reach of its levers, because the
+       lane simulates 187 UI to compare 133 bits.
+     - serious
+     - The lane prints its cost a simulated UI and a compared bit (cpu_per_ui_s, cpu_per_bit_s),
+       with points a UI and iterations a point from the simulator's own counts, and the aim is
+       1.8 CPU s a simulated UI.
+     - The lane bench at every corner in CI; the figures are in the CPU table's run.
+   * - V3
+     - Thinning a post segment's trim by its share of the impedance would break the
+       de-emphasis step, because the 1-unit segment alone sets the step from code 22 to 23.
+     - serious
+     - Every post segment within 9% of its share at every corner and untrimmed value, mismatch
+       included, with a deemph row at ff for a driver whose segments lose trim bits. The driver
+       in CI keeps every trim bit in every segment; the leaner driver that would drop the low
+       bits of the post segments is not landed, so neither the segment check nor the ff row is
+       built yet (signoff/pending, lean_driver).
+     - Not built yet.
