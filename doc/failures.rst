@@ -949,3 +949,14 @@ Solver settings of the lane and the slice run
      0.040 ps, 31.3 points a UI and 3.24 iterations a point, the cheapest variant within the rule
      (1.91 CPU s a simulated UI on the shared host, against 5.25 for the reference and 3.21 for
      the sources alone). These are the settings of every such bench.
+
+CPU of the whole run with the smooth sources and solver settings
+   A clean-clone run of ``.ci/run`` on commit c05a95c (8 cores, idle host, empty HOME, ../shared
+   beside it) took 191.7 CPU minutes (188.6 user, 3.2 system) in 41.4 minutes, SIGNOFF PASS
+   (doc/cpu.rst). The lane's transient took 1.92, 1.87 and 2.00 CPU s a simulated UI at tt, ss and
+   ff with 31.4 points a UI and 3.24 to 3.48 iterations a point. Against the run before, the lane's
+   eye at ss moved from 81.52 to 82.23 mV, within the 1.19 mV by which Gear at 2 ps had stood off
+   the reference (Solver settings of the lane and the slice run), and the energy at tt from
+   0.21900 to 0.21909 pJ a bit, by 0.04%, which the smooth edges of the bench data sources at the
+   kit buffers' inputs account for. The whole run and the lane stay over their aims; both items
+   are on signoff/pending.
