@@ -40,7 +40,10 @@ e = (y > level d), with d taken as +1 or -1 and the level from fe_level. Its cur
 best phase of the current post code: within half a UI of the peak of h, the time where the
 worst-case eye over every pattern, 2 g_0 less twice the sum of the magnitudes of g_j (j not 0),
 is largest, with g the symbol-spaced response including the post tap. The same figure over post
-codes 0 to 23 gives the model's best post code. Both are found on h alone.
+codes 0 to 23 gives the model's best post code. Both are found on h alone. With
+``--slicer-phase-ui P`` (``train`` and ``seeds``) the cursor time is held at P UI from the peak of h
+for every post code, and the best code at that phase is the one whose worst-case eye there is
+largest.
 
 Edges
 ~~~~~
@@ -644,10 +647,16 @@ figures carry the failure (below).
      - calibration only: cal_us, cal_fail, end_cal, pu_code, pd_code, the four pass codes,
        pullup_ohm and pulldown_ohm (dV/dI at vs/2 of the replica's PU1 and PD at the codes found),
        the comparator's offset and resolution
-   * - ``train --channel C [--trace FILE]``
+   * - ``train --channel C [--trace FILE] [--slicer-phase-ui P]``
      - cold then warm training: train_cold_C_us, train_warm_C_us (command write to the fall of
        train_busy), end_*, post_code_*, level_mv_*, steps_*, best_post_code_C, pu_code, pd_code,
        dp_mismatches, post_seg_illegal; FILE receives a trace of both runs (below)
+   * - ``seeds --channel C [--count N] [--slicer-phase-ui P]``
+     - cold training and then a warm run from idle, once for each noise seed from ``--seed``
+       (default 48 seeds), one comment line a seed: seed_runs, seed_not_done, seed_cold_worst_us,
+       seed_warm_worst_us and seed_code_off_worst (below)
+   * - ``seeds``
+     - the seed sweep of ``bench`` alone, with a comment line for each channel and slicer phase
    * - ``prbs --channel C [--bits N] [--poly 7|31]``
      - cold training, then N bits (default 1e6) of PRBS at the trained codes: bits,
        eye_height_mv, eye_width_ui, log10_ber, vs_ripple_mv, checker_errors, run_seconds
@@ -664,7 +673,9 @@ figures carry the failure (below).
        PRBS-31 on the long channel with eye_height_long_mv, eye_width_long_ui and
        vs_ripple_long_mv, the statistical eye at the trained codes on the long channel
        (log10_ber_long, eye_height_1e12_long_mv, eye_width_1e12_long_ui, eye_height_1e15_long_mv,
-       eye_width_1e15_long_ui, worst_eye_long_mv), and the trim codes
+       eye_width_1e15_long_ui, worst_eye_long_mv), the trim codes, and the seed sweep:
+       seeds_runs, seeds_not_done, seeds_cold_worst_us, seeds_warm_worst_us and
+       seeds_code_off_worst
    * - ``worst --channel C --post-code N --out FILE``
      - the worst-case sequence at the tables' codes, written to FILE: worst_bits, worst_cursors,
        worst_one_mv, worst_zero_mv, worst_eye_mv
@@ -710,6 +721,13 @@ model's limit of 100 us, and no row can pass on it. ``bench`` exits 0 once every
 printed, and runs_not_done is 1 when a training run did not end done or the PRBS checker did not
 lock; a row that reads the figures then fails on them, as it must for a planted fault.
 
+The seed sweep of ``bench`` runs cold training and then a warm run from idle on each channel for
+noise seeds 1 to 48, with the slicer at each code's best phase and held at -6/64, -4/64, -2/64,
+0, +2/64 and +4/64 UI from the peak of h, 1344 runs in all. A run that does not end done counts
+in seeds_not_done and at the model's limit of 100 us in the worst times. seeds_code_off_worst is
+the largest distance of a done run's post code from the best code at the slicer's phase. The
+sweep takes about 30 CPU seconds at a corner.
+
 The trace of ``train --trace`` is a table in the format above with the columns run (0 cold,
 1 warm), time_us (from the run command), state (STATUS.STATE), post_code, level_mv (fe_level),
 post_sum (SUMS[15:0], the post sum of the last refinement window), preset and fom. A row is taken
@@ -739,6 +757,9 @@ Make targets
        doc/bathtub_K_C.png the plot
    * - ``make model-bench CORNER=K``
      - the command bench ``model`` through signoff, recorded in runs/model_bench_K.txt
+   * - ``make train-seeds CORNER=K``
+     - the tables as for ``make model``, then ``seeds``: runs/train_seeds_K.txt with
+       model_cpu_seconds (``TABLES=FOLDER``: runs/train_seeds_tables.txt)
 
 Logic bench
 -----------
@@ -755,6 +776,10 @@ name and details, then ``failures = N`` and ``cases = N``. A case that fails sta
    * - train_cold_C, train_warm_C (short and long)
      - the run ends done, its post code is within two codes of the best post code by sweep,
        every dp bit is the dm bit before it and every post_seg is a decoded code
+   * - train_phase_P_64_C (P from -6 to +4 in steps of 2, short and long)
+     - with the slicer held at P/64 UI from the peak of h, cold then warm training for noise seeds
+       1 to 8: every run ends done, the cold runs within 50 us and the warm runs within 2 us, at
+       post codes within two codes of the best code at that phase
    * - cal_reference_20_ohm, cal_reference_150_ohm
      - a cold run with the external resistor outside the calibration range ends on its own with
        END = cal_fail, cal_fail set, done clear, and CODES and the driver codes as written before

@@ -80,6 +80,26 @@ std::vector<Case> training(const std::string& channel)
     return cases;
 }
 
+// cold then warm training with the slicer held at one phase, over eight noise seeds: each run ends
+// done within the specification's times, within two codes of the widest eye at that phase
+Case held_phase(const std::string& channel, int sixty_fourths)
+{
+    Case c{format("train_phase_%+g_64_", sixty_fourths) + channel};
+    Source source;
+    source.tables = ideal_tables(IdealBlocks());
+    int best = 0;
+    const SeedRuns runs = training_seeds(source, channel, 1, 8, true, sixty_fourths / 64.0, nullptr, &best);
+
+    c.check(runs.runs == 16, format("%g runs, expected 16", runs.runs));
+    c.check(runs.not_done == 0, format("%g of %g runs not done", runs.not_done, runs.runs));
+    c.check(runs.cold_worst_us <= 50, format("a cold run took %g us", runs.cold_worst_us));
+    c.check(runs.warm_worst_us <= 2, format("a warm run took %g us", runs.warm_worst_us));
+    c.check(runs.code_off_worst <= 2, format("a post code %g codes from the best code %g", runs.code_off_worst, best));
+    c.note(format("worst cold %g us, worst warm %g us, best code %g, largest distance %g", runs.cold_worst_us,
+                  runs.warm_worst_us, best, runs.code_off_worst));
+    return c;
+}
+
 // a reference outside the calibration range saturates a pass: cal_fail, stored codes kept
 Case reference_outside(double r_ext)
 {
@@ -319,6 +339,14 @@ int logic_bench(std::ostream& out)
     const std::vector<std::pair<std::string, std::function<std::vector<Case>()>>> groups = {
         {"training_short", [] { return training("short"); }},
         {"training_long", [] { return training("long"); }},
+        {"training_phase",
+         [] {
+             std::vector<Case> cases;
+             for (const char* channel : {"short", "long"})
+                 for (int phase = -6; phase <= 4; phase += 2)
+                     cases.push_back(held_phase(channel, phase));
+             return cases;
+         }},
         {"reference_outside", [] { return std::vector<Case>{reference_outside(20), reference_outside(150)}; }},
         {"untrimmed",
          [] {

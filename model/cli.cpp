@@ -11,11 +11,13 @@ namespace {
 const char* usage =
     "usage: tx_model tables --out FOLDER [ideal options]\n"
     "       tx_model cal (--tables FOLDER | --ideal) [options]\n"
-    "       tx_model train --channel short|long [--trace FILE] [--start-post-code N] (--tables FOLDER | --ideal)\n"
-    "                      [options]\n"
+    "       tx_model train --channel short|long [--trace FILE] [--start-post-code N] [--slicer-phase-ui P]\n"
+    "                      (--tables FOLDER | --ideal) [options]\n"
     "       tx_model prbs --channel short|long [--bits N] [--poly 7|31] (--tables FOLDER | --ideal) [options]\n"
     "       tx_model bathtub --channel short|long [--steps N] (--tables FOLDER | --ideal) [options]\n"
     "       tx_model sweep --channel short|long (--tables FOLDER | --ideal) [options]\n"
+    "       tx_model seeds [--channel short|long [--count N] [--slicer-phase-ui P]] (--tables FOLDER | --ideal)\n"
+    "                      [options]\n"
     "       tx_model bench [--bits N] (--tables FOLDER | --ideal) [options]\n"
     "       tx_model worst --channel short|long --post-code N --out FILE (--tables FOLDER | --ideal) [options]\n"
     "       tx_model lane --channel short|long --bits FILE --lead-in N --compare N --pu-code N --pd-code N\n"
@@ -77,10 +79,14 @@ int tx_model(const std::vector<std::string>& args, std::ostream& out, std::ostre
 
         Arguments arguments(rest, with(source_options(), {"channel", "bits", "poly", "trace", "lead-in", "compare",
                                                           "pu-code", "pd-code", "post-code", "samples", "steps",
-                                                          "start-post-code", "out"}));
+                                                          "start-post-code", "out", "count", "slicer-phase-ui"}));
         for (const char* name : {"trace", "start-post-code"})
             if (arguments.has(name) && command != "train")
                 throw Failure(std::string("--") + name + " belongs to train");
+        if (arguments.has("slicer-phase-ui") && command != "train" && command != "seeds")
+            throw Failure("--slicer-phase-ui belongs to train and seeds");
+        if (arguments.has("count") && command != "seeds")
+            throw Failure("--count belongs to seeds");
         if (arguments.has("steps") && command != "bathtub")
             throw Failure("--steps belongs to bathtub");
         for (const char* name : {"lead-in", "compare", "pu-code", "pd-code", "samples"})
@@ -106,7 +112,22 @@ int tx_model(const std::vector<std::string>& args, std::ostream& out, std::ostre
             long start = arguments.whole("start-post-code", 0);
             if (start < 0 || start > max_post_code)
                 throw Failure("--start-post-code must lie between 0 and 23");
-            return run_training(source, channel_of(arguments), out, arguments.text("trace", ""), int(start));
+            return run_training(source, channel_of(arguments), out, arguments.text("trace", ""), int(start),
+                                arguments.has("slicer-phase-ui"), arguments.number("slicer-phase-ui", 0));
+        }
+        if (command == "seeds" && !arguments.has("channel")) {
+            if (arguments.has("count") || arguments.has("slicer-phase-ui"))
+                throw Failure("--count and --slicer-phase-ui need --channel; without it seeds runs the model bench's sweep");
+            state_assumptions(out, source);
+            report_training_seeds(out, source);
+            return 0;
+        }
+        if (command == "seeds") {
+            long count = arguments.whole("count", bench_seed_count);
+            if (count < 1 || count > 10000)
+                throw Failure("--count must lie between 1 and 10000");
+            return run_seeds(source, channel_of(arguments), int(count), arguments.has("slicer-phase-ui"),
+                             arguments.number("slicer-phase-ui", 0), out);
         }
         if (command == "sweep")
             return run_sweep(source, channel_of(arguments), out);

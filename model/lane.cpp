@@ -38,6 +38,8 @@ Lane::Lane(const Tables& tables, const LaneOptions& options_in)
     word_offset = options.word_offset >= 0
                       ? options.word_offset % 32
                       : int(std::lround(link.pulse().peak_time() / link.pulse().ui())) % 32;
+    if (options.hold_phase)
+        link.hold_phase(options.phase_ui);
     logic.on_ck2i = [this] { take_word(); };
     logic.on_ck500 = [this] { clock_edge(); };
 }

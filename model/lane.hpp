@@ -16,6 +16,8 @@ struct LaneOptions {
     Noise noise;
     long back_cycles = 50;  // 100 ns at 500 MHz, back_channel_cycles at another rate
     int word_offset = -1;   // far-end word boundary in UIs after the sent words', -1: the channel's delay
+    bool hold_phase = false;  // the slicer at phase_ui from the pulse's peak, not at each code's best phase
+    double phase_ui = 0;
 };
 
 // the Verilated logic with its loops closed: driver and channel to the far-end slicer, the back

@@ -157,6 +157,21 @@ Sweep sweep_post_codes(const Pulse& pulse)
     return sweep;
 }
 
+int best_code_at(const Pulse& pulse, double cursor_time)
+{
+    const Taps taps = taps_at(pulse, cursor_time);
+    int best = 0;
+    double widest = -1e9;
+    for (int code = 0; code <= max_post_code; ++code) {
+        double eye = peak_distortion_eye(with_post(taps, code));
+        if (eye > widest) {
+            widest = eye;
+            best = code;
+        }
+    }
+    return best;
+}
+
 // Box-Muller on the fully specified mt19937_64, so that a seed gives the same run everywhere
 double gaussian(std::mt19937_64& generator)
 {
@@ -280,8 +295,20 @@ const Taps& Link::taps_for(int code)
     auto found = taps.find(code);
     if (found != taps.end())
         return found->second;
-    Taps phase = taps_at(response, best_phase(response, code).cursor_time, pre, length);
+    const double time = phase_held ? response.peak_time() + held_phase_ui * response.ui()
+                                   : best_phase(response, code).cursor_time;
+    Taps phase = taps_at(response, time, pre, length);
     return taps.emplace(code, phase).first->second;
+}
+
+void Link::hold_phase(double ui_from_peak)
+{
+    if (!(std::abs(ui_from_peak) <= 0.5))
+        throw Failure("the slicer's phase must lie within half a UI of the pulse's peak");
+    phase_held = true;
+    held_phase_ui = ui_from_peak;
+    taps.clear();
+    edges.clear();
 }
 
 // the edges' corrections at the slicer's phase of the code, for each serialiser window

@@ -64,6 +64,8 @@ struct Sweep {
 };
 
 Sweep sweep_post_codes(const Pulse& pulse);
+// the post code of the widest worst-case eye with the slicer held at one phase
+int best_code_at(const Pulse& pulse, double cursor_time);
 
 // noise and jitter stated in every report; the jitter stays 1% of the 16 Gb/s UI at any rate
 struct Noise {
@@ -140,6 +142,8 @@ public:
     const Pulse& pulse() const { return response; }
     const FarEndSteps& steps() const { return far; }
     double cursor_time(int code) { return taps_for(code).cursor_time; }
+    // the slicer at a fixed phase from the pulse's peak, in UI, in place of each code's best phase
+    void hold_phase(double ui_from_peak);
     double ripple() const { return ripple_high - ripple_low; }
     void restart_ripple() { ripple_from = count + ripple_lead_in; }
     long sent() const { return count; }
@@ -160,6 +164,8 @@ private:
     std::map<int, Taps> taps;
     std::map<int, std::array<EdgeCursors, 4>> edges;
     int pre = 0, length = 0;
+    bool phase_held = false;
+    double held_phase_ui = 0;
     std::vector<double> history;  // each symbol twice, so that the newest `length` lie in one run
     int newest = 0;
     int bits[3] = {0, 0, 0};

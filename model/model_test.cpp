@@ -757,3 +757,108 @@ TEST_CASE("a training trace holds both runs with legal post codes")
     std::ostringstream out2, err2;
     CHECK(tx_model({"prbs", "--channel", "short", "--ideal", "--trace", path}, out2, err2) == 1);
 }
+
+namespace {
+
+// straight lines through 0, 100, 26 and 10 mV at the UI from one UI before the cursor, zero outside
+PulseTable tap_pulse(double second)
+{
+    const double knots[] = {0, 0.1, second, 0.01, 0};
+    PulseTable table;
+    table.path = "tap pulse";
+    table.ui_s = default_ui_s;
+    table.start = 0;
+    table.step = step;
+    for (int i = 0; i <= 5000; ++i) {
+        double position = (i * step - cursor) / default_ui_s + 1;
+        double h = 0;
+        if (position > 0 && position < 4) {
+            int lower = int(position);
+            h = knots[lower] + (position - lower) * (knots[lower + 1] - knots[lower]);
+        }
+        table.volts.push_back(2 * h);
+    }
+    return table;
+}
+
+TrainResult run_result(bool done, long cycles, int code)
+{
+    TrainResult run;
+    run.ended = true;
+    run.done = done;
+    run.end_reason = done ? 1 : 7;
+    run.cycles = cycles;
+    run.cycle_s = 2e-9;
+    run.trained_code = code;
+    return run;
+}
+
+}  // namespace
+
+TEST_CASE("the code of the widest eye with the slicer held at one phase")
+{
+    // worked by hand with g_j = ((64-k) c_j - k c_(j-1)) / 64 at the cursor: up to k = 13 the eye is
+    // 2 (4096 + 52 k) / 64 mV, 4772 at 13, and 4624 at 14, where g_1 has turned negative
+    Pulse pulse(tap_pulse(0.026));
+    CHECK(pulse.peak_time() == doctest::Approx(cursor));
+    CHECK(peak_distortion_eye(with_post(taps_at(pulse, cursor), 13)) == doctest::Approx(2e-3 * 4772 / 64));
+    CHECK(peak_distortion_eye(with_post(taps_at(pulse, cursor), 14)) == doctest::Approx(2e-3 * 4624 / 64));
+    CHECK(best_code_at(pulse, cursor) == 13);
+
+    // a first post-cursor below zero wants no post tap
+    CHECK(best_code_at(Pulse(tap_pulse(-0.01)), cursor) == 0);
+}
+
+TEST_CASE("a held slicer samples at its phase for every code")
+{
+    Tables tables = with_known_pulse();
+    Link link(tables, "short", Noise{}, 0);
+    const double ui = link.pulse().ui();
+    link.hold_phase(-0.25);
+    CHECK(link.cursor_time(0) == doctest::Approx(cursor - 0.25 * ui));
+    CHECK(link.cursor_time(20) == doctest::Approx(cursor - 0.25 * ui));
+
+    Link free(tables, "short", Noise{}, 0);
+    CHECK(free.cursor_time(0) == doctest::Approx(cursor).epsilon(1e-6));
+    CHECK_THROWS_AS(free.hold_phase(0.6), Failure);
+    CHECK_THROWS_AS(free.hold_phase(std::nan("")), Failure);
+}
+
+TEST_CASE("a seed sweep keeps its worst runs in either order")
+{
+    const TrainResult fast = run_result(true, 4000, 7), slow = run_result(true, 6000, 9);
+    const TrainResult failed = run_result(false, 900, 3), warm = run_result(true, 300, 5);
+    for (bool reversed : {false, true}) {
+        SeedRuns first, second;
+        first.add(reversed ? slow : fast, false, 7);
+        first.add(warm, true, 7);
+        second.add(reversed ? fast : slow, false, 7);
+        second.add(failed, true, 7);
+        SeedRuns all;
+        all.add(reversed ? second : first);
+        all.add(reversed ? first : second);
+        CHECK(all.runs == 4);
+        CHECK(all.not_done == 1);
+        CHECK(all.cold_worst_us == doctest::Approx(12));
+        // the warm run that failed counts at the model's limit, not at its own 1.8 us
+        CHECK(all.warm_worst_us == doctest::Approx(100));
+        // codes 7, 5 and 9 against 7; the failed run's code 3 is not counted
+        CHECK(all.code_off_worst == 2);
+    }
+}
+
+TEST_CASE("the seed sweep's command refuses options that need a channel")
+{
+    std::ostringstream out, err;
+    CHECK(tx_model({"seeds", "--ideal", "--count", "3"}, out, err) == 1);
+    CHECK(err.str().find("need --channel") != std::string::npos);
+    std::ostringstream out2, err2;
+    CHECK(tx_model({"seeds", "--ideal", "--channel", "short", "--count", "0"}, out2, err2) == 1);
+    std::ostringstream out3, err3;
+    CHECK(tx_model({"train", "--ideal", "--channel", "short", "--count", "2"}, out3, err3) == 1);
+    std::ostringstream good, good_err;
+    CHECK(tx_model({"seeds", "--ideal", "--channel", "short", "--count", "2", "--slicer-phase-ui", "0"}, good,
+                   good_err) == 0);
+    CHECK(good.str().find("seed_runs = 4\n") != std::string::npos);
+    CHECK(good.str().find("seed_not_done = 0\n") != std::string::npos);
+}

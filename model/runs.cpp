@@ -185,6 +185,15 @@ void report_run(std::ostream& out, const std::string& suffix, const TrainResult&
     figure(out, "steps_" + suffix, result.steps);
 }
 
+void report_seed_runs(std::ostream& out, const std::string& prefix, const SeedRuns& runs)
+{
+    figure(out, prefix + "runs", runs.runs);
+    figure(out, prefix + "not_done", runs.not_done);
+    figure(out, prefix + "cold_worst_us", runs.cold_worst_us);
+    figure(out, prefix + "warm_worst_us", runs.warm_worst_us);
+    figure(out, prefix + "code_off_worst", runs.code_off_worst);
+}
+
 }  // namespace
 
 namespace {
@@ -354,12 +363,17 @@ int run_calibration(const Source& source, std::ostream& out)
 }
 
 int run_training(const Source& source, const std::string& channel, std::ostream& out, const std::string& trace_path,
-                 int start_post_code)
+                 int start_post_code, bool hold_phase, double phase_ui)
 {
     if (start_post_code < 0 || start_post_code > max_post_code)
         throw Failure("start post code " + std::to_string(start_post_code) + " outside 0 to 23");
     state_assumptions(out, source);
-    Lane lane(source.tables, lane_options(source, channel));
+    LaneOptions options = lane_options(source, channel);
+    options.hold_phase = hold_phase;
+    options.phase_ui = phase_ui;
+    if (hold_phase)
+        out << "# the slicer is held at " << phase_ui << " UI from the pulse's peak at every post code\n";
+    Lane lane(source.tables, options);
     lane.start();
     if (start_post_code != 0) {
         out << "# the cold run locks at post code " << start_post_code << ", written to the codes register first\n";
@@ -655,6 +669,15 @@ int run_bench_failed_calibration(const Source& source, std::ostream& out)
     figure(out, "pu_code", result.pu_code);
     figure(out, "pd_code", result.pd_code);
     figure(out, "runs_not_done", 1);
+
+    // every run of the seed sweep would end in cal_fail too
+    SeedRuns none;
+    none.runs = none.not_done = 2 * 2 * long(bench_seed_phases.size() + 1) * bench_seed_count;
+    none.cold_worst_us = none.warm_worst_us = train_limit_cycles * 32 * source.tables.ui_s * 1e6;
+    none.code_off_worst = max_post_code;
+    out << "# seeds_*: no run of the seed sweep can train, so each counts as not done, at the model's limit and "
+           "at the largest distance of a post code\n";
+    report_seed_runs(out, "seeds_", none);
     return 0;
 }
 
@@ -695,9 +718,106 @@ int run_bench(const Source& source, long bits, std::ostream& out)
     figure(out, "pu_code", pu);
     figure(out, "pd_code", pd);
 
+    report_training_seeds(out, source);
+
     // a run that did not train or lock is judged by its figures, which are all printed
     figure(out, "runs_not_done", pass ? 0 : 1);
     return 0;
+}
+
+void SeedRuns::add(const TrainResult& run, bool warm, int best_code)
+{
+    ++runs;
+    not_done += !run.done;
+    double& worst = warm ? warm_worst_us : cold_worst_us;
+    worst = std::max(worst, run.done ? run.time_us() : train_limit_cycles * run.cycle_s * 1e6);
+    if (run.done)
+        code_off_worst = std::max(code_off_worst, std::abs(run.trained_code - best_code));
+}
+
+void SeedRuns::add(const SeedRuns& other)
+{
+    runs += other.runs;
+    not_done += other.not_done;
+    cold_worst_us = std::max(cold_worst_us, other.cold_worst_us);
+    warm_worst_us = std::max(warm_worst_us, other.warm_worst_us);
+    code_off_worst = std::max(code_off_worst, other.code_off_worst);
+}
+
+SeedRuns training_seeds(const Source& source, const std::string& channel, uint64_t first_seed, int count,
+                        bool hold_phase, double phase_ui, std::ostream* each, int* best_code)
+{
+    const Pulse pulse(source.tables.pulse(channel));
+    const int best = hold_phase ? best_code_at(pulse, pulse.peak_time() + phase_ui * pulse.ui())
+                                : sweep_post_codes(pulse).best_code;
+    if (best_code)
+        *best_code = best;
+
+    SeedRuns result;
+    for (int n = 0; n < count; ++n) {
+        LaneOptions options = lane_options(source, channel);
+        options.noise.seed = first_seed + uint64_t(n);
+        options.hold_phase = hold_phase;
+        options.phase_ui = phase_ui;
+        Lane lane(source.tables, options);
+        lane.start();
+        TrainResult cold = cold_training(lane);
+        TrainResult warm = warm_training(lane);
+        result.add(cold, false, best);
+        result.add(warm, true, best);
+
+        if (each) {
+            auto describe = [](const TrainResult& run) {
+                return std::string(run.ended ? end_name(run.end_reason) : "the model's limit") + " after " +
+                       number(run.time_us()) + " us at post code " + std::to_string(run.trained_code) + ", level " +
+                       std::to_string(run.level_mv) + " mV, " + std::to_string(run.steps) + " steps";
+            };
+            *each << "# seed " << options.noise.seed << ", " << channel << ": cold ended by " << describe(cold)
+                  << "; warm ended by " << describe(warm) << "\n";
+        }
+    }
+    return result;
+}
+
+int run_seeds(const Source& source, const std::string& channel, int count, bool hold_phase, double phase_ui,
+              std::ostream& out)
+{
+    state_assumptions(out, source);
+    if (hold_phase)
+        out << "# the slicer is held at " << number(phase_ui) << " UI from the pulse's peak at every post code\n";
+    else
+        out << "# the slicer samples at the best phase of the post code in use\n";
+    int best = 0;
+    SeedRuns runs = training_seeds(source, channel, source.noise.seed, count, hold_phase, phase_ui, &out, &best);
+    out << "# a run that did not end done counts at the model's limit in the worst times; the code of the widest "
+           "worst-case eye at the slicer's phase is "
+        << best << "\n";
+    report_seed_runs(out, "seed_", runs);
+    return 0;
+}
+
+void report_training_seeds(std::ostream& out, const Source& source)
+{
+    out << "# seeds_*: cold training and then a warm run from idle on each channel, for noise seeds 1 to "
+        << bench_seed_count << ", with the slicer at each code's best phase and held at -6/64 to +4/64 UI from the "
+        << "pulse's peak in steps of 2/64; a run that did not end done counts at the model's limit in the worst "
+        << "times, and seeds_code_off_worst is the largest distance of a done run's post code from the code of the "
+        << "widest worst-case eye at the slicer's phase\n";
+    SeedRuns all;
+    for (const std::string channel : {"short", "long"})
+        for (int setting = -1; setting < int(bench_seed_phases.size()); ++setting) {
+            const bool held = setting >= 0;
+            const double phase = held ? bench_seed_phases[size_t(setting)] : 0;
+            int best = 0;
+            SeedRuns runs = training_seeds(source, channel, 1, bench_seed_count, held, phase, nullptr, &best);
+            out << "# " << channel << " channel, slicer "
+                << (held ? "held at " + number(phase * 64) + "/64 UI" : std::string("at each code's best phase"))
+                << ": " << runs.not_done << " of " << runs.runs << " runs not done, worst cold "
+                << number(runs.cold_worst_us) << " us, worst warm " << number(runs.warm_worst_us)
+                << " us, best code " << best << ", largest distance " << runs.code_off_worst << "\n";
+            all.add(runs);
+        }
+    report_seed_runs(out, "seeds_", all);
 }
 
 }  // namespace model

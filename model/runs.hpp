@@ -4,6 +4,7 @@
 #include "lane.hpp"
 #include "stateye.hpp"
 
+#include <array>
 #include <iosfwd>
 #include <map>
 #include <set>
@@ -48,7 +49,8 @@ int run_calibration(const Source& source, std::ostream& out);
 // start_post_code is written to the codes register before the cold run, which holds it until the
 // presets begin
 int run_training(const Source& source, const std::string& channel, std::ostream& out,
-                 const std::string& trace_path = "", int start_post_code = 0);
+                 const std::string& trace_path = "", int start_post_code = 0, bool hold_phase = false,
+                 double phase_ui = 0);
 int run_prbs(const Source& source, const std::string& channel, long bits, int poly, std::ostream& out);
 
 // the cursors of a channel at a post code, the far-end swing scaled by `ratio`, around the phase
@@ -74,6 +76,32 @@ int run_worst(const Source& source, const std::string& channel, int post_code, c
               std::ostream& out);
 int run_sweep(const Source& source, const std::string& channel, std::ostream& out);
 int run_bench(const Source& source, long bits, std::ostream& out);
+
+// cold and warm runs of a seed sweep, each run that did not end done counted at the model's limit
+struct SeedRuns {
+    long runs = 0;
+    long not_done = 0;
+    double cold_worst_us = 0, warm_worst_us = 0;
+    int code_off_worst = 0;  // largest distance of a done run's post code from the best
+
+    void add(const TrainResult& run, bool warm, int best_code);
+    void add(const SeedRuns& other);
+};
+
+// cold training and then a warm run from idle, once for each of `count` noise seeds from
+// first_seed; the slicer at each code's best phase, or held at phase_ui from the pulse's peak.
+// best_code, when given, receives the code of the widest worst-case eye at the slicer's phase.
+SeedRuns training_seeds(const Source& source, const std::string& channel, uint64_t first_seed, int count,
+                        bool hold_phase, double phase_ui, std::ostream* each = nullptr, int* best_code = nullptr);
+int run_seeds(const Source& source, const std::string& channel, int count, bool hold_phase, double phase_ui,
+              std::ostream& out);
+
+// the model bench's sweep: seeds 1 to 48 on each channel, at each code's best phase and held at
+// each phase below (UI from the pulse's peak)
+constexpr int bench_seed_count = 48;
+constexpr std::array<double, 6> bench_seed_phases = {-6 / 64.0, -4 / 64.0, -2 / 64.0, 0, 2 / 64.0, 4 / 64.0};
+void report_training_seeds(std::ostream& out, const Source& source);
+
 // the model bench on a corner whose tables stop after calibration, which must end in cal_fail
 int run_bench_failed_calibration(const Source& source, std::ostream& out);
 
