@@ -448,3 +448,22 @@ the lane's cost and the driver's trim concern, and they keep that round's labels
        bits of the post segments is not landed, so neither the segment check nor the ff row is
        built yet (signoff/pending, lean_driver).
      - Not built yet.
+
+Found in use
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 25 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - U1
+     - The post code stepped between two codes whose sums both exceeded the dead zone, until
+       the cap or time-out.
+     - serious
+     - A turn settles the code, and warm runs keep its bracket.
+     - train_seeds_* rows; the logic bench's held-phase cases.

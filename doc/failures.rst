@@ -418,6 +418,33 @@ Refinement short of the best code
    69.82 mV at 23; ``tx_model bench --ideal``, model, ideal blocks). Not changed; the logic
    bench holds the two-code rule.
 
+Post code stepping between two codes
+   With the slicer held at a fixed phase near the best, the post sums of two neighbouring codes
+   both lay outside the dead zone (+350 at code 6 and -220 at code 7, short channel at tt, slicer
+   at the pulse's peak). With PRBS-7 and 1 mV of noise a code's sum also swung with the level:
+   +452 at 146 mV and -392 at 144 mV at code 8 with the slicer 2/64 UI before the peak (ideal
+   blocks, short channel, ``tx_model train --ideal --seed 1 --slicer-phase-ui -0.03125 --trace``).
+   Refinement then stepped between the two codes until the step cap or the time-out,
+   and a warm run that had to find the pair again ran out of TO_WARM while the level walked back
+   1 mV a window after each step. The model bench's seed sweep left 361, 334 and 291 of its 1344
+   runs not done at tt, ss and ff (``tx_model seeds`` on the tables of ``signoff sim
+   signoff/tx.toml tables --corner K``, runs/train_seeds_before_K.txt), and 5 of the logic bench's
+   12 held-phase cases failed (runs/logic_bench_before_bracket.txt), all on the model. The model
+   bench's own runs, one seed at each code's best phase, had all ended done. Attempts:
+
+   1. Training on PRBS-31 (CTRL.PRBS31 set for the cold and the warm run). Every run at the
+      pulse's peak on the short channel at tt still ended on the cap or the time-out (20 of 20,
+      ten seeds, ``tx_model seeds --slicer-phase-ui 0``, model). Not taken.
+   2. A turn settles the code on whichever of the pair gave the smaller sum, for the rest of the
+      run. Every cold run then ended done, but 3 of 16 and 2 of 16 warm runs still ended on
+      TO_WARM at -2/64 and -6/64 UI on the short channel (ideal blocks, eight seeds).
+   3. As 2, and a run that ends done keeps its bracket for the next warm run from the same code.
+      Landed: no run of the sweep is left not done at tt, ss or ff, the longest cold run takes
+      9.69, 10.40 and 9.82 us and the longest warm run 0.94, 1.33 and 1.20 us, and every trained
+      code lies within two codes of the best code at its phase (``make model-bench CORNER=K``,
+      runs/model_bench_K.txt, model on schematic tables). The model bench's runs at seed 1 kept
+      their codes and times.
+
 Serialiser
 ----------
 

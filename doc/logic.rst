@@ -232,23 +232,40 @@ inside wins, and a tie keeps the earlier preset. LEVEL must lie inside the eye t
 preset is expected to give, so that the count separates the presets.
 
 Refinement starts from the winning preset in a cold run, and from the stored post code and the
-trained level in a warm run. Each window of 2048 bits gives two sums, the post sum of
-e_k*d_(k-1) and the level sum of e_k*d_k. A sum within the dead zone of 136 (3 sqrt(2048),
-rounded up) holds. A post sum above 136 moves the post code one step up, and one below -136
-moves it one step down. At code 0 or 23 a step past the end is not taken and the window counts
-as held. A level sum above the dead zone raises the level and one below lowers it, within 1 to
-255 mV. The level step starts at 8 mV in a cold run and at 1 mV in a warm run, which starts from
-the trained level. It doubles while the level keeps moving one way (up to 32 mV) until the level
-first turns back, and from then on it halves at every turn (down to 1 mV) and never grows again.
-A step that could grow again after a halving would overshoot the amplitude on both sides for
-ever. The level is not fixed during refinement because a level far from the mean amplitude makes
-e_k independent of d_(k-1), and the post sum then holds at any code.
+trained level in a warm run. Each window of 2048 bits gives two sums, the post sum of e_k*d_(k-1)
+and the level sum of e_k*d_k. A sum within the dead zone of 136 (3 sqrt(2048), rounded up) holds. A
+post sum above 136 moves the post code one step up, and one below -136 moves it one step down. At
+code 0 or 23 a step past the end is not taken and the window counts as held. A level sum above the
+dead zone raises the level and one below lowers it, within 1 to 255 mV. The level step starts at 8
+mV in a cold run and at 1 mV in a warm run, which starts from the trained level. It doubles while
+the level keeps moving one way (up to 32 mV) until the level first turns back, and from then on it
+halves at every turn (down to 1 mV) and never grows again. A step that could grow again after a
+halving would overshoot the amplitude on both sides for ever. The level is not fixed during
+refinement because a level far from the mean amplitude makes e_k independent of d_(k-1), and the
+post sum then holds at any code.
 
-A window is held when the post code did not move and the level either did not move or turned at
-the 1 mV step. The second case brackets the amplitude within 1 mV, and is needed because with
-little noise no level may give a level sum inside the dead zone. Training is complete after two
-held windows in a row, and the second one moves nothing. After a window that moved the post code
-or the level, the logic waits WAIT cycles before it counts again, because the returns of the old
+A post sum that asks to reverse the last step is a turn: it brackets the zero-forced code
+between two neighbouring codes. The code then settles on whichever of the two gave the sum of
+smaller magnitude, stepping back when that is the code it came from, and it moves no more in
+that run. A turn is needed because both neighbours can give sums beyond the dead zone, which is
+sized for random errors alone. With the slicer away from its best phase one code step changes
+the post sum by several times the dead zone, and with PRBS-7 and little noise the few distinct
+samples correlate e_k with d_(k-1) through the later cursors, so that a code's sum can move by
+several times the dead zone as the level moves by 2 mV. Without the turn the code would step to
+and fro until the step cap or the time-out ended the run.
+
+A run that ends done keeps its bracket, the code at which it settled and the side of its
+neighbour. A warm run from the same stored code starts as if it had just stepped in from that
+side, so a first sum that asks for the neighbour settles the code at once and costs no step,
+no wait and no new walk of the level. A warm run from any other code (after a CODES write, for
+example) starts without a bracket.
+
+A window is held when the post code did not step (a turn counts as held) and the level either
+did not move or turned at the 1 mV step. The second case brackets the amplitude within 1 mV, and
+is needed because with little noise no level may give a level sum inside the dead zone. Training
+is complete after two held windows in a row, and the second one moves nothing, so a turn that
+steps back is followed by at least one more window. After a window that moved the post code or
+the level, the logic waits WAIT cycles before it counts again, because the returns of the old
 setting are still in the back channel. After a window that moved nothing it counts on at once. A
 window that would step the post code once more after the step cap (STEPCAP, counted in post
 steps) ends the run with END = 3 and leaves the code where it is.
@@ -300,19 +317,20 @@ follows a change takes WAIT + 64 + 2 cycles and a held window 65 cycles.
      - 1538
      - 3.08 us
      - 2048 cycles, 4.10 us
-   * - refine, cold: up to 32 steps of 130 cycles and two held windows
-     - 4290
-     - 8.58 us
+   * - refine, cold: up to 32 steps of 130 cycles, a turn that steps back (130) and a held
+       window
+     - 4355
+     - 8.71 us
      - 6144 cycles, 12.3 us
-   * - refine, warm: up to 4 steps and two held windows
-     - 650
-     - 1.30 us
+   * - refine, warm: up to 4 steps, a turn that steps back and a held window
+     - 715
+     - 1.43 us
      - 800 cycles, 1.60 us
 
-A cold run that reaches the step cap thus ends in about 13.9 us, and every cold run ends within
-the sum of its time-outs, 19.9 us, against the specification's 50 us. A warm run with four steps
-takes about 734 cycles (1.47 us), and TO_LOCK and TO_WARM end any warm run within 1000 cycles
-(2.0 us). Refinement windows in which only the level moves are not steps, so a run whose level
+The longest cold run that ends done thus takes about 7020 cycles (14.0 us), a run that reaches
+the step cap ends sooner, and every cold run ends within the sum of its time-outs, 19.9 us,
+against the specification's 50 us. A warm run with four steps and a step back takes about 799
+cycles (1.60 us), and TO_LOCK and TO_WARM end any warm run within 1000 cycles (2.0 us). Refinement windows in which only the level moves are not steps, so a run whose level
 starts far from the amplitude can end on its time-out rather than its cap. TO_CAL must be raised
 with SETTLE, to at least 32 x SETTLE + 30.
 
@@ -581,9 +599,11 @@ and fails on any miss. The expected values are worked by hand in the testbench c
        geometric means of passes 10 and 11, 20 and 200, 40 and 180 in both orders, saturation at
        0 and at 255, 1046 cycles for a calibration
    * - tb_ffe
-     - post sums of +140 and -140 step up and down, +136 and -136 hold, two held windows end the
+     - post sums of +144 and -144 step up and down, +136 and -136 hold, two held windows end the
        run, the level's first step, its doubling, halving and 1 mV bracket, the step cap, preset
-       figures of merit and the tie rule
+       figures of merit and the tie rule, a turn that steps back (+144 then -200) and one that
+       stays (+200 then -144), the bracket kept for a warm run from the same code and not for
+       another code
    * - tb_regs
      - reset values, saturation of every ranged field with STATUS.SATURATED, refusal of writes to
        read-only and unassigned addresses, while busy and with two commands, W1C of the flags

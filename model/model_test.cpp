@@ -413,7 +413,7 @@ TEST_CASE("a training run that fails reports the model's limit as its time")
 namespace {
 
 // far-end returns made by hand from the sent bits, 100 ns late, one word a ck500 cycle
-enum class Rule { up, down, hold };
+enum class Rule { up, down, hold, up_half, down_half };
 
 struct HandReturns {
     Logic logic;
@@ -432,7 +432,8 @@ struct HandReturns {
         logic.on_ck500 = [this] { present(); };
     }
 
-    // e_k * d_(k-1) is +1 for every bit (up), -1 (down), or uncorrelated (hold)
+    // e_k * d_(k-1) is +1 for every bit (up), -1 (down), or uncorrelated (hold); the half rules
+    // correlate every other bit, for a sum of about half
     void present()
     {
         long first = 32 * next_word + offset;
@@ -444,7 +445,11 @@ struct HandReturns {
         for (int i = 0; i < 32; ++i) {
             long k = first + i;
             int previous = sent[k - 1], older = sent[k - 2];
-            int error = rule == Rule::up ? previous : rule == Rule::down ? !previous : older;
+            int error = older;
+            if (rule == Rule::up || (rule == Rule::up_half && k % 2 == 0))
+                error = previous;
+            if (rule == Rule::down || (rule == Rule::down_half && k % 2 == 0))
+                error = !previous;
             d |= uint32_t(sent[k]) << i;
             e |= uint32_t(error) << i;
         }
@@ -474,6 +479,8 @@ std::vector<int> refine(const std::vector<Rule>& rules, uint32_t& status)
     logic.cycles(2);
     for (long cycle = 0; cycle < 20000 && logic.top().train_busy; ++cycle) {
         logic.cycle();
+        if (!logic.top().train_busy)
+            break;
         int code = decode_post(logic.top().post_seg);
         if (code != codes.back()) {
             codes.push_back(code);
@@ -490,15 +497,25 @@ std::vector<int> refine(const std::vector<Rule>& rules, uint32_t& status)
 TEST_CASE("sign-sign refinement moves the post code as the window sums say, both orders")
 {
     uint32_t status = 0;
-    SUBCASE("up three windows, then down three")
+    SUBCASE("up three windows, then a turn down, which settles at 13")
     {
         auto codes = refine({Rule::up, Rule::up, Rule::up, Rule::down, Rule::down, Rule::down, Rule::hold}, status);
-        CHECK(codes == std::vector<int>{10, 11, 12, 13, 12, 11, 10});
+        CHECK(codes == std::vector<int>{10, 11, 12, 13});
     }
-    SUBCASE("down three windows, then up three")
+    SUBCASE("down three windows, then a turn up, which settles at 7")
     {
         auto codes = refine({Rule::down, Rule::down, Rule::down, Rule::up, Rule::up, Rule::up, Rule::hold}, status);
-        CHECK(codes == std::vector<int>{10, 9, 8, 7, 8, 9, 10});
+        CHECK(codes == std::vector<int>{10, 9, 8, 7});
+    }
+    SUBCASE("a turn with a larger sum than the step before it goes back, and the code settles there")
+    {
+        auto codes = refine({Rule::up_half, Rule::down, Rule::up, Rule::up, Rule::hold}, status);
+        CHECK(codes == std::vector<int>{10, 11, 10});
+    }
+    SUBCASE("a turn with a smaller sum than the step before it stays")
+    {
+        auto codes = refine({Rule::up, Rule::down_half, Rule::down, Rule::hold}, status);
+        CHECK(codes == std::vector<int>{10, 11});
     }
     SUBCASE("a sum inside the dead zone holds, and two held windows complete")
     {

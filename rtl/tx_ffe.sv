@@ -99,7 +99,20 @@ module tx_ffe (
   // 2048 bits; a sum within the dead zone of 3*sqrt(2048) holds.
   logic signed [13:0] post_total;
   logic signed [13:0] level_total;
+  logic               want_up, want_down;
   logic               post_up, post_down, move, level_up, level_down;
+  logic [1:0]         last_step;
+  logic               settled;
+  logic               bracketed;
+  logic [12:0]        post_magnitude;
+  logic [12:0]        left_magnitude;
+  logic               post_turn;
+  logic               step_back;
+  logic [1:0]         other_side;
+  logic               bracket_valid;
+  logic [4:0]         bracket_code;
+  logic [1:0]         bracket_side;
+  logic [4:0]         warm_code;
   logic [5:0]         level_step;
   logic [5:0]         step_next;
   logic [1:0]         last_direction;
@@ -115,9 +128,27 @@ module tx_ffe (
 
   assign post_total  = 14'(2) * $signed({1'b0, agree_total}) - 14'(REFINE_BITS);
   assign level_total = 14'(REFINE_BITS) - 14'(2) * $signed({1'b0, inside_total});
-  assign post_up     = post_total > 14'(DEAD_ZONE) && post_code < 5'(POST_MAX);
-  assign post_down   = post_total < -14'(DEAD_ZONE) && post_code > 5'd0;
+  assign want_up     = post_total > 14'(DEAD_ZONE);
+  assign want_down   = post_total < -14'(DEAD_ZONE);
+  assign post_up     = want_up && !settled && !post_turn && post_code < 5'(POST_MAX);
+  assign post_down   = want_down && !settled && !post_turn && post_code > 5'd0;
   assign move        = post_up || post_down;
+
+  // post code bracket
+  // A sum that asks to reverse the last step brackets the zero-forced code between two
+  // neighbours. The code then settles on the one whose sum was smaller and moves no more in the
+  // run, because both sums can lie outside the dead zone (a slicer phase away from the best, or
+  // the few distinct samples of PRBS-7), and the code would dither until the cap or the time-out.
+  assign post_magnitude = post_total < 0 ? 13'(-post_total) : 13'(post_total);
+  assign post_turn      = !settled && ((want_up && last_step == 2'b10) ||
+                                       (want_down && last_step == 2'b01));
+  assign step_back      = post_turn && post_magnitude > left_magnitude;
+
+  // A run that ends done keeps its bracket for the next warm run from the same code, which
+  // starts as if it had just stepped in from the other side: a sum that asks to go back there
+  // settles at once, without the step and the level's new walk that a fresh bracket costs.
+  assign warm_code = code_start > 5'(POST_MAX) ? 5'(POST_MAX) : code_start;
+
   assign level_up    = level_total > 14'(DEAD_ZONE);
   assign level_down  = level_total < -14'(DEAD_ZONE);
 
@@ -167,6 +198,14 @@ module tx_ffe (
       level_step     <= 6'(LEVEL_STEP_COLD);
       last_direction <= '0;
       turned         <= 1'b0;
+      last_step      <= '0;
+      settled        <= 1'b0;
+      bracketed      <= 1'b0;
+      left_magnitude <= '0;
+      other_side     <= '0;
+      bracket_valid  <= 1'b0;
+      bracket_code   <= '0;
+      bracket_side   <= '0;
       held_before    <= 1'b0;
       finished       <= 1'b0;
       capped         <= 1'b0;
@@ -204,6 +243,17 @@ module tx_ffe (
           level_step     <= start_warm && !start_cold ? 6'(LEVEL_STEP_WARM) : 6'(LEVEL_STEP_COLD);
           last_direction <= '0;
           turned         <= 1'b0;
+          settled        <= 1'b0;
+          if (start_warm && !start_cold && bracket_valid && bracket_code == warm_code) begin
+            bracketed      <= 1'b1;
+            other_side     <= bracket_side;
+            last_step      <= ~bracket_side;
+            left_magnitude <= '1;
+          end else begin
+            bracketed      <= 1'b0;
+            last_step      <= '0;
+            left_magnitude <= '0;
+          end
           held_before    <= 1'b0;
           if (start_cold || start_warm) begin
             capped  <= 1'b0;
@@ -257,20 +307,34 @@ module tx_ffe (
               phase    <= IDLE;
               finished <= 1'b1;
               capped   <= 1'b1;
-            end else if (held && held_before) begin
-              phase    <= IDLE;
-              finished <= 1'b1;
+            end else if (held && held_before && !step_back) begin
+              phase         <= IDLE;
+              finished      <= 1'b1;
+              bracket_valid <= bracketed || post_turn;
+              bracket_code  <= post_code;
+              bracket_side  <= post_turn ? ~last_step : other_side;
             end else begin
               if (post_up) post_code <= post_code + 5'd1;
               if (post_down) post_code <= post_code - 5'd1;
-              if (move) steps <= steps + 6'd1;
+              if (move) begin
+                steps          <= steps + 6'd1;
+                last_step      <= post_up ? 2'b01 : 2'b10;
+                left_magnitude <= post_magnitude;
+                bracketed      <= 1'b0;
+              end
+              if (post_turn) begin
+                settled    <= 1'b1;
+                bracketed  <= 1'b1;
+                other_side <= step_back ? last_step : ~last_step;
+              end
+              if (step_back) post_code <= last_step == 2'b01 ? post_code - 5'd1 : post_code + 5'd1;
               if (level_up || level_down) begin
                 level          <= level_next;
                 level_step     <= step_next;
                 last_direction <= level_up ? 2'b01 : 2'b10;
                 if (turning) turned <= 1'b1;
               end
-              if (move || level_moved) phase <= WAIT;
+              if (move || step_back || level_moved) phase <= WAIT;
             end
           end
         end

@@ -95,7 +95,9 @@ module tb_ffe;
     TRACK,
     DITHER,
     CAPPED,
-    PRESETS
+    PRESETS,
+    TURN_BACK,
+    TURN_STAY
   } scenario_t;
   scenario_t scenario;
 
@@ -113,6 +115,10 @@ module tb_ffe;
       DITHER: if (level <= 8'd117) {x_count, y_count} = {32'd550, 32'd550};
               else {x_count, y_count} = {32'd474, 32'd474};
       CAPPED: {x_count, y_count} = {32'd548, 32'd476};
+      TURN_BACK: if (post_code == 5'd10) {x_count, y_count} = {32'd548, 32'd476};
+                 else if (post_code == 5'd11) {x_count, y_count} = {32'd462, 32'd562};
+      TURN_STAY: if (post_code == 5'd10) {x_count, y_count} = {32'd562, 32'd462};
+                 else if (post_code == 5'd11) {x_count, y_count} = {32'd476, 32'd548};
       PRESETS: if (!refining) begin
         // figure of merit |2c - 25| * 100 over 4096 bits, so 1024 - fom/4 of each kind
         x_count = 1024 - (post_code > 12 ? 2 * post_code - 25 : 25 - 2 * post_code) * 25;
@@ -170,7 +176,7 @@ module tb_ffe;
     rst_n = 1'b1;
     repeat (2) @(negedge ck500);
 
-    // a post sum of +140 (above the dead zone) steps up, +136 holds twice and ends
+    // a post sum of +144 (above the dead zone) steps up, +136 holds twice and ends
     run(RISE, 1'b0, 10, 100);
     expect_equal("rise: code", post_code, 11);
     expect_equal("rise: steps", steps, 1);
@@ -180,7 +186,7 @@ module tb_ffe;
     expect_equal("rise: not capped", capped, 0);
     expect_equal("rise: level held", level, 100);
 
-    // -140 steps down, -136 holds
+    // -144 steps down, -136 holds
     run(FALL, 1'b0, 10, 100);
     expect_equal("fall: code", post_code, 9);
     expect_equal("fall: steps", steps, 1);
@@ -232,6 +238,30 @@ module tb_ffe;
     expect_equal("presets: code", post_code, 11);
     expect_equal("presets: level from the register", level, 50);
     expect_equal("presets: refinement windows", windows, 2);
+
+    // +200 at 10 steps up, -144 at 11 asks to turn back: 11 had the smaller sum and is kept
+    run(TURN_STAY, 1'b0, 10, 100);
+    expect_equal("turn stay: code", post_code, 11);
+    expect_equal("turn stay: steps", steps, 1);
+    expect_equal("turn stay: last post sum", $signed(post_sum), -144);
+
+    // +144 at 10 steps up, -200 at 11 turns back to 10, and +144 there no longer moves the code;
+    // the bracket kept at 11 does not apply to a run from 10
+    run(TURN_BACK, 1'b0, 10, 100);
+    expect_equal("turn back: code", post_code, 10);
+    expect_equal("turn back: steps", steps, 1);
+    expect_equal("turn back: last post sum", $signed(post_sum), 144);
+
+    // a warm run from 10 keeps that bracket: +144 asks for 11 again and settles at once
+    run(TURN_BACK, 1'b0, 10, 100);
+    expect_equal("warm bracket: code", post_code, 10);
+    expect_equal("warm bracket: steps", steps, 0);
+    expect_equal("warm bracket: windows", windows, 2);
+
+    // from 11 there is no bracket: down to 10 on -144, then +200 there turns back to 11
+    run(TURN_STAY, 1'b0, 11, 100);
+    expect_equal("no bracket: code", post_code, 11);
+    expect_equal("no bracket: steps", steps, 1);
 
     $display("tb_ffe: %0d checks, %0d failures", checks, failures);
     if (failures != 0) $fatal(1, "tb_ffe failed");

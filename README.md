@@ -86,16 +86,17 @@ lane within 1% at every corner.
 
 | Figure | tt | ss | ff | Run | Source |
 |---|---|---|---|---|---|
-| Cold training, short and long channel | 9.56, 7.80 us | 9.18, 7.58 us | 9.18, 7.29 us | `signoff run signoff/tx.toml` in `.ci/run` (runs/signoff/values.csv); `make model-bench CORNER=C` runs one corner | model on schematic tables |
+| Cold training, short and long channel | 8.79, 7.80 us | 9.18, 7.58 us | 9.18, 7.29 us | `make model-bench CORNER=C` (runs/model_bench_C.txt); the rows run in `signoff run signoff/tx.toml` in `.ci/run` | model on schematic tables |
 | Warm training, short and long channel | 0.43, 0.43 us | 0.43, 0.43 us | 0.43, 0.43 us | same | model on schematic tables |
 | Trained post code, short and long channel | 7, 21 | 8, 21 | 7, 20 | same | model on schematic tables |
-| Statistical eye, long channel, at 1e-12: height; width (1 mV rms noise, 0.625 ps rms slicer jitter, the slice's edges) | 64.7 mV; 0.659 UI | 57.8 mV; 0.649 UI | 70.5 mV; 0.657 UI | `make model-bench CORNER=C` (runs/model_bench_C.txt) | model on schematic tables |
-| Statistical eye, long channel, at 1e-15: height; width | 62.0 mV; 0.634 UI | 55.1 mV; 0.622 UI | 67.6 mV; 0.632 UI | same | model on schematic tables |
-| Noise-free eye, long channel: PRBS-31, 1e6 bits; worst case, every cursor at its worst sign | 76.9; 71.4 mV | 69.4; 64.7 mV | 81.0; 76.7 mV | same | model on schematic tables |
-| Estimated error rate, long channel (log10, floored at -40; the estimate before the floor) | -40 (-266.9) | -40 (-223.1) | -40 (-296.4) | same; the bathtub from the same statistical eye in `make bathtub CORNER=C CHANNEL=long` (runs/bathtub_C_long.txt, doc/bathtub_C_long.png) | model on schematic tables |
+| Training over noise seeds 1 to 48 and seven slicer phases, both channels: runs not done of 1344; longest cold run; longest warm run; largest distance from the best code | 0; 9.69 us; 0.94 us; 2 | 0; 10.40 us; 1.33 us; 2 | 0; 9.82 us; 1.20 us; 1 | same | model on schematic tables |
+| Statistical eye, long channel, at 1e-12: height; width (1 mV rms noise, 0.625 ps rms slicer jitter, the slice's edges) | 64.5 mV; 0.659 UI | 57.8 mV; 0.649 UI | 70.5 mV; 0.658 UI | `make model-bench CORNER=C` (runs/model_bench_C.txt) | model on schematic tables |
+| Statistical eye, long channel, at 1e-15: height; width | 61.8 mV; 0.634 UI | 55.1 mV; 0.622 UI | 67.7 mV; 0.633 UI | same | model on schematic tables |
+| Noise-free eye, long channel: PRBS-31, 1e6 bits; worst case, every cursor at its worst sign | 76.8; 71.3 mV | 69.2; 64.7 mV | 81.2; 77.0 mV | same | model on schematic tables |
+| Estimated error rate, long channel (log10, floored at -40; the estimate before the floor) | -40 (-267.7) | -40 (-223.2) | -40 (-294.8) | same; the bathtub from the same statistical eye in `make bathtub CORNER=C CHANNEL=long` (runs/bathtub_C_long.txt, doc/bathtub_C_long.png) | model on schematic tables |
 | Worst-case sequence on the transistor lane: bits, errors; eye; model on the same bits; model's worst-case eye at its own phase | | 49, 0; 80.1 mV; 80.1 mV; 67.1 mV | | `signoff sim signoff/tx.toml lane_worst --corner ss` (runs/lane_worst_ss.txt, doc/eye_worst_ss.png) | schematic, model |
 | Model run time, 1e6 bits, short channel | 1.7 s | | | `make model CHANNEL=short` (runs/model_short_tt.txt) | model |
-| Logic bench: cases, failures, unknown outputs after reset | 23, 0, 0 | | | `signoff sim signoff/tx.toml logic` (runs/logic_bench.txt) | Verilated RTL, ideal blocks |
+| Logic bench: cases, failures, unknown outputs after reset | 35, 0, 0 | | | `signoff sim signoff/tx.toml logic` (runs/logic_bench.txt) | Verilated RTL, ideal blocks |
 
 ### Wire loads doubled
 
@@ -212,7 +213,8 @@ are compiled on every core (a second make with `-j` and the core count) unless m
 `-j` of its own, and the bench targets still run one at a time. Other
 targets, each recording its figures under runs/: `make model CHANNEL=short` (1e6 bits of PRBS-31
 after cold training on the model), `make train` (cold and warm training on both channels, with
-doc/train_C.png), `make model-bench`, `make wake`, `make swing`, `make deemph`, `make zout`,
+doc/train_C.png), `make train-seeds` (the model bench's training sweep over noise seeds and
+slicer phases), `make model-bench`, `make wake`, `make swing`, `make deemph`, `make zout`,
 `make skew`, `make replica`, `make cmp`, `make sertiming` (the serialiser timing bench),
 `make seredge` (the serial pairs' edges against the ideal clock grid),
 `make tables` (gm/ID and FO4 tables), `make bathtub` (the model's statistical eye across the
