@@ -445,6 +445,12 @@ Post code stepping between two codes
       runs/model_bench_K.txt, model on schematic tables). The model bench's runs at seed 1 kept
       their codes and times.
 
+   With every wire load doubled the same sweep at ss leaves 68 runs not done, all on the long
+   channel with the slicer held 6/64 UI before the peak, where 34 of the 48 cold runs end on the
+   lock time-out at post code 0 (``make wireload``, runs/wireload/model_ss.txt, model on the
+   wl = 2 tables). That is the lock at the reset post code of the entry Cold training at ss with
+   doubled wire loads, not the refinement, and it stays on signoff/pending.
+
 Serialiser
 ----------
 
@@ -822,7 +828,7 @@ Output buffers on dm and dp
    dp5 missed by 18.7 ps at global routing: 65 ps of ck2i tree, 94 ps from clock to output of the
    flop, 27 ps of inverter and 31 ps of the port buffer, against the 200 ps that the latch-muxes'
    window leaves after 20 ps of uncertainty. Fix: ports are buffered on the inputs only. dp5
-   holds +5.1 ps (runs/flow.txt). The flop is DFFASRHQNx1 because the serialiser's output
+   held +5.1 ps, and +3.8 ps once the refinement's post code bracket was added (runs/flow.txt). The flop is DFFASRHQNx1 because the serialiser's output
    registers are reset asynchronously, and that cell comes in one drive strength only. A
    synchronous reset there would map to the stronger flops and give about 20 ps more.
 

@@ -129,7 +129,11 @@ first pre-driver gave 5.88 ps at ss; doc/failures.rst, Wire loads).
 
 On the model from the slice's edges, cold and warm training at ss with wl = 2 end done on both
 channels (runs/wireload/model_ss.txt); on the model before it they ended on the lock time-out on
-the long channel (doc/failures.rst, Cold training at ss with doubled wire loads). The ss lanes of
+the long channel (doc/failures.rst, Cold training at ss with doubled wire loads). The model
+bench's seed sweep at wl = 2 ends every run done at tt and ff, and leaves 68 of its 1344 runs not
+done at ss, all on the long channel with the slicer held 6/64 UI before the pulse's peak, where the
+eye at post code 0 is too closed for the checker to lock: 34 of the 48 cold runs end on the lock
+time-out before any preset opens it (runs/wireload/model_ss.txt, signoff/pending). The ss lanes of
 the study are design runs on the codes that calibration found and the model's best post code
 (`PU_CODE=115 PD_CODE=113 POST_CODE=21`, named in each record's command). The worst-case lane at
 ss and wl = 2 gave 47 bits, 0 errors and 68.2 mV, the model 64.7 mV on the same bits
@@ -149,13 +153,13 @@ the words arriving at the earliest and at the latest time that the routed logic 
 
 | Figure | Value | Run | Source |
 |---|---|---|---|
-| Cells, area | 9804, 1245 um2 | `make flow` (runs/flow.txt, doc/flow_layout.png) | routed layout, extracted parasitics |
-| Worst setup and hold slack, slow corner, 5% derate | +5.1 ps, +54.4 ps | same | routed layout, extracted parasitics |
-| Worst setup and hold slack, fast corner, 5% derate | +107.1 ps, +18.0 ps | same | routed layout, extracted parasitics |
+| Cells, area | 9779, 1251 um2 | `make flow` (runs/flow.txt, doc/flow_layout.png) | routed layout, extracted parasitics |
+| Worst setup and hold slack, slow corner, 5% derate | +3.8 ps, +53.0 ps | same | routed layout, extracted parasitics |
+| Worst setup and hold slack, fast corner, 5% derate | +106.3 ps, +19.2 ps | same | routed layout, extracted parasitics |
 | Violations after detailed routing | 0 | same | routed layout |
-| dm and dp arrival after the ck2i rising edge, both corners | 73.6 to 194.9 ps | same | routed layout, extracted parasitics |
-| Lane at ss, words arriving at 73.7 ps: PRBS-7 bits, errors, eye | 134, 0, 79.3 mV, 0.85 UI | `make lane-window` (runs/lane_window_ss_early.txt) | schematic |
-| Lane at ss, words arriving at 194.8 ps: PRBS-7 bits, errors, eye | 136, 0, 79.6 mV, 0.85 UI | same (runs/lane_window_ss_late.txt) | schematic |
+| dm and dp arrival after the ck2i rising edge, both corners | 74.4 to 196.2 ps | same | routed layout, extracted parasitics |
+| Lane at ss, words arriving at 74.4 ps: PRBS-7 bits, errors, eye | 134, 0, 82.3 mV, 0.84 UI | `make lane-window` (runs/lane_window_ss_early.txt) | schematic |
+| Lane at ss, words arriving at 196.2 ps: PRBS-7 bits, errors, eye | 136, 0, 82.3 mV, 0.85 UI | same (runs/lane_window_ss_late.txt) | schematic |
 
 The worst setup path is the serialiser's last stage into dp5 at the slow corner. Its flops are
 reset asynchronously, which in this library leaves only the single-strength DFFASRHQNx1
