@@ -44,6 +44,8 @@ codes 0 to 23 gives the model's best post code. Both are found on h alone. With
 ``--slicer-phase-ui P`` (``train`` and ``seeds``) the cursor time is held at P UI from the peak of h
 for every post code, and the best code at that phase is the one whose worst-case eye there is
 largest.
+With the channel open (the logic bench's dead far end) no signal reaches the slicer: y is the
+slicer's offset plus n_m.
 
 Edges
 ~~~~~
@@ -780,6 +782,12 @@ name and details, then ``failures = N`` and ``cases = N``. A case that fails sta
      - with the slicer held at P/64 UI from the peak of h, cold then warm training for noise seeds
        1 to 8: every run ends done, the cold runs within 50 us and the warm runs within 2 us, at
        post codes within two codes of the best code at that phase
+   * - dead_far_end_all_B_prbsP (B 0 and 1, P 7 and 31)
+     - with the channel open, the far-end slicer decides on an offset of -20 mV (B = 0) or
+       +20 mV (B = 1) and 1 mV rms noise, so fe_d is B in every bit and fe_e follows the slicer;
+       with a reference of 50 ohm and CTRL.PRBS31 as P, neither the cold run nor the warm run
+       after it ends done, both end on the lock time-out, and STATUS never reports the checker
+       locked (read at each cycle of the runs)
    * - cal_reference_20_ohm, cal_reference_150_ohm
      - a cold run with the external resistor outside the calibration range ends on its own with
        END = cal_fail, cal_fail set, done clear, and CODES and the driver codes as written before

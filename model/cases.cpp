@@ -100,6 +100,42 @@ Case held_phase(const std::string& channel, int sixty_fourths)
     return c;
 }
 
+// an open channel with a reference of 50 ohm: the far-end slicer returns only zeros (offset -20 mV)
+// or only ones (+20 mV), its error samples following its offset; with either polynomial neither the
+// cold run nor the warm run after it may end done, and the checker may not report lock at any cycle
+Case dead_far_end(int bit, int poly)
+{
+    Case c{format("dead_far_end_all_%g_prbs%g", bit, poly)};
+    LaneOptions options = options_for("short");
+    options.open_channel = true;
+    options.slicer_offset_v = bit ? 20e-3 : -20e-3;
+    Tables tables = ideal_tables(IdealBlocks());
+    Lane lane(tables, options);
+    lane.start();
+    const uint32_t polynomial = poly == 31 ? reg::prbs31 : 0;
+
+    for (const char* kind : {"cold", "warm"}) {
+        TrainResult result;
+        if (std::string(kind) == "cold") {
+            result = run_command(lane, reg::cold | reg::idle | polynomial, train_limit_cycles);
+        } else {
+            lane.logic.write(reg::ctrl, reg::idle | polynomial);
+            lane.logic.cycles(500);
+            result = run_command(lane, reg::warm | reg::idle | polynomial, train_limit_cycles);
+        }
+        const std::string run = std::string(kind) + " run";
+        c.check(result.ended, run + " still busy at the model's limit of 100 us");
+        c.check(!result.done && !lane.logic.top().train_done, run + " ended done");
+        c.check(result.end_reason == 5, run + " ended by " + end_name(result.end_reason) + ", not timeout_lock");
+        c.check(!result.lock_seen, run + ": the checker reported lock");
+        c.check(!result.cal_fail, run + ": cal_fail set");
+        c.note(run + " ended by " + end_name(result.end_reason) +
+               format(" after %g us, post code %g, level %g mV", result.time_us(), result.post_code,
+                      result.level_mv));
+    }
+    return c;
+}
+
 // a reference outside the calibration range saturates a pass: cal_fail, stored codes kept
 Case reference_outside(double r_ext)
 {
@@ -345,6 +381,14 @@ int logic_bench(std::ostream& out)
              for (const char* channel : {"short", "long"})
                  for (int phase = -6; phase <= 4; phase += 2)
                      cases.push_back(held_phase(channel, phase));
+             return cases;
+         }},
+        {"dead_far_end",
+         [] {
+             std::vector<Case> cases;
+             for (int bit : {0, 1})
+                 for (int poly : {7, 31})
+                     cases.push_back(dead_far_end(bit, poly));
              return cases;
          }},
         {"reference_outside", [] { return std::vector<Case>{reference_outside(20), reference_outside(150)}; }},

@@ -40,6 +40,8 @@ Lane::Lane(const Tables& tables, const LaneOptions& options_in)
                       : int(std::lround(link.pulse().peak_time() / link.pulse().ui())) % 32;
     if (options.hold_phase)
         link.hold_phase(options.phase_ui);
+    if (options.open_channel)
+        link.cut(options.slicer_offset_v);
     logic.on_ck2i = [this] { take_word(); };
     logic.on_ck500 = [this] { clock_edge(); };
 }
@@ -122,10 +124,11 @@ TrainResult run_command(Lane& lane, uint32_t command, long limit_cycles)
     logic.write(reg::ctrl, command);
     const long start = logic.ck500_edges();
 
-    // busy rises two edges after the write
+    // busy rises two edges after the write; STATUS is read at each cycle of the run, a read taking
+    // one cycle
     logic.cycles(2);
     while (logic.top().train_busy && logic.ck500_edges() - start < limit_cycles)
-        logic.cycle();
+        result.lock_seen |= (logic.read(reg::status) & reg::locked) != 0;
     result.ended = !logic.top().train_busy;
     result.cycles = logic.ck500_edges() - start;
     result.cycle_s = logic.cycle_s();

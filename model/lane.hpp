@@ -18,6 +18,8 @@ struct LaneOptions {
     int word_offset = -1;   // far-end word boundary in UIs after the sent words', -1: the channel's delay
     bool hold_phase = false;  // the slicer at phase_ui from the pulse's peak, not at each code's best phase
     double phase_ui = 0;
+    bool open_channel = false;  // nothing reaches the far end: the slicer decides on its offset alone
+    double slicer_offset_v = 0;
 };
 
 // the Verilated logic with its loops closed: driver and channel to the far-end slicer, the back
@@ -70,6 +72,7 @@ struct TrainResult {
     int pu_code = 0, pd_code = 0, post_code = 0;
     int trained_code = 0, level_mv = 0, steps = 0, windows = 0;
     bool done = false, cal_fail = false;
+    bool lock_seen = false;  // STATUS reported the checker locked at some cycle of the run
 
     double time_us() const { return cycles * cycle_s * 1e6; }
 };

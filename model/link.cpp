@@ -311,6 +311,14 @@ void Link::hold_phase(double ui_from_peak)
     edges.clear();
 }
 
+void Link::cut(double slicer_offset_v)
+{
+    if (!std::isfinite(slicer_offset_v))
+        throw Failure("the slicer's offset must be a number");
+    open = true;
+    open_offset_v = slicer_offset_v;
+}
+
 // the edges' corrections at the slicer's phase of the code, for each serialiser window
 const std::array<EdgeCursors, 4>& Link::edges_for(int code)
 {
@@ -377,6 +385,8 @@ void Link::send(int main, int post, int code, int pu_code, int pd_code, bool idl
         last_five[age] = index >= age ? main_bits[size_t(index - age) & mask] : 0;
     const int state = edge_state(last_five);
     y += amplitudes[size_t(index) & mask] * (edge.recent[state] + jitter * edge.recent_slope[state]);
+    if (open)
+        y = open_offset_v;
     y += noise.sigma_v * gaussian(generator);
 
     Sample sample;

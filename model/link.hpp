@@ -144,6 +144,8 @@ public:
     double cursor_time(int code) { return taps_for(code).cursor_time; }
     // the slicer at a fixed phase from the pulse's peak, in UI, in place of each code's best phase
     void hold_phase(double ui_from_peak);
+    // an open channel: no signal reaches the slicer, which decides on its own offset and the noise
+    void cut(double slicer_offset_v);
     double ripple() const { return ripple_high - ripple_low; }
     void restart_ripple() { ripple_from = count + ripple_lead_in; }
     long sent() const { return count; }
@@ -166,6 +168,8 @@ private:
     int pre = 0, length = 0;
     bool phase_held = false;
     double held_phase_ui = 0;
+    bool open = false;
+    double open_offset_v = 0;
     std::vector<double> history;  // each symbol twice, so that the newest `length` lie in one run
     int newest = 0;
     int bits[3] = {0, 0, 0};

@@ -841,6 +841,55 @@ TEST_CASE("a held slicer samples at its phase for every code")
     CHECK_THROWS_AS(free.hold_phase(std::nan("")), Failure);
 }
 
+TEST_CASE("an open channel's slicer decides on its offset and its errors on the level")
+{
+    Tables tables = with_known_pulse();
+    // offset -20 mV or +20 mV, 1 mV rms noise, levels of 10 and 50 mV on either side of the offset
+    for (double offset : {-0.02, 0.02})
+        for (double level : {0.01, 0.05}) {
+            Link link(tables, "short", Noise{}, 0);
+            link.cut(offset);
+            for (int n = 0; n < 400; ++n)
+                link.send(n % 3 == 0, (n - 1) % 3 == 0, 8, 81, 81, false, level);
+            REQUIRE(link.samples.size() > 300);
+            const int bit = offset > 0;
+            // a one is in error above +level, a zero above -level
+            const int error = offset > 0 ? offset > level : offset > -level;
+            long bits = 0, errors = 0;
+            for (const Sample& sample : link.samples) {
+                bits += sample.bit == bit;
+                errors += sample.error == error;
+                CHECK(std::abs(sample.y - offset) < 0.006);
+            }
+            CHECK(bits == long(link.samples.size()));
+            CHECK(errors == long(link.samples.size()));
+        }
+    Link link(tables, "short", Noise{}, 0);
+    CHECK_THROWS_AS(link.cut(std::nan("")), Failure);
+}
+
+TEST_CASE("a run reports whether STATUS showed the checker locked")
+{
+    // a live channel locks before its presets; an open channel that returns only ones never does
+    Tables tables = ideal_tables(IdealBlocks());
+    LaneOptions live;
+    live.channel = "short";
+    Lane lane(tables, live);
+    lane.start();
+    TrainResult result = cold_training(lane);
+    CHECK(result.done);
+    CHECK(result.lock_seen);
+
+    LaneOptions open = live;
+    open.open_channel = true;
+    open.slicer_offset_v = 0.02;
+    Lane dead(tables, open);
+    dead.start();
+    TrainResult none = cold_training(dead);
+    CHECK(none.end_reason == 5);
+    CHECK_FALSE(none.lock_seen);
+}
+
 TEST_CASE("a seed sweep keeps its worst runs in either order")
 {
     const TrainResult fast = run_result(true, 4000, 7), slow = run_result(true, 6000, 9);
