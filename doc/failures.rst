@@ -451,6 +451,20 @@ Post code stepping between two codes
    wl = 2 tables). That is the lock at the reset post code of the entry Cold training at ss with
    doubled wire loads, not the refinement, and it stays on signoff/pending.
 
+A dead far end trained as done
+   With the channel open and the far-end slicer returning only zeros (offset -20 mV, 1 mV rms
+   noise, reference of 50 ohm), the checker took an all-zero word as its seed. That is the stuck
+   state of both the PRBS-7 and the PRBS-31 recursion, so the copy stayed at zero, matched every
+   later word, and lock came with no error; the cold run ended done after 8.15 us and the warm
+   run after 0.43 us, at post code 0 (the logic bench's dead_far_end_all_0_prbs7 and _prbs31,
+   runs/logic_bench_before_seed.txt, model). A slicer returning only ones did not lock: an
+   all-one seed starts a true sequence. Every earlier case had a live far end.
+   Fix: a word whose bits at the taps are all zero (the newest 7 for PRBS-7, the newest 31 for
+   PRBS-31) is not taken as a seed. The four dead far-end cases then end on the lock time-out
+   with no lock reported, the other 35 cases keep their figures (runs/logic_bench.txt), and the
+   model bench's figures at tt, ss and ff are unchanged (``make model-bench CORNER=K``, model on
+   schematic tables).
+
 Serialiser
 ----------
 
@@ -827,10 +841,11 @@ Training level path on ripple adders
 Output buffers on dm and dp
    dp5 missed by 18.7 ps at global routing: 65 ps of ck2i tree, 94 ps from clock to output of the
    flop, 27 ps of inverter and 31 ps of the port buffer, against the 200 ps that the latch-muxes'
-   window leaves after 20 ps of uncertainty. Fix: ports are buffered on the inputs only. dp5
-   held +5.1 ps, and +3.8 ps once the refinement's post code bracket was added (runs/flow.txt). The flop is DFFASRHQNx1 because the serialiser's output
-   registers are reset asynchronously, and that cell comes in one drive strength only. A
-   synchronous reset there would map to the stronger flops and give about 20 ps more.
+   window leaves after 20 ps of uncertainty. Fix: ports are buffered on the inputs only. dp5 held
+   +5.1 ps; the worst output path now holds +4.2 ps, dm2 into dp3 (runs/flow.txt). The flop is
+   DFFASRHQNx1 because the serialiser's output registers are reset asynchronously, and that cell
+   comes in one drive strength only. A synchronous reset there would map to the stronger flops and
+   give about 20 ps more.
 
 Comparator enable budget
    cmp_en with a 300 ps budget missed by 48 ps after the clock tree and 57 ps after global

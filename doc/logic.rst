@@ -176,15 +176,20 @@ inverts bit 0 of one word. The serialiser delivers dm at 2 GHz and dp, the same 
 later, for the post tap.
 
 The checker takes the far-end sliced bits (fe_d) whenever fe_valid is high. It loads one received
-word as the state of a free-running copy of the generator and compares every later word with
-that copy. Lock is declared when a window of 16 words (512 bits) holds at most 16 errors, and is
-dropped when a window holds more than 128. A wrong seed gives about half the bits in error and
-never locks. The lock is not dropped while the post code is being trained, because the copy runs
-free and keeps its alignment while a poor preset raises the error rate. Once locked, the copy is
-the transmitted sequence aligned to the returns, whatever the bit offset of the channel and the
-back channel, and the training uses it in place of the sliced bits. Because the copy runs free,
-one injected error is counted once. The error count (PRBS register) runs only while locked and
-saturates at 65535. CLEAR resets it.
+word as the state of a free-running copy of the generator and compares every later word with that
+copy. A word whose bits at the taps are all zero (its newest 7 bits for PRBS-7, its newest 31 for
+PRBS-31) is the stuck state of the recursion, which the generator never sends, and is not taken:
+the checker waits for the next word. Lock is declared when a window of 16 words (512 bits) holds at
+most 16 errors, and is dropped when a window holds more than 128. Any seed that is taken starts the
+copy on the transmitted sequence at some shift, about half of whose bits are ones, so a wrong seed
+(another shift) and a far end that returns only zeros or only ones each give about half the bits in
+error and do not lock, and training on a dead link ends on the lock time-out. The lock is not
+dropped while the post code is being trained, because the copy runs free and keeps its alignment
+while a poor preset raises the error rate. Once locked, the copy is the transmitted sequence
+aligned to the returns, whatever the bit offset of the channel and the back channel, and the
+training uses it in place of the sliced bits. Because the copy runs free, one injected error is
+counted once. The error count (PRBS register) runs only while locked and saturates at 65535. CLEAR
+resets it.
 
 The lane's word source (tx_src) uses the same generator with a self-synchronising checker, in
 which one wrong bit is counted three times. It is not part of tx_top.

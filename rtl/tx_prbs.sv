@@ -126,10 +126,12 @@ module tx_prbs #(
 
     // checker locked to the received stream
     // One received word seeds a free-running copy of the transmitted sequence, which is then
-    // compared with every later word. Lock is taken when a window of 16 words holds at most 16
-    // errors and dropped above 128, a quarter of the bits, so that a wrong seed (half the bits
-    // wrong) never holds it. While chk_hold is high the lock is not dropped, because the copy
-    // runs free and keeps its alignment while a poor preset raises the error rate.
+    // compared with every later word. A word whose bits at the taps are all zero (the newest 7
+    // for PRBS-7, all 31 for PRBS-31) is the stuck state of the recursion, which the generator
+    // never sends, and is not taken as a seed. Lock is taken when a window of 16 words holds at
+    // most 16 errors and dropped above 128, a quarter of the bits, so that a wrong seed (half the
+    // bits wrong) never holds it. While chk_hold is high the lock is not dropped, because the
+    // copy runs free and keeps its alignment while a poor preset raises the error rate.
     localparam int WINDOW_WORDS = 16;
     localparam int LOCK_ERRORS = 16;
     localparam int LOSE_ERRORS = 128;
@@ -141,10 +143,12 @@ module tx_prbs #(
     logic [3:0]  window_count;
     logic [9:0]  window_errors;
     logic [9:0]  window_total;
+    logic        seed_live;
 
     assign ref_next      = next_word(ref_history, poly31);
     assign word_errors   = count_ones(ref_next ^ chk_word);
     assign window_total  = window_errors + 10'(word_errors);
+    assign seed_live     = poly31 ? |chk_word[31:1] : |chk_word[31:25];
 
     always_ff @(posedge ck500 or negedge rst500_n) begin
       if (!rst500_n) begin
@@ -164,7 +168,7 @@ module tx_prbs #(
           chk_locked <= 1'b0;
         end else if (chk_valid && !seeded) begin
           ref_history   <= chk_word[31:1];
-          seeded        <= 1'b1;
+          seeded        <= seed_live;
           window_count  <= '0;
           window_errors <= '0;
         end else if (chk_valid) begin

@@ -96,7 +96,7 @@ lane within 1% at every corner.
 | Estimated error rate, long channel (log10, floored at -40; the estimate before the floor) | -40 (-267.7) | -40 (-223.2) | -40 (-294.8) | same; the bathtub from the same statistical eye in `make bathtub CORNER=C CHANNEL=long` (runs/bathtub_C_long.txt, doc/bathtub_C_long.png) | model on schematic tables |
 | Worst-case sequence on the transistor lane: bits, errors; eye; model on the same bits; model's worst-case eye at its own phase | | 49, 0; 80.1 mV; 80.1 mV; 67.1 mV | | `signoff sim signoff/tx.toml lane_worst --corner ss` (runs/lane_worst_ss.txt, doc/eye_worst_ss.png) | schematic, model |
 | Model run time, 1e6 bits, short channel | 1.7 s | | | `make model CHANNEL=short` (runs/model_short_tt.txt) | model |
-| Logic bench: cases, failures, unknown outputs after reset | 35, 0, 0 | | | `signoff sim signoff/tx.toml logic` (runs/logic_bench.txt) | Verilated RTL, ideal blocks |
+| Logic bench: cases, failures, unknown outputs after reset | 39, 0, 0 | | | `signoff sim signoff/tx.toml logic` (runs/logic_bench.txt) | Verilated RTL, ideal blocks |
 
 ### Wire loads doubled
 
@@ -153,15 +153,15 @@ the words arriving at the earliest and at the latest time that the routed logic 
 
 | Figure | Value | Run | Source |
 |---|---|---|---|
-| Cells, area | 9779, 1251 um2 | `make flow` (runs/flow.txt, doc/flow_layout.png) | routed layout, extracted parasitics |
-| Worst setup and hold slack, slow corner, 5% derate | +3.8 ps, +53.0 ps | same | routed layout, extracted parasitics |
-| Worst setup and hold slack, fast corner, 5% derate | +106.3 ps, +19.2 ps | same | routed layout, extracted parasitics |
+| Cells, area | 10168, 1285 um2 | `make flow` (runs/flow.txt, doc/flow_layout.png) | routed layout, extracted parasitics |
+| Worst setup and hold slack, slow corner, 5% derate | +4.2 ps, +53.1 ps | same | routed layout, extracted parasitics |
+| Worst setup and hold slack, fast corner, 5% derate | +106.2 ps, +17.9 ps | same | routed layout, extracted parasitics |
 | Violations after detailed routing | 0 | same | routed layout |
-| dm and dp arrival after the ck2i rising edge, both corners | 74.4 to 196.2 ps | same | routed layout, extracted parasitics |
-| Lane at ss, words arriving at 74.4 ps: PRBS-7 bits, errors, eye | 134, 0, 82.3 mV, 0.84 UI | `make lane-window` (runs/lane_window_ss_early.txt) | schematic |
-| Lane at ss, words arriving at 196.2 ps: PRBS-7 bits, errors, eye | 136, 0, 82.3 mV, 0.85 UI | same (runs/lane_window_ss_late.txt) | schematic |
+| dm and dp arrival after the ck2i rising edge, both corners | 74.5 to 195.8 ps | same | routed layout, extracted parasitics |
+| Lane at ss, words arriving at 74.5 ps: PRBS-7 bits, errors, eye | 134, 0, 82.2 mV, 0.85 UI | `make lane-window` (runs/lane_window_ss_early.txt) | schematic |
+| Lane at ss, words arriving at 195.8 ps: PRBS-7 bits, errors, eye | 136, 0, 82.3 mV, 0.84 UI | same (runs/lane_window_ss_late.txt) | schematic |
 
-The worst setup path is the serialiser's last stage into dp5 at the slow corner. Its flops are
+The worst setup path is the serialiser's last stage into dp3 at the slow corner. Its flops are
 reset asynchronously, which in this library leaves only the single-strength DFFASRHQNx1
 (doc/failures.rst, Logic flow).
 
