@@ -459,11 +459,18 @@ A dead far end trained as done
    run after 0.43 us, at post code 0 (the logic bench's dead_far_end_all_0_prbs7 and _prbs31,
    runs/logic_bench_before_seed.txt, model). A slicer returning only ones did not lock: an
    all-one seed starts a true sequence. Every earlier case had a live far end.
-   Fix: a word whose bits at the taps are all zero (the newest 7 for PRBS-7, the newest 31 for
-   PRBS-31) is not taken as a seed. The four dead far-end cases then end on the lock time-out
-   with no lock reported, the other 35 cases keep their figures (runs/logic_bench.txt), and the
-   model bench's figures at tt, ss and ff are unchanged (``make model-bench CORNER=K``, model on
-   schematic tables).
+   Attempts:
+
+   1. A word whose bits at the taps are all zero (the newest 7 for PRBS-7, the newest 31 for
+      PRBS-31) is not taken as a seed. The four dead far-end cases ended on the lock time-out
+      with no lock reported. A locked PRBS-31 copy that a change to PRBS-7 left with its seven
+      taps at zero still held lock on a far end of zeros (tb_prbs, 400 of 400 cycles locked), so
+      the guard sat on the seed and not on the copy's state.
+   2. A copy whose taps are all zero is dropped at the next word, with the lock, whether it came
+      from the seed or from a change of polynomial. Landed: tb_prbs passes, the four dead
+      far-end cases end on the lock time-out with no lock reported, the other 35 cases keep their
+      figures (runs/logic_bench.txt), and the model bench's figures at tt, ss and ff are
+      unchanged (``make model-bench CORNER=K``, model on schematic tables).
 
 Serialiser
 ----------
@@ -842,7 +849,7 @@ Output buffers on dm and dp
    dp5 missed by 18.7 ps at global routing: 65 ps of ck2i tree, 94 ps from clock to output of the
    flop, 27 ps of inverter and 31 ps of the port buffer, against the 200 ps that the latch-muxes'
    window leaves after 20 ps of uncertainty. Fix: ports are buffered on the inputs only. dp5 held
-   +5.1 ps; the worst output path now holds +4.2 ps, dm2 into dp3 (runs/flow.txt). The flop is
+   +5.1 ps; the worst output path now holds +5.7 ps, dm0 into dp1 (runs/flow.txt). The flop is
    DFFASRHQNx1 because the serialiser's output registers are reset asynchronously, and that cell
    comes in one drive strength only. A synchronous reset there would map to the stronger flops and
    give about 20 ps more.

@@ -177,19 +177,20 @@ later, for the post tap.
 
 The checker takes the far-end sliced bits (fe_d) whenever fe_valid is high. It loads one received
 word as the state of a free-running copy of the generator and compares every later word with that
-copy. A word whose bits at the taps are all zero (its newest 7 bits for PRBS-7, its newest 31 for
-PRBS-31) is the stuck state of the recursion, which the generator never sends, and is not taken:
-the checker waits for the next word. Lock is declared when a window of 16 words (512 bits) holds at
-most 16 errors, and is dropped when a window holds more than 128. Any seed that is taken starts the
-copy on the transmitted sequence at some shift, about half of whose bits are ones, so a wrong seed
-(another shift) and a far end that returns only zeros or only ones each give about half the bits in
-error and do not lock, and training on a dead link ends on the lock time-out. The lock is not
-dropped while the post code is being trained, because the copy runs free and keeps its alignment
-while a poor preset raises the error rate. Once locked, the copy is the transmitted sequence
-aligned to the returns, whatever the bit offset of the channel and the back channel, and the
-training uses it in place of the sliced bits. Because the copy runs free, one injected error is
-counted once. The error count (PRBS register) runs only while locked and saturates at 65535. CLEAR
-resets it.
+copy. A copy whose bits at the taps are all zero (its newest 7 bits for PRBS-7, its newest 31 for
+PRBS-31) is in the stuck state of the recursion, which the generator never sends; it is dropped at
+the next word, with the lock, and the checker reseeds. That covers a seed from an all-zero word and
+a locked PRBS-31 copy that a change to PRBS-7 leaves with seven zeros at its taps. Lock is declared
+when a window of 16 words (512 bits) holds at most 16 errors, and is dropped when a window holds
+more than 128. Any other copy runs the transmitted sequence at some shift, about half of whose bits
+are ones, so a wrong seed (another shift) and a far end that returns only zeros or only ones each
+give about half the bits in error and do not lock, and training on a dead link ends on the lock
+time-out. The lock is not dropped while the post code is being trained, because the copy runs free
+and keeps its alignment while a poor preset raises the error rate. Once locked, the copy is the
+transmitted sequence aligned to the returns, whatever the bit offset of the channel and the back
+channel, and the training uses it in place of the sliced bits. Because the copy runs free, one
+injected error is counted once. The error count (PRBS register) runs only while locked and
+saturates at 65535. CLEAR resets it.
 
 The lane's word source (tx_src) uses the same generator with a self-synchronising checker, in
 which one wrong bit is counted three times. It is not part of tx_top.
@@ -616,6 +617,12 @@ and fails on any miss. The expected values are worked by hand in the testbench c
      - a cold run, a warm run, an injected error counted once through a 100 ns back channel at a
        13 UI offset, cal_fail with the codes kept, a calibration time-out and a lock time-out, on
        behavioural replica, comparator and two-tap channel
+   * - tb_prbs
+     - the aligned checker on its own generator's words: lock within 20 words with no error for
+       PRBS-7 and PRBS-31, no lock in 400 cycles of a far end with only zeros or only ones for
+       either polynomial, and a locked PRBS-31 copy changed to PRBS-7 just after a word whose
+       newest 7 bits are zero (its taps then all zero, the far end dead from then) dropped at the
+       next word and not locked again in 400 cycles
 
 The reset test (bench/reset, the reset bench of the sign-off configuration) resets tx_top in
 Icarus with its inputs held at 0 and prints reset_unknown_outputs, the number of the 103 output

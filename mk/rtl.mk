@@ -3,7 +3,7 @@ RTL_TOP := tx_src
 LOGIC_SOURCES := rtl/tx_prbs.sv rtl/tx_ser.sv rtl/tx_regs.sv rtl/tx_zcal.sv rtl/tx_ffe.sv \
 	rtl/tx_train.sv rtl/tx_top.sv
 LOGIC_TOP := tx_top
-LOGIC_BENCHES := zcal ffe regs top
+LOGIC_BENCHES := zcal ffe regs top prbs
 LOGIC_BENCH_DIR := tests/rtl
 LOGIC_BENCH_OBJ := $(OBJ)/rtl
 VERILATOR ?= verilator

@@ -126,9 +126,10 @@ module tx_prbs #(
 
     // checker locked to the received stream
     // One received word seeds a free-running copy of the transmitted sequence, which is then
-    // compared with every later word. A word whose bits at the taps are all zero (the newest 7
+    // compared with every later word. A copy whose bits at the taps are all zero (the newest 7
     // for PRBS-7, all 31 for PRBS-31) is the stuck state of the recursion, which the generator
-    // never sends, and is not taken as a seed. Lock is taken when a window of 16 words holds at
+    // never sends, so it is dropped at the next word, with the lock, whether it came from the
+    // seed or from a change of polynomial. Lock is taken when a window of 16 words holds at
     // most 16 errors and dropped above 128, a quarter of the bits, so that a wrong seed (half the
     // bits wrong) never holds it. While chk_hold is high the lock is not dropped, because the
     // copy runs free and keeps its alignment while a poor preset raises the error rate.
@@ -143,12 +144,12 @@ module tx_prbs #(
     logic [3:0]  window_count;
     logic [9:0]  window_errors;
     logic [9:0]  window_total;
-    logic        seed_live;
+    logic        copy_stuck;
 
     assign ref_next      = next_word(ref_history, poly31);
     assign word_errors   = count_ones(ref_next ^ chk_word);
     assign window_total  = window_errors + 10'(word_errors);
-    assign seed_live     = poly31 ? |chk_word[31:1] : |chk_word[31:25];
+    assign copy_stuck    = poly31 ? ref_history == '0 : ref_history[30:24] == '0;
 
     always_ff @(posedge ck500 or negedge rst500_n) begin
       if (!rst500_n) begin
@@ -168,9 +169,12 @@ module tx_prbs #(
           chk_locked <= 1'b0;
         end else if (chk_valid && !seeded) begin
           ref_history   <= chk_word[31:1];
-          seeded        <= seed_live;
+          seeded        <= 1'b1;
           window_count  <= '0;
           window_errors <= '0;
+        end else if (chk_valid && copy_stuck) begin
+          seeded     <= 1'b0;
+          chk_locked <= 1'b0;
         end else if (chk_valid) begin
           ref_history   <= ref_next[31:1];
           chk_ref       <= ref_next;

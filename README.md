@@ -153,15 +153,15 @@ the words arriving at the earliest and at the latest time that the routed logic 
 
 | Figure | Value | Run | Source |
 |---|---|---|---|
-| Cells, area | 10168, 1285 um2 | `make flow` (runs/flow.txt, doc/flow_layout.png) | routed layout, extracted parasitics |
-| Worst setup and hold slack, slow corner, 5% derate | +4.2 ps, +53.1 ps | same | routed layout, extracted parasitics |
-| Worst setup and hold slack, fast corner, 5% derate | +106.2 ps, +17.9 ps | same | routed layout, extracted parasitics |
+| Cells, area | 9998, 1275 um2 | `make flow` (runs/flow.txt, doc/flow_layout.png) | routed layout, extracted parasitics |
+| Worst setup and hold slack, slow corner, 5% derate | +5.7 ps, +46.9 ps | same | routed layout, extracted parasitics |
+| Worst setup and hold slack, fast corner, 5% derate | +107.1 ps, +19.6 ps | same | routed layout, extracted parasitics |
 | Violations after detailed routing | 0 | same | routed layout |
-| dm and dp arrival after the ck2i rising edge, both corners | 74.5 to 195.8 ps | same | routed layout, extracted parasitics |
-| Lane at ss, words arriving at 74.5 ps: PRBS-7 bits, errors, eye | 134, 0, 82.2 mV, 0.85 UI | `make lane-window` (runs/lane_window_ss_early.txt) | schematic |
-| Lane at ss, words arriving at 195.8 ps: PRBS-7 bits, errors, eye | 136, 0, 82.3 mV, 0.84 UI | same (runs/lane_window_ss_late.txt) | schematic |
+| dm and dp arrival after the ck2i rising edge, both corners | 73.8 to 194.3 ps | same | routed layout, extracted parasitics |
+| Lane at ss, words arriving at 73.8 ps: PRBS-7 bits, errors, eye | 134, 0, 82.3 mV, 0.84 UI | `make lane-window` (runs/lane_window_ss_early.txt) | schematic |
+| Lane at ss, words arriving at 194.3 ps: PRBS-7 bits, errors, eye | 136, 0, 82.3 mV, 0.84 UI | same (runs/lane_window_ss_late.txt) | schematic |
 
-The worst setup path is the serialiser's last stage into dp3 at the slow corner. Its flops are
+The worst setup path is the serialiser's last stage into dp1 at the slow corner. Its flops are
 reset asynchronously, which in this library leaves only the single-strength DFFASRHQNx1
 (doc/failures.rst, Logic flow).
 
