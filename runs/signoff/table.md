@@ -22,10 +22,10 @@
 | Failed cases of the logic's self-checking bench, loops closed around the model | at most 0 | 0 | cases | tt | 0 | 0 | met |
 | Cases run: cold and warm training on each channel, a reference outside the calibration range, registers, PRBS with an injected error | at least 7 | 39 | cases | tt | 39 | 39 | met |
 | Output bits unknown after reset (Icarus) | at most 0 | 0 | bits | tt | 0 | 0 | met |
-| Worst setup slack of the routed logic, slow corner, 5% derate | at least 0 | 0.00422 | ns | tt | 0.00422 | 0.00422 | met |
-| Worst hold slack of the routed logic, slow corner, 5% derate | at least 0 | 0.05313 | ns | tt | 0.05313 | 0.05313 | met |
-| Worst setup slack of the routed logic, fast corner, 5% derate | at least 0 | 0.10625 | ns | tt | 0.10625 | 0.10625 | met |
-| Worst hold slack of the routed logic, fast corner, 5% derate | at least 0 | 0.01794 | ns | tt | 0.01794 | 0.01794 | met |
+| Worst setup slack of the routed logic, slow corner, 5% derate | at least 0 | 0.00574 | ns | tt | 0.00574 | 0.00574 | met |
+| Worst hold slack of the routed logic, slow corner, 5% derate | at least 0 | 0.04689 | ns | tt | 0.04689 | 0.04689 | met |
+| Worst setup slack of the routed logic, fast corner, 5% derate | at least 0 | 0.10714 | ns | tt | 0.10714 | 0.10714 | met |
+| Worst hold slack of the routed logic, fast corner, 5% derate | at least 0 | 0.01961 | ns | tt | 0.01961 | 0.01961 | met |
 | Violations of the routed logic in the router's check | at most 0 | 0 | markers | tt | 0 | 0 | met |
 | On-chip variation derate applied when the slacks were timed | at least 5 | 5 | % | tt | 5 | 5 | met |
 | Estimated error rate, long channel, at the model's stated jitter and noise (model) | at most -12 | -40 | log10 | tt | -40 | -40 | met on the schematic (stretch) |
