@@ -290,8 +290,7 @@ minus the sign of h_j for the one, and the sign of h_j for the zero (a zero when
 Each target is followed by its later bits up to P, the smallest count for which the magnitudes of
 the later bits' cursors beyond it sum to under 2 mV, each at minus the sign of its cursor for the
 one and at its sign for the zero. Without them the one would be followed by the zero's history,
-which on a channel with a positive tail is ones and lifts the one (22.7 mV of eye on the ideal
-blocks' long channel at post code 21).
+which on a channel with a positive tail is ones and lifts the one.
 
 The file holds one line of the characters 0 and 1, as ``tx_model lane --bits`` reads it: the one's
 history oldest first, the one and its later bits, then the zero's history, the zero and its later
@@ -368,7 +367,13 @@ mismatch from DVT_PU1, DVT_PU2, DVT_PD, DVT_CMP_IN and DVT_CMP_LOAD (volts, 0 wh
        because the model applies the Vs ripple itself.
    * - channel_short.txt, channel_long.txt
      - a transient of an ideal differential source (2 V step with a 1 ps ramp from time 0)
-       through 50 ohm on each side into the channel and the far end, divided by 1 V
+       through 50 ohm on each side into the channel and the far end, divided by 1 V. Each pad
+       carries the near end's capacitance, the pad and the driver's own capacitance (the mean of
+       the two columns of driver_cap.txt), so the wave that comes back from the far end is
+       reflected again as at the driver. A current source gives that capacitance the charge of
+       the 1 ps ramp, so the wave launched into the channel is the ideal source's; the pad steps
+       already carry the near end's pole, and the pads must hold 1 V within 0.5% from 2 to 500
+       ps, before any wave comes back, or the table is refused.
    * - vs_current.txt
      - a transient into 100 ohm with the pads, vs ideal and its current read in its source, the
        pattern 00010111 repeated (every 3-bit window once) and the post code stepped through
@@ -401,8 +406,9 @@ steps are a straight data edge through one pole: per line, a source of the avera
 pull-down resistance at the calibrated codes into 50 ohm and the near-end pads with the
 driver's own capacitance, rising and falling alike and placed with their 50% point at time
 zero. The edge table and the random jitter are zero. The channel steps come from the channels'
-analytic model (the channel tool's T line and RLGC ladder) behind a 50 ohm source, with 200 fF
-and 50 ohm at the far end, by an FFT of a source pulse half the transform's 16.4 ns period
+analytic model (the channel tool's T line and RLGC ladder) behind a 50 ohm source with the
+near-end pads and the driver's own capacitance, charged by a current of s C V/2 as in the channel
+run of the tables, with 200 fF and 50 ohm at the far end, by an FFT of a source pulse half the transform's 16.4 ns period
 long, whose response before its falling edge is the step response. The Vs current is the resistive current of each state
 plus the charge of the near-end capacitance on a rising pad. The replica is 64 units of the
 same legs with half legs of 0.5 code LSB, the tap is 0.484 vs, and the comparator's decisions
@@ -670,14 +676,15 @@ figures carry the failure (below).
        bathtub_width_1e15_ui, and the statistical eye's figures at the best phase
    * - ``sweep --channel C``
      - eye_mv_0 to eye_mv_23 and best_post_code
-   * - ``bench [--bits N]``
+   * - ``bench [--bits N] [--wake-seeds N]``
      - both channels: train_{cold,warm}_{short,long}_us and their end reasons and post codes,
        PRBS-31 on the long channel with eye_height_long_mv, eye_width_long_ui and
        vs_ripple_long_mv, the statistical eye at the trained codes on the long channel
        (log10_ber_long, eye_height_1e12_long_mv, eye_width_1e12_long_ui, eye_height_1e15_long_mv,
        eye_width_1e15_long_ui, worst_eye_long_mv), the trim codes, and the seed sweep:
        seeds_runs, seeds_not_done, seeds_cold_worst_us, seeds_warm_worst_us and
-       seeds_code_off_worst
+       seeds_code_off_worst; with ``--wake-seeds N`` the wake sweep too, the same five figures
+       under wake_seeds_
    * - ``worst --channel C --post-code N --out FILE``
      - the worst-case sequence at the tables' codes, written to FILE: worst_bits, worst_cursors,
        worst_one_mv, worst_zero_mv, worst_eye_mv
@@ -729,6 +736,14 @@ noise seeds 1 to 48, with the slicer at each code's best phase and held at -6/64
 in seeds_not_done and at the model's limit of 100 us in the worst times. seeds_code_off_worst is
 the largest distance of a done run's post code from the best code at the slicer's phase. The
 sweep takes about 30 CPU seconds at a corner.
+
+The wake sweep of ``bench --wake-seeds N`` runs cold training, electrical idle and a warm run
+from the stored codes on the short channel, with the slicer at each code's best phase, for noise
+seeds 1 to N, and prints its figures under wake_seeds_. On the short channel the wave that the
+far-end pads reflect is reflected again at the near end and reaches the slicer about 1.1 ns (17
+to 19 UI) after the main cursor, and under PRBS-7 those cursors move a code's post sum by up to
+about the dead zone, so a few warm runs in a hundred start with a step. The model bench runs it
+with 1000 seeds at ss, about 45 CPU seconds.
 
 The trace of ``train --trace`` is a table in the format above with the columns run (0 cold,
 1 warm), time_us (from the run command), state (STATUS.STATE), post_code, level_mv (fe_level),

@@ -18,7 +18,7 @@ const char* usage =
     "       tx_model sweep --channel short|long (--tables FOLDER | --ideal) [options]\n"
     "       tx_model seeds [--channel short|long [--count N] [--slicer-phase-ui P]] (--tables FOLDER | --ideal)\n"
     "                      [options]\n"
-    "       tx_model bench [--bits N] (--tables FOLDER | --ideal) [options]\n"
+    "       tx_model bench [--bits N] [--wake-seeds N] (--tables FOLDER | --ideal) [options]\n"
     "       tx_model worst --channel short|long --post-code N --out FILE (--tables FOLDER | --ideal) [options]\n"
     "       tx_model lane --channel short|long --bits FILE --lead-in N --compare N --pu-code N --pd-code N\n"
     "                     --post-code N [--samples FILE] (--tables FOLDER | --ideal) [options]\n"
@@ -79,7 +79,8 @@ int tx_model(const std::vector<std::string>& args, std::ostream& out, std::ostre
 
         Arguments arguments(rest, with(source_options(), {"channel", "bits", "poly", "trace", "lead-in", "compare",
                                                           "pu-code", "pd-code", "post-code", "samples", "steps",
-                                                          "start-post-code", "out", "count", "slicer-phase-ui"}));
+                                                          "start-post-code", "out", "count", "slicer-phase-ui",
+                                                          "wake-seeds"}));
         for (const char* name : {"trace", "start-post-code"})
             if (arguments.has(name) && command != "train")
                 throw Failure(std::string("--") + name + " belongs to train");
@@ -87,6 +88,8 @@ int tx_model(const std::vector<std::string>& args, std::ostream& out, std::ostre
             throw Failure("--slicer-phase-ui belongs to train and seeds");
         if (arguments.has("count") && command != "seeds")
             throw Failure("--count belongs to seeds");
+        if (arguments.has("wake-seeds") && command != "bench")
+            throw Failure("--wake-seeds belongs to bench");
         if (arguments.has("steps") && command != "bathtub")
             throw Failure("--steps belongs to bathtub");
         for (const char* name : {"lead-in", "compare", "pu-code", "pd-code", "samples"})
@@ -169,8 +172,13 @@ int tx_model(const std::vector<std::string>& args, std::ostream& out, std::ostre
             throw Failure("--bits must lie between 1e4 and 1e8");
         if (command == "prbs")
             return run_prbs(source, channel_of(arguments), bits, poly_of(arguments), out);
-        if (command == "bench")
-            return source.calibration_only ? run_bench_failed_calibration(source, out) : run_bench(source, bits, out);
+        if (command == "bench") {
+            long wake_seeds = arguments.whole("wake-seeds", 0);
+            if (wake_seeds < 0 || wake_seeds > 10000)
+                throw Failure("--wake-seeds must lie between 0 and 10000");
+            return source.calibration_only ? run_bench_failed_calibration(source, int(wake_seeds), out)
+                                           : run_bench(source, bits, int(wake_seeds), out);
+        }
         err << "tx_model: unknown command '" << command << "'\n" << usage;
         return 2;
     } catch (const std::exception& problem) {

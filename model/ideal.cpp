@@ -91,20 +91,24 @@ PadSteps ideal_steps(const IdealBlocks& blocks, double source_ohm)
     return steps;
 }
 
-// one line of the pair: 50 ohm source, channel, far pads, half the termination; per volt of pad
-// step into a matched load, so twice the line's response to the source
+// one line of the pair: 50 ohm source, the near-end pad and the driver's own capacitance, channel,
+// far pads, half the termination; per volt of pad step into a matched load. As in the channel
+// run of the tables, a current of s C V/2 into the near end gives its capacitance the charge of
+// the launched wave, so the pads follow the source's half and only a returning wave meets the
+// capacitance: V_far / V_source = (2 + s C R) / 2 of the uncharged path, twice for the pad step.
 ChannelStep ideal_channel(const IdealBlocks& blocks, const std::string& route_name)
 {
     const channel::Route& route = channel::find_route(route_name);
     const channel::Line line = channel::fit_line(route);
     const double far_cap = blocks.pad_cap * blocks.cscale;
+    const double near_cap = blocks.pad_cap * blocks.cscale + blocks.driver_cap;
     const double load_ohm = 50;
     auto transfer = [&](double f) {
         channel::Complex s(0, 2 * pi * f);
-        channel::Abcd path = channel::series(load_ohm) *
+        channel::Abcd path = channel::series(load_ohm) * channel::shunt(s * near_cap) *
                              channel::ideal_line(channel::reference_ohm, line.tline_delay_s, f) *
                              channel::ladder_abcd(line, f) * channel::shunt(s * far_cap);
-        return 1.0 / (path.a + path.b / load_ohm);
+        return (1.0 + s * near_cap * load_ohm / 2.0) / (path.a + path.b / load_ohm);
     };
 
     // the source is a pulse half the FFT's period long, whose response before its falling edge is

@@ -652,7 +652,7 @@ int run_sweep(const Source& source, const std::string& channel, std::ostream& ou
 // tables ends in cal_fail, because no driver, slice or link table can follow from it. Neither
 // channel then trains, and each training's figures are the model's limit, as for any run that does
 // not end done. A calibration that ends done here means that the link tables are missing.
-int run_bench_failed_calibration(const Source& source, std::ostream& out)
+int run_bench_failed_calibration(const Source& source, int wake_seeds, std::ostream& out)
 {
     state_assumptions(out, source);
     CalibrationRig rig(source.tables, source.noise.seed);
@@ -678,10 +678,14 @@ int run_bench_failed_calibration(const Source& source, std::ostream& out)
     out << "# seeds_*: no run of the seed sweep can train, so each counts as not done, at the model's limit and "
            "at the largest distance of a post code\n";
     report_seed_runs(out, "seeds_", none);
+    if (wake_seeds > 0) {
+        none.runs = none.not_done = 2 * long(wake_seeds);
+        report_seed_runs(out, "wake_seeds_", none);
+    }
     return 0;
 }
 
-int run_bench(const Source& source, long bits, std::ostream& out)
+int run_bench(const Source& source, long bits, int wake_seeds, std::ostream& out)
 {
     state_assumptions(out, source);
     bool pass = true;
@@ -719,6 +723,15 @@ int run_bench(const Source& source, long bits, std::ostream& out)
     figure(out, "pd_code", pd);
 
     report_training_seeds(out, source);
+    if (wake_seeds > 0) {
+        int best = 0;
+        SeedRuns runs = training_seeds(source, "short", 1, wake_seeds, false, 0, nullptr, &best);
+        out << "# wake_seeds_*: cold training, idle and a warm run from the stored codes on the short channel, "
+               "slicer at each code's best phase, noise seeds 1 to "
+            << wake_seeds << "; a run that did not end done counts at the model's limit in the worst times, "
+            << "and the code of the widest worst-case eye is " << best << "\n";
+        report_seed_runs(out, "wake_seeds_", runs);
+    }
 
     // a run that did not train or lock is judged by its figures, which are all printed
     figure(out, "runs_not_done", pass ? 0 : 1);

@@ -75,7 +75,9 @@ int run_bathtub(const Source& source, const std::string& channel, int steps, std
 int run_worst(const Source& source, const std::string& channel, int post_code, const std::string& path,
               std::ostream& out);
 int run_sweep(const Source& source, const std::string& channel, std::ostream& out);
-int run_bench(const Source& source, long bits, std::ostream& out);
+// wake_seeds > 0 adds the wake sweep: cold training, idle and a warm run on the short channel at
+// each code's best phase, for noise seeds 1 to wake_seeds (figures wake_seeds_*)
+int run_bench(const Source& source, long bits, int wake_seeds, std::ostream& out);
 
 // cold and warm runs of a seed sweep, each run that did not end done counted at the model's limit
 struct SeedRuns {
@@ -103,7 +105,7 @@ constexpr std::array<double, 6> bench_seed_phases = {-6 / 64.0, -4 / 64.0, -2 / 
 void report_training_seeds(std::ostream& out, const Source& source);
 
 // the model bench on a corner whose tables stop after calibration, which must end in cal_fail
-int run_bench_failed_calibration(const Source& source, std::ostream& out);
+int run_bench_failed_calibration(const Source& source, int wake_seeds, std::ostream& out);
 
 int logic_bench(std::ostream& out);
 

@@ -321,24 +321,45 @@ DECK
     "$root/build/bin/tx_solver" rusage --log "$dir/run.log" --span "$tstop" --ui "$ui" | sed 's/^/slice_/' >> "$dir/figures.txt"
 }
 
-# CHANNEL: the far end's response to a 1 V differential step at the pads into a matched load, an
-# ideal source of 2 V through 50 ohm a side; the model convolves the slice's pad steps with it
+# CHANNEL: the far end's response to a 1 V differential step at the pads, from an ideal source of
+# 2 V through 50 ohm a side (the calibrated driver's resistance) into the channel and the far end.
+# Each pad carries the near end's capacitance, the pad (tx_pad) and the driver's own capacitance
+# (the mean of its pull-up-on and pull-down-on values in driver_cap.txt), so that the wave that
+# the far end reflects is reflected again at the near end, as it is at the driver. A current
+# source gives that capacitance the charge of the source's 1 ps ramp, so the wave launched into
+# the channel is the ideal source's: the slice's pad steps, taken into the pads and 100 ohm,
+# already carry the near end's own pole, and the model convolves them with this step.
 channel_run() {
-    local channel=$1 dir=$work/channel_$1 tstop
+    local channel=$1 dir=$work/channel_$1 tstop near_cap
     case $channel in short) tstop=2.7e-9 ;; long) tstop=5.2e-9 ;; esac
     mkdir -p "$dir"
+    near_cap=$(awk '!/^#/ && NF == 2 && $1 + 0 == $1 { print ($1 + $2) / 2; found = 1 }
+        END { if (!found) exit 1 }' "$out/driver_cap.txt") ||
+        { echo "tables: no capacitance row in $out/driver_cap.txt" >&2; exit 1; }
     cat > "$dir/channel.sp" <<DECK
-tables: far-end step response, $channel channel, ideal source, corner $SIGNOFF_CORNER
+tables: far-end step response, $channel channel, ideal source with the near-end capacitance, corner $SIGNOFF_CORNER
 .include $root/bench/lib/rules.sp
 .include $SIGNOFF_HEADER
 .include $root/bench/channel/$channel.sp
 .include $root/bench/farend.sp
+.include $root/cells/tx_pad.sp
+
+* the driver's own capacitance on each pad, from driver_cap.txt
+.param cdrv = $near_cap
+.param cnear = {200f*cscale + cdrv}
 
 .options method=gear
 vsrcp srcp 0 pwl(0 0 1p 1)
 vsrcn srcn 0 pwl(0 0 1p -1)
 rsrcp srcp txp 50
 rsrcn srcn txn 50
+xpadp txp 0 tx_pad
+xpadn txn 0 tx_pad
+cdrvp txp 0 {cdrv}
+cdrvn txn 0 {cdrv}
+* the charge of the 0.5 V ramp of each pad on the near-end capacitance, over the same 1 ps
+icompp 0 txp pwl(0 0 0.001p {0.5*cnear/1p} 1p {0.5*cnear/1p} 1.001p 0)
+icompn txn 0 pwl(0 0 0.001p {0.5*cnear/1p} 1p {0.5*cnear/1p} 1.001p 0)
 xch txp txn rxp rxn 0 chan_$channel
 xfe rxp rxn 0 farend
 
@@ -347,15 +368,17 @@ tran 1p $tstop 0 1p
 let tend = time[length(time)-1]
 echo "tran_end = \$&tend"
 let vdiff = v(rxp) - v(rxn)
+let vpads = v(txp) - v(txn)
 set wr_singlescale
 set wr_vecnames
-wrdata channel.txt vdiff
+wrdata channel.txt vdiff vpads
 .endc
 .end
 DECK
     "$root/bench/lib/ngspice.sh" "$dir" channel.sp "$tstop" >&2
-    "$linktable" channel --wave "$dir/channel.txt" --output vdiff --pad-step 1 --step 1e-12 --stop "$tstop" \
-        --channel "$channel" --about "$(heading any any any)" --out "$out" > "$dir/figures.txt"
+    "$linktable" channel --wave "$dir/channel.txt" --output vdiff --pads vpads --launch-until 500e-12 --pad-step 1 \
+        --step 1e-12 --stop "$tstop" --channel "$channel" --about "$(heading "$pu_code" "$pd_code" any)" \
+        --out "$out" > "$dir/figures.txt"
 }
 
 # The Vs current: a pattern holding every 3-bit window once, repeated without a break into 100 ohm

@@ -708,16 +708,18 @@ int compare_slice(const std::vector<std::string>& args, std::ostream& out)
 
 int channel(const std::vector<std::string>& args, std::ostream& out)
 {
-    measure::Options options(args, {"wave", "output", "pad-step", "step", "stop", "channel", "about", "out"});
+    measure::Options options(args, {"wave", "output", "pads", "launch-until", "pad-step", "step", "stop", "channel",
+                                    "about", "out"});
     std::string name = options.get("channel");
     if (name != "short" && name != "long")
         throw Failure("--channel must be short or long");
     auto wave = measure::read_wave(options.get("wave"));
-    Rows rows = channel_rows(wave, options.get("output"), options.number("pad-step"), options.number("step"),
-                             options.number("stop"));
-    write_checked(options.get("out"), "channel_" + name + ".txt", heading(options, false, false),
+    Rows rows = channel_rows(wave, options.get("output"), options.get("pads"), options.number("pad-step"),
+                             options.number("launch-until"), options.number("step"), options.number("stop"));
+    write_checked(options.get("out"), "channel_" + name + ".txt", heading(options, true, false),
                   "far-end differential voltage per volt of differential pad step into a matched load, " + name +
-                      " channel, ideal source through 50 ohm a side, ngspice transient",
+                      " channel, ideal source through 50 ohm a side with the near-end pads and the driver's own "
+                      "capacitance, ngspice transient",
                   slice_shape("channel_" + name + ".txt"), rows);
     const double final = rows.back()[1];
     size_t half = 0;

@@ -648,27 +648,56 @@ TEST_CASE("headings name corner, temperature, supplies, codes and rate in order"
 
 TEST_CASE("a channel's step response is read every step per volt of pad step")
 {
-    measure::Wave wave;
-    wave.source = "test channel";
-    wave.names = {"time", "vdiff"};
-    wave.columns.resize(2);
-    for (double t = 0; t <= 2.75e-9; t += 0.7e-12) {
-        wave.columns[0].push_back(t);
-        wave.columns[1].push_back(t < 0.5e-9 ? 0 : 0.8 * (1 - std::exp(-(t - 0.5e-9) / 100e-12)));
-    }
-    Rows rows = channel_rows(wave, "vdiff", 1.0, 1e-12, 2.7e-9);
+    // the pads follow a 1 ps ramp to the pad step and hold it, as the launch check asks
+    auto channel_wave = [](double pad_step) {
+        measure::Wave wave;
+        wave.source = "test channel";
+        wave.names = {"time", "vdiff", "vpads"};
+        wave.columns.resize(3);
+        for (double t = 0; t <= 2.75e-9; t += 0.7e-12) {
+            wave.columns[0].push_back(t);
+            wave.columns[1].push_back(t < 0.5e-9 ? 0 : 0.8 * pad_step * (1 - std::exp(-(t - 0.5e-9) / 100e-12)));
+            wave.columns[2].push_back(pad_step * std::min(1.0, t / 1e-12));
+        }
+        return wave;
+    };
+    measure::Wave wave = channel_wave(1.0);
+    Rows rows = channel_rows(wave, "vdiff", "vpads", 1.0, 500e-12, 1e-12, 2.7e-9);
     REQUIRE(rows.size() == 2701);
     CHECK(rows[1][0] == near(1e-12, 1e-18));
     CHECK(rows[600][1] == near(0.8 * (1 - std::exp(-1.0)), 1e-4));
     CHECK(rows.back()[1] == near(0.8, 1e-6));
-    Rows halved = channel_rows(wave, "vdiff", 2.0, 1e-12, 2.7e-9);
-    CHECK(halved[600][1] == near(rows[600][1] / 2, 1e-12));
+    Rows halved = channel_rows(channel_wave(2.0), "vdiff", "vpads", 2.0, 500e-12, 1e-12, 2.7e-9);
+    CHECK(halved[600][1] == near(rows[600][1], 1e-12));
 
-    CHECK_THROWS_AS(channel_rows(wave, "vdiff", 1.0, 1e-12, 5.2e-9), Failure);
-    CHECK_THROWS_AS(channel_rows(wave, "missing", 1.0, 1e-12, 2.7e-9), Failure);
+    CHECK_THROWS_AS(channel_rows(wave, "vdiff", "vpads", 1.0, 500e-12, 1e-12, 5.2e-9), Failure);
+    CHECK_THROWS_AS(channel_rows(wave, "missing", "vpads", 1.0, 500e-12, 1e-12, 2.7e-9), Failure);
+    CHECK_THROWS_AS(channel_rows(wave, "vdiff", "missing", 1.0, 500e-12, 1e-12, 2.7e-9), Failure);
+    CHECK_THROWS_AS(channel_rows(wave, "vdiff", "vpads", 1.0, 1e-12, 1e-12, 2.7e-9), Failure);
+    CHECK_THROWS_AS(channel_rows(wave, "vdiff", "vpads", 1.0, 3e-9, 1e-12, 2.7e-9), Failure);
+
+    // pads at half or twice the step, or slowed by an uncharged near-end capacitance of 10 ps
+    for (double scale : {0.5, 2.0}) {
+        measure::Wave wrong = wave;
+        for (auto& v : wrong.columns[2])
+            v *= scale;
+        CHECK_THROWS_AS(channel_rows(wrong, "vdiff", "vpads", 1.0, 500e-12, 1e-12, 2.7e-9), Failure);
+    }
+    measure::Wave slow = wave;
+    for (size_t i = 0; i < slow.columns[0].size(); ++i)
+        slow.columns[2][i] = 1 - std::exp(-slow.columns[0][i] / 10e-12);
+    CHECK_THROWS_AS(channel_rows(slow, "vdiff", "vpads", 1.0, 500e-12, 1e-12, 2.7e-9), Failure);
+    // a wave that comes back before the check's end is seen
+    measure::Wave echo = wave;
+    for (size_t i = 0; i < echo.columns[0].size(); ++i)
+        if (echo.columns[0][i] > 400e-12)
+            echo.columns[2][i] = 0.98;
+    CHECK_THROWS_AS(channel_rows(echo, "vdiff", "vpads", 1.0, 500e-12, 1e-12, 2.7e-9), Failure);
+    CHECK_NOTHROW(channel_rows(echo, "vdiff", "vpads", 1.0, 390e-12, 1e-12, 2.7e-9));
+
     for (auto& v : wave.columns[1])
         v = -v;
-    CHECK_THROWS_AS(channel_rows(wave, "vdiff", 1.0, 1e-12, 2.7e-9), Failure);
+    CHECK_THROWS_AS(channel_rows(wave, "vdiff", "vpads", 1.0, 500e-12, 1e-12, 2.7e-9), Failure);
 }
 
 TEST_CASE("two slice table sets differ by their largest step and deviation differences")

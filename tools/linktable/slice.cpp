@@ -444,12 +444,27 @@ SliceDifference slice_difference(const SliceTableSet& reference, const SliceTabl
     return difference;
 }
 
-Rows channel_rows(const measure::Wave& wave, const std::string& output, double pad_step, double step, double stop)
+Rows channel_rows(const measure::Wave& wave, const std::string& output, const std::string& pads, double pad_step,
+                  double launch_until, double step, double stop)
 {
     if (!(pad_step > 0) || !(step > 0) || !(stop > step))
         throw Failure("the pad step, the row step and the end must be positive");
+    if (!(launch_until > launch_from) || !(launch_until < stop))
+        throw Failure("the launch check must end after " + show(launch_from) + " s and before the end");
     const auto& time = wave.time();
     const auto& volts = wave.column(output);
+
+    // the launched wave: the pads hold the pad step from the end of the source's ramp until a wave
+    // could come back from the channel, so the near end's capacitance takes none of its charge
+    const auto& pad_volts = wave.column(pads);
+    for (size_t i = 0; i < time.size() && time[i] <= launch_until; ++i) {
+        if (time[i] < launch_from)
+            continue;
+        if (!std::isfinite(pad_volts[i]) || std::abs(pad_volts[i] / pad_step - 1) > launch_tolerance)
+            throw Failure(wave.source + ": " + pads + " is " + show(pad_volts[i]) + " V at " + show(time[i]) +
+                          " s, not the pad step of " + show(pad_step) + " V within " +
+                          show(100 * launch_tolerance) + "% (near-end charge?)");
+    }
     if (time.front() > 0)
         throw Failure(wave.source + ": starts at " + show(time.front()) + " s, after the source's step");
     if (time.back() < stop * (1 - 1e-6))

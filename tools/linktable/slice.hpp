@@ -98,6 +98,11 @@ struct SliceDifference {
 SliceDifference slice_difference(const SliceTableSet& reference, const SliceTableSet& trial);
 
 // channel_*.txt rows: the far-end voltage every step from 0 to stop, per volt of pad step
-Rows channel_rows(const measure::Wave& wave, const std::string& output, double pad_step, double step, double stop);
+// the far-end step per volt of pad step on a grid of STEP up to STOP, and the check that the pads
+// (column PADS) hold the pad step within launch_tolerance from launch_from to LAUNCH_UNTIL
+constexpr double launch_from = 2e-12;
+constexpr double launch_tolerance = 0.005;
+Rows channel_rows(const measure::Wave& wave, const std::string& output, const std::string& pads, double pad_step,
+                  double launch_until, double step, double stop);
 
 }
