@@ -473,3 +473,9 @@ Found in use
      - moderate
      - A copy whose taps are all zero is dropped.
      - The logic bench's dead_far_end cases; tb_prbs.
+   * - U3
+     - The short channel's echo at the near end made some warm runs step once; the level then
+       walked until TO_WARM.
+     - serious
+     - The level follows each code step, and is fixed after its 1 mV turn.
+     - train_wake_seeds_* rows; tb_ffe.

@@ -445,9 +445,9 @@ Post code stepping between two codes
       runs/model_bench_K.txt, model on schematic tables). The model bench's runs at seed 1 kept
       their codes and times.
 
-   With every wire load doubled the same sweep at ss leaves 68 runs not done, all on the long
-   channel with the slicer held 6/64 UI before the peak, where 34 of the 48 cold runs end on the
-   lock time-out at post code 0 (``make wireload``, runs/wireload/model_ss.txt, model on the
+   With every wire load doubled the same sweep at ss leaves 64 runs not done, all on the long
+   channel with the slicer held 6/64 UI before the peak, where 32 of the 48 cold runs end on the
+   lock time-out at post code 0 and the warm runs after them do not end done (``make wireload``, runs/wireload/model_ss.txt, model on the
    wl = 2 tables). That is the lock at the reset post code of the entry Cold training at ss with
    doubled wire loads, not the refinement, and it stays on signoff/pending.
 
@@ -471,6 +471,37 @@ A dead far end trained as done
       far-end cases end on the lock time-out with no lock reported, the other 35 cases keep their
       figures (runs/logic_bench.txt), and the model bench's figures at tt, ss and ff are
       unchanged (``make model-bench CORNER=K``, model on schematic tables).
+
+Warm training after one step on the short channel
+   The model's channel steps came from an ideal source through 50 ohm with nothing at the near
+   end, so its pulse had no echo. With the pads and the driver's own capacitance at the near end
+   (the channel run of the tables), the wave that the far-end pads reflect is reflected again and
+   reaches the slicer 17 to 19 UI after the main cursor: +2.9 and -3.4 mV at cursors 17 and 18 at
+   ss on the short channel, close to the +3.0 and -3.6 mV of the slice's own transistor step
+   through the same channel. Under PRBS-7 those cursors correlate e_k with d_(k-1), so a code's
+   post sum spreads past the dead zone, and one warm run in 1000 (seed 553) started with a step.
+   The level then walked 1 mV a window after the amplitude, which the step had moved by 2 to
+   4 mV, and the run ended on TO_WARM after 1.77 us (the wake sweep,
+   ``signoff sim signoff/tx.toml model --corner ss`` on the refinement of 464fa9b,
+   runs/model_bench_ss_before_level.txt, model on schematic tables). A check variant with 200 fF
+   beside the ideal sources and no charge current, which also slows the launched wave, stepped in
+   44 warm runs of 1000 and left 35 not done, and 2 of the model bench's 1344 runs
+   (runs/wake_seeds_attempts_ss.txt, both from ``tx_model seeds``, model). The logic document's warm budget counted no window of the
+   level alone. Attempts, each on 1000 seeds at ss on both sets of tables
+   (runs/wake_seeds_attempts_ss.txt):
+
+   1. A code step moves the level by level/(64 - K). None of 1000 not done on the tables, longest
+      warm run 1.454 us; 1 of 1000 on the variant (seed 350), whose level turned at the 1 mV step
+      1 mV short of the amplitude, moved on by 1 mV, which is no turn and so not held, and held
+      twice in a row only after TO_WARM.
+   2. As 1, and a level that turns at the 1 mV step is fixed until the code moves. Landed: none
+      of 1000 not done on either set, longest warm run 1.454 and 1.582 us, and none of the model
+      bench's 1344 runs on the variant. The wake sweep at tt, ss and ff ends all 2000 runs done,
+      longest warm run 1.454, 1.454 and 0.942 us (``make model-bench CORNER=K``,
+      runs/model_bench_K.txt, model on schematic tables).
+   3. As 2, and a window that holds the level or moves the code ends the level's doubling run.
+      1 of 1000 not done on the variant (seed 298): after the step the level moved 1 mV and
+      then, its step doubled, 2 mV past the amplitude, and turned too late. Not taken.
 
 Serialiser
 ----------

@@ -250,6 +250,14 @@ halving would overshoot the amplitude on both sides for ever. The level is not f
 refinement because a level far from the mean amplitude makes e_k independent of d_(k-1), and the
 post sum then holds at any code.
 
+A step of the post code moves the level with it. Of the driver's 64 units, 64 - K send the bit
+and K the inverted bit before it, so the far end's mean amplitude is in proportion to 64 - K. A
+step up from code K lowers the level by level/(64 - K), rounded to the nearest mV (an exact half
+down), and a step down from K raises it by as much; a turn that steps back moves it the same
+way. At 135 mV and code 8 that is 2 mV. The logic takes the quotient from a ROM of
+16384/(64 - K), 9 bits for each code. When the level sum of the same window moves the level
+too, the two moves add.
+
 A post sum that asks to reverse the last step is a turn: it brackets the zero-forced code
 between two neighbouring codes. The code then settles on whichever of the two gave the sum of
 smaller magnitude, stepping back when that is the code it came from, and it moves no more in
@@ -268,7 +276,11 @@ example) starts without a bracket.
 
 A window is held when the post code did not step (a turn counts as held) and the level either
 did not move or turned at the 1 mV step. The second case brackets the amplitude within 1 mV, and
-is needed because with little noise no level may give a level sum inside the dead zone. Training
+is needed because with little noise no level may give a level sum inside the dead zone. After
+that turn the level is fixed until the post code moves: near the amplitude, the level sum of
+PRBS-7 with little noise falls in and out of the dead zone from window to window, and a level that
+went on moving by 1 mV would seldom give two held windows in a row. A code step moves a fixed level
+with the code, as above, and starts a new walk from the 1 mV step. Training
 is complete after two held windows in a row, and the second one moves nothing, so a turn that
 steps back is followed by at least one more window. After a window that moved the post code or
 the level, the logic waits WAIT cycles before it counts again, because the returns of the old
@@ -302,7 +314,8 @@ Training budget
 ---------------
 
 With the reset values (SETTLE 32, WAIT 64) the states take the times below. A window that
-follows a change takes WAIT + 64 + 2 cycles and a held window 65 cycles.
+follows a change of the post code or the level takes WAIT + 64 + 2 cycles, and a window after
+one that moved nothing 65 cycles.
 
 .. list-table::
    :header-rows: 1
@@ -328,17 +341,29 @@ follows a change takes WAIT + 64 + 2 cycles and a held window 65 cycles.
      - 4355
      - 8.71 us
      - 6144 cycles, 12.3 us
+   * - refine, warm: no step, two held windows
+     - 130
+     - 0.26 us
+     - 800 cycles, 1.60 us
+   * - refine, warm: one step, one window in which only the level moves, two held windows
+     - 390
+     - 0.78 us
+     - same
    * - refine, warm: up to 4 steps, a turn that steps back and a held window
      - 715
      - 1.43 us
-     - 800 cycles, 1.60 us
+     - same
 
 The longest cold run that ends done thus takes about 7020 cycles (14.0 us), a run that reaches
 the step cap ends sooner, and every cold run ends within the sum of its time-outs, 19.9 us,
-against the specification's 50 us. A warm run with four steps and a step back takes about 799
-cycles (1.60 us), and TO_LOCK and TO_WARM end any warm run within 1000 cycles (2.0 us). Refinement windows in which only the level moves are not steps, so a run whose level
-starts far from the amplitude can end on its time-out rather than its cap. TO_CAL must be raised
-with SETTLE, to at least 32 x SETTLE + 30.
+against the specification's 50 us. With the lock, a warm run takes 214 cycles (0.43 us) with no
+step and 474 cycles (0.95 us) with one step and one window of the level alone, and each further
+window in which only the level moves adds 130 cycles (0.26 us). A warm run with four steps and a
+step back takes about 799 cycles (1.60 us) and leaves no room for a window of the level alone
+before TO_WARM, and TO_LOCK and TO_WARM end any warm run within 1000 cycles (2.0 us). Refinement
+windows in which only the level moves are not steps, so a run whose level starts far from the
+amplitude can end on its time-out rather than its cap. TO_CAL must be raised with SETTLE, to at
+least 32 x SETTLE + 30.
 
 Registers
 ---------
@@ -606,10 +631,11 @@ and fails on any miss. The expected values are worked by hand in the testbench c
        0 and at 255, 1046 cycles for a calibration
    * - tb_ffe
      - post sums of +144 and -144 step up and down, +136 and -136 hold, two held windows end the
-       run, the level's first step, its doubling, halving and 1 mV bracket, the step cap, preset
-       figures of merit and the tie rule, a turn that steps back (+144 then -200) and one that
-       stays (+200 then -144), the bracket kept for a warm run from the same code and not for
-       another code
+       run, the level's first step, its doubling, halving and 1 mV bracket, the level fixed after
+       its turn at 1 mV, the level following each code step (from codes 10 and 22, and a step
+       back), the step cap, preset figures of merit and the tie rule, a turn that steps back (+144
+       then -200) and one that stays (+200 then -144), the bracket kept for a warm run from the
+       same code and not for another code
    * - tb_regs
      - reset values, saturation of every ranged field with STATUS.SATURATED, refusal of writes to
        read-only and unassigned addresses, while busy and with two commands, W1C of the flags

@@ -741,9 +741,11 @@ The wake sweep of ``bench --wake-seeds N`` runs cold training, electrical idle a
 from the stored codes on the short channel, with the slicer at each code's best phase, for noise
 seeds 1 to N, and prints its figures under wake_seeds_. On the short channel the wave that the
 far-end pads reflect is reflected again at the near end and reaches the slicer about 1.1 ns (17
-to 19 UI) after the main cursor, and under PRBS-7 those cursors move a code's post sum by up to
-about the dead zone, so a few warm runs in a hundred start with a step. The model bench runs it
-with 1000 seeds at ss, about 45 CPU seconds.
+to 19 UI) after the main cursor. Under PRBS-7 those cursors correlate e_k with d_(k-1) and
+spread a code's post sum, so that now and then a warm run starts with a step (1 of 1000 at ss,
+``tx_model seeds --channel short --count 1000`` on the tables of the model bench, model on
+schematic tables). The model bench runs the sweep with 1000 seeds at every corner, about 45 CPU
+seconds a corner.
 
 The trace of ``train --trace`` is a table in the format above with the columns run (0 cold,
 1 warm), time_us (from the run command), state (STATUS.STATE), post_code, level_mv (fe_level),

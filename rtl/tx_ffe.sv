@@ -119,6 +119,7 @@ module tx_ffe (
   logic               turning;
   logic               turned;
   logic               level_settled;
+  logic               level_fixed;
   logic [8:0]         level_raised;
   logic [8:0]         level_lowered;
   logic [7:0]         level_next;
@@ -149,8 +150,8 @@ module tx_ffe (
   // settles at once, without the step and the level's new walk that a fresh bracket costs.
   assign warm_code = code_start > 5'(POST_MAX) ? 5'(POST_MAX) : code_start;
 
-  assign level_up    = level_total > 14'(DEAD_ZONE);
-  assign level_down  = level_total < -14'(DEAD_ZONE);
+  assign level_up    = !level_fixed && level_total > 14'(DEAD_ZONE);
+  assign level_down  = !level_fixed && level_total < -14'(DEAD_ZONE);
 
   // level step
   // The step doubles while the level runs one way, until its first turn, and halves at every
@@ -170,8 +171,37 @@ module tx_ffe (
   assign level_next = level_up ? (level_raised[8] ? 8'd255 : level_raised[7:0]) :
                       level_down ? ($signed(level_lowered) < 9'sd1 ? 8'd1 : level_lowered[7:0]) :
                       level;
+
+  // level with the post code
+  // Of the driver's 64 units, 64 - K send the bit and K the inverted bit before it, so the far
+  // end's mean amplitude is in proportion to 64 - K. A step of the code up or down (a step back
+  // included) moves the level with it by level/(64 - K) at the code K it leaves, so that the
+  // level need not walk after the amplitude. The quotient is level times 16384/(64 - K) from a
+  // ROM of 9 bits, rounded to the nearest mV with an exact half rounded down.
+  function automatic logic [8:0] weight_reciprocal(input logic [4:0] code);
+    return 9'((16384 + (64 - int'(code)) / 2) / (64 - int'(code)));
+  endfunction
+
+  logic [16:0] level_share;
+  logic [2:0]  level_follow;
+  logic        code_rises, code_falls;
+  logic [8:0]  level_followed;
+  logic [7:0]  level_new;
+
+  assign level_share    = 17'(level) * 17'(weight_reciprocal(post_code)) + 17'(8192);
+  assign level_follow   = 3'(level_share >> 14);
+  assign code_rises     = post_up || (step_back && last_step == 2'b10);
+  assign code_falls     = post_down || (step_back && last_step == 2'b01);
+  assign level_followed = code_rises ? 9'(level_next) - 9'(level_follow) :
+                          code_falls ? 9'(level_next) + 9'(level_follow) : 9'(level_next);
+  assign level_new      = level_followed[8] ? (code_rises ? 8'd1 : 8'd255) :
+                          level_followed[7:0] == 8'd0 ? 8'd1 : level_followed[7:0];
   // A level that turns at the smallest step brackets the amplitude within 1 mV and counts as
-  // held, since with little noise no level may give a sum inside the dead zone.
+  // held, since with little noise no level may give a sum inside the dead zone. It is then fixed
+  // until the post code moves: with PRBS-7 and little noise the level sum at a level 1 mV from the
+  // amplitude falls in and out of the dead zone from window to window, and a level that went on
+  // moving by 1 mV would seldom hold twice in a row. A code step moves a fixed level with it and
+  // starts a new walk from the 1 mV step.
   assign level_moved   = level_next != level;
   assign level_settled = turning && step_next == 6'd1;
   assign held          = !move && (!level_moved || level_settled);
@@ -198,6 +228,7 @@ module tx_ffe (
       level_step     <= 6'(LEVEL_STEP_COLD);
       last_direction <= '0;
       turned         <= 1'b0;
+      level_fixed    <= 1'b0;
       last_step      <= '0;
       settled        <= 1'b0;
       bracketed      <= 1'b0;
@@ -243,6 +274,7 @@ module tx_ffe (
           level_step     <= start_warm && !start_cold ? 6'(LEVEL_STEP_WARM) : 6'(LEVEL_STEP_COLD);
           last_direction <= '0;
           turned         <= 1'b0;
+          level_fixed    <= 1'b0;
           settled        <= 1'b0;
           if (start_warm && !start_cold && bracket_valid && bracket_code == warm_code) begin
             bracketed      <= 1'b1;
@@ -328,12 +360,20 @@ module tx_ffe (
                 other_side <= step_back ? last_step : ~last_step;
               end
               if (step_back) post_code <= last_step == 2'b01 ? post_code - 5'd1 : post_code + 5'd1;
+              level <= level_new;
               if (level_up || level_down) begin
-                level          <= level_next;
                 level_step     <= step_next;
                 last_direction <= level_up ? 2'b01 : 2'b10;
                 if (turning) turned <= 1'b1;
               end
+              if (move || step_back) begin
+                level_fixed <= 1'b0;
+                if (level_fixed) begin
+                  level_step     <= 6'(LEVEL_STEP_WARM);
+                  last_direction <= '0;
+                  turned         <= 1'b0;
+                end
+              end else if (level_settled) level_fixed <= 1'b1;
               if (move || step_back || level_moved) phase <= WAIT;
             end
           end

@@ -90,10 +90,12 @@ module tb_ffe;
   // at a window's end and then waits, so the returns change only between counted windows
   typedef enum {
     RISE,
+    RISE_HIGH,
     FALL,
     LEVEL,
     TRACK,
     DITHER,
+    STRADDLE,
     CAPPED,
     PRESETS,
     TURN_BACK,
@@ -107,6 +109,8 @@ module tb_ffe;
     case (scenario)
       RISE: if (post_code == 5'd10) {x_count, y_count} = {32'd548, 32'd476};
             else {x_count, y_count} = {32'd546, 32'd478};
+      RISE_HIGH: if (post_code == 5'd22) {x_count, y_count} = {32'd548, 32'd476};
+                 else {x_count, y_count} = {32'd546, 32'd478};
       FALL: if (post_code == 5'd10) {x_count, y_count} = {32'd476, 32'd548};
             else {x_count, y_count} = {32'd478, 32'd546};
       LEVEL: if (refining && level == 8'd50) {x_count, y_count} = {32'd550, 32'd550};
@@ -114,6 +118,8 @@ module tb_ffe;
              else if (level > 8'd118) {x_count, y_count} = {32'd474, 32'd474};
       DITHER: if (level <= 8'd117) {x_count, y_count} = {32'd550, 32'd550};
               else {x_count, y_count} = {32'd474, 32'd474};
+      STRADDLE: if (level <= 8'd118) {x_count, y_count} = {32'd550, 32'd550};
+                else {x_count, y_count} = {32'd474, 32'd474};
       CAPPED: {x_count, y_count} = {32'd548, 32'd476};
       TURN_BACK: if (post_code == 5'd10) {x_count, y_count} = {32'd548, 32'd476};
                  else if (post_code == 5'd11) {x_count, y_count} = {32'd462, 32'd562};
@@ -184,7 +190,14 @@ module tb_ffe;
     expect_equal("rise: last post sum", $signed(post_sum), 136);
     expect_equal("rise: last level sum", $signed(level_sum), 0);
     expect_equal("rise: not capped", capped, 0);
-    expect_equal("rise: level held", level, 100);
+    // the level follows the step: 100 - round(100 / (64 - 10)), and no window moved it otherwise
+    expect_equal("rise: level follows the code", level, 98);
+
+    // from code 22 at 230 mV: 230 - round(230 / 42) = 225 (at 23's weight it would be 224, at
+    // 64 units' 226)
+    run(RISE_HIGH, 1'b0, 22, 230);
+    expect_equal("rise high: code", post_code, 23);
+    expect_equal("rise high: level follows the code", level, 225);
 
     // -144 steps down, -136 holds
     run(FALL, 1'b0, 10, 100);
@@ -192,6 +205,7 @@ module tb_ffe;
     expect_equal("fall: steps", steps, 1);
     expect_equal("fall: last post sum", $signed(post_sum), -136);
     expect_equal("fall: windows", windows, 3);
+    expect_equal("fall: level follows the code", level, 102);
 
     // cold: a level sum of +152 raises the level from LEVEL by the first step of 8 mV, then
     // both hold; every preset ties at 2048 inside, so the first is kept
@@ -216,6 +230,16 @@ module tb_ffe;
     expect_equal("dither: windows", windows, 11);
     expect_equal("dither: code", post_code, 10);
 
+    // warm, 118 asks up and 119 down, so no level holds: the walk of track turns at 119 and 117
+    // and then up to 118 at the 1 mV step in window 10, which fixes the level, so window 11 holds
+    // although its sum asks up, and the run ends (a level that moved on would take two more windows,
+    // to 119 and back)
+    run(STRADDLE, 1'b0, 10, 100);
+    expect_equal("straddle: level", level, 118);
+    expect_equal("straddle: windows", windows, 11);
+    expect_equal("straddle: code", post_code, 10);
+    expect_equal("straddle: not capped", capped, 0);
+
     // a sum that never holds ends on the step cap
     cap = 6'd2;
     run(CAPPED, 1'b0, 10, 100);
@@ -223,6 +247,7 @@ module tb_ffe;
     expect_equal("cap: code", post_code, 12);
     expect_equal("cap: steps", steps, 2);
     expect_equal("cap: windows", windows, 3);
+    expect_equal("cap: level follows two steps", level, 96);
     cap = 6'd32;
 
     // presets: codes 11 and 14 tie at 300, the earlier one is kept
@@ -251,6 +276,8 @@ module tb_ffe;
     expect_equal("turn back: code", post_code, 10);
     expect_equal("turn back: steps", steps, 1);
     expect_equal("turn back: last post sum", $signed(post_sum), 144);
+    // 100 - 2 at the step to 11, then + round(98 / 53) at the step back
+    expect_equal("turn back: level follows both steps", level, 100);
 
     // a warm run from 10 keeps that bracket: +144 asks for 11 again and settles at once
     run(TURN_BACK, 1'b0, 10, 100);

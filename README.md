@@ -86,16 +86,17 @@ lane within 1% at every corner.
 
 | Figure | tt | ss | ff | Run | Source |
 |---|---|---|---|---|---|
-| Cold training, short and long channel | 8.79, 7.80 us | 9.18, 7.58 us | 9.18, 7.29 us | `make model-bench CORNER=C` (runs/model_bench_C.txt); the rows run in `signoff run signoff/tx.toml` in `.ci/run` | model on schematic tables |
+| Cold training, short and long channel | 8.03, 7.29 us | 8.79, 7.58 us | 9.43, 7.29 us | `make model-bench CORNER=C` (runs/model_bench_C.txt); the rows run in `signoff run signoff/tx.toml` in `.ci/run` | model on schematic tables |
 | Warm training, short and long channel | 0.43, 0.43 us | 0.43, 0.43 us | 0.43, 0.43 us | same | model on schematic tables |
 | Trained post code, short and long channel | 7, 21 | 8, 21 | 7, 20 | same | model on schematic tables |
-| Training over noise seeds 1 to 48 and seven slicer phases, both channels: runs not done of 1344; longest cold run; longest warm run; largest distance from the best code | 0; 9.69 us; 0.94 us; 2 | 0; 10.40 us; 1.33 us; 2 | 0; 9.82 us; 1.20 us; 1 | same | model on schematic tables |
-| Statistical eye, long channel, at 1e-12: height; width (1 mV rms noise, 0.625 ps rms slicer jitter, the slice's edges) | 64.5 mV; 0.659 UI | 57.8 mV; 0.649 UI | 70.5 mV; 0.658 UI | `make model-bench CORNER=C` (runs/model_bench_C.txt) | model on schematic tables |
-| Statistical eye, long channel, at 1e-15: height; width | 61.8 mV; 0.634 UI | 55.1 mV; 0.622 UI | 67.7 mV; 0.633 UI | same | model on schematic tables |
-| Noise-free eye, long channel: PRBS-31, 1e6 bits; worst case, every cursor at its worst sign | 76.8; 71.3 mV | 69.2; 64.7 mV | 81.2; 77.0 mV | same | model on schematic tables |
-| Estimated error rate, long channel (log10, floored at -40; the estimate before the floor) | -40 (-267.7) | -40 (-223.2) | -40 (-294.8) | same; the bathtub from the same statistical eye in `make bathtub CORNER=C CHANNEL=long` (runs/bathtub_C_long.txt, doc/bathtub_C_long.png) | model on schematic tables |
+| Training over noise seeds 1 to 48 and seven slicer phases, both channels: runs not done of 1344; longest cold run; longest warm run; largest distance from the best code | 0; 8.70 us; 1.20 us; 1 | 0; 10.14 us; 1.07 us; 2 | 0; 10.20 us; 1.20 us; 1 | same | model on schematic tables |
+| Wake sweep, short channel, noise seeds 1 to 1000: runs not done of 2000; longest warm run from wake with stored codes; longest cold run | 0; 1.45 us; 8.54 us | 0; 1.45 us; 9.56 us | 0; 0.94 us; 9.43 us | same | model on schematic tables |
+| Statistical eye, long channel, at 1e-12: height; width (1 mV rms noise, 0.625 ps rms slicer jitter, the slice's edges) | 64.4 mV; 0.659 UI | 57.6 mV; 0.648 UI | 70.4 mV; 0.657 UI | `make model-bench CORNER=C` (runs/model_bench_C.txt) | model on schematic tables |
+| Statistical eye, long channel, at 1e-15: height; width | 61.6 mV; 0.633 UI | 54.9 mV; 0.621 UI | 67.6 mV; 0.632 UI | same | model on schematic tables |
+| Noise-free eye, long channel: PRBS-31, 1e6 bits; worst case, every cursor at its worst sign | 76.6; 70.5 mV | 69.0; 63.9 mV | 80.8; 76.4 mV | same | model on schematic tables |
+| Estimated error rate, long channel (log10, floored at -40; the estimate before the floor) | -40 (-263.6) | -40 (-218.9) | -40 (-291.4) | same; the bathtub from the same statistical eye in `make bathtub CORNER=C CHANNEL=long` (runs/bathtub_C_long.txt, doc/bathtub_C_long.png) | model on schematic tables |
 | Worst-case sequence on the transistor lane: bits, errors; eye; model on the same bits; model's worst-case eye at its own phase | | 49, 0; 80.1 mV; 80.1 mV; 67.1 mV | | `signoff sim signoff/tx.toml lane_worst --corner ss` (runs/lane_worst_ss.txt, doc/eye_worst_ss.png) | schematic, model |
-| Model run time, 1e6 bits, short channel | 1.7 s | | | `make model CHANNEL=short` (runs/model_short_tt.txt) | model |
+| Model run time, 1e6 bits, short channel | 1.0 s | | | `make model CHANNEL=short` (runs/model_short_tt.txt) | model |
 | Logic bench: cases, failures, unknown outputs after reset | 39, 0, 0 | | | `signoff sim signoff/tx.toml logic` (runs/logic_bench.txt) | Verilated RTL, ideal blocks |
 
 ### Wire loads doubled
@@ -112,8 +113,8 @@ from `make wireload` (runs/wireload/BENCH_C.txt). All are from the schematic.
 
 | Figure at wl = 1 and wl = 2 (schematic) | tt | ss | ff |
 |---|---|---|---|
-| Far-end eye height, long channel, PRBS-7 | 88.0, 87.2 mV | 79.6, 78.8 mV (codes given) | 95.4, 95.2 mV |
-| Energy per bit | 0.218, 0.241 pJ | 0.210, 0.237 pJ (codes given) | 0.236, 0.256 pJ |
+| Far-end eye height, long channel, PRBS-7 | 88.0, 88.9 mV | 79.6, 79.6 mV (codes given) | 95.4, 96.2 mV |
+| Energy per bit | 0.218, 0.242 pJ | 0.210, 0.236 pJ (codes given) | 0.236, 0.257 pJ |
 | Main to post tap skew (project budget 2 ps) | 0.34, 0.19 ps | 0.19, 0.96 ps | 0.46, 0.28 ps |
 | Serial pairs' data dependence, peak to peak (project budget 2 ps) | 0.089, 0.071 ps | 0.111, 0.242 ps | 0.099, 0.225 ps |
 | Least setup and hold at the 4:1 mux windows (budget 20 ps at ss) | 60.4, 57.0 ps; 56.4, 57.3 ps | 51.5, 45.5 ps; 59.5, 61.6 ps | 66.3, 64.4 ps; 53.6, 54.1 ps |
@@ -130,15 +131,16 @@ first pre-driver gave 5.88 ps at ss; doc/failures.rst, Wire loads).
 On the model from the slice's edges, cold and warm training at ss with wl = 2 end done on both
 channels (runs/wireload/model_ss.txt); on the model before it they ended on the lock time-out on
 the long channel (doc/failures.rst, Cold training at ss with doubled wire loads). The model
-bench's seed sweep at wl = 2 ends every run done at tt and ff, and leaves 68 of its 1344 runs not
+bench's seed sweep at wl = 2 ends every run done at tt and ff, and leaves 64 of its 1344 runs not
 done at ss, all on the long channel with the slicer held 6/64 UI before the pulse's peak, where the
-eye at post code 0 is too closed for the checker to lock: 34 of the 48 cold runs end on the lock
-time-out before any preset opens it (runs/wireload/model_ss.txt, signoff/pending). The ss lanes of
-the study are design runs on the codes that calibration found and the model's best post code
+eye at post code 0 is too closed for the checker to lock: 32 of the 48 cold runs end on the lock
+time-out before any preset opens it, and the warm runs after them do not end done either (runs/wireload/model_ss.txt, signoff/pending). The wake
+sweep at wl = 2 ends all its 2000 runs done at each corner, the longest warm run 1.07, 1.45 and
+1.45 us at tt, ss and ff (runs/wireload/model_C.txt). The ss lanes of the study are design runs on the codes that calibration found and the model's best post code
 (`PU_CODE=115 PD_CODE=113 POST_CODE=21`, named in each record's command). The worst-case lane at
-ss and wl = 2 gave 47 bits, 0 errors and 68.2 mV, the model 64.7 mV on the same bits
-(runs/wireload/lane_worst_ss.txt). The model against the lane on PRBS-7 was 6.3% at tt, 6.1% at
-ff and 10.5% at ss at wl = 2, on the model before the slice's edges (runs/wireload/lane_*.txt).
+ss and wl = 2 gave 54 bits, 0 errors and 67.2 mV, the model 63.4 mV on the same bits
+(runs/wireload/lane_worst_ss.txt). The model against the lane on PRBS-7 was 1.0% at tt, 3.3% at
+ss and 0.6% at ff at wl = 2 (runs/wireload/lane_*.txt).
 
 ### The logic's flow and its output window
 
