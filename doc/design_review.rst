@@ -91,10 +91,10 @@ run is not built yet, the table says so, and the item is listed in signoff/pendi
      - The serialiser timing bench sweeps the word launch and prints the window
        (runs/sertiming_tt.txt, runs/sertiming_ss.txt and runs/sertiming_ff.txt). The logic's
        SDC (flow/tx_top.sdc) constrains dm and dp to that window, each bit against its own
-       capture edge, and the routed logic places every word 73.8 to 194.3 ps after the ck2i
+       capture edge, and the routed logic places every word 73.9 to 195.2 ps after the ck2i
        rising edge over its slow and fast corners with a 5% derate (``make flow``,
        runs/flow.txt, routed layout with extracted parasitics). The lane at ss with the words
-       arriving at 73.8 and at 194.3 ps compares 134 and 136 bits without error, with eyes of
+       arriving at 73.9 and at 195.2 ps compares 134 and 136 bits without error, with eyes of
        82.3 and 82.3 mV (``make lane-window``, runs/lane_window_ss_early.txt and
        runs/lane_window_ss_late.txt, schematic).
    * - S3

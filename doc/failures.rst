@@ -880,7 +880,7 @@ Output buffers on dm and dp
    dp5 missed by 18.7 ps at global routing: 65 ps of ck2i tree, 94 ps from clock to output of the
    flop, 27 ps of inverter and 31 ps of the port buffer, against the 200 ps that the latch-muxes'
    window leaves after 20 ps of uncertainty. Fix: ports are buffered on the inputs only. dp5 held
-   +5.1 ps; the worst output path now holds +5.7 ps, dm0 into dp1 (runs/flow.txt). The flop is
+   +5.1 ps; the worst output path now holds +4.8 ps, dm1 into dm1 (runs/flow.txt). The flop is
    DFFASRHQNx1 because the serialiser's output registers are reset asynchronously, and that cell
    comes in one drive strength only. A synchronous reset there would map to the stronger flops and
    give about 20 ps more.

@@ -36,17 +36,17 @@ comparator tables, and cold training on the model's lane. Runs are recorded unde
 | Figure | tt | ss | ff | Source |
 |---|---|---|---|---|
 | Bits compared, errors | 134, 0 | 133, 0 | 134, 0 | schematic |
-| Far-end eye height (specification: 40 mV at ss) | 88.4 mV | 81.5 mV | 95.4 mV | schematic |
+| Far-end eye height (specification: 40 mV at ss) | 89.1 mV | 82.2 mV | 96.8 mV | schematic |
 | Far-end eye width (specification: 0.40 UI at ss) | 0.84 UI | 0.85 UI | 0.84 UI | schematic |
-| Energy, 2:1 stage to pads, clocks and Vs | 0.219 pJ/bit | 0.210 pJ/bit | 0.236 pJ/bit | schematic |
-| Vs ripple over the compared bits | 5.1 mV | 4.3 mV | 7.7 mV | schematic |
+| Energy, 2:1 stage to pads, clocks and Vs | 0.219 pJ/bit | 0.211 pJ/bit | 0.237 pJ/bit | schematic |
+| Vs ripple over the compared bits | 5.1 mV | 4.3 mV | 7.6 mV | schematic |
 | Trim codes, post code | 81, 81, 21 | 115, 113, 21 | 50, 51, 20 | calibration and training on the model |
-| Model's eye height on the same bits and codes | 88.5 mV | 81.0 mV | 96.3 mV | model on the slice's own edges (schematic tables) |
-| Model against lane (specification: within 20%) | 0.14% | 0.65% | 1.0% | |
+| Model's eye height on the same bits and codes | 88.6 mV | 81.0 mV | 96.1 mV | model on the slice's own edges (schematic tables) |
+| Model against lane (specification: within 20%) | 0.57% | 1.48% | 0.75% | |
 | Model's Vs ripple | 4.9 mV | 3.9 mV | 7.3 mV | model on schematic tables |
-| CPU of the lane after its tables; of its tables | 20.1; 11.5 min | 18.7; 11.3 min | 24.3; 13.3 min | |
+| CPU of the lane after its tables; of its tables | 5.8; 4.6 min | 5.7; 4.4 min | 6.1; 4.8 min | |
 
-The figures are those of the lane bench in the clean-clone run of `.ci/run` on commit aa44a80
+The figures are those of the lane bench in the clean-clone run of `.ci/run` on commit 5530249
 (runs/lane_C_long.txt, doc/eye_C_long.png, the rows in runs/signoff/values.csv); `make lane
 CORNER=C CHANNEL=long` runs it at one corner. The lane takes a supply for each CMOS block, so it
 also gives the energy of the clock buffers, the serialiser taps, the pre-drivers and the driver
@@ -55,7 +55,7 @@ codes, built from the slice's own rising and falling steps and edge placement ta
 corner. The first 4:1 mux moved each edge by up to 5 ps with the data, and the eye at ss was
 53.4 mV, 40.9% under the model's; the static mux took the eye at ss to 79.6 mV on the same bits
 (doc/failures.rst, Serialiser and Lane), and the model from the slice's edges agrees with the
-lane within 1% at every corner.
+lane within 1.5% at every corner.
 
 ### Driver, calibration and serialiser
 
@@ -113,8 +113,8 @@ from `make wireload` (runs/wireload/BENCH_C.txt). All are from the schematic.
 
 | Figure at wl = 1 and wl = 2 (schematic) | tt | ss | ff |
 |---|---|---|---|
-| Far-end eye height, long channel, PRBS-7 | 88.0, 88.9 mV | 79.6, 79.6 mV (codes given) | 95.4, 96.2 mV |
-| Energy per bit | 0.218, 0.242 pJ | 0.210, 0.236 pJ (codes given) | 0.236, 0.257 pJ |
+| Far-end eye height, long channel, PRBS-7 | 89.1, 88.9 mV | 82.2, 79.6 mV (codes given) | 96.8, 96.2 mV |
+| Energy per bit | 0.219, 0.242 pJ | 0.211, 0.236 pJ (codes given) | 0.237, 0.257 pJ |
 | Main to post tap skew (project budget 2 ps) | 0.34, 0.19 ps | 0.19, 0.96 ps | 0.46, 0.28 ps |
 | Serial pairs' data dependence, peak to peak (project budget 2 ps) | 0.089, 0.071 ps | 0.111, 0.242 ps | 0.099, 0.225 ps |
 | Least setup and hold at the 4:1 mux windows (budget 20 ps at ss) | 60.4, 57.0 ps; 56.4, 57.3 ps | 51.5, 45.5 ps; 59.5, 61.6 ps | 66.3, 64.4 ps; 53.6, 54.1 ps |
@@ -155,15 +155,15 @@ the words arriving at the earliest and at the latest time that the routed logic 
 
 | Figure | Value | Run | Source |
 |---|---|---|---|
-| Cells, area | 9998, 1275 um2 | `make flow` (runs/flow.txt, doc/flow_layout.png) | routed layout, extracted parasitics |
-| Worst setup and hold slack, slow corner, 5% derate | +5.7 ps, +46.9 ps | same | routed layout, extracted parasitics |
-| Worst setup and hold slack, fast corner, 5% derate | +107.1 ps, +19.6 ps | same | routed layout, extracted parasitics |
+| Cells, area | 10319, 1309 um2 | `make flow` (runs/flow.txt, doc/flow_layout.png) | routed layout, extracted parasitics |
+| Worst setup and hold slack, slow corner, 5% derate | +4.8 ps, +54.0 ps | same | routed layout, extracted parasitics |
+| Worst setup and hold slack, fast corner, 5% derate | +106.8 ps, +19.2 ps | same | routed layout, extracted parasitics |
 | Violations after detailed routing | 0 | same | routed layout |
-| dm and dp arrival after the ck2i rising edge, both corners | 73.8 to 194.3 ps | same | routed layout, extracted parasitics |
-| Lane at ss, words arriving at 73.8 ps: PRBS-7 bits, errors, eye | 134, 0, 82.3 mV, 0.84 UI | `make lane-window` (runs/lane_window_ss_early.txt) | schematic |
-| Lane at ss, words arriving at 194.3 ps: PRBS-7 bits, errors, eye | 136, 0, 82.3 mV, 0.84 UI | same (runs/lane_window_ss_late.txt) | schematic |
+| dm and dp arrival after the ck2i rising edge, both corners | 73.9 to 195.2 ps | same | routed layout, extracted parasitics |
+| Lane at ss, words arriving at 73.9 ps: PRBS-7 bits, errors, eye | 134, 0, 82.3 mV, 0.84 UI | `make lane-window` (runs/lane_window_ss_early.txt) | schematic |
+| Lane at ss, words arriving at 195.2 ps: PRBS-7 bits, errors, eye | 136, 0, 82.3 mV, 0.85 UI | same (runs/lane_window_ss_late.txt) | schematic |
 
-The worst setup path is the serialiser's last stage into dp1 at the slow corner. Its flops are
+The worst setup path is the serialiser's last stage into dm1 at the slow corner. Its flops are
 reset asynchronously, which in this library leaves only the single-strength DFFASRHQNx1
 (doc/failures.rst, Logic flow).
 

@@ -7,7 +7,7 @@
 | Far-end eye height at the termination, long channel, trained taps (transistors) | at least 40 | 82.234 | mV | ss | 82.234 | 82.234 | met on the schematic |
 | Far-end eye width at the termination, long channel, trained taps (transistors) | at least 0.4 | 0.848 | UI | ss | 0.848 | 0.848 | met on the schematic |
 | Energy from the CMOS 2:1 stage to the pads, clock buffers and Vs rail included (transistors) | at most 0.8 | 0.21909 | pJ/bit | tt | 0.21909 | 0.21909 | met on the schematic |
-| Link model against the transistor lane: far-end eye height, same bits and codes | at most 20 | 1.621 | % | ss | 0.5957 | 1.621 | met on the schematic |
+| Link model against the transistor lane: far-end eye height, same bits and codes | at most 20 | 1.475 | % | ss | 0.5728 | 1.475 | met on the schematic |
 | Differential swing into 100 ohm with FFE off (transistors) | at least 0.34 | 0.41109 | V | ss | 0.41109 | 0.41109 | met on the schematic |
 | Pull-up impedance at mid-swing after calibration, mismatch seeds included (transistors) | at least 45, at most 55 | 51.673 | ohm | ff | 48.85 | 51.673 | met on the schematic |
 | Pull-down impedance at mid-swing after calibration, mismatch seeds included (transistors) | at least 45, at most 55 | 50.637 | ohm | ss | 49.99 | 50.637 | met on the schematic |
@@ -17,15 +17,15 @@
 | Wake from electrical idle, codes held, to within 10% of final swing (transistors) | at most 4 | 0.1119 | ns | ss | 0.1119 | 0.1119 | met on the schematic |
 | Training from wake with stored codes, short channel (model) | at most 2 | 0.43 | us | tt | 0.43 | 0.43 | met on the schematic |
 | Training from wake with stored codes, long channel (model) | at most 2 | 0.43 | us | tt | 0.43 | 0.43 | met on the schematic |
-| Training from cold, calibration included, short channel (model) | at most 50 | 9.178 | us | ss | 8.794 | 9.178 | met on the schematic |
-| Training from cold, calibration included, long channel (model) | at most 50 | 7.804 | us | tt | 7.292 | 7.804 | met on the schematic |
+| Training from cold, calibration included, short channel (model) | at most 50 | 9.434 | us | ff | 8.026 | 9.434 | met on the schematic |
+| Training from cold, calibration included, long channel (model) | at most 50 | 7.582 | us | ss | 7.292 | 7.582 | met on the schematic |
 | Failed cases of the logic's self-checking bench, loops closed around the model | at most 0 | 0 | cases | tt | 0 | 0 | met |
 | Cases run: cold and warm training on each channel, a reference outside the calibration range, registers, PRBS with an injected error | at least 7 | 39 | cases | tt | 39 | 39 | met |
 | Output bits unknown after reset (Icarus) | at most 0 | 0 | bits | tt | 0 | 0 | met |
-| Worst setup slack of the routed logic, slow corner, 5% derate | at least 0 | 0.00574 | ns | tt | 0.00574 | 0.00574 | met |
-| Worst hold slack of the routed logic, slow corner, 5% derate | at least 0 | 0.04689 | ns | tt | 0.04689 | 0.04689 | met |
-| Worst setup slack of the routed logic, fast corner, 5% derate | at least 0 | 0.10714 | ns | tt | 0.10714 | 0.10714 | met |
-| Worst hold slack of the routed logic, fast corner, 5% derate | at least 0 | 0.01961 | ns | tt | 0.01961 | 0.01961 | met |
+| Worst setup slack of the routed logic, slow corner, 5% derate | at least 0 | 0.0048 | ns | tt | 0.0048 | 0.0048 | met |
+| Worst hold slack of the routed logic, slow corner, 5% derate | at least 0 | 0.05399 | ns | tt | 0.05399 | 0.05399 | met |
+| Worst setup slack of the routed logic, fast corner, 5% derate | at least 0 | 0.10677 | ns | tt | 0.10677 | 0.10677 | met |
+| Worst hold slack of the routed logic, fast corner, 5% derate | at least 0 | 0.01917 | ns | tt | 0.01917 | 0.01917 | met |
 | Violations of the routed logic in the router's check | at most 0 | 0 | markers | tt | 0 | 0 | met |
 | On-chip variation derate applied when the slacks were timed | at least 5 | 5 | % | tt | 5 | 5 | met |
 | Estimated error rate, long channel, at the model's stated jitter and noise (model) | at most -12 | -40 | log10 | tt | -40 | -40 | met on the schematic (stretch) |
@@ -43,13 +43,15 @@
 | Serial pairs' data dependence: crossings less their window and direction mean, largest peak to peak of a window and direction, every five-bit stream history, worst pair (transistors) | at most 2 | 0.1168 | ps | ss | 0.034 | 0.1168 | met on the schematic |
 | Serial pairs' data dependence: crossings less their window and direction mean, rms over every edge of a pair, worst pair (transistors) | at most 0.7 | 0.0385 | ps | ss | 0.0071 | 0.0385 | met on the schematic |
 | Cold and warm training runs that did not end done, noise seeds 1 to 48 on each channel, slicer at each code's best phase and held at -6/64 to +4/64 UI from the pulse's peak (model) | at most 0 | 0 | runs | tt | 0 | 0 | met on the schematic |
-| Longest cold training over the same seeds and slicer phases, a run not done counted at the model's limit of 100 us (model) | at most 50 | 10.398 | us | ss | 9.69 | 10.398 | met on the schematic |
-| Longest warm training from wake with stored codes over the same seeds and slicer phases, a run not done counted at the model's limit of 100 us (model) | at most 2 | 1.326 | us | ss | 0.942 | 1.326 | met on the schematic |
-| Largest distance of a trained post code from the code of the widest worst-case eye at the slicer's phase, over the same seeds and phases (model) | at most 2 | 2 | codes | tt | 1 | 2 | met on the schematic |
+| Longest cold training over the same seeds and slicer phases, a run not done counted at the model's limit of 100 us (model) | at most 50 | 10.202 | us | ff | 8.7 | 10.202 | met on the schematic |
+| Longest warm training from wake with stored codes over the same seeds and slicer phases, a run not done counted at the model's limit of 100 us (model) | at most 2 | 1.198 | us | tt | 1.07 | 1.198 | met on the schematic |
+| Largest distance of a trained post code from the code of the widest worst-case eye at the slicer's phase, over the same seeds and phases (model) | at most 2 | 2 | codes | ss | 1 | 2 | met on the schematic |
+| Cold training, idle and warm training on the short channel, slicer at each code's best phase, noise seeds 1 to 1000: runs that did not end done (model) | at most 0 | 0 | runs | tt | 0 | 0 | met on the schematic |
+| Longest warm training from wake with stored codes over the same 1000 seeds, a run not done counted at the model's limit of 100 us (model) | at most 2 | 1.454 | us | tt | 0.942 | 1.454 | met on the schematic |
 | Far-end eye height on the link model's worst-case sequence, long channel, trained taps (transistors) | at least 40 | 80.752 | mV | ss | 80.752 | 80.752 | met on the schematic |
 | Errors on the link model's worst-case sequence, long channel, trained taps (transistors) | at most 0 | 0 | bits | ss | 0 | 0 | met on the schematic |
 | Every bit of the worst-case sequence compared after the lead-in, 1 or 0 (transistors) | at least 1 | 1 | flag | ss | 1 | 1 | met on the schematic |
-| Link model against the transistor lane: far-end eye height on the worst-case sequence, same bits and codes | at most 20 | 0.7736 | % | ss | 0.7736 | 0.7736 | met on the schematic |
+| Link model against the transistor lane: far-end eye height on the worst-case sequence, same bits and codes | at most 20 | 0.7745 | % | ss | 0.7745 | 0.7745 | met on the schematic |
 | Pull-up impedance at mid-swing after calibration, mismatch cases included, slow process at -40 C (transistors) | at least 45, at most 55 | 48.36 | ohm | ss temp=-40 | 48.36 | 49.413 | met on the schematic |
 | Pull-down impedance at mid-swing after calibration, mismatch cases included, slow process at -40 C (transistors) | at least 45, at most 55 | 50.494 | ohm | ss temp=-40 | 49.815 | 50.494 | met on the schematic |
 | Wake from electrical idle, codes held, slow process at -40 C (transistors) | at most 4 | 0.10355 | ns | ss temp=-40 | 0.10355 | 0.10355 | met on the schematic |
